@@ -1,0 +1,27 @@
+# every recipe is a Tcl script
+LEAVES := bias pfd cp lpf vco vco_buf_div vco_buf_inj ilfd ilfd_buf tspc_div2 cml_div2 cml2cmos
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist model test loop signoff clean
+
+all: netlist model
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $< $@
+
+model:
+	tclsh scripts/model_build.tcl
+
+test:
+	tclsh tests/all.tcl
+
+loop: netlist model
+	tclsh scripts/loop_typical.tcl
+
+signoff: netlist model
+	signoff run signoff/shelq.toml
+
+clean:
+	tclsh scripts/clean.tcl

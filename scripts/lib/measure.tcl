@@ -1,0 +1,419 @@
+package provide shelq::measure 1.0
+
+namespace eval measure {}
+
+# input checks
+
+proc measure::number {value what} {
+    if {![string is double -strict $value]
+            || [catch {expr {double($value)}} number]
+            || $number != $number || abs($number) == Inf} {
+        error "measure: $what is not a finite number: \"$value\""
+    }
+    return $number
+}
+
+proc measure::numbers {values what} {
+    if {[catch {llength $values}]} {
+        error "measure: $what is not a list"
+    }
+    set index 0
+    set result {}
+    foreach value $values {
+        lappend result [measure::number $value "$what element $index"]
+        incr index
+    }
+    return $result
+}
+
+proc measure::increasing {edges what} {
+    set edges [measure::numbers $edges $what]
+    if {[llength $edges] < 2} {
+        error "measure: $what has [llength $edges] edges, at least 2 are needed"
+    }
+    set previous [lindex $edges 0]
+    foreach edge [lrange $edges 1 end] {
+        if {$edge <= $previous} {
+            error "measure: $what times are not increasing at $edge"
+        }
+        set previous $edge
+    }
+    return $edges
+}
+
+# ngspice wrdata with wr_vecnames and wr_singlescale
+
+proc measure::read_wrdata {path} {
+    if {![file isfile $path]} {
+        error "measure: no wrdata file $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend rows $line
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "measure: wrdata file $path is empty"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $rows 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: wrdata file $path has no header line"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "measure: wrdata file $path repeats a vector name: $names"
+    }
+    if {[llength $rows] < 3} {
+        error "measure: wrdata file $path has fewer than two rows"
+    }
+
+    set columns [lmap name $names {list}]
+    set width [llength $names]
+    set number 1
+    foreach line [lrange $rows 1 end] {
+        incr number
+        if {[catch {llength $line} count]} {
+            error "measure: wrdata file $path line $number is not a row of numbers"
+        }
+        if {$count != $width} {
+            error "measure: wrdata file $path line $number has $count cells, the header has $width"
+        }
+        set column 0
+        foreach cell $line {
+            # inline check, because this loop sees every cell of a long transient
+            if {![string is double -strict $cell] || [catch {expr {double($cell)}} value]
+                    || $value != $value || abs($value) == Inf} {
+                error "measure: wrdata file $path line $number cell [expr {$column + 1}] is not a finite number: \"$cell\""
+            }
+            lset columns $column end+1 $value
+            incr column
+        }
+    }
+
+    set result [dict create]
+    foreach name $names values $columns {
+        dict set result $name $values
+    }
+    return $result
+}
+
+# crossings, linearly interpolated
+
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not \"$edge\""
+    }
+    set times [measure::numbers $times times]
+    set values [measure::numbers $values values]
+    set level [measure::number $level level]
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$t1 < $t0} {
+            error "measure: times go backwards at $t1"
+        }
+        # a sample exactly on the level counts once, on the step that reaches it
+        if {$edge eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {$hit} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# periods and frequency
+
+proc measure::periods {edges} {
+    set edges [measure::increasing $edges edges]
+    set result {}
+    foreach previous [lrange $edges 0 end-1] edge [lrange $edges 1 end] {
+        lappend result [expr {$edge - $previous}]
+    }
+    return $result
+}
+
+proc measure::frequency {edges} {
+    set edges [measure::increasing $edges edges]
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# phase of feedback against reference
+
+# pairing is strictly inside half the mean reference period, so a feedback
+# edge at exactly 180 degrees pairs with neither neighbour
+proc measure::phase_errors {ref fb} {
+    set ref [measure::increasing $ref reference]
+    set fb [lsort -real [measure::numbers $fb feedback]]
+    set half [expr {0.5 / [measure::frequency $ref]}]
+
+    set result {}
+    set last [expr {[llength $fb] - 1}]
+    set index 0
+    foreach tref $ref {
+        while {$index < $last && [lindex $fb $index+1] <= $tref} {
+            incr index
+        }
+        set best {}
+        foreach tfb [lrange $fb $index $index+1] {
+            set lag [expr {$tfb - $tref}]
+            if {abs($lag) < $half && ($best eq "" || abs($lag) < abs($best))} {
+                set best $lag
+            }
+        }
+        if {$best ne ""} {
+            lappend result $best
+        }
+    }
+    if {[llength $result] == 0} {
+        error "measure: no feedback edge lies within half a period of a reference edge"
+    }
+    return $result
+}
+
+# extremes
+
+proc measure::peak_to_peak {values} {
+    set values [measure::numbers $values values]
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# ties go to the first index
+proc measure::worst {values sense} {
+    if {$sense ni {max min}} {
+        error "measure: sense must be max or min, not \"$sense\""
+    }
+    set values [measure::numbers $values values]
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set best [lindex $values 0]
+    set found 0
+    set index 0
+    foreach value $values {
+        if {($sense eq "max" && $value > $best) || ($sense eq "min" && $value < $best)} {
+            set best $value
+            set found $index
+        }
+        incr index
+    }
+    return [list $best $found]
+}
+
+# band overlap
+
+# the index is that of the first band of the pair (0 for bands 0 and 1)
+proc measure::overlap_pct {bands} {
+    if {[catch {llength $bands} count] || $count < 2} {
+        error "measure: at least two bands are needed"
+    }
+    set spans {}
+    set index 0
+    foreach band $bands {
+        if {[catch {llength $band} size] || $size != 2} {
+            error "measure: band $index is not a pair {f_lo f_hi}: $band"
+        }
+        lassign [measure::numbers $band "band $index"] first second
+        if {$first == $second} {
+            error "measure: band $index has no width"
+        }
+        lappend spans [list [expr {min($first, $second)}] [expr {max($first, $second)}]]
+        incr index
+    }
+
+    set least {}
+    for {set index 0} {$index < [llength $spans] - 1} {incr index} {
+        lassign [lindex $spans $index] low_a high_a
+        lassign [lindex $spans $index+1] low_b high_b
+        set overlap [expr {min($high_a, $high_b) - max($low_a, $low_b)}]
+        set narrower [expr {min($high_a - $low_a, $high_b - $low_b)}]
+        set pct [expr {100.0 * $overlap / $narrower}]
+        if {$least eq "" || $pct < [lindex $least 0]} {
+            set least [list $pct $index]
+        }
+    }
+    return $least
+}
+
+# tone amplitude
+
+# the window ends at the last sample, so the fraction of a period that is
+# dropped comes off the start of the transient, which has settled least
+proc measure::tone_amplitude {times values freq} {
+    set times [measure::numbers $times times]
+    set values [measure::numbers $values values]
+    set freq [measure::number $freq frequency]
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    if {$freq <= 0} {
+        error "measure: frequency must be positive, not $freq"
+    }
+    if {[llength $times] < 2} {
+        error "measure: at least two samples are needed"
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time <= $previous} {
+            error "measure: times are not increasing at $time"
+        }
+        set previous $time
+    }
+
+    set stop [lindex $times end]
+    set record [expr {$stop - [lindex $times 0]}]
+    set cycles [expr {int(floor($record * $freq * (1.0 + 1e-9)))}]
+    if {$cycles < 1} {
+        error "measure: the record holds less than one period at $freq Hz"
+    }
+    set window [expr {$cycles / $freq}]
+    set start [expr {max($stop - $window, [lindex $times 0])}]
+
+    # resample at least as densely as the record and 64 points a period
+    set inside 0
+    foreach time $times {
+        if {$time >= $start} {
+            incr inside
+        }
+    }
+    set points [expr {max($inside, 64 * $cycles)}]
+    set step [expr {$window / $points}]
+
+    set pi [expr {acos(-1.0)}]
+    set real 0.0
+    set imag 0.0
+    set last [expr {[llength $times] - 1}]
+    set index 0
+    for {set k 0} {$k < $points} {incr k} {
+        set time [expr {$start + $k * $step}]
+        while {$index < $last - 1 && [lindex $times $index+1] < $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        set value [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        set angle [expr {2.0 * $pi * $k * $cycles / $points}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imag [expr {$imag - $value * sin($angle)}]
+    }
+    return [expr {2.0 * hypot($real, $imag) / $points}]
+}
+
+# narrow-band fm sideband
+
+proc measure::spur_dbc {kvco amplitude fref} {
+    set kvco [measure::number $kvco kvco]
+    set amplitude [measure::number $amplitude amplitude]
+    set fref [measure::number $fref "reference frequency"]
+    if {$fref <= 0} {
+        error "measure: reference frequency must be positive, not $fref"
+    }
+    set deviation [expr {abs($kvco * $amplitude)}]
+    if {$deviation == 0} {
+        error "measure: zero kvco or amplitude gives no sideband"
+    }
+    return [expr {20.0 * log10($deviation / (2.0 * $fref))}]
+}
+
+# quadrature spacing
+
+# every phase needs three rising edges (two cycles). An ip cycle is used when
+# each other phase has exactly one edge in it. A phase may miss a cycle only
+# before its first or after its last edge, and two edges of one phase in a
+# cycle are an error rather than a large figure, because that is a broken
+# divider and not a spacing.
+proc measure::quadrature_error {ip qp in qn} {
+    set phases [dict create ip $ip qp $qp in $in qn $qn]
+    dict for {name edges} $phases {
+        set edges [measure::increasing $edges $name]
+        if {[llength $edges] < 3} {
+            error "measure: $name has fewer than two cycles"
+        }
+        dict set phases $name $edges
+    }
+
+    set ip [dict get $phases ip]
+    set next [dict create qp 0 in 0 qn 0]
+    set worst 0.0
+    set cycles 0
+    foreach start [lrange $ip 0 end-1] stop [lrange $ip 1 end] {
+        set times [list $start]
+        set complete 1
+        foreach name {qp in qn} {
+            set edges [dict get $phases $name]
+            set index [dict get $next $name]
+            while {$index < [llength $edges] && [lindex $edges $index] < $start} {
+                incr index
+            }
+            set inside {}
+            while {$index < [llength $edges] && [lindex $edges $index] < $stop} {
+                lappend inside [lindex $edges $index]
+                incr index
+            }
+            dict set next $name $index
+            if {[llength $inside] > 1} {
+                error "measure: $name has [llength $inside] edges in the ip cycle at $start"
+            }
+            if {[llength $inside] == 0} {
+                if {$stop > [lindex $edges 0] && $start <= [lindex $edges end]} {
+                    error "measure: $name has no edge in the ip cycle at $start"
+                }
+                set complete 0
+                continue
+            }
+            lappend times [lindex $inside 0]
+        }
+        if {!$complete} {
+            continue
+        }
+        lappend times $stop
+
+        set scale [expr {360.0 / ($stop - $start)}]
+        foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+            set miss [expr {abs(($later - $earlier) * $scale - 90.0)}]
+            if {$miss > $worst} {
+                set worst $miss
+            }
+        }
+        incr cycles
+    }
+    if {$cycles < 2} {
+        error "measure: only $cycles cycles hold an edge of every phase"
+    }
+    return $worst
+}
+
+# settled tail
+
+proc measure::settled {values count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "measure: count must be a positive integer, not \"$count\""
+    }
+    set values [measure::numbers $values values]
+    if {[llength $values] < $count} {
+        error "measure: [llength $values] values, fewer than $count"
+    }
+    return [lrange $values end-[expr {$count - 1}] end]
+}

@@ -1,0 +1,289 @@
+package provide shelq::model 1.0
+package require shelq::bench
+package require shelq::measure
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable pi [expr {acos(-1.0)}]
+}
+
+# first-cut loop parameters
+proc model::defaults {} {
+    return [dict create \
+        icp 260e-6 \
+        kvco 87e6 \
+        kvco2 0.0 \
+        f0 4.8e9 \
+        v0 0.85 \
+        r 17e3 \
+        rtg 0.0 \
+        c1 12e-12 \
+        c2 0.8e-12 \
+        n 32 \
+        ilfd_ratio 4 \
+        ilfd_free 1.2e9 \
+        ilfd_lock 48e6 \
+        fref 150e6 \
+        pfd_reset 200e-12 \
+        gate_delay 10e-12 \
+        bridge_delay 1e-12 \
+        div_delay 100e-12 \
+        pump_edge 20e-12 \
+        vpreset 0.85 \
+        step 1e-9 \
+        tstop 1.5e-6 \
+        steps_per_cycle 50]
+}
+
+# osdi files made by make model
+proc model::osdi {name} {
+    variable root
+    set path [file join $root build model $name.osdi]
+    if {![file exists $path]} {
+        error "model: $path is missing, run make model"
+    }
+    return $path
+}
+
+# Without a fitted value, the detector's sampling delay is taken as half a reference
+# period, the delay of a zero-order hold at the reference rate.
+proc model::sampling_delay {params} {
+    if {[dict exists $params sampling_delay]} {
+        return [dict get $params sampling_delay]
+    }
+    return [expr {0.5 / [dict get $params fref]}]
+}
+
+# The /8 starts one count in, so its first rising edge follows the ILFD's eighth
+# rising crossing (a quarter cycle in). The reference is placed the initial step ahead.
+proc model::first_reference {params} {
+    dict with params {}
+    set ilfd_period [expr {$ilfd_ratio / $f0}]
+    set feedback [expr {7.25 * $ilfd_period + $div_delay}]
+    return [expr {$feedback - $step}]
+}
+
+proc model::loop_deck {params dir} {
+    set params [dict merge [model::defaults] $params]
+    dict with params {}
+    file mkdir $dir
+
+    set tref [format %.9g [expr {1.0 / $fref}]]
+    set maxstep [format %.6g [expr {1.0 / ($f0 * $steps_per_cycle)}]]
+    set first [format %.9g [model::first_reference $params]]
+    # a 2 ps reference edge keeps the bridge's detection lag well under one time step
+    set edge 2e-12
+    set high [format %.9g [expr {$tref / 2 - $edge}]]
+    # the flop's reset acts after its reset delay and then its fall delay
+    set and_delay [format %.6g [expr {$pfd_reset - 2 * $gate_delay}]]
+    set divide [expr {round($n / $ilfd_ratio)}]
+    set ilfd_amp 0.8
+
+    # the analysis runs from the control block, so that batch mode runs it once
+    set text "* shelq behavioural loop\n"
+    append text ".control\n"
+    foreach name {vco lpf ilfd} {
+        append text "pre_osdi [model::osdi $name]\n"
+    }
+    append text "set wr_vecnames\nset wr_singlescale\n"
+    append text "save v(ref_a) v(fb_a) v(vctrl)\n"
+    append text "tran $maxstep $tstop 0 $maxstep uic\n"
+    append text "wrdata loop_model.dat v(ref_a) v(fb_a) v(vctrl)\n"
+    append text ".endc\n\n"
+
+    append text "* reference\n"
+    append text "vref ref 0 pulse(0 1.8 $first $edge $edge $high $tref)\n"
+    append text "aref \[ref\] \[ref_d\] threshold\n"
+    append text ".model threshold adc_bridge(in_low=0.9 in_high=0.9 rise_delay=$bridge_delay fall_delay=$bridge_delay)\n\n"
+
+    append text "* oscillator and dividers\n"
+    append text "ven vco_en 0 1.8\n"
+    append text "nvco vctrl vco_en vco_p vco_n vco_fit\n"
+    append text ".model vco_fit vco f0=$f0 v0=$v0 kvco=$kvco kvco2=$kvco2 amp=$ilfd_amp\n"
+    append text "nilfd vco_p vco_n ilfd_p ilfd_n ilfd_fit\n"
+    append text ".model ilfd_fit ilfd ffree=$ilfd_free flock=$ilfd_lock ratio=$ilfd_ratio ainj=$ilfd_amp\n"
+    append text "ailfd \[ilfd_p\] \[ilfd_d\] threshold\n"
+    append text "adiv ilfd_d fb_d divider\n"
+    append text ".model divider d_fdiv(div_factor=$divide high_cycles=[expr {$divide / 2}] i_count=1\n"
+    append text "+ rise_delay=$div_delay fall_delay=$div_delay)\n\n"
+
+    append text "* tristate detector\n"
+    append text "ahigh high pullup\n"
+    append text ".model pullup d_pullup(load=1f)\n"
+    append text "aup high ref_d NULL reset up NULL flop\n"
+    append text "adn high fb_d NULL reset dn NULL flop\n"
+    append text "areset \[up dn\] reset reset_gate\n"
+    append text ".model flop d_dff(clk_delay=$gate_delay set_delay=$gate_delay reset_delay=$gate_delay\n"
+    append text "+ rise_delay=$gate_delay fall_delay=$gate_delay ic=0)\n"
+    append text ".model reset_gate d_and(rise_delay=$and_delay fall_delay=$gate_delay)\n\n"
+
+    append text "* pump and filter\n"
+    append text "apump \[up dn ref_d fb_d\] \[up_a dn_a ref_a fb_a\] switch\n"
+    append text ".model switch dac_bridge(out_low=0 out_high=1 t_rise=$pump_edge t_fall=$pump_edge)\n"
+    append text "gup 0 vctrl up_a 0 $icp\n"
+    append text "gdn vctrl 0 dn_a 0 $icp\n"
+    append text "nlpf vctrl cap 0 lpf_fit\n"
+    append text ".model lpf_fit lpf r=$r rtg=$rtg c1=$c1 c2=$c2\n\n"
+
+    append text "* preset state\n"
+    append text ".ic v(vctrl)=$vpreset v(cap)=$vpreset\n\n"
+
+    append text ".options method=trap\n"
+    append text ".meas tran vctrl_end find v(vctrl) at=$tstop\n"
+    append text ".end\n"
+
+    set path [file join $dir loop_model.sp]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+# reference edges and the phase error at each, feedback edge minus reference edge
+proc model::phase_errors {data} {
+    set times [dict get $data time]
+    set reference [measure::crossings $times [dict get $data v(ref_a)] 0.5 rise]
+    set feedback [measure::crossings $times [dict get $data v(fb_a)] 0.5 rise]
+    set errors [measure::phase_errors $reference $feedback]
+    if {[llength $errors] != [llength $reference]} {
+        error "model: [llength $reference] reference edges but [llength $errors] paired feedback edges"
+    }
+    return [list $reference $errors]
+}
+
+# run the behavioural loop and return its edges, phase errors, final vctrl and CPU time
+proc model::run_loop {params dir} {
+    set params [dict merge [model::defaults] $params]
+    set deck [model::loop_deck $params $dir]
+    set log [bench::ngspice $deck]
+    set data [measure::read_wrdata [file join $dir loop_model.dat]]
+    lassign [model::phase_errors $data] reference errors
+    return [dict create \
+        reference $reference \
+        errors $errors \
+        vctrl_end [bench::meas $log vctrl_end] \
+        cpu_s [bench::cpu $log]]
+}
+
+# phase error at the reference edge nearest each time, and the peak-to-peak of the last cycles
+proc model::settling {result {times {0.2e-6 0.5e-6 1.0e-6}} {last 20}} {
+    set reference [dict get $result reference]
+    set errors [dict get $result errors]
+    set figures [dict create]
+    foreach time $times {
+        set best 0
+        for {set k 1} {$k < [llength $reference]} {incr k} {
+            if {abs([lindex $reference $k] - $time) < abs([lindex $reference $best] - $time)} {
+                set best $k
+            }
+        }
+        dict set figures error_at_$time [lindex $errors $best]
+    }
+    dict set figures peak_to_peak [measure::peak_to_peak [measure::settled $errors $last]]
+    return $figures
+}
+
+# largest difference of two phase-error sequences, as a share of the initial step in percent
+proc model::step_mismatch {model transistors {step {}}} {
+    set count [expr {min([llength $model], [llength $transistors])}]
+    if {$count == 0} {
+        error "model: no common reference cycles to compare"
+    }
+    if {$step eq ""} {
+        set step [lindex $transistors 0]
+    }
+    if {$step == 0} {
+        error "model: the initial step is zero"
+    }
+    set worst 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set difference [expr {abs([lindex $model $k] - [lindex $transistors $k])}]
+        set worst [expr {max($worst, $difference)}]
+    }
+    return [expr {100.0 * $worst / abs($step)}]
+}
+
+# open-loop gain of the third-order pump loop at f, as {magnitude phase_rad}
+proc model::open_loop {params f} {
+    variable pi
+    dict with params {}
+    set delay [model::sampling_delay $params]
+    set w [expr {2 * $pi * $f}]
+    set resistance [expr {$r + $rtg}]
+    set series [expr {$c1 * $c2 / ($c1 + $c2)}]
+
+    # Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), with the pump and VCO gains over N s
+    set zero [expr {$w * $resistance * $c1}]
+    set pole [expr {$w * $resistance * $series}]
+    set magnitude [expr {$icp * $kvco / $n * hypot(1.0, $zero) \
+        / ($w * $w * ($c1 + $c2) * hypot(1.0, $pole))}]
+    set phase [expr {-$pi + atan($zero) - atan($pole) - $w * $delay}]
+    return [list $magnitude $phase]
+}
+
+proc model::open_magnitude {params f} {
+    return [lindex [model::open_loop $params $f] 0]
+}
+
+# closed-loop magnitude G/(1+G), whose low-frequency value is one
+proc model::closed_loop {params f} {
+    lassign [model::open_loop $params $f] magnitude phase
+    set re [expr {$magnitude * cos($phase)}]
+    set im [expr {$magnitude * sin($phase)}]
+    return [expr {$magnitude / hypot(1.0 + $re, $im)}]
+}
+
+# bisect f between low and high for the level crossing of a monotonic stretch
+proc model::bisect {command low high level} {
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {([{*}$command $middle] - $level) * ([{*}$command $low] - $level) > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# crossover, phase margin and closed-loop -3 dB frequency on a log grid
+proc model::loop_figures {params} {
+    variable pi
+    set params [dict merge [model::defaults] $params]
+    set points_per_decade 200
+    set start 1e3
+    set decades 6
+
+    set crossover {}
+    set bandwidth {}
+    set previous_f $start
+    set previous_open [model::open_magnitude $params $start]
+    set previous_closed [model::closed_loop $params $start]
+    set peak $previous_closed
+    for {set i 1} {$i <= $points_per_decade * $decades} {incr i} {
+        set f [expr {$start * pow(10.0, double($i) / $points_per_decade)}]
+        set open [model::open_magnitude $params $f]
+        set closed [model::closed_loop $params $f]
+        set peak [expr {max($peak, $closed)}]
+        if {$crossover eq "" && $previous_open >= 1.0 && $open < 1.0} {
+            set crossover [model::bisect [list model::open_magnitude $params] $previous_f $f 1.0]
+        }
+        if {$bandwidth eq "" && $previous_closed >= sqrt(0.5) && $closed < sqrt(0.5)} {
+            set bandwidth [model::bisect [list model::closed_loop $params] $previous_f $f [expr {sqrt(0.5)}]]
+        }
+        set previous_f $f
+        set previous_open $open
+        set previous_closed $closed
+    }
+    if {$crossover eq "" || $bandwidth eq ""} {
+        error "model: the loop has no crossover or no -3 dB point between 1 kHz and 1 GHz"
+    }
+
+    set phase [lindex [model::open_loop $params $crossover] 1]
+    set margin [expr {180.0 + $phase * 180.0 / $pi}]
+    return [dict create \
+        crossover_mhz [expr {$crossover / 1e6}] \
+        bandwidth_mhz [expr {$bandwidth / 1e6}] \
+        phase_margin_deg $margin \
+        peaking_db [expr {20.0 * log10($peak)}]]
+}
