@@ -2,7 +2,7 @@
 LEAVES := bias pfd cp lpf vco vco_buf_div vco_buf_inj ilfd ilfd_buf tspc_div2 cml_div2 cml2cmos
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist model test loop signoff clean
+.PHONY: all netlist model test loop signoff plots clean
 
 all: netlist model
 
@@ -25,3 +25,6 @@ signoff: netlist model
 
 clean:
 	tclsh scripts/clean.tcl
+
+plots:
+	tclsh scripts/plots.tcl build/signoff/shelq/spec

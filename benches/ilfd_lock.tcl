@@ -3,18 +3,23 @@ package require shelq::bench
 package require shelq::measure
 
 set vdd [bench::env vdd]
+set corner [bench::env corner]
 set dir [bench::dir]
-set refs {147.5e6 150e6 152.5e6}
+set counts {147.5e6 1041 152.5e6 1007}
 set accept 0.012
-set amplitude 0.4
 set free_stop 40e-9
 set free_step 10e-12
-set lock_settle 30e-9
-set lock_stop 60e-9
+set lock_settle 20e-9
+set lock_stop 44e-9
 set lock_step 4e-12
-set span 0.03
-set steps 4
+set span 0.08
+set steps_chosen 5
+set steps_neighbour 3
 set cpu 0.0
+
+# vco tank swing a side from vco_bank
+# ff takes the tt swing because vco_bank has no ff result yet
+set amplitude [dict get {tt 0.75 ss 0.41 ff 0.75} $corner]
 
 # injection chain from the vco tank to the first /2
 proc circuit {code fin amplitude} {
@@ -33,9 +38,9 @@ vcp_en cp_en 0 0
 
 xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
 
-* vco tank as a 0.8 V common-mode sine behind 50 Ohm
-vtp stp 0 sin(0.8 $amplitude $fin)
-vtn stn 0 sin(0.8 [expr {-$amplitude}] $fin)
+* vco tank as a 1.0 V common-mode sine behind 50 Ohm
+vtp stp 0 sin(1.0 $amplitude $fin)
+vtn stn 0 sin(1.0 [expr {-$amplitude}] $fin)
 rtp stp vco_p 50
 rtn stn vco_n 50
 xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj
@@ -124,8 +129,8 @@ rusage
 }
 
 # one edge by bisection between a locked and an unlocked input frequency
-proc edge {code inside outside} {
-    for {set i 0} {$i < $::steps} {incr i} {
+proc edge {code inside outside steps} {
+    for {set i 0} {$i < $steps} {incr i} {
         set middle [expr {($inside + $outside) / 2}]
         if {[locked $code $middle]} {
             set inside $middle
@@ -154,32 +159,39 @@ rusage
 set log [run op $body]
 regexp {\[vth\]\s*=\s*([-+0-9.eE]+)} $log -> m3_vth
 
-# codes nearest 32 fref / 4
-foreach ref $refs {
-    set target [expr {8 * $ref}]
+# code whose count is nearest the target count at each reference end
+foreach {ref target} $counts {
     set best 0
     for {set code 1} {$code < 8} {incr code} {
-        if {abs($free($code) - $target) < abs($free($best) - $target)} {
+        set count [expr {128 * $free($code) / $ref}]
+        if {abs($count - $target) < abs(128 * $free($best) / $ref - $target)} {
             set best $code
         }
     }
     set chosen($ref) $best
-    set offset($ref) [expr {$free($best) / $target - 1}]
+    set offset($ref) [expr {128 * $free($best) / $ref / $target - 1}]
 }
 
-# locking range at the chosen codes
-# neighbours that were not chosen are left out, because each lock run costs about half a minute at tt
+# locking range at the chosen codes and their neighbours
 set codes {}
-foreach ref $refs {
-    if {$chosen($ref) ni $codes} {
-        lappend codes $chosen($ref)
+foreach {ref target} $counts {
+    foreach code [list [expr {$chosen($ref) - 1}] $chosen($ref) [expr {$chosen($ref) + 1}]] {
+        if {$code >= 0 && $code < 8 && $code ni $codes} {
+            lappend codes $code
+        }
     }
 }
 foreach code [lsort -integer $codes] {
+    set steps $steps_neighbour
+    foreach {ref target} $counts {
+        if {$chosen($ref) == $code} {
+            set steps $steps_chosen
+        }
+    }
     set centre [expr {4 * $free($code)}]
     if {[locked $code $centre]} {
-        set low($code) [edge $code $centre [expr {$centre * (1 - $span)}]]
-        set high($code) [edge $code $centre [expr {$centre * (1 + $span)}]]
+        set low($code) [edge $code $centre [expr {$centre * (1 - $span)}] $steps]
+        set high($code) [edge $code $centre [expr {$centre * (1 + $span)}] $steps]
     } else {
         set low($code) $centre
         set high($code) $centre
@@ -195,7 +207,7 @@ set raw_low 0
 set raw_high Inf
 set range Inf
 set vgs Inf
-foreach ref [list [lindex $refs 0] [lindex $refs end]] {
+foreach {ref target} $counts {
     set code $chosen($ref)
     set d $offset($ref)
     set f_low [expr {max($f_low, $low($code) * (1 + $accept) / (1 + $d))}]
@@ -206,13 +218,17 @@ foreach ref [list [lindex $refs 0] [lindex $refs end]] {
     set vgs [expr {min($vgs, $vgs_peak($code))}]
 }
 
-foreach ref $refs {
+foreach {ref target} $counts {
     bench::figure code_[format %.0f [expr {$ref / 1e5}]] $chosen($ref)
 }
 bench::figure f_low_ghz [expr {$f_low / 1e9}]
 bench::figure f_high_ghz [expr {$f_high / 1e9}]
 bench::figure f_low_raw_ghz [expr {$raw_low / 1e9}]
 bench::figure f_high_raw_ghz [expr {$raw_high / 1e9}]
+foreach code [lsort -integer $codes] {
+    bench::figure f_low_code${code}_ghz [expr {$low($code) / 1e9}]
+    bench::figure f_high_code${code}_ghz [expr {$high($code) / 1e9}]
+}
 bench::figure range_pct $range
 bench::figure m3_vgs_peak_v $vgs
 bench::figure m3_vth_v $m3_vth

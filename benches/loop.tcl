@@ -14,11 +14,11 @@ bench::figure kvco_mhz_v [expr {[dict get $preset kvco] / 1e6}]
 # dividers released 12 ns in, once the vco has started and the ilfd has locked
 set release 12e-9
 set period [expr {1.0 / $top::fref}]
-set stop 1.2e-6
 
 # the loop from preset, feedback 1 ns behind the reference
 set first [top::first_feedback $preset $release]
 set refdelay [top::reference_delay $first $release 1e-9]
+set stop [expr {$refdelay + $top::settle}]
 set log [bench::ngspice [top::loop_deck loop $preset $release $refdelay $stop]]
 bench::figure loop_cpu_s [bench::cpu $log]
 set data [measure::read_wrdata [file join [bench::dir] loop.dat]]

@@ -13,4 +13,4 @@ set points [bench::accepted $log]
 bench::figure pilot_points $points %d
 bench::figure pilot_cpu_s $seconds
 bench::figure step_ps [expr {($release + $pilot) / $points * 1e12}]
-bench::figure loop_minutes_estimate [expr {$seconds / ($release + $pilot) * 1.2e-6 / 60}]
+bench::figure loop_minutes_estimate [expr {$seconds / ($release + $pilot) * ($release + 7e-9 + $top::settle) / 60}]

@@ -11,17 +11,6 @@ set width [expr {$period / 2 - 40e-12}]
 set band 8
 set cpu 0.0
 
-proc analysis_time {log} {
-    set total 0.0
-    foreach {line seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log] {
-        set total [expr {$total + $seconds}]
-    }
-    if {$total == 0} {
-        error "spur: no analysis time in the log"
-    }
-    return $total
-}
-
 set bits ""
 for {set bit 0} {$bit < 4} {incr bit} {
     append bits "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) * $vdd}]\n"
@@ -62,7 +51,7 @@ rusage time
 .endc
 "
 set log [bench::ngspice [bench::deck spur_offset $body {}]]
-set cpu [expr {$cpu + [analysis_time $log]}]
+set cpu [expr {$cpu + [bench::cpu $log]}]
 set low [bench::meas $log q_m10]
 set high [bench::meas $log q_10]
 set offset [expr {-10.0 - $low * 20.0 / ($high - $low)}]
@@ -90,7 +79,7 @@ foreach level {0.80 0.90} {
 }
 append control "quit\n.endc\n"
 set log [bench::ngspice [bench::deck spur_kvco "$vco\n$control" {spice/coils.spice}]]
-set cpu [expr {$cpu + [analysis_time $log]}]
+set cpu [expr {$cpu + [bench::cpu $log]}]
 set frequency {}
 foreach level {0.80 0.90} {
     set data [measure::read_wrdata [file join $dir kvco_$level.txt]]
@@ -132,7 +121,7 @@ quit
 .endc
 "
 set log [bench::ngspice [bench::deck spur_ripple $body {spice/coils.spice}]]
-set cpu [expr {$cpu + [analysis_time $log]}]
+set cpu [expr {$cpu + [bench::cpu $log]}]
 set data [measure::read_wrdata [file join $dir ripple.txt]]
 set amplitude [measure::tone_amplitude [dict get $data time] [dict get $data v(vctrl_loop)] $fref]
 bench::figure ripple_uv [expr {$amplitude * 1e6}]

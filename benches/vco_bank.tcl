@@ -76,17 +76,6 @@ wrdata $path $vectors"
 }
 
 # reset clears the analysis time, so every run reports its own
-proc analysis_time {log} {
-    set total 0.0
-    foreach {line seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log] {
-        set total [expr {$total + $seconds}]
-    }
-    if {$total == 0} {
-        error "vco_bank: no analysis time in the log"
-    }
-    return $total
-}
-
 proc mean {values} {
     set total 0.0
     foreach value $values {
@@ -112,7 +101,7 @@ for {set band 0} {$band < 16} {incr band} {
 }
 append control "quit\n.endc\n"
 set log [bench::ngspice [bench::deck vco_bank_bands "$circuit\n$control" {spice/coils.spice}]]
-set cpu [analysis_time $log]
+set cpu [bench::cpu $log]
 
 set bands {}
 set centre {}
@@ -148,7 +137,7 @@ foreach vctrl $sweep {
 }
 append control "quit\n.endc\n"
 set log [bench::ngspice [bench::deck vco_bank_sweep "$circuit\n$control" {spice/coils.spice}]]
-set cpu [expr {$cpu + [analysis_time $log]}]
+set cpu [expr {$cpu + [bench::cpu $log]}]
 
 foreach vctrl $sweep {
     dict set frequency $vctrl [tank_frequency $nearest $vctrl]

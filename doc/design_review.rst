@@ -75,3 +75,43 @@ Findings of the first review
      - medium
      - One transistor run of about 1 us from the 1 ns phase error, and a 20 ns pilot that sets the bench's minutes.
      - Pilot runs recorded in doc/notes/loop-pilot.md; bench loop.
+
+Findings of the second review
+-----------------------------
+
+The second review worked five cases through the plan by reading. Each case below held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - ILFD calibration centred the code on 32 times the actual reference, so at 147.5 MHz the code sat at 4.72 GHz and the upper end of the ILFD row, 4.90 GHz, was 3.8 % away plus the acceptance, count and shift terms.
+     - high
+     - ILFD calibration gets its own target count, set for 1.2 GHz at the reference in use (1041 at 147.5 MHz, 1007 at 152.5 MHz). The ILFD bench calibrates to that target.
+     - Bench ilfd_lock. The target register in the logic is pending with the logic.
+   * - R2-2
+     - The VCO band is chosen once. Chosen at -40 C with the nearest band half a step off, the loop at 125 C needed vctrl beyond the window, where the pump leaves compliance.
+     - high
+     - The drift is measured with the codes of one temperature held at the other, both ways, with the neighbour band as the worst offset.
+     - Bench vco_drift (vctrl_low_v, vctrl_high_v against the window, rows vco_drift_low and vco_drift_high).
+   * - R2-3
+     - Calibration waits forever if the ILFD does not oscillate at one code, because the counter and its handshake run on cnt_clk from that ILFD.
+     - high
+     - Each count times out in the clk domain, the code scores as a failure, the handshake is reset and calibration goes on.
+     - Not built: logic cases with cnt_clk stopped at one code and at every code are pending with the logic.
+   * - R2-4
+     - The 8-cycle wake wait leaves out the settling of the gated mirrors, pump V-to-I, AC-coupled biases and the ILFD's lock, so the model's relock can pass while the circuit misses it.
+     - high
+     - A transistor wake bench measures the delay from settled standby to valid biases, VCO amplitude and ILFD lock at each corner. The model's relock run uses it and the sequencer's wait must exceed it.
+     - Not built: the wake bench and the model's relock run are pending.
+   * - R2-5
+     - The ILFD row could pass on a lucky code offset with about half the range that the budget needs.
+     - high
+     - Bench ilfd_lock shifts the measured edges to the worst free-running offset that calibration accepts (1.2 %) in each direction and prints the worse edges against the rows.
+     - Bench ilfd_lock (f_low_ghz, f_high_ghz, and the unshifted f_low_raw_ghz, f_high_raw_ghz).

@@ -29,7 +29,7 @@ x1 tp tn ct sub coil_ct l=2n k=0.6 f=4.8g cs=50f
 
 * ilfd tank, differential inductance at 1.2 GHz
 .subckt coil_ilfd tp tn ct sub
-x1 tp tn ct sub coil_ct l=20n k=0.6 f=1.2g cs=200f
+x1 tp tn ct sub coil_ct l=60n k=0.6 f=1.2g cs=200f
 .ends coil_ilfd
 
 * ilfd second-harmonic load LB, common source to vss at 2.4 GHz

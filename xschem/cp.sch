@@ -671,9 +671,9 @@ C {devices/lab_pin.sym} 620 1030 0 1 {name=l166 lab=vdum}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l167 lab=up}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l168 lab=pcas}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=MA1
-L=0.5
-W=20
-nf=10
+L=1
+W=80
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -681,15 +681,15 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt in weak inversion for the low end of the window} 1040 1040 0 0 0.2 0.2 {}
+T {wide lvt pair, weak inversion down to 0.45 V} 1040 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 970 0 1 {name=l169 lab=oa_d}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l170 lab=oa_tail}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l171 lab=vctrl}
 C {devices/lab_pin.sym} 1020 1000 0 1 {name=l172 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1000 0 0 {name=MA2
-L=0.5
-W=20
-nf=10
+L=1
+W=80
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -701,31 +701,31 @@ C {devices/lab_pin.sym} 1420 970 0 1 {name=l173 lab=vdum}
 C {devices/lab_pin.sym} 1420 1030 0 1 {name=l174 lab=oa_tail}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l175 lab=vdum}
 C {devices/lab_pin.sym} 1420 1000 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=MA3
-L=0.5
-W=4
-nf=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=MA3
+L=1
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {ota load} 1840 1040 0 0 0.2 0.2 {}
+T {lvt load keeps the pair saturated at 1.25 V} 1840 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 970 0 1 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l178 lab=oa_d}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l179 lab=oa_d}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MA4
-L=0.5
-W=4
-nf=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=MA4
+L=1
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 970 0 1 {name=l181 lab=vdd}

@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l27 lab=cs}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M3
 L=0.15
-W=4
-nf=2
+W=8
+nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -140,15 +140,15 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {injection, about 15 fF on g} 500 240 0 0 0.2 0.2 {}
+T {injection, 8 um for range, about 30 fF on g} 500 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 480 170 0 1 {name=l29 lab=a}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l30 lab=g}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l31 lab=tp}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M4
 L=0.15
-W=4
-nf=2
+W=8
+nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -156,25 +156,25 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {injection, about 15 fF on g} 760 240 0 0 0.2 0.2 {}
+T {injection, 8 um for range, about 30 fF on g} 760 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l33 lab=a}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l34 lab=g}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C2 model=cap_mim_m3_1 W=24.2 L=24.2 MF=1 spiceprefix=X}
-T {fixed tank C, 1.17 pF, code 3.5 at 1.2 GHz} 1020 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C2 model=cap_mim_m3_1 W=9.1 L=9.1 MF=1 spiceprefix=X}
+T {fixed tank C, 171 fF, code 3.5 near 1.2 GHz with the 60 nH coil} 1020 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l37 lab=tp}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C4 model=cap_mim_m3_1 W=24.2 L=24.2 MF=1 spiceprefix=X}
-T {fixed tank C, 1.17 pF, code 3.5 at 1.2 GHz} 1280 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C4 model=cap_mim_m3_1 W=9.1 L=9.1 MF=1 spiceprefix=X}
+T {fixed tank C, 171 fF, code 3.5 near 1.2 GHz with the 60 nH coil} 1280 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1240 170 0 1 {name=l39 lab=tn}
 C {devices/lab_pin.sym} 1240 230 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C6 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
-T {bank lsb 67 fF, 1.9 % step} 1540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C6 model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+T {bank lsb 25 fF, about 1.9 % step} 1540 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l41 lab=tp}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l42 lab=x0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C7 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
-T {bank lsb 67 fF, 1.9 % step} 240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C7 model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+T {bank lsb 25 fF, about 1.9 % step} 240 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l43 lab=tn}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l44 lab=y0}
 C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=M10
@@ -225,11 +225,11 @@ C {devices/lab_pin.sym} 1000 370 0 1 {name=l53 lab=y0}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l54 lab=c0}
 C {devices/lab_pin.sym} 1000 430 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1000 400 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 400 0 0 {name=C8 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 400 0 0 {name=C8 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 T {bank bit 1, 2 lsb} 1280 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1240 370 0 1 {name=l57 lab=tp}
 C {devices/lab_pin.sym} 1240 430 0 1 {name=l58 lab=x1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C9 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C9 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 T {bank bit 1, 2 lsb} 1540 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 370 0 1 {name=l59 lab=tn}
 C {devices/lab_pin.sym} 1500 430 0 1 {name=l60 lab=y1}
@@ -281,11 +281,11 @@ C {devices/lab_pin.sym} 740 570 0 1 {name=l69 lab=y1}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l70 lab=c1}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 600 0 0 {name=C10 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 600 0 0 {name=C10 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
 T {bank bit 2, 4 lsb} 1020 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l73 lab=tp}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l74 lab=x2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 600 0 0 {name=C11 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 600 0 0 {name=C11 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
 T {bank bit 2, 4 lsb} 1280 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1240 570 0 1 {name=l75 lab=tn}
 C {devices/lab_pin.sym} 1240 630 0 1 {name=l76 lab=y2}

@@ -8,6 +8,10 @@ namespace eval top {
     variable fvco 4.8e9
     variable bands 16
     variable codes 8
+    # one step for every deck with the vco running, so the preset and the loop see the same oscillator
+    variable step 4e-12
+    # settling time after the pump is enabled, from the model's response to the 1 ns step
+    variable settle 0.8e-6
 }
 
 # bits of a code as a list, least significant first
@@ -56,7 +60,7 @@ proc top::vco_frequency {tag band vctrl} {
     append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
     append body "cdiv_p div_p 0 30f\ncdiv_n div_n 0 30f\ncinj inj 0 40f\n"
     append body ".ic v(vco_p)=0.9 v(vco_n)=0.7\n"
-    append body ".tran 2p 4n 0 2p\n"
+    append body ".options method=trap\n.tran $::top::step 4n 0 $::top::step\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
     append body "wrdata [file join [bench::dir] $tag.dat] v(vco_p) v(vco_n)\nquit\n.endc\n"
     bench::ngspice [bench::deck $tag $body {spice/coils.spice}]
@@ -180,7 +184,7 @@ proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_
     append body ".ic v(vctrl)=[dict get $preset vctrl] v(xtop.xpll.vco_p)=0.9 v(xtop.xpll.vco_n)=0.7\n"
     append body ".ic v(xtop.xpll.ilfd_p)=1.0 v(xtop.xpll.ilfd_n)=0.4\n"
     append body ".options method=trap\n"
-    append body ".tran 4p $stop 0 4p\n"
+    append body ".tran $::top::step $stop 0 $::top::step\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
     append body "wrdata [file join [bench::dir] $tag.dat] $vectors\n"
     append body "rusage all\nquit\n.endc\n"

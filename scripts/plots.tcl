@@ -1,0 +1,84 @@
+# datasheet plots from the bench folders of one signoff run: tclsh scripts/plots.tcl RUNDIR
+# writes doc/plots/vco_tuning.png and doc/plots/loop_lock.png with gnuplot
+lappend auto_path [file join [file dirname [info script]] lib]
+package require shelq::measure
+
+set rundir [lindex $argv 0]
+if {$rundir eq "" || ![file isdirectory $rundir]} {
+    puts stderr "usage: tclsh scripts/plots.tcl RUNDIR (the spec folder of a signoff run)"
+    exit 2
+}
+set root [file normalize [file join [file dirname [info script]] ..]]
+set outdir [file join $root doc plots]
+file mkdir $outdir
+set scratch [file join $root build plots]
+file mkdir $scratch
+
+proc tank_frequency {path} {
+    set data [measure::read_wrdata $path]
+    set edges [measure::crossings [dict get $data time] [dict get $data vdiff] 0 rise]
+    return [measure::frequency $edges]
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script 2>@1} result]} {
+        error "plots: gnuplot failed: $result"
+    }
+}
+
+# vco tuning curves at tt, every band at both window ends and the swept band
+set bank [file join $rundir vco_bank tt]
+set lines [open [file join $scratch tuning.dat] w]
+foreach path [lsort [glob -directory $bank band*_*.txt]] {
+    regexp {band(\d+)_(\d+)\.txt$} [file tail $path] -> band volts
+    puts $lines "[scan $band %d] [expr {$volts / 100.0}] [expr {[tank_frequency $path] / 1e9}]"
+}
+close $lines
+gnuplot "
+set terminal pngcairo size 640,420 font ',10'
+set output '[file join $outdir vco_tuning.png]'
+set title 'VCO bank at tt, schematic (bench vco_bank)'
+set xlabel 'vctrl (V)'
+set ylabel 'frequency (GHz)'
+set grid
+set key off
+set xrange \[0.4:1.3\]
+plot for \[band=0:15\] '[file join $scratch tuning.dat]' using (\$1 == band ? \$2 : NaN):3 with linespoints pt 7 ps 0.5, 4.72 with lines dt 2 lc rgb 'black', 4.88 with lines dt 2 lc rgb 'black'
+"
+
+# lock transient at tt: phase error by reference cycle and vctrl
+set loop [file join $rundir loop tt]
+set data [measure::read_wrdata [file join $loop loop.dat]]
+set times [dict get $data time]
+set half [expr {[lindex [lsort -real [dict get $data v(ref_clk)]] end] / 2}]
+set ref [measure::crossings $times [dict get $data v(ref_clk)] $half rise]
+set fb [measure::crossings $times [dict get $data v(fb_clk)] $half rise]
+set errors [measure::phase_errors $ref $fb]
+set out [open [file join $scratch phase.dat] w]
+set cycle 0
+foreach error $errors {
+    puts $out "[incr cycle] [expr {$error * 1e12}]"
+}
+close $out
+set out [open [file join $scratch vctrl.dat] w]
+foreach t $times v [dict get $data v(vctrl)] {
+    if {[incr count] % 50 == 0} {
+        puts $out "[expr {$t * 1e6}] $v"
+    }
+}
+close $out
+gnuplot "
+set terminal pngcairo size 640,480 font ',10'
+set output '[file join $outdir loop_lock.png]'
+set multiplot layout 2,1 title 'Transistor loop at tt from preset with 1 ns phase error, schematic (bench loop)'
+set grid
+set key off
+set xlabel 'reference cycle after the pump is enabled'
+set ylabel 'phase error (ps)'
+plot '[file join $scratch phase.dat]' using 1:2 with linespoints pt 7 ps 0.4
+set xlabel 'time (us)'
+set ylabel 'vctrl (V)'
+plot '[file join $scratch vctrl.dat]' using 1:2 with lines
+unset multiplot
+"
+puts "plots: [file join $outdir vco_tuning.png] [file join $outdir loop_lock.png]"

@@ -41,3 +41,5 @@ After the shift to the worst accepted calibration error, f_low is 4.874 GHz (row
 ## Run
 
 The exploratory transients were plain ngspice runs at tt (sky130A tt, 25 C, 1.8 V, coil_q 11) with the stand-in injection buffer. The table comes from `signoff sim signoff/shelq.toml ilfd_lock --corner tt` on the schematic, with the real vco_buf_inj giving about 1.2 V peak to peak on inj.
+
+The second cut, with a 60 nH tank, is recorded in the note on the ILFD locking range set by the tank inductance.

@@ -1,4 +1,4 @@
-# VCO drift bench ignored its temperature
+# Temperature set before reset is lost
 
 ## Seen
 

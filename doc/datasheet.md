@@ -1,0 +1,31 @@
+# Shelq datasheet
+
+Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A that supplies quadrature 2.4 GHz CMOS clocks to four SerDes lanes. The reference is 147.5 to 152.5 MHz and the loop divides by 32: a single-stage LC divide-by-4 injection-locked divider (ILFD) followed by three TSPC divide-by-2 stages. A CML divide-by-2 makes the four phases, and four CML-to-CMOS converters drive 200 fF each.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply, 1.71 to 1.89 V |
+| ref_clk | in | reference, CMOS, 147.5 to 152.5 MHz |
+| rst | in | reset of the reference /2, active high (the inverse of the logic's rst_n) |
+| clk_i_p, clk_q_p, clk_i_n, clk_q_n | out | 2.4 GHz phases 0, 90, 180 and 270 deg, 200 fF each |
+| b0 to b3 (vco_band) | in | VCO band code, a set bit adds bank capacitance |
+| c0 to c2 (ilfd_code) | in | ILFD tune code, a set bit adds bank capacitance |
+| icp0, icp1 (icp_code) | in | pump current code: 00 0.75, 01 1.0, 10 1.25, 11 1.5 times 260 uA |
+| standby | in | gates the VCO, ILFD, pump and output path and opens the filter TG (with tg_en low) |
+| tg_en | in | closes the TG in series with R and C1 |
+| preset_en | in | connects vctrl to the preset (0.85 V) |
+| cp_en | in | enables the detector and pump |
+| div_rst | in | holds the feedback /8 and the count /2 in reset |
+| vco_en | in | enables the VCO and vco_buf_div |
+| inj_bias_en | in | biases vco_buf_inj, also during ILFD calibration with the VCO off |
+| clk | out | reference /2 for the logic |
+| fb_clk | out | ILFD /8, the detector's feedback input |
+| cnt_clk | out | ILFD /16, counted during calibration and band search |
+| phase_ok | out | high when neither UP nor DN is still high 1 ns after its edge |
+| vctrl | inout | control voltage, for test and model access |
+
+## Operation
+
+Cold start runs with the pump off, the preset on and the TG closed, so both filter capacitors charge to the preset. The ILFD is calibrated with the VCO off and vco_buf_inj biased, then the band search runs with the VCO at the preset, and lock follows with the preset off, the dividers released on a reference edge and the pump on. In standby the pump is off, the TG is open so that C1 keeps the loop's integral state, the oscillators and the output path are gated, the feedback dividers are held in reset, and the bias runs only its core. The start-up and standby logic (shelq_ctrl) is not built yet.
