@@ -44,7 +44,7 @@ set meas ""
 foreach leaf $leaves {
     append meas "meas tran i_$leaf avg i(v.xpll.vamp_$leaf) from=20n to=[expr {20e-9 + 3 / $top::fref}]\n"
 }
-append body ".control\nrun\n$meas"
+append body ".control\nrun\nrusage\n$meas"
 append body "meas tran i_total avg i(vsup) from=20n to=[expr {20e-9 + 3 / $top::fref}]\nquit\n.endc\n"
 set log [bench::ngspice [bench::deck standby $body {spice/coils.spice}]]
 
@@ -53,3 +53,4 @@ foreach leaf $leaves {
     bench::figure ${leaf}_ua [expr {[bench::meas $log i_$leaf] * 1e6}]
 }
 bench::figure power_mw [expr {-[bench::meas $log i_total] * $vdd * 1e3}]
+bench::figure cpu_s [bench::cpu $log]

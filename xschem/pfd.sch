@@ -41,6 +41,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {cut off during reset} 640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=xu1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=rst}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=xu}
@@ -56,7 +57,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {reset wins over the series pair} 1040 40 0 0 0.2 0.2 {}
+T {clears xu within the reset pulse} 1040 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 lab=xu}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=rst}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
@@ -72,7 +73,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {restores yu on reset} 1440 40 0 0 0.2 0.2 {}
+T {sets the reset end of up} 1440 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 lab=xu}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l15 lab=yu}
@@ -104,6 +105,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {enabled while armed} 2240 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l21 lab=yu1}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l22 lab=xu}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=l23 lab=vss}
@@ -135,6 +137,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {light load on the dynamic node} 3040 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l29 lab=u_a}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l30 lab=yu}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l31 lab=vss}
@@ -166,6 +169,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {pass gate, matches one inverter} 640 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l37 lab=yu}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l39 lab=u_t}
@@ -197,6 +201,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {drives 95 fF of switch gate} 1440 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l45 lab=up}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l46 lab=u_t}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l47 lab=vss}
@@ -228,6 +233,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {drives 95 fF of switch gate} 2240 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l53 lab=upb}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l54 lab=u_a}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l55 lab=vss}
@@ -259,6 +265,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {cut off during reset} 3040 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 170 0 1 {name=l61 lab=xd1}
 C {devices/lab_pin.sym} 2980 200 0 0 {name=l62 lab=rst}
 C {devices/lab_pin.sym} 3020 230 0 1 {name=l63 lab=xd}
@@ -274,7 +281,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {reset wins over the series pair} 240 440 0 0 0.2 0.2 {}
+T {clears xd within the reset pulse} 240 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l65 lab=xd}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l66 lab=rst}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l67 lab=vss}
@@ -290,7 +297,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {restores yd on reset} 640 440 0 0 0.2 0.2 {}
+T {sets the reset end of dn} 640 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l70 lab=xd}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l71 lab=yd}
@@ -322,6 +329,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {enabled while armed} 1440 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l77 lab=yd1}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l78 lab=xd}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l79 lab=vss}
@@ -353,6 +361,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {light load on the dynamic node} 2240 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=l85 lab=d_a}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l86 lab=yd}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l87 lab=vss}
@@ -384,6 +393,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {pass gate, matches one inverter} 3040 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 370 0 1 {name=l93 lab=yd}
 C {devices/lab_pin.sym} 2980 400 0 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 3020 430 0 1 {name=l95 lab=d_t}
@@ -415,6 +425,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {drives 25 fF of switch gate} 640 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l101 lab=dn}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l102 lab=d_t}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l103 lab=vss}
@@ -446,6 +457,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {drives 25 fF of switch gate} 1440 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l109 lab=dnb}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l110 lab=d_a}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l111 lab=vss}
@@ -477,6 +489,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {ends the reset} 2240 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 570 0 1 {name=l117 lab=rst1}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l118 lab=yu}
 C {devices/lab_pin.sym} 2220 630 0 1 {name=l119 lab=vss}
@@ -492,6 +505,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {ends the reset} 2640 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 570 0 1 {name=l121 lab=rst1}
 C {devices/lab_pin.sym} 2580 600 0 0 {name=l122 lab=yd}
 C {devices/lab_pin.sym} 2620 630 0 1 {name=l123 lab=vss}
@@ -507,6 +521,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {holds reset while en is low} 3040 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 570 0 1 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2980 600 0 0 {name=l126 lab=en}
 C {devices/lab_pin.sym} 3020 630 0 1 {name=l127 lab=rst}
@@ -538,6 +553,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {sized for 200 ps of overlap} 640 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l133 lab=rst2}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l134 lab=yd}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l135 lab=rst}
@@ -569,6 +585,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {charges the delay rc} 1440 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l142 lab=yd}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l143 lab=err}
@@ -584,6 +601,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {discharges the delay rc} 1840 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l145 lab=err}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l146 lab=yu}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l147 lab=err1}
@@ -599,6 +617,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {discharges the delay rc} 2240 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 770 0 1 {name=l149 lab=err1}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l150 lab=yd}
 C {devices/lab_pin.sym} 2220 830 0 1 {name=l151 lab=vss}
@@ -608,11 +627,12 @@ L=7.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {rc of 1.4 ns, about 1 ns to the flop threshold} 2640 840 0 0 0.2 0.2 {}
+T {rc of about 0.7 ns, flags 0.75 ns of error at tt} 2640 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 770 0 1 {name=l153 lab=err}
 C {devices/lab_pin.sym} 2600 830 0 1 {name=l154 lab=errd}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l155 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=CDL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {110 fF with the flop input} 3040 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 770 0 1 {name=l156 lab=errd}
 C {devices/lab_pin.sym} 3000 830 0 1 {name=l157 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MPS1
@@ -642,6 +662,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {weak pull-up sets a low threshold} 640 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l162 lab=sa1}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l163 lab=rst}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l164 lab=sa}
@@ -657,6 +678,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {flop input is the delay threshold} 1040 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 970 0 1 {name=l166 lab=sa}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l167 lab=errd}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l168 lab=vss}
@@ -672,6 +694,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
+T {precharge, minimum size} 1440 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 970 0 1 {name=l170 lab=vdd}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l171 lab=rst}
 C {devices/lab_pin.sym} 1420 1030 0 1 {name=l172 lab=sb}
@@ -719,6 +742,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {evaluates within the reset pulse} 2640 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 970 0 1 {name=l182 lab=sb1}
 C {devices/lab_pin.sym} 2580 1000 0 0 {name=l183 lab=sa}
 C {devices/lab_pin.sym} 2620 1030 0 1 {name=l184 lab=sb2}
@@ -734,6 +758,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {opens while en is low} 3040 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 970 0 1 {name=l186 lab=sb2}
 C {devices/lab_pin.sym} 2980 1000 0 0 {name=l187 lab=en}
 C {devices/lab_pin.sym} 3020 1030 0 1 {name=l188 lab=vss}
@@ -765,6 +790,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {drives the logic input} 640 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l194 lab=phase_ok}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l195 lab=rst}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l196 lab=sb3}
@@ -780,6 +806,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
+T {drives the logic input} 1040 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l198 lab=sb3}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l199 lab=sb}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l200 lab=vss}

@@ -8,10 +8,12 @@ namespace eval top {
     variable fvco 4.8e9
     variable bands 16
     variable codes 8
-    # one step for every deck with the vco running, so the preset and the loop see the same oscillator
-    variable step 4e-12
-    # settling time after the pump is enabled, from the model's response to the 1 ns step
-    variable settle 0.8e-6
+    # One step for every deck with the vco running, so the preset and the loop see the same
+    # oscillator. 8 ps is 26 steps a vco cycle, half the usual 50, because the whole loop must
+    # finish within 30 minutes; the vco bank itself is measured at 4 ps by bench vco_bank.
+    variable step 8e-12
+    # settling time after the first reference edge, from the model's response to the 1 ns step
+    variable settle 0.75e-6
 }
 
 # bits of a code as a list, least significant first
@@ -166,19 +168,16 @@ proc top::choose_code {target} {
     return [list $best $tried]
 }
 
-# the whole transistor deck from preset codes and vctrl; the dividers are released at release,
-# and the pump half a nanosecond before the reference edge at refdelay
+# the whole transistor deck from preset codes and vctrl; the pump is on from the start, with no
+# edge to answer until the first reference edge, and the dividers are released at release
 proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_clk) v(vctrl) i(vsup)}}} {
     lassign [top::bits [dict get $preset band] 4] b0 b1 b2 b3
     lassign [top::bits [dict get $preset code] 3] c0 c1 c2
     set body [top::sources $refdelay]
-    append body [top::controls [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 \
+    append body [top::controls [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 cp_en 1 \
         inj_bias_en 1 rst 0 b0 $b0 b1 $b1 b2 $b2 b3 $b3 c0 $c0 c1 $c1 c2 $c2 icp0 1 icp1 0]]
     append body "vdivrst c_div_rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)\n"
     append body "rdivrst c_div_rst div_rst 1k\n"
-    set enable [expr {max($release, $refdelay - 0.5e-9)}]
-    append body "vcpen c_cp_en 0 pwl(0 0 $enable 0 [expr {$enable + 50e-12}] {vdd})\n"
-    append body "rcpen c_cp_en cp_en 1k\n"
     append body "xtop vdd 0 ref_clk rst clk_i_p clk_q_p clk_i_n clk_q_n b0 b1 b2 b3 c0 c1 c2 icp0 icp1\n"
     append body "+ standby tg_en preset_en cp_en div_rst vco_en inj_bias_en clk fb_clk cnt_clk phase_ok vctrl shelq_top\n"
     append body ".ic v(vctrl)=[dict get $preset vctrl] v(xtop.xpll.vco_p)=0.9 v(xtop.xpll.vco_n)=0.7\n"
@@ -212,12 +211,15 @@ proc top::first_feedback {preset release} {
     return [lindex $edges 0]
 }
 
-# reference delay that puts a reference edge lag seconds ahead of the feedback edge one
-# period after the first; the pump is enabled just before it, so the first edge goes unanswered
+# reference delay that puts the first reference edge lag seconds ahead of the first feedback
+# edge; a reference edge before the release is answered by that first feedback edge
 proc top::reference_delay {first release lag} {
-    set period [expr {1.0 / $::top::fref}]
     # the pulse crosses mid-supply half an edge after its delay
-    return [expr {$first + $period - $lag - 25e-12}]
+    set delay [expr {$first - $lag - 25e-12}]
+    if {$delay <= 0} {
+        error "top: the first feedback edge comes too early for a reference edge $lag s ahead of it"
+    }
+    return $delay
 }
 
 # rising edges of a written vector at mid-supply
@@ -251,7 +253,7 @@ proc top::filter_fit {band vctrl} {
     lassign [top::bits $band 4] b0 b1 b2 b3
     set body "vsup vdd 0 {vdd}\n"
     append body [top::controls [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 1 tg_en 1 preset_en 0 \
-        icp0 1 icp1 0 up 0 upb 1 dn 0 dnb 0 b0 $b0 b1 $b1 b2 $b2 b3 $b3]]
+        icp0 1 icp1 0 up 0 upb 1 dn 0 dnb 1 b0 $b0 b1 $b1 b2 $b2 b3 $b3]]
     append body "xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
     append body "xcp vdd 0 cp_en icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"
     append body "xlpf vdd 0 tg_en preset_en vpreset vctrl lpf\n"

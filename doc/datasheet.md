@@ -29,3 +29,13 @@ Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A that supplies quadrature
 ## Operation
 
 Cold start runs with the pump off, the preset on and the TG closed, so both filter capacitors charge to the preset. The ILFD is calibrated with the VCO off and vco_buf_inj biased, then the band search runs with the VCO at the preset, and lock follows with the preset off, the dividers released on a reference edge and the pump on. In standby the pump is off, the TG is open so that C1 keeps the loop's integral state, the oscillators and the output path are gated, the feedback dividers are held in reset, and the bias runs only its core. The start-up and standby logic (shelq_ctrl) is not built yet.
+
+### Rules for the start-up and standby logic
+
+The logic is not built yet. It must follow these rules, which came out of the design review.
+
+- ILFD calibration counts cnt_clk against its own target count, set for 1.2 GHz at the reference in use (1041 at 147.5 MHz, 1007 at 152.5 MHz), not against the band search's window. The band search keeps the window as its target.
+- Each count of the calibration and the band search times out in the clk domain. A code whose count does not finish (the ILFD does not oscillate, so cnt_clk is stopped) scores as a failure, the handshake is reset and the sequence goes on. cal_fail is set only when no code is usable.
+- The band search must end on the band nearest the target. A neighbour band chosen at one end of the temperature range cannot be held at the other end (bench vco_drift).
+- The wait between wake and enabling the pump must exceed the wake time of the bias, the pump's reference and replica amplifier, and the ILFD's lock, measured by the wake bench at each corner. The pump must be enabled before the first reference edge that it has to answer, because its first pulses after enabling carry charge of the wrong sign (doc/notes/loop-pump-enable.md).
+- phase_ok changes 0.1 to 0.3 ns after the later of the two edges and its threshold moves from 0.52 ns (ff) to 1.02 ns (ss), so one uncertain sample at a change must be accepted. It is held low while cp_en is low and until the first cycle after cp_en rises has been sampled.
