@@ -31,13 +31,13 @@ set bank [file join $rundir vco_bank tt]
 set lines [open [file join $scratch tuning.dat] w]
 foreach path [lsort [glob -directory $bank band*_*.txt]] {
     regexp {band(\d+)_(\d+)\.txt$} [file tail $path] -> band volts
-    puts $lines "[scan $band %d] [expr {$volts / 100.0}] [expr {[tank_frequency $path] / 1e9}]"
+    puts $lines "[scan $band %d] [expr {[scan $volts %d] / 100.0}] [expr {[tank_frequency $path] / 1e9}]"
 }
 close $lines
 gnuplot "
 set terminal pngcairo size 640,420 font ',10'
 set output '[file join $outdir vco_tuning.png]'
-set title 'VCO bank at tt, schematic (bench vco_bank)'
+set title 'VCO bank at tt, schematic (bench vco_bank)' noenhanced
 set xlabel 'vctrl (V)'
 set ylabel 'frequency (GHz)'
 set grid
@@ -70,7 +70,7 @@ close $out
 gnuplot "
 set terminal pngcairo size 640,480 font ',10'
 set output '[file join $outdir loop_lock.png]'
-set multiplot layout 2,1 title 'Transistor loop at tt from preset with 1 ns phase error, schematic (bench loop)'
+set multiplot layout 2,1 title 'Transistor loop at tt from preset with 1 ns phase error, schematic (bench loop)' noenhanced
 set grid
 set key off
 set xlabel 'reference cycle after the pump is enabled'

@@ -26,6 +26,38 @@ Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A that supplies quadrature
 | phase_ok | out | high when neither UP nor DN is still high 1 ns after its edge |
 | vctrl | inout | control voltage, for test and model access |
 
+## Results
+
+Every figure below is a schematic figure (xschem netlists with junction areas and estimated wire loads, no layout extracted), from one whole `signoff run signoff/shelq.toml` on a clean clone at tt, ss and ff; the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. The verdict of that run is not a sign-off: the rows marked missed or not built stand in signoff/pending.
+
+| Row | Limit | Figure | Bench, source | Status |
+|---|---|---|---|---|
+| lock_typical | at most 20 ps pp | 15.8 ps at tt | loop, schematic (23 min of ngspice) | met |
+| lock_corners | at most 20 ps pp | 15.8, 19.8, 10.5 ps at tt, ss, ff | loop, schematic | met |
+| active_power | at most 36 mW | 29.5 mW at tt | loop, schematic | met (stretch 24 mW missed) |
+| standby_power | at most 0.2 mW | 0.043 to 0.045 mW | standby, schematic | met |
+| vco_band_low, vco_band_high | 4.72 GHz, 4.88 GHz | 4.14 to 4.66, 4.93 to 5.44 GHz | vco_bank, schematic | met |
+| vco_band_overlap | at least 30 % | 37.4 % worst (tt) | vco_bank, schematic | met |
+| ilfd_lock_low | at most 4.70 GHz | 4.687 GHz worst (ss) | ilfd_lock, schematic, edges shifted to the worst accepted code offset | met |
+| ilfd_lock_high | at least 4.90 GHz | 4.847 GHz worst (tt, ss) | ilfd_lock, schematic | missed |
+| static_phase_error | at most 100 ps | 12.7 ps worst (ss) | pfd_cp, schematic | met |
+| ref_spur | at most -42 dBc at ss | -63.6 dBc | spur, schematic with the measured Kvco | met |
+| quad_mismatch | at most 4 deg, 20 samples | 3.84 deg worst | quad, schematic | met |
+| quad_corners | at most 4 deg | 0.36 deg worst (ss) | quad, schematic | met |
+| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 3.66 to 3.94 MHz | model, fitted at each corner | high end missed at ff |
+| phase_margin | at least 45 deg | 54.4 deg worst (ff) | model, fitted at each corner | met |
+| lock_cycles_count | 0 | 0, 1, 0 at tt, ss, ff | cycles, schematic | missed at ss |
+| lock_cycles_sign | 1 | 1 at every corner | cycles, schematic | met |
+| model_agreement | at most 20 % | 20.8, 8.2, 43.8 % at tt, ss, ff | loop, schematic against model | missed at tt and ff |
+| jitter, relock | 1.5 ps, 2 us | none | model | not built |
+| logic rows | | none | logic | not built |
+| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.30 V, beyond 1.6 V | vco_drift, schematic | missed |
+| lpf_tg_resistance (own row) | at most 850 Ohm | 564 Ohm worst (ss) | lpf, schematic | met |
+| pfd_dead_zone (own row) | 1 | 0 at ss | pfd_cp, schematic | missed at ss |
+
+The loop runs the whole transistor deck from preset codes and vctrl with the feedback 1 ns behind the reference, at 8 ps steps, for 0.75 us; the settling is shown in doc/plots/loop_lock.png and the VCO bank in doc/plots/vco_tuning.png (both made by `make plots` from a run's bench folders with scripts/plots.tcl). Random jitter and phase noise are not estimated yet; when they are, they will be estimates from simulated sensitivities and device noise.
+
+
 ## Operation
 
 Cold start runs with the pump off, the preset on and the TG closed, so both filter capacitors charge to the preset. The ILFD is calibrated with the VCO off and vco_buf_inj biased, then the band search runs with the VCO at the preset, and lock follows with the preset off, the dividers released on a reference edge and the pump on. In standby the pump is off, the TG is open so that C1 keeps the loop's integral state, the oscillators and the output path are gated, the feedback dividers are held in reset, and the bias runs only its core. The start-up and standby logic (shelq_ctrl) is not built yet.
