@@ -12,7 +12,7 @@ set vectors {v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xpll.vco_p) v(xtop.xpll.vco_n)
 
 # vco cycles in each feedback cycle
 set first [top::first_feedback $preset $release]
-set delay [top::reference_delay $first $release 0]
+set delay [top::reference_delay $first 0]
 bench::ngspice [top::loop_deck cycles_lock $preset $release $delay $stop $vectors]
 set data [measure::read_wrdata [file join [bench::dir] cycles_lock.dat]]
 set diff [lmap p [dict get $data v(xtop.xpll.vco_p)] n [dict get $data v(xtop.xpll.vco_n)] {expr {$p - $n}}]
@@ -33,7 +33,7 @@ bench::figure feedback_cycles [expr {[llength $fb] - 1}] %d
 # a lagging and a leading feedback must each move vctrl the way that cancels them
 set sign_ok 1
 foreach {tag lag} {lag 0.3e-9 lead -0.3e-9} {
-    set delay [top::reference_delay $first $release $lag]
+    set delay [top::reference_delay $first $lag]
     bench::ngspice [top::loop_deck cycles_$tag $preset $release $delay $stop {v(ref_clk) v(fb_clk) v(vctrl)}]
     set data [measure::read_wrdata [file join [bench::dir] cycles_$tag.dat]]
     set errors [measure::phase_errors [top::edges $data v(ref_clk)] [top::edges $data v(fb_clk)]]

@@ -17,7 +17,7 @@ set period [expr {1.0 / $top::fref}]
 
 # the loop from preset, feedback 1 ns behind the reference
 set first [top::first_feedback $preset $release]
-set refdelay [top::reference_delay $first $release 1e-9]
+set refdelay [top::reference_delay $first 1e-9]
 set stop [expr {$refdelay + $top::settle}]
 set log [bench::ngspice [top::loop_deck loop $preset $release $refdelay $stop]]
 bench::figure loop_cpu_s [bench::cpu $log]

@@ -213,7 +213,7 @@ proc top::first_feedback {preset release} {
 
 # reference delay that puts the first reference edge lag seconds ahead of the first feedback
 # edge; a reference edge before the release is answered by that first feedback edge
-proc top::reference_delay {first release lag} {
+proc top::reference_delay {first lag} {
     # the pulse crosses mid-supply half an edge after its delay
     set delay [expr {$first - $lag - 25e-12}]
     if {$delay <= 0} {

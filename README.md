@@ -20,7 +20,7 @@ Every figure below is a schematic figure (xschem netlists with junction areas an
 
 | Row | Limit | Figure | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 15.8 ps at tt | loop, schematic (23 min of ngspice) | met |
+| lock_typical | at most 20 ps pp | 15.8 ps at tt | loop, schematic (15 to 23 min of ngspice) | met |
 | lock_corners | at most 20 ps pp | 15.8, 19.8, 10.5 ps at tt, ss, ff | loop, schematic | met |
 | active_power | at most 36 mW | 29.5 mW at tt | loop, schematic | met (stretch 24 mW missed) |
 | standby_power | at most 0.2 mW | 0.043 to 0.045 mW | standby, schematic | met |
@@ -44,6 +44,8 @@ Every figure below is a schematic figure (xschem netlists with junction areas an
 | pfd_dead_zone (own row) | 1 | 0 at ss | pfd_cp, schematic | missed at ss |
 
 The loop runs the whole transistor deck from preset codes and vctrl with the feedback 1 ns behind the reference, at 8 ps steps, for 0.75 us; the settling is shown in doc/plots/loop_lock.png and the VCO bank in doc/plots/vco_tuning.png (both made by `make plots` from a run's bench folders with scripts/plots.tcl). Random jitter and phase noise are not estimated yet; when they are, they will be estimates from simulated sensitivities and device noise.
+
+Two benches have no row and so do not run in CI; they were run by hand with `signoff sim signoff/shelq.toml BENCH --corner C`. Bench cp gives Icp R of 4.43, 4.24 and 4.61 V at tt, ss and ff, which is 2.46, 2.48 and 2.44 times vdd, so Icp R follows vdd alone within 2 % while Icp spans 208 to 324 uA. Bench loop_pilot (20 ns of the loop deck) was run at tt only, on the first cut of 534 transistors, and predicted 83 minutes for the planned run; doc/notes/loop-pilot.md records that pilot and what cut the run to 15 to 23 minutes of ngspice at each corner (889 to 1390 s at tt, 844 to 1325 s at ss, 867 to 1349 s at ff over two whole runs on a clean clone, with eight jobs on eight cores).
 
 ## Commands
 

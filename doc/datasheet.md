@@ -32,7 +32,7 @@ Every figure below is a schematic figure (xschem netlists with junction areas an
 
 | Row | Limit | Figure | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 15.8 ps at tt | loop, schematic (23 min of ngspice) | met |
+| lock_typical | at most 20 ps pp | 15.8 ps at tt | loop, schematic (15 to 23 min of ngspice) | met |
 | lock_corners | at most 20 ps pp | 15.8, 19.8, 10.5 ps at tt, ss, ff | loop, schematic | met |
 | active_power | at most 36 mW | 29.5 mW at tt | loop, schematic | met (stretch 24 mW missed) |
 | standby_power | at most 0.2 mW | 0.043 to 0.045 mW | standby, schematic | met |
