@@ -181,19 +181,41 @@ test top-settle-time-2 {a record still moving at its end fails} -body {
     top::settle_time {0 1 2 3 4 5} {0 1 2 3 4 5} 1 0.1
 } -returnCodes error -match glob -result {*not settled*}
 
-test top-lock-time-1 {lock from the end of the first of the ilfd cycles that each hold four vco cycles} -body {
-    set vco [top_test::ticks 0 120]
-    set ilfd {0.2 4.5 8.9 13.4 17.5 21.5 25.5 29.5 33.5 37.5 41.5}
-    top::lock_time $vco $ilfd
-} -match near -result 21.5
+test top-lock-time-1 {lock from the first edge of the settled ilfd phase} -body {
+    set ilfd {0.2 4.5 8.9 13.4}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend ilfd [expr {17.7 + 4 * $k}]
+    }
+    top::lock_time [top_test::ticks 0 200] $ilfd
+} -match near -result 17.7
 
 test top-lock-time-2 {an ilfd at a third of the vco never locks} -body {
     set ilfd {}
-    for {set k 0} {$k < 30} {incr k} {
+    for {set k 0} {$k < 60} {incr k} {
         lappend ilfd [expr {0.5 + 3 * $k}]
     }
-    top::lock_time [top_test::ticks 0 100] $ilfd
+    top::lock_time [top_test::ticks 0 200] $ilfd
 } -returnCodes error -match glob -result {*not locked*}
+
+test top-lock-time-3 {edges scattered by 0.05 of a vco cycle about a fixed phase are locked} -body {
+    set ilfd {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend ilfd [expr {0.3 + 4 * $k + ($k % 2 ? 0.05 : -0.05)}]
+    }
+    top::lock_time [top_test::ticks 0 200] $ilfd
+} -match near -result 0.25
+
+test top-lock-time-4 {a slow slip of 0.01 vco cycle an ilfd cycle is not locked} -body {
+    set ilfd {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend ilfd [expr {0.3 + 4.01 * $k}]
+    }
+    top::lock_time [top_test::ticks 0 200] $ilfd
+} -returnCodes error -match glob -result {*not locked*}
+
+test top-lock-time-5 {a record too short to judge fails} -body {
+    top::lock_time [top_test::ticks 0 200] {0.5 4.5 8.5 12.5}
+} -returnCodes error -match glob -result {*needed*}
 
 test top-bins-1 {bin means of a ramp} -body {
     lmap {end mean} [top::bin_means {0 0.5 1 1.5 2 2.5 3} {0 0.5 1 1.5 2 2.5 3} 1] {format %.2f $mean}

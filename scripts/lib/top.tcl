@@ -674,44 +674,50 @@ proc top::cycle_peaks {times positive negative} {
     return $peaks
 }
 
-# first ilfd edge from which every ilfd cycle holds exactly four vco cycles and the ilfd edge
-# moves against the vco edges by less than tolerance of a vco period a cycle
-proc top::lock_time {vco ilfd {tolerance 0.02}} {
+# First ilfd edge from which the ilfd phase, counted in vco cycles less four a cycle, stays within
+# tolerance of its mean over the last span edges. Judging the accumulated phase catches a slow slip
+# and ignores the scatter of single edges interpolated between time steps. The phase may drift by
+# at most half the tolerance over the last two spans.
+proc top::lock_time {vco ilfd {tolerance 0.1} {span 16}} {
     set vco [measure::increasing $vco "vco edges"]
     set ilfd [measure::increasing $ilfd "ilfd edges"]
-    set offsets {}
+    set edges {}
+    set phases {}
     set index 0
+    set count 0
     foreach edge $ilfd {
         while {$index < [llength $vco] - 1 && [lindex $vco $index+1] <= $edge} {
             incr index
         }
         if {[lindex $vco $index] > $edge || $index >= [llength $vco] - 1} {
-            lappend offsets {}
             continue
         }
         set t0 [lindex $vco $index]
         set t1 [lindex $vco $index+1]
-        lappend offsets [list $index [expr {($edge - $t0) / ($t1 - $t0)}]]
+        lappend edges $edge
+        lappend phases [expr {$index + ($edge - $t0) / ($t1 - $t0) - 4 * $count}]
+        incr count
+    }
+    if {[llength $phases] < 2 * $span} {
+        error "measure: [llength $phases] ilfd edges within the vco record, [expr {2 * $span}] needed"
+    }
+    set final [top::mean [lrange $phases end-[expr {$span - 1}] end]]
+    set drift [expr {2 * $span * [top::slope [lrange $phases end-[expr {2 * $span - 1}] end]]}]
+    if {abs($drift) > $tolerance / 2} {
+        error "measure: the ilfd is not locked to a quarter of the vco at the end of the record\
+            (phase drifts [format %.3f $drift] vco cycles over the last [expr {2 * $span}] edges)"
     }
     set since {}
-    foreach edge [lrange $ilfd 1 end] previous [lrange $offsets 0 end-1] current [lrange $offsets 1 end] {
-        set good 0
-        if {$previous ne "" && $current ne ""} {
-            lassign $previous i0 p0
-            lassign $current i1 p1
-            set cycles [expr {$i1 - $i0 + $p1 - $p0}]
-            set good [expr {abs($cycles - 4) < $tolerance}]
+    for {set k [expr {[llength $phases] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $phases $k] - $final) > $tolerance} {
+            break
         }
-        if {!$good} {
-            set since {}
-        } elseif {$since eq ""} {
-            set since $edge
-        }
+        set since $k
     }
-    if {$since eq "" || $since == [lindex $ilfd end]} {
+    if {$since eq "" || [llength $phases] - $since < $span} {
         error "measure: the ilfd is not locked to a quarter of the vco at the end of the record"
     }
-    return $since
+    return [lindex $edges $since]
 }
 
 # From a settled standby, the bias, oscillators and their buffers are woken at once. The wake
