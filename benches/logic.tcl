@@ -69,23 +69,18 @@ proc expectation {case} {
     }
     dict set result code $code
 
-    # an ILFD outside its range is pulled and beats at the difference, and runs free
-    # beyond the model's reach of eight locking ranges
+    # the band search runs at the preset voltage, not at the bank's fit point, and an ILFD
+    # outside its range is pulled toward its free frequency
     set free [lindex $ilfd_code_hz $code]
     set band_counts {}
-    foreach freq $vco_band_hz {
-        set input [expr {$freq * $vco_scale / 4.0}]
-        set offset [expr {$input - $free}]
-        if {abs($offset) <= $ilfd_lock_hz} {
-            set output $input
-        } elseif {abs($offset) > 8 * $ilfd_lock_hz} {
-            set output $free
-        } else {
-            set slip [expr {sqrt($offset * $offset - $ilfd_lock_hz * $ilfd_lock_hz)}]
-            set output [expr {$input - ($offset > 0 ? $slip : -$slip)}]
-        }
+    set offsets {}
+    foreach freq $vco_band_hz kvco $kvco_hz_v kvco2 $kvco2_hz_v2 {
+        set input [expr {[logic::vco_frequency [expr {$freq * $vco_scale}] $kvco $kvco2 $vpreset_v] / 4.0}]
+        lappend offsets [expr {$input - $free}]
+        set output [logic::ilfd_output $input $free $ilfd_lock_hz]
         lappend band_counts [expr {round([logic::expected_count $window [expr {$output / 16.0}] $fref])}]
     }
+    dict set result ilfd_offsets $offsets
     dict set result band_counts $band_counts
     if {[catch {logic::choose_band $band_counts $band_target $window} band]} {
         return [dict set result outcome band_fail]
@@ -119,7 +114,9 @@ proc deck {case dir} {
     append text "* shelq_ctrl in its host\n"
     set outputs {ref_d rst_n b3 b2 b1 b0 c2 c1 c0 i1 i0 standby tg_en preset_en cp_en div_rst vco_en inj_bias_en disturb done}
     append text "ahost \[clk_d cnt_d phase_ok cap_ok vctrl_ok\] \[$outputs\] host\n"
-    append text ".model host d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $dir host.vvp]\"\]\n"
+    # every output of the host leaves 1 ns after its event, which stands for the logic's clk to
+    # output delay at ss (flop, clock and output buffers) and sets the phase error at release
+    append text ".model host d_cosim simulation=\"ivlng\" delay=1n sim_args=\[\"[file join $dir host.vvp]\"\]\n"
     set analog {}
     foreach output $outputs {
         lappend analog ${output}_a
@@ -272,6 +269,14 @@ proc judge {case expected records} {
     set lost [expr {($status >> 4) & 1}]
     set outcome [dict get $expected outcome]
 
+    # cold starts must lock
+    if {$want ne "" && $outcome ne $want} {
+        lappend misses "the rule on the model gives $outcome, this case needs $want"
+        if {$outcome eq "band_fail"} {
+            lappend misses "band counts at the preset [dict get $expected band_counts], target $band_target"
+        }
+    }
+
     # calibration counts against the model and the rule
     # a relock repeats the calibration, so the last eight counts are judged
     set counts [logic::counts $records ilfd $released]
@@ -325,24 +330,28 @@ proc judge {case expected records} {
         lappend misses "ILFD code $code, the rule on the counted values gives $from_counts"
     }
     set model_counts [dict get $expected ilfd_counts]
-    set want [dict get $expected code]
-    if {$code != $want} {
+    set model_code [dict get $expected code]
+    if {$code != $model_code} {
         set got_error [expr {[lindex $model_counts $code] eq "" ? 1e9 : abs([lindex $model_counts $code] - $ilfd_target)}]
-        if {$got_error - abs([lindex $model_counts $want] - $ilfd_target) > 2} {
-            lappend misses "ILFD code $code, the rule on the model gives $want"
+        if {$got_error - abs([lindex $model_counts $model_code] - $ilfd_target) > 2} {
+            lappend misses "ILFD code $code, the rule on the model gives $model_code"
         } else {
             set expected [expectation [dict replace $case ilfd_override $code]]
         }
     }
     set model_counts [dict get $expected band_counts]
-    set want [dict get $expected band]
-    if {$band != $want && abs([lindex $model_counts $band] - $band_target)
-            - abs([lindex $model_counts $want] - $band_target) > 2} {
-        lappend misses "band $band, the rule on the model gives $want"
+    set model_band [dict get $expected band]
+    if {$band != $model_band && abs([lindex $model_counts $band] - $band_target)
+            - abs([lindex $model_counts $model_band] - $band_target) > 2} {
+        lappend misses "band $band, the rule on the model gives $model_band"
     }
-    set want [expr {([pump_table] >> (2 * $band)) & 3}]
-    if {$icp != $want} {
-        lappend misses "pump code $icp, the table gives $want at band $band"
+    if {!$locked} {
+        lappend misses [format "band %d puts the ILFD input %.1f MHz from its free frequency at the preset, half range %.1f MHz" \
+            $band [expr {[lindex [dict get $expected ilfd_offsets] $band] / 1e6}] [expr {$ilfd_lock_hz / 1e6}]]
+    }
+    set table_code [expr {([pump_table] >> (2 * $band)) & 3}]
+    if {$icp != $table_code} {
+        lappend misses "pump code $icp, the table gives $table_code at band $band"
     }
     set measured [lrange [logic::counts $records band $released] end-15 end]
     if {[llength $measured] == 16 && ![catch {logic::choose_band $measured $band_target $window} from_counts]} {
@@ -464,7 +473,7 @@ proc case {name corner fref window args} {
     set case [dict merge $fit [dict create name $name fref $fref window $window \
         ilfd_target [expr {round($window * [dict get $fit ilfd_target_hz] / 16 / ($fref / 2))}] band_target $window \
         ilfd_override -1 dead 0 vco_scale 1.0 scenario 0 standby_us 0 limit_us 600 tstop_us 800 \
-        wall_limit_s 1200]]
+        wall_limit_s 1200 want ""]]
     return [dict merge $case $args]
 }
 
@@ -477,12 +486,12 @@ set wide_codes [lmap freq $tt_codes {expr {$freq * 1.05}}]
 set near_codes [lreplace $tt_codes 6 6 1.190e9]
 
 set cases [list \
-    [case cold_tt_147 tt 147.5e6 1024] \
-    [case cold_tt_152 tt 152.5e6 1024] \
-    [case cold_ss_147 ss 147.5e6 512] \
-    [case cold_ss_152 ss 152.5e6 512] \
-    [case cold_ff_147 ff 147.5e6 512] \
-    [case cold_ff_152 ff 152.5e6 512] \
+    [case cold_tt_147 tt 147.5e6 1024 want lock] \
+    [case cold_tt_152 tt 152.5e6 1024 want lock] \
+    [case cold_ss_147 ss 147.5e6 512 want lock] \
+    [case cold_ss_152 ss 152.5e6 512 want lock] \
+    [case cold_ff_147 ff 147.5e6 512 want lock] \
+    [case cold_ff_152 ff 152.5e6 512 want lock] \
     [case no_ilfd_code tt 150e6 512 ilfd_code_hz $wide_codes] \
     [case ilfd_best_1p5 tt 150e6 1024 ilfd_code_hz $ff_codes] \
     [case count_stopped_one tt 150e6 512 ilfd_code_hz $near_codes dead 32] \

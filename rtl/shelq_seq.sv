@@ -425,54 +425,52 @@ module shelq_seq #(
         end
     end
 
+    // control words
+    typedef struct packed {
+        logic standby;
+        logic tg_en;
+        logic preset_en;
+        logic cp_en;
+        logic div_rst;
+        logic vco_en;
+        logic inj_bias_en;
+    } controls_t;
+
+    localparam controls_t CONTROLS_OFF       = 7'b1_0_0_0_1_0_0;
+    localparam controls_t CONTROLS_PRESET    = 7'b0_1_1_0_1_0_1;
+    localparam controls_t CONTROLS_CALIBRATE = 7'b0_1_1_0_0_0_1;
+    localparam controls_t CONTROLS_SEARCH    = 7'b0_1_1_0_0_1_1;
+    localparam controls_t CONTROLS_HOLD      = 7'b0_1_0_0_1_1_1;
+    localparam controls_t CONTROLS_WAKE      = 7'b0_0_0_0_1_1_1;
+    localparam controls_t CONTROLS_LOOP      = 7'b0_1_0_1_0_1_1;
+
+    controls_t controls_next;
+
+    // the dividers are held for a cycle and released with the pump on, on a clk edge
+    always_comb begin
+        case (state)
+            PRESET:                     controls_next = CONTROLS_PRESET;
+            CALIBRATE:                  controls_next = CONTROLS_CALIBRATE;
+            VCO_START, BAND:            controls_next = CONTROLS_SEARCH;
+            LOCK_ENTRY, SLEEP, WAKE_TG: controls_next = CONTROLS_HOLD;
+            WAKE:                       controls_next = CONTROLS_WAKE;
+            LOCKING, LOCKED:            controls_next = CONTROLS_LOOP;
+            default:                    controls_next = CONTROLS_OFF;
+        endcase
+    end
+
     // registered controls
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             vco_band <= '0;
             ilfd_code <= '0;
             icp_code <= '0;
-            standby <= 1'b1;
-            tg_en <= 1'b0;
-            preset_en <= 1'b0;
-            cp_en <= 1'b0;
-            div_rst <= 1'b1;
-            vco_en <= 1'b0;
-            inj_bias_en <= 1'b0;
+            {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= CONTROLS_OFF;
         end else begin
             vco_band <= (state == BAND) ? item : band_in_use;
             ilfd_code <= (state == CALIBRATE) ? item[2:0] : ilfd_in_use;
             icp_code <= icp_override ? icp_written : PUMP_TABLE[2 * band_in_use +: 2];
-            case (state)
-                PRESET: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0110101;
-                end
-                CALIBRATE: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0110001;
-                end
-                VCO_START, BAND: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0110011;
-                end
-
-                // the dividers are held for a cycle and released with the pump on, on a clk edge
-                LOCK_ENTRY: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0100111;
-                end
-                LOCKING, LOCKED: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0101011;
-                end
-                SLEEP: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0100111;
-                end
-                WAKE: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0000111;
-                end
-                WAKE_TG: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b0100111;
-                end
-                default: begin
-                    {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= 7'b1000100;
-                end
-            endcase
+            {standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en} <= controls_next;
         end
     end
 

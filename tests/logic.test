@@ -97,8 +97,51 @@ test logic-band-8 {the target on a band's count} -body {
     logic::choose_band {1040 1032 1024 1016} 1024 1024
 } -result 2
 
+test logic-band-10 {a run that ends one count above the target fails} -body {
+    # cold start at ss and 147.5 MHz with 512-cycle windows, band 4 pulled at the preset
+    logic::choose_band {532 526 521 515 513 519 521 521 521 522 522 522 522 522 522 522} 512 512
+} -returnCodes error -result {logic: no locked run of bands brackets the target}
+
+test logic-band-11 {a tie keeps the lower band, one count either way decides} -body {
+    list [logic::choose_band {515 509 504 499 497 501} 512 512] \
+        [logic::choose_band {516 509 504 499 497 501} 512 512] \
+        [logic::choose_band {515 508 504 499 497 501} 512 512]
+} -result {0 1 0}
+
 test logic-band-9 {a garbled count fails} -body {
     logic::choose_band {1040 10x2 1024} 1024 1024
+} -returnCodes error -match glob -result {*not a number*}
+
+# VCO and ILFD seen by the band search
+
+test logic-vco-1 {a band at its own fit point} -body {
+    format %.0f [logic::vco_frequency 4.8e9 190e6 -100e6 0.85]
+} -result 4800000000
+
+test logic-vco-2 {below and above the fit point, with the curvature} -body {
+    list [format %.0f [logic::vco_frequency 4.8e9 190e6 -100e6 0.75]] \
+        [format %.0f [logic::vco_frequency 4.8e9 190e6 -100e6 0.95]]
+} -result {4780000000 4818000000}
+
+test logic-vco-3 {a garbled control voltage fails} -body {
+    logic::vco_frequency 4.8e9 190e6 0 0.8x
+} -returnCodes error -match glob -result {*not a number*}
+
+test logic-ilfd-1 {inside the locking range the ILFD follows} -body {
+    list [format %.0f [logic::ilfd_output 1.226e9 1.2e9 27e6]] [format %.0f [logic::ilfd_output 1.174e9 1.2e9 27e6]]
+} -result {1226000000 1174000000}
+
+test logic-ilfd-2 {pulled toward free by the beat, on either side} -body {
+    # offsets of 45 MHz over a 27 MHz half range beat at 36 MHz
+    list [format %.0f [logic::ilfd_output 1.245e9 1.2e9 27e6]] [format %.0f [logic::ilfd_output 1.155e9 1.2e9 27e6]]
+} -result {1209000000 1191000000}
+
+test logic-ilfd-3 {free beyond the reach} -body {
+    format %.0f [logic::ilfd_output 1.5e9 1.2e9 27e6]
+} -result 1200000000
+
+test logic-ilfd-4 {a missing locking range fails} -body {
+    logic::ilfd_output 1.2e9 1.2e9 {}
 } -returnCodes error -match glob -result {*not a number*}
 
 # event log

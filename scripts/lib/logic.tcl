@@ -93,6 +93,35 @@ proc logic::choose_band {counts target window} {
     error "logic: no locked run of bands brackets the target"
 }
 
+# VCO frequency of a band at a control voltage, from its fit at v0
+proc logic::vco_frequency {band_hz kvco kvco2 vctrl {v0 0.85}} {
+    foreach {value what} [list $band_hz "band frequency" $kvco Kvco $kvco2 "Kvco slope" $vctrl vctrl $v0 v0] {
+        logic::number $value $what
+    }
+    set dv [expr {$vctrl - $v0}]
+    return [expr {$band_hz + $kvco * $dv + $kvco2 * $dv * $dv}]
+}
+
+# mean ILFD output for an input already divided by the ratio: locked within lock_hz of free,
+# pulled by Adler's beat outside, and free beyond reach locking ranges as in the model
+proc logic::ilfd_output {input free lock_hz {reach 8}} {
+    foreach {value what} [list $input input $free "free frequency" $lock_hz "locking range" $reach reach] {
+        logic::number $value $what
+    }
+    if {$lock_hz <= 0} {
+        error "logic: the locking range must be positive"
+    }
+    set offset [expr {$input - $free}]
+    if {abs($offset) <= $lock_hz} {
+        return $input
+    }
+    if {abs($offset) > $reach * $lock_hz} {
+        return $free
+    }
+    set beat [expr {sqrt($offset * $offset - $lock_hz * $lock_hz)}]
+    return [expr {$offset > 0 ? $input - $beat : $input + $beat}]
+}
+
 # the host's event log: one record a line, a known kind and the fields that kind needs
 proc logic::read_log {path} {
     if {![file exists $path]} {

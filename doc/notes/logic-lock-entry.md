@@ -10,7 +10,7 @@ The model's /8 gave its first rising edge two ILFD cycles after div_rst was rele
 
 ## Fix
 
-The model's divider output is high in reset and gives its first rising edge seven ILFD cycles after release, so the first feedback edge comes about 0.8 ns ahead of the next reference edge, as a divider released on a reference edge should. The pump stops each current within 0.15 V of its rail. The case then locked 0.89 us after the pump was enabled. The transistor dividers must give the same alignment. A first feedback edge half a reference period from the next reference edge would repeat this failure on silicon, so the edge after release belongs on the TSPC's checks.
+The model's divider output is high in reset and gives its first rising edge seven ILFD cycles after release. Seven cycles fall about 0.8 ns short of one reference period, and the divider delay and the logic's output delay (about 0.76 ns and 1 ns) then put the first feedback edge about 1 ns after the next reference edge. The pump stops each current within 0.15 V of its rail. The case then locked 0.89 us after the pump was enabled. The transistor dividers must give the same alignment. A first feedback edge half a reference period from the next reference edge would repeat this failure on silicon, so the edge after release belongs on the TSPC's checks.
 
 ## Run
 
