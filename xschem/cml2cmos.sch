@@ -13,7 +13,7 @@ C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 lab=in_p}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l2 lab=gin}
-T {100 fF, about 3x the inverter input} 40 -260 0 0 0.2 0.2 {}
+T {100 fF, about twice the inverter input} 40 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RA
 L=40
 model=res_high_po_0p35
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 420 -600 0 1 {name=l9 lab=vdd}
 T {one header cuts the trip-point current of all three self-biased inverters} 440 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MA1
 L=0.15
-W=10
-nf=2
+W=20
+nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -57,10 +57,10 @@ C {devices/lab_pin.sym} 420 -300 0 1 {name=l13 lab=vdd}
 T {area sets the delay mismatch} 440 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MA2
 L=0.15
-W=4
-nf=1
-ad="'W*0.29'" pd="'2*(W+0.29)'"
-as="'W*0.29'" ps="'2*(W+0.29)'"
+W=8
+nf=2
+ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
+as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -83,8 +83,8 @@ C {devices/lab_pin.sym} 1000 -270 0 1 {name=l21 lab=gdum}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MD1
 L=0.15
-W=10
-nf=2
+W=20
+nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -99,10 +99,10 @@ C {devices/lab_pin.sym} 1220 -300 0 1 {name=l26 lab=vdd}
 T {dummy, same load on in_n as on in_p} 1240 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MD2
 L=0.15
-W=4
-nf=1
-ad="'W*0.29'" pd="'2*(W+0.29)'"
-as="'W*0.29'" ps="'2*(W+0.29)'"
+W=8
+nf=2
+ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
+as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -126,10 +126,10 @@ C {devices/lab_pin.sym} 1800 -270 0 1 {name=l34 lab=g2}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M2P
 L=0.15
-W=4
-nf=1
-ad="'W*0.29'" pd="'2*(W+0.29)'"
-as="'W*0.29'" ps="'2*(W+0.29)'"
+W=8
+nf=2
+ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
+as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 2020 -300 0 1 {name=l39 lab=vdd}
 T {small, so the input inverter sees a light load} 2040 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M2N
 L=0.15
-W=1.6
+W=3.2
 nf=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
 as="'W*0.29'" ps="'2*(W+0.29)'"
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 2320 0 0 1 {name=l47 lab=vss}
 T {holds b low in standby, which parks out low} 2340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=M3P
 L=0.15
-W=9
-nf=2
+W=18
+nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -186,10 +186,10 @@ C {devices/lab_pin.sym} 2620 -330 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 2580 -300 0 0 {name=l49 lab=b}
 C {devices/lab_pin.sym} 2620 -270 0 1 {name=l50 lab=c}
 C {devices/lab_pin.sym} 2620 -300 0 1 {name=l51 lab=vdd}
-T {taper of about 3} 2640 -260 0 0 0.2 0.2 {}
+T {wider than the taper needs, for matching} 2640 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M3N
 L=0.15
-W=3.6
+W=7.2
 nf=2
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"

@@ -6,12 +6,12 @@ Bench quad at tt with 20 fixed-seed samples gave 4.563 deg in sample 13, against
 
 ## Cause
 
-The quad chain (vco_buf_div, cml_div2, cml2cmos, bias) did not change, but the bias leaf gained the replica that sets the ILFD's injection gate bias. Mismatch values are drawn per device in netlist order, so the new devices moved every later draw, and each sample now holds another realisation of the CML divider's mismatch. With a worst sample of 3.84 deg of 4, the divider had too little margin for the spread of 20 samples.
+The quad chain (vco_buf_div, cml_div2, cml2cmos, bias) did not change, but the bias leaf gained the replica that sets the ILFD's injection gate bias. Mismatch values are drawn per device in netlist order, so the new devices moved every later draw, and each sample now holds another realisation of the chain's mismatch. With a worst sample of 3.84 deg of 4, the chain had too little margin for the spread of 20 samples.
 
 ## Fix
 
-Not made yet. The CML latches' input pairs and loads need more area (matching improves with the square root of area) so that the worst of 20 samples stays clear of 4 deg whatever the draw order.
+A sensitivity run showed that the four cml2cmos converters, not the CML latches, gave most of the error. Their first three stages were doubled in width (input inverter and dummy 20 um and 8 um, second stage 8 um and 3.2 um, third stage 18 um and 7.2 um). The 20 samples then gave at most 3.61 deg (sample 13) at tt, and the converters drew 7.115 mA in place of 5.98 mA. The attempts are listed in the note on the quad_mismatch attempts.
 
 ## Run
 
-Whole `.ci/run` on a clean clone, bench quad, 20 samples at tt.
+Whole `.ci/run` on a clean clone, bench quad, 20 samples at tt, for the failure. `signoff sim signoff/shelq.toml quad --corner tt` (schematic) for the fix.
