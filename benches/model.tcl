@@ -119,20 +119,24 @@ set ilfd_period [expr {4 * $period / 32}]
 # The logic holds the TG open for its wake count and one more clk cycle, and its registered
 # outputs add a cycle, so the TG closes wake_cycles + 2 clk cycles after wake and the dividers are
 # released on the next clk edge. The wait is counted after the analog wake delay to stay on the
-# safe side. The first compared reference edge is one period after the release. The ILFD phase
-# at release is free, so the first feedback edge comes anywhere in one ILFD period after the
-# edge count of the divider deck, and both ends of that span are run.
+# safe side. clk is the reference /2, which rises on a reference falling edge, so the first
+# compared reference edge comes half a period after that edge. The ILFD phase at release is free,
+# so the first feedback edge comes anywhere in one ILFD period after the edge count of the
+# divider deck, and both ends of that span are run.
 set cycles [fit::wake_cycles]
 set release [expr {[dict get $values wake_s] + ($cycles + 3) * 2 * $period}]
-set count [dict get $corner divider first_count]
+set divider [dict get $corner divider]
+set count [dict get $divider first_count]
+set lead [expr {0.5 * $period - [dict get $divider release_s]}]
 bench::figure wake_cycles $cycles %d
 bench::figure release_us [expr {$release * 1e6}]
+bench::figure release_delay_ps [expr {[dict get $divider release_s] * 1e12}]
 bench::figure first_feedback_count $count %d
 dict set params tstop 2.5e-6
 set times {}
 foreach {tag phase} {early 0.0 late 0.999} {
-    set initial [expr {($phase + $count - 1) * $ilfd_period + [dict get $params div_delay] - $period}]
-    set result [model::relock $params [file join [bench::dir] relock_$tag] $initial 50e-12]
+    set initial [expr {($phase + $count - 1) * $ilfd_period + [dict get $params div_delay] - $lead}]
+    set result [model::relock $params [file join [bench::dir] relock_$tag] $initial 50e-12 $lead]
     bench::figure relock_${tag}_initial_ps [expr {$initial * 1e12}]
     bench::figure relock_${tag}_cpu_s [dict get $result cpu_s]
     bench::figure relock_${tag}_vctrl_end_v [dict get $result vctrl_end]

@@ -142,6 +142,23 @@ test model-divider-7 {an output edge before every clock edge fails} -body {
     fit::first_count {15.3e-9 16.133e-9} 14e-9 650e-12
 } -returnCodes error -match glob -result {*before any clock edge*}
 
+test model-release-1 {the release is timed from the latest reference falling edge} -body {
+    set delay [fit::release_delay {1.0e-9 7.667e-9 14.333e-9} 14.81e-9 150e6]
+    format %.0f [expr {$delay * 1e12}]
+} -result 477
+
+test model-release-2 {a release with no falling edge before it fails} -body {
+    fit::release_delay {15e-9 21.667e-9} 14.81e-9 150e6
+} -returnCodes error -match glob -result {*no reference falling edge*}
+
+test model-release-3 {a release past the next rising edge fails} -body {
+    fit::release_delay {10e-9} 14e-9 150e6
+} -returnCodes error -match glob -result {*past the next rising edge*}
+
+test model-release-4 {a garbled edge fails} -body {
+    fit::release_delay {10e-9 x} 14e-9 150e6
+} -returnCodes error -match glob -result {*not a finite number*}
+
 # pump fit
 
 test model-pump-1 {linear pump: slope gain and zero net charge at the static offset} -body {

@@ -17,8 +17,9 @@ namespace eval fit {
     variable curve_points {0.45 0.65 0.85 1.05 1.25}
     # start-up, settling after a vctrl step, and timed span of the band sweep
     variable sweep {3e-9 0.5e-9 2e-9}
-    # the ILFD runs freely for 15 ns before the divider deck releases div_rst
-    variable release 15e-9
+    # The divider deck's first reference falling edge comes at 14.3 ns, so the ILFD has run
+    # freely for about 15 ns when the logic's flop releases div_rst on the clk edge that follows.
+    variable refdelay 11e-9
     variable keys {corner vdd vco_band_hz kvco_hz_v kvco2_hz_v2 ilfd_code_hz ilfd_target_hz
         ilfd_lock_hz icp_code_a r_ohm c1_f c2_f vpreset_v pfd_reset_s pfd_delay_s div_delay_s
         wake_s droop_v}
@@ -301,14 +302,22 @@ proc fit::edge_delay {clock output} {
 # TSPC /8 from the ilfd_buf output to fb_clk, with the ILFD free-running at its code and
 # fb_clk loaded by the detector and the buffered count /2. Besides the delay, the count of ILFD
 # edges from the release of div_rst to the first fb_clk edge is returned, which places the first
-# feedback edge after a release.
+# feedback edge after a release, and the delay of that release from the reference falling edge.
+# div_rst comes from a kit flop clocked through one clock buffer by the reference /2, as the
+# logic drives it. The /2 rises on the reference falling edge, so the release comes about half a
+# period ahead of the next compared reference edge.
 proc fit::divider_delay {code} {
-    variable release
+    variable refdelay
     lassign [top::bits $code 3] c0 c1 c2
-    set body [top::sources 1e-6]
-    append body [top::controls [dict create standby 0 vco_en 0 inj_bias_en 1 cp_en 1 \
+    set body [top::sources $refdelay]
+    append body ".include [fit::cell_library]\n"
+    append body [top::controls [dict create standby 0 vco_en 0 inj_bias_en 1 cp_en 1 rst 0 \
         c0 $c0 c1 $c1 c2 $c2]]
-    append body "vdivrst div_rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)\n"
+    append body "vset set_b 0 pwl(0 0 12n 0 12.05n {vdd})\nvzero zero 0 0\n"
+    append body "xclock clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__clkbuf_2\n"
+    append body "xflop clk_logic zero set_b 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfstp_1\n"
+    append body "cwire div_rst 0 10f\n"
+    append body "xbref vdd 0 ref_clk ref_buf clk_buf\nxdivr vdd 0 rst ref_buf clk tspc_div2\n"
     append body "xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
     append body "vtank vtank 0 0.8\nrtp vtank vco_p 1k\nrtn vtank vco_n 1k\n"
     append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
@@ -322,15 +331,53 @@ proc fit::divider_delay {code} {
     append body "xpfd vdd 0 cp_en ref_clk fb_clk up upb dn dnb phase_ok pfd\n"
     append body "cok phase_ok 0 5f\ncup up 0 20f\ncupb upb 0 20f\ncdn dn 0 20f\ncdnb dnb 0 20f\n"
     append body ".ic v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
-    append body ".options method=trap\n.tran 5p [expr {$release + 25e-9}] 0 5p\n"
+    append body ".options method=trap\n.tran 5p 40n 0 5p\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
-    append body "wrdata [file join [bench::dir] divider.dat] v(ilfd_clk) v(fb_clk)\nquit\n.endc\n"
+    append body "wrdata [file join [bench::dir] divider.dat] v(ref_clk) v(div_rst) v(ilfd_clk) v(fb_clk)\nquit\n.endc\n"
     bench::ngspice [bench::deck divider $body {spice/coils.spice}]
     set data [measure::read_wrdata [file join [bench::dir] divider.dat]]
+    set half [expr {[bench::env vdd] / 2}]
+    set release [lindex [measure::crossings [dict get $data time] [dict get $data v(div_rst)] $half fall] 0]
+    if {$release eq ""} {
+        error "fit: the logic's flop never released div_rst in the divider deck"
+    }
+    set falls [measure::crossings [dict get $data time] [dict get $data v(ref_clk)] $half fall]
     set clock [lmap t [top::edges $data v(ilfd_clk)] {if {$t < $release} continue; set t}]
     set output [lmap t [top::edges $data v(fb_clk)] {if {$t < $release} continue; set t}]
     set delay [fit::edge_delay $clock $output]
-    return [dict create delay_s $delay first_count [fit::first_count $clock [lindex $output 0] $delay]]
+    return [dict create delay_s $delay first_count [fit::first_count $clock [lindex $output 0] $delay] \
+        release_s [fit::release_delay $falls $release $::top::fref]]
+}
+
+proc fit::cell_library {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "fit: PDK_ROOT is not set, so the standard cells cannot be found"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file readable $path]} {
+        error "fit: no standard cell netlist at $path"
+    }
+    return $path
+}
+
+# delay of a release from the latest reference falling edge before it
+proc fit::release_delay {falls release fref} {
+    set falls [measure::numbers $falls "reference falling edges"]
+    set release [measure::number $release release]
+    set cause {}
+    foreach edge $falls {
+        if {$edge < $release} {
+            set cause $edge
+        }
+    }
+    if {$cause eq ""} {
+        error "fit: no reference falling edge before the release"
+    }
+    set delay [expr {$release - $cause}]
+    if {$delay >= 0.5 / $fref} {
+        error "fit: the release comes [format %.3g $delay] s after a reference falling edge, past the next rising edge"
+    }
+    return $delay
 }
 
 # clock edges up to the one that caused the first output edge, counted from the first

@@ -241,13 +241,12 @@ proc model::settle_time {reference errors tolerance {hold 30}} {
     return [lindex $reference $first]
 }
 
-# Relock from standby. The deck starts at the divider release with C1 and vctrl drooped, the
-# first compared reference edge one period after release and the feedback initial_error behind
-# it. relock_s is measured from the release edge, and is empty when the run ends unsettled.
-proc model::relock {params dir initial_error tolerance} {
+# Relock from standby. The deck starts with C1 and vctrl drooped, the first compared reference
+# edge lead seconds after the divider release and the feedback initial_error behind it. relock_s
+# is measured from the release, and is empty when the run ends unsettled.
+proc model::relock {params dir initial_error tolerance lead} {
     set params [dict merge [model::defaults] $params [dict create step $initial_error]]
-    set period [expr {1.0 / [dict get $params fref]}]
-    set release [expr {[model::first_reference $params] - $period}]
+    set release [expr {[model::first_reference $params] - $lead}]
     set result [model::run_loop $params $dir]
     dict set result relock_s {}
     if {![catch {model::settle_time [dict get $result reference] [dict get $result errors] $tolerance} settled]} {

@@ -8,5 +8,7 @@ The closed-loop bandwidth of the fitted model must lie between 2.1 and 3.9 MHz a
 | 2 | code 1, slope gain 361 uA | 117, 102 MHz/V | 5.67, 4.90 MHz | bench model at tt, scratch run with the first-cut pump, VCO and ILFD |
 | 3 | code 0 for every band, slope gain 195 uA | 167, 181 MHz/V | 4.32, 4.68 MHz | bench model at tt, scratch run with the current leaves (figures in the model results) |
 | 3, ss | code 0 for every band, slope gain 155 uA | 168, 155 MHz/V | 4.11, 3.78 MHz | bench model at ss, run by hand with the current leaves |
+| 4 | code 0 for every band, slope gain 195 uA, bands 9 and 5 | 167, 181 MHz/V | 4.32, 4.68 MHz | whole bench run, `signoff sim signoff/shelq.toml model --corner tt` (stopped later in the relock step) |
+| 4, ss | code 0 for every band, slope gain 155 uA, bands 4 and 1 | 168, 155 MHz/V | 4.11, 3.78 MHz | whole bench run, `signoff sim signoff/shelq.toml model --corner ss` |
 
-Attempt 2 showed the slope gain of the first-cut pump at 1.39 times its dc current, which is why the table was set to code 0, the lowest current. In attempt 3 the pump's slope gain has come down to its dc current, but the VCO gain on the selected bands has risen to 155 to 181 MHz/V, so code 0 still gives 4.32 to 4.68 MHz at tt and 3.78 to 4.11 MHz at ss. The phase margin stays at 56.7 deg or more. The bandwidth scales close to Icp R Kvco, so the row needs Kvco near 140 MHz/V at code 0, or a lower Icp R, which is outside the model's own files.
+Attempt 2 showed the slope gain of the first-cut pump at 1.39 times its dc current, which is why the table was set to code 0, the lowest current. In attempt 3 the pump's slope gain has come down to its dc current, but the VCO gain on the selected bands has risen to 155 to 181 MHz/V, so code 0 still gives 4.32 to 4.68 MHz at tt and 3.78 to 4.11 MHz at ss. The phase margin stays at 56.7 deg or more (56.74 deg worst in attempt 4), against at least 45 deg. The bandwidth scales close to Icp R Kvco, so the row needs Kvco near 140 MHz/V at code 0, or a lower Icp R, which is outside the model's own files.

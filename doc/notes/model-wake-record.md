@@ -7,3 +7,5 @@ The wake record itself shows the ILFD locked. Over 50 to 100 ns after wake the V
 The fix belongs in top::lock_time. Until then the bench cannot give a relock figure, and the scratch run that gave the figures of the model results used a wake delay of 150 ns read from this record, with the droop from top::standby_leakage.
 
 The whole run on a clean clone stopped the same way at tt, with a record in which the ILFD runs at exactly four times below the VCO from 100 ns on (4.8245 against 1.2061 GHz). The edge times are interpolated between 4.17 ps steps, so one ILFD cycle measured against the VCO edges scatters by more than 0.02 of a VCO period while the average holds exactly. The test should judge the accumulated phase of the ILFD against the VCO over a span of cycles, which catches a slip and ignores the scatter.
+
+top::lock_time now judges the ILFD phase accumulated against the VCO edges over spans of 16 ILFD edges. The whole run at tt (`signoff sim signoff/shelq.toml model --corner tt`) passed the wake step with a wake delay of 124 ns and a droop of 4.57 mV over 1 ms of standby.
