@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l27 lab=cs}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M3
 L=0.15
-W=8
-nf=4
+W=16
+nf=8
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -140,15 +140,15 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {injection, 8 um for range, about 30 fF on g} 500 240 0 0 0.2 0.2 {}
+T {injection, 16 um for range at 125 C, about 60 fF on g} 500 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 480 170 0 1 {name=l29 lab=a}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l30 lab=g}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l31 lab=tp}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M4
 L=0.15
-W=8
-nf=4
+W=16
+nf=8
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -156,7 +156,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {injection, 8 um for range, about 30 fF on g} 760 240 0 0 0.2 0.2 {}
+T {injection, 16 um for range at 125 C, about 60 fF on g} 760 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l33 lab=a}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l34 lab=g}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l35 lab=tn}
@@ -351,8 +351,8 @@ T {18 kOhm, corner 70 MHz with C12} 1020 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l91 lab=vinj}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l92 lab=g}
 C {devices/lab_pin.sym} 960 800 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 800 0 0 {name=C1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-T {0.9 pF, 2f feedback from cs to a, widest range measured} 1280 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 800 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+T {1.5 pF, 2f feedback from cs to a, widens the range at ss} 1280 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1240 770 0 1 {name=l94 lab=a}
 C {devices/lab_pin.sym} 1240 830 0 1 {name=l95 lab=cs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C13 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}

@@ -3,9 +3,9 @@ package require shelq::bench
 package require shelq::measure
 
 namespace eval ilfd {
-    # the injected window sits 0.56 % below four times the free-running
-    # frequency at tt and 0.47 % above it at ss, so the target is set where the
-    # shifted edges at tt leave equal margin to both rows
+    # the injected window is centred 0.56 % below four times the free-running
+    # frequency at tt, on it at ss and 1.1 % below at ff, so the target is set
+    # where the shifted edges at tt leave equal margin to both rows
     variable target_hz 1.208e9
     variable accept 0.012
     variable window_cycles 1024

@@ -38,4 +38,45 @@ The tank was then built on the 50 nH coil with the replica gate bias, the off no
 
 At ss the window is 2.1 % narrower than at tt and sits 0.47 % above four times the free-running frequency, where tt sits 0.56 % below and ff 1.5 % below. ilfd_lock_low therefore misses at ss by 90 MHz, and no target that keeps tt and ff inside their rows can recover it. The levers that widened the range at tt were the coil inductance, the pair current (7.09 % at 1.46 mA against 6.66 % at 1.17 mA) and C1. Raising the pair current beyond the 1.2 mA budget or moving to a larger coil with its larger substrate capacitance was not run at ss.
 
+## Exploration at ss
+
+With the target fixed at 1.208 GHz, the shifted edges meet both rows at a corner when the low edge lies at least 3.88 % below and the high edge at least 2.64 % above four times the free-running frequency of the chosen code. The runs below were plain ngspice decks at code 2 through the shelq::ilfd package, with the corner's own VCO swing, 25 ns of settling and 80 ns judged. A window is four bisection steps from 6 % either side (0.375 % resolution). Otherwise single lock tests were run at the stated offsets from four times the free-running frequency.
+
+| Change | Corner | Free-running, GHz | ILFD current, mA | Result |
+|---|---|---|---|---|
+| none | ss | 1.2042 | 1.258 | 4.7264 to 4.9612 GHz, 4.85 %, centre +0.56 % |
+| none | ss at 25 C | 1.2201 | 0.962 | locked at -3.0 % |
+| none | ss with coil Q 11 | 1.2043 | 1.258 | unlocked at -3.0 % |
+| none | ss at 1.8 V | 1.2048 | 1.288 | unlocked at -3.0 % |
+| none | tt at 125 C | 1.2288 | 1.566 | unlocked at -3.0 % |
+| pair at 1.56 mA (M6 150 um) | ss | 1.1956 | 1.562 | unlocked at -2.1 % and +3.5 % |
+| pair at 1.01 mA (M6 96 um) | ss | 1.2096 | 1.012 | unlocked at -3.0 %, locked at -2.0 % |
+| RINJ1 4 um (gate nearer the threshold) | ss | 1.2100 | 1.258 | unlocked at -3.3 % |
+| RINJ1 18 um (gate further below) | ss | 1.1981 | 1.257 | unlocked at -3.0 % and -2.0 % |
+| C13 200 fF | ss | 1.1997 | 1.258 | locked at -2.5 %, unlocked at +3.2 % |
+| C13 50 fF | ss | 1.1960 | 1.258 | unlocked at -3.0 %, locked at -2.0 % |
+| M3 and M4 at 16 um | ss | 1.2171 | 1.258 | 4.7223 to 4.9778 GHz, 5.27 %, centre -0.38 % |
+| M3 and M4 at 24 um | ss | 1.2181 | 1.256 | unlocked at -3.9 % and +2.7 % |
+| M3 and M4 at 16 um, pair at 1.01 mA | ss | 1.2145 | 1.011 | unlocked at -3.9 % and -3.0 % |
+| M3 and M4 at 16 um, C1 1.5 pF | ss | 1.2089 | 1.258 | 4.6904 to 4.9805 GHz, 6.00 %, centre 0.00 % |
+| M3 and M4 at 16 um, C1 1.5 pF | tt (code 4) | 1.2040 | 1.168 | 4.5992 to 4.9785 GHz, 7.92 %, centre -0.56 % |
+| M3 and M4 at 16 um, C1 2.2 pF | ss | 1.2044 | 1.258 | low edge 2.6 to 3.0 % below, high edge above +3.0 % |
+| M3 and M4 at 16 um, C1 1.5 pF, C12 240 fF | ss | 1.2096 | 1.257 | unlocked at -3.9 % and -3.5 % |
+| M3 and M4 at 16 um, C1 1.5 pF, RINJ1 7 um | ss | 1.2103 | 1.257 | unlocked at -3.5 %, locked at +2.7 % |
+| M3 and M4 at 16 um, C1 1.5 pF, pair at 1.50 mA (M6 144 um) | ss | 1.2078 | 1.504 | unlocked at -3.5 %, locked at +2.7 % |
+
+The ss window is narrowed by temperature, as the note on the ILFD window at ss explains. The bench runs that follow are on M3 and M4 at 16 um with C1 at 1.5 pF.
+
+## Bench runs with larger injectors and C1
+
+M3 and M4 were raised to 16 um and C1 to 1.5 pF, with the target kept at 1.208 GHz. The bench settings are those of the earlier bench runs.
+
+| Corner | Code | Locked input, GHz | Range | Without C1 | Centre against 4 fr | f_low_ghz | f_high_ghz | ILFD current |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 4.5992 to 4.9785 | 7.92 % | 2.96 % | -0.56 % | 4.6703 | 4.9337 | 1.168 mA |
+| ss | 2 | 4.6904 to 4.9805 | 6.00 % | 1.49 % | 0.00 % | 4.7436 | 4.9158 | 1.258 mA |
+| ff | 6 | 4.5335 to 4.9659 | 9.10 % | 4.43 % | -1.13 % | 4.6153 | 4.9337 | 1.136 mA |
+
+Both rows improve at every corner. ilfd_lock_low still misses at ss, by 44 MHz against 90 MHz before, because the ss window is 6.00 % wide where the rows need about 6.6 %. The low edge at ss lies 3.0 % below four times the free-running frequency and must reach 3.88 %. A lower target cannot recover it, because the high edge at ss has only 16 MHz of margin. None of the further changes in the table above (C12, RINJ1, pair current, C1 at 2.2 pF, 24 um injectors) moved the low edge at ss past 3.5 % below. The next step is a pair and injection bias whose strength holds over temperature rather than process, because the ss devices at 25 C already lock 3 % below. CPU time was 874 s at tt, 823 s at ss and 1224 s at ff.
+
 Each bench run is `signoff sim signoff/shelq.toml ilfd_lock --corner C` on the schematic. CPU time was 965 s and 900 s at tt, 971 s and 930 s at ss, and 967 s at ff.
