@@ -235,4 +235,63 @@ test top-peaks-1 {peak of a differential sine in each cycle} -body {
     lmap {edge peak} [top::cycle_peaks $times $p $n] {format %.3f $peak}
 } -result {0.500 0.500 0.500}
 
+# standby droop
+
+# a C1 record from start, sampled every step seconds, moving at slope V/s
+proc top_test::ramp {start step count slope {level 0.8}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$start + $k * $step}]
+        lappend times $t
+        lappend values [expr {$level + $slope * ($t - $start)}]
+    }
+    return [list $times $values]
+}
+
+test top-droop-1 {C1 falling 5 mV in 1 ms of a 12 pF line draws 60 pA} -body {
+    lassign [top_test::ramp 0 1e-4 21 -5.0] times values
+    set result [top::standby_droop $times $values 1e-3 12e-12]
+    list [format %.4g [dict get $result droop_v]] [format %.4g [dict get $result leak_a]]
+} -result {-0.005 6e-11}
+
+test top-droop-2 {C1 rising gives a positive droop and a negative leakage} -body {
+    lassign [top_test::ramp 0 1e-4 21 20.0] times values
+    set result [top::standby_droop $times $values 1e-3 10e-12]
+    list [format %.4g [dict get $result droop_v]] [format %.4g [dict get $result leak_a]]
+} -result {0.02 -2e-10}
+
+test top-droop-3 {the end of the span between two samples, record starting late} -body {
+    lassign [top_test::ramp 2e-6 3e-4 5 -5.0] times values
+    format %.4g [dict get [top::standby_droop $times $values 1e-3 12e-12] droop_v]
+} -result -0.005
+
+test top-droop-4 {a record ending before the span fails} -body {
+    lassign [top_test::ramp 0 1e-4 9 -5.0] times values
+    top::standby_droop $times $values 1e-3 12e-12
+} -returnCodes error -match glob -result {*standby record ends*}
+
+test top-droop-5 {a garbled sample fails} -body {
+    top::standby_droop {0 5e-4 1e-3} {0.8 nan 0.79} 1e-3 12e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test top-droop-6 {a C1 that is not positive fails} -body {
+    top::standby_droop {0 5e-4 1e-3} {0.8 0.8 0.79} 1e-3 -12e-12
+} -returnCodes error -match glob -result {*C1 measured as*}
+
+test top-droop-7 {times and values of unequal length fail} -body {
+    top::standby_droop {0 5e-4 1e-3} {0.8 0.8} 1e-3 12e-12
+} -returnCodes error -match glob -result {*3 times and 2 values*}
+
+test top-leakage-1 {the standby run fails without its corner} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+} -body {
+    top::standby_leakage [dict create band 7 code 4 icp_code 0 vctrl 0.85]
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*SIGNOFF_* is not set*}
+
 cleanupTests

@@ -784,26 +784,78 @@ proc top::wake {{preset {}}} {
     return [dict merge $result [top::standby_leakage $preset]]
 }
 
-# Leakage out of C1 in standby with C1 held at the preset vctrl and every other node at its own
-# standby level, and C1 from the admittance of the same node at 1 kHz. droop_v is the change of
-# C1 over 1 ms of standby, negative when it falls.
+# change of C1 over span seconds of a standby record, and the mean current out of C1 that it
+# implies; droop_v is negative when C1 falls
+proc top::standby_droop {times values span cap} {
+    set times [measure::numbers $times times]
+    set values [measure::numbers $values values]
+    set cap [measure::number $cap "C1"]
+    if {$cap <= 0} {
+        error "top: C1 measured as [format %.3g $cap] F"
+    }
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "top: standby record has [llength $times] times and [llength $values] values"
+    }
+    set start [lindex $times 0]
+    set stop [expr {$start + $span}]
+    if {[lindex $times end] < $stop * (1 - 1e-9)} {
+        error "top: standby record ends at [lindex $times end] s, before [format %.3g $stop] s"
+    }
+    set end [lindex $values end]
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set t1 [lindex $times $k]
+        if {$t1 < $stop} continue
+        set t0 [lindex $times [expr {$k - 1}]]
+        set v0 [lindex $values [expr {$k - 1}]]
+        set v1 [lindex $values $k]
+        set end [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($stop - $t0) / ($t1 - $t0) : $v1}]
+        break
+    }
+    set droop [expr {$end - [lindex $values 0]}]
+    return [dict create droop_v $droop leak_a [expr {-$droop * $cap / $span}]]
+}
+
+# C1 over 1 ms of standby, from the state the loop leaves: C1, R, vctrl and the pump's dummy
+# line at the preset vctrl, every other node at its standby level. C1 comes from the admittance
+# of its node at 1 kHz, and leak_end_a is the leakage out of C1 once vctrl has reached its own
+# standby level. vctrl_droop_v is the change of vctrl itself, which C2 shares with C1 on wake.
 proc top::standby_leakage {preset} {
     set v [dict get $preset vctrl]
-    set body [top::sources 1e-9]
-    append body [top::controls [dict merge [top::standby_controls] \
+    set span 1e-3
+    set circuit [top::controls [dict merge [top::standby_controls] \
         [top::code_controls [dict get $preset band] [dict get $preset code] [dict get $preset icp_code]]]]
-    append body "xtop vdd 0 ref_clk rst clk_i_p clk_q_p clk_i_n clk_q_n b0 b1 b2 b3 c0 c1 c2 icp0 icp1\n"
-    append body "+ standby tg_en preset_en cp_en div_rst vco_en inj_bias_en clk fb_clk cnt_clk phase_ok vctrl shelq_top\n"
-    append body "vhold xtop.xpll.xlpf.nc 0 dc $v ac 1\n"
+    append circuit "xtop vdd 0 ref_clk rst clk_i_p clk_q_p clk_i_n clk_q_n b0 b1 b2 b3 c0 c1 c2 icp0 icp1\n"
+    append circuit "+ standby tg_en preset_en cp_en div_rst vco_en inj_bias_en clk fb_clk cnt_clk phase_ok vctrl shelq_top\n"
     # a small gmin keeps the solver's own shunts below the leakage at the cold corner
-    append body ".options gmin=1e-15\n"
+    append circuit ".options gmin=1e-15\n"
+
+    set body [top::sources 1e-9]
+    append body $circuit
+    append body "vhold xtop.xpll.xlpf.nc 0 dc $v ac 1\n"
     append body ".control\nop\nlet leak = -i(vhold)\nprint leak\n"
     append body "ac lin 1 1k 1k\nlet cap = -imag(i(vhold)) / (2 * pi * 1e3)\nprint cap\nquit\n.endc\n"
     set log [bench::ngspice [bench::deck leakage $body]]
     set leak [bench::meas $log leak]
     set cap [bench::meas $log cap]
-    if {$cap <= 0} {
-        error "top: C1 measured as [format %.3g $cap] F"
+
+    # The reference is held low, because the detector is held in reset in standby and a
+    # running reference would cost 150 thousand cycles of steps. The dummy line starts at
+    # vctrl because the pump's buffer holds it there until standby.
+    set body "vsup vdd 0 {vdd}\nvref ref_clk 0 0\n"
+    append body $circuit
+    append body ".ic v(vctrl)=$v v(xtop.xpll.xlpf.nr)=$v v(xtop.xpll.xlpf.nc)=$v v(xtop.xpll.xcp.vdum)=$v\n"
+    append body ".tran 1u $span 0 20u\n"
+    set record [file join [bench::dir] standby_droop.dat]
+    append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
+    append body "wrdata $record v(xtop.xpll.xlpf.nc) v(vctrl)\nrusage time\nquit\n.endc\n"
+    file delete $record
+    set log [bench::ngspice [bench::deck standby_droop $body]]
+    if {[string match -nocase "*IC on non-existent node*" $log]} {
+        error "top: an initial condition of the standby run names no node (see the standby_droop log)"
     }
-    return [dict create leak_a $leak c1_f $cap droop_v [expr {-$leak * 1e-3 / $cap}]]
+    set data [measure::read_wrdata $record]
+    set times [dict get $data time]
+    set result [top::standby_droop $times [dict get $data v(xtop.xpll.xlpf.nc)] $span $cap]
+    set line [top::standby_droop $times [dict get $data v(vctrl)] $span $cap]
+    return [dict merge $result [dict create c1_f $cap leak_end_a $leak vctrl_droop_v [dict get $line droop_v]]]
 }
