@@ -115,6 +115,18 @@ foreach target $targets {
 }
 lassign $picked band_low nearest band_high
 
+# bank at the preset, where the band search runs
+set margins {}
+foreach target {4.72e9 4.88e9} {
+    lappend margins [vco::preset_margin $centres $target]
+}
+lassign $margins margin_low margin_high
+
+# The search takes a run of bands as followed by the ILFD only where the
+# counts fall by 4 to 16 a band (W/256 to W/64), so a step outside that
+# splits the run. One count is 4.6875 MHz at the 1024-cycle window.
+set preset_steps [vco::preset_steps $centres [expr {4.8e9 / 1024}]]
+
 # tank, buffers and currents at mid window on the band nearest 4.8 GHz
 set data [measure::read_wrdata [run_path $nearest $centre]]
 set times [dict get $data time]
@@ -137,6 +149,14 @@ bench::figure step_span_ratio $step_span
 bench::figure band_nearest $nearest %d
 bench::figure band_4p72 $band_low %d
 bench::figure band_4p88 $band_high %d
+bench::figure f_low_preset_ghz [expr {[tcl::mathfunc::min {*}$centres] / 1e9}]
+bench::figure f_high_preset_ghz [expr {[tcl::mathfunc::max {*}$centres] / 1e9}]
+bench::figure margin_4p72_bands $margin_low %d
+bench::figure margin_4p88_bands $margin_high %d
+bench::figure step_min_counts [tcl::mathfunc::min {*}$preset_steps]
+bench::figure step_max_counts [tcl::mathfunc::max {*}$preset_steps]
+bench::figure kvco_4p72_mhz_v [dict get $kvco_mid $band_low]
+bench::figure kvco_4p88_mhz_v [dict get $kvco_mid $band_high]
 bench::figure f_mid_ghz [expr {$f_mid / 1e9}]
 bench::figure kvco_low_mhz_v [expr {[vco::kvco $curve 0.55] / 1e6}]
 bench::figure kvco_mid_mhz_v [expr {[vco::kvco $curve 0.85] / 1e6}]

@@ -140,4 +140,45 @@ test vco-ranges-4 {a garbled frequency fails} -body {
     vco::target_ranges {4.80e9 {}} 4.72e9 4.88e9 5e6
 } -returnCodes error -match glob -result "*not a finite number*"
 
+test vco-margin-1 {bands on the short side of the target, less one} -body {
+    set bank {4.70e9 4.74e9 4.78e9 4.82e9 4.86e9 4.90e9 4.94e9}
+    list [vco::preset_margin $bank 4.72e9] [vco::preset_margin $bank 4.88e9] \
+        [vco::preset_margin $bank 4.80e9]
+} -result {0 1 2}
+
+test vco-margin-2 {the same margins with the bands in falling order} -body {
+    set bank {4.94e9 4.90e9 4.86e9 4.82e9 4.78e9 4.74e9 4.70e9}
+    list [vco::preset_margin $bank 4.72e9] [vco::preset_margin $bank 4.88e9] \
+        [vco::preset_margin $bank 4.80e9]
+} -result {0 1 2}
+
+test vco-margin-3 {a target outside the bank is not bracketed} -body {
+    list [vco::preset_margin {4.756e9 4.80e9 5.396e9} 4.72e9] \
+        [vco::preset_margin {4.60e9 4.70e9 4.85e9} 4.88e9]
+} -result {-1 -1}
+
+test vco-margin-4 {a garbled frequency fails} -body {
+    vco::preset_margin {4.70e9 {} 4.90e9} 4.80e9
+} -returnCodes error -match glob -result "*not a finite number*"
+
+test vco-margin-5 {a single band fails} -body {
+    vco::preset_margin {4.80e9} 4.80e9
+} -returnCodes error -match glob -result "*two bands*"
+
+test vco-steps-1 {steps in counts between neighbours in frequency} -body {
+    lmap step [vco::preset_steps {4.90e9 4.85e9 4.78e9} 5e6] {format %.1f $step}
+} -result {14.0 10.0}
+
+test vco-steps-2 {the same steps with the bands in rising order} -body {
+    lmap step [vco::preset_steps {4.78e9 4.85e9 4.90e9} 5e6] {format %.1f $step}
+} -result {14.0 10.0}
+
+test vco-steps-3 {a garbled frequency fails} -body {
+    vco::preset_steps {4.78e9 x 4.90e9} 5e6
+} -returnCodes error -match glob -result "*not a finite number*"
+
+test vco-steps-4 {a zero count size fails} -body {
+    vco::preset_steps {4.78e9 4.90e9} 0
+} -returnCodes error -match glob -result "*positive count size*"
+
 cleanupTests

@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 1120 -30 0 1 {name=l45 lab=vctrl}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l46 lab=tp}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l47 lab=vctrl}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l48 lab=vctrl}
-T {varactor, 3 % band span at tt} 1160 40 0 0 0.2 0.2 {}
+T {varactor, 3 % band span at tt, sized so the top band held at 125 C stays under 1.25 V at ff} 1160 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M7
 L=0.5
 W=31.5
@@ -194,24 +194,24 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l50 lab=tn}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l51 lab=vctrl}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l52 lab=vctrl}
 T {varactor, gate on tank, well on vctrl} 1560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.35 L=18.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.80 L=17.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l53 lab=tp}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l54 lab=vss}
 T {puts band 0 near 5.2 GHz} 1940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 model=cap_mim_m3_1 W=18.35 L=18.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 model=cap_mim_m3_1 W=17.80 L=17.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l55 lab=tn}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l56 lab=vss}
 T {puts band 0 near 5.2 GHz} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C10 model=cap_mim_m3_1 W=3.58 L=3.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C10 model=cap_mim_m3_1 W=4.03 L=4.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 1 {name=l57 lab=tp}
 C {devices/lab_pin.sym} 300 530 0 1 {name=l58 lab=bp0}
-T {1 lsb, 1.0 % step} 340 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C11 model=cap_mim_m3_1 W=3.58 L=3.58 MF=1 spiceprefix=X}
+T {1 lsb, 1.2 % step} 340 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C11 model=cap_mim_m3_1 W=4.03 L=4.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 770 0 1 {name=l59 lab=tn}
 C {devices/lab_pin.sym} 300 830 0 1 {name=l60 lab=bn0}
 C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=M10
 L=0.15
-W=6
+W=9
 nf=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
 as="'W*0.29'" ps="'2*(W+0.29)'"
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 620 620 0 1 {name=l61 lab=bp0}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l62 lab=b0}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l63 lab=bn0}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l64 lab=vss}
-T {127 ohm per lsb, bank q near 20} 660 690 0 0 0.2 0.2 {}
+T {85 ohm per lsb, bank q near 24 so that band 15 starts at ss} 660 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M30
 L=0.15
 W=0.42
@@ -290,16 +290,16 @@ mult=1}
 C {devices/lab_pin.sym} 1300 770 0 1 {name=l82 lab=bn0}
 C {devices/lab_pin.sym} 1300 830 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=C12 model=cap_mim_m3_1 W=4.86 L=4.86 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=C12 model=cap_mim_m3_1 W=5.47 L=5.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 470 0 1 {name=l85 lab=tp}
 C {devices/lab_pin.sym} 1400 530 0 1 {name=l86 lab=bp1}
 T {2 lsb} 1440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 800 0 0 {name=C13 model=cap_mim_m3_1 W=4.86 L=4.86 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 800 0 0 {name=C13 model=cap_mim_m3_1 W=5.47 L=5.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 770 0 1 {name=l87 lab=tn}
 C {devices/lab_pin.sym} 1400 830 0 1 {name=l88 lab=bn1}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 650 0 0 {name=M11
 L=0.15
-W=12
+W=18
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -374,16 +374,16 @@ mult=1}
 C {devices/lab_pin.sym} 2400 770 0 1 {name=l110 lab=bn1}
 C {devices/lab_pin.sym} 2400 830 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 500 0 0 {name=C14 model=cap_mim_m3_1 W=6.78 L=6.78 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 500 0 0 {name=C14 model=cap_mim_m3_1 W=7.63 L=7.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 470 0 1 {name=l113 lab=tp}
 C {devices/lab_pin.sym} 2500 530 0 1 {name=l114 lab=bp2}
 T {4 lsb} 2540 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 800 0 0 {name=C15 model=cap_mim_m3_1 W=6.78 L=6.78 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 800 0 0 {name=C15 model=cap_mim_m3_1 W=7.63 L=7.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 770 0 1 {name=l115 lab=tn}
 C {devices/lab_pin.sym} 2500 830 0 1 {name=l116 lab=bn2}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 650 0 0 {name=M12
 L=0.15
-W=24
+W=36
 nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -458,16 +458,16 @@ mult=1}
 C {devices/lab_pin.sym} 3500 770 0 1 {name=l138 lab=bn2}
 C {devices/lab_pin.sym} 3500 830 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 3480 800 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 500 0 0 {name=C16 model=cap_mim_m3_1 W=9.53 L=9.53 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 500 0 0 {name=C16 model=cap_mim_m3_1 W=10.72 L=10.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 470 0 1 {name=l141 lab=tp}
 C {devices/lab_pin.sym} 3600 530 0 1 {name=l142 lab=bp3}
 T {8 lsb} 3640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 800 0 0 {name=C17 model=cap_mim_m3_1 W=9.53 L=9.53 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 800 0 0 {name=C17 model=cap_mim_m3_1 W=10.72 L=10.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 770 0 1 {name=l143 lab=tn}
 C {devices/lab_pin.sym} 3600 830 0 1 {name=l144 lab=bn3}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 650 0 0 {name=M13
 L=0.15
-W=48
+W=72
 nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -191,3 +191,37 @@ proc vco::target_ranges {frequencies low high resolution} {
     }
     return [lsort -integer -index 0 $ranges]
 }
+
+# Margin of a target inside the bank at the preset, in bands: the count of
+# bands on the short side of the target, less one. At zero the nearest band
+# can be an end band, and a negative margin means the bank does not bracket
+# the target, where the logic sets band_fail.
+proc vco::preset_margin {frequencies target} {
+    set below 0
+    set above 0
+    foreach frequency [measure::numbers $frequencies frequencies] {
+        if {$frequency < $target} {
+            incr below
+        } else {
+            incr above
+        }
+    }
+    if {$below + $above < 2} {
+        error "vco: a bank needs at least two bands"
+    }
+    return [expr {min($below, $above) - 1}]
+}
+
+# steps between neighbouring bands in frequency order, in counts of count_hz
+proc vco::preset_steps {frequencies count_hz} {
+    set sorted [lsort -real [measure::numbers $frequencies frequencies]]
+    set count_hz [measure::number $count_hz "count size"]
+    if {[llength $sorted] < 2 || $count_hz <= 0} {
+        error "vco: steps need two bands and a positive count size"
+    }
+    set steps {}
+    foreach lower [lrange $sorted 0 end-1] upper [lrange $sorted 1 end] {
+        lappend steps [expr {($upper - $lower) / $count_hz}]
+    }
+    return $steps
+}

@@ -33,3 +33,18 @@ The kept design was then run in the vco_drift bench, which takes every band the 
 | ff | 0.653 | 1.101 | -6.1 | 509 |
 
 Both rows are met at every corner with at least 0.15 V to spare.
+
+## Wider bank for the band search
+
+The bank was widened by about 27 % a step for the band search at the preset (note "Band search at ff misses 4.72 GHz"), and the varactor was reduced for the loop gain (note "Attempts at the VCO gain at the operating point"). With the wider steps, vco_drift_high at ff is missed. The binding case is the band chosen at -40 C for the top of its share, evaluated at 125 C, where the ff curve flattens above about 1.1 V.
+
+| Design | Corner | vctrl_low_v (V) | vctrl_high_v (V) | drift_mhz | Run |
+|---|---|---|---|---|---|
+| varactor 22 um, switches as before | ss, ff | 0.582, 0.547 | 1.148, out of reach | +17.3, -6.6 | bench script on the changed netlist with the signoff header |
+| varactor 28 um, switches as before, fixed MIM 18.00 um | ff | 0.622 | 1.207 | -4.9 | as above |
+| varactor 28 um, switches 1.5 times, fixed MIM 17.89 um (kept) | ss | 0.613 | 1.117 | +27.1 | `signoff sim signoff/shelq.toml vco_drift --corner ss` |
+| as above | ff | 0.611 | 1.393, missed | -7.8 | `signoff sim signoff/shelq.toml vco_drift --corner ff` |
+
+In the kept design, band 11 chosen at -40 C must reach 4.8700 GHz at 125 C and needs 1.393 V. The wider switches were needed for start-up at ss (note "VCO band 15 did not start at ss after the bank was widened"), and their off-state capacitance moved the shares of the bands enough to lose the 0.04 V that the design with the narrower switches had left.
+
+A varactor of 31.5 um with the wider switches and a fixed MIM of 17.80 um gave 0.643 to 1.199 V at ff (drift -6.6 MHz, bench script on the changed netlist with the ff header of signoff), and band 1 at ss stayed at 4.886 GHz at the preset. That design holds the row at ff but raises Kvco at the operating point by about 12 %, and its vco_bank and vco_drift runs at tt and ss are not made yet.
