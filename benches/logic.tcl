@@ -35,6 +35,15 @@ proc read_fit {corner} {
         }
         logic::number [dict get $fit $key] $key
     }
+
+    # The fit does not yet carry the /2's own delay or the ILFD edge that makes the first feedback
+    # edge, so the transistor figures of the divider deck at tt stand in (129 ps, third edge).
+    foreach {key value} {refdiv_delay_s 129e-12 div_first_count 3} {
+        if {![dict exists $fit $key]} {
+            dict set fit $key $value
+        }
+        logic::number [dict get $fit $key] $key
+    }
     return $fit
 }
 
@@ -105,15 +114,15 @@ proc deck {case dir} {
     append text "rusage all\n"
     append text ".endc\n\n"
 
-    append text "* reference /2, which div_rst never stops\n"
+    append text "* reference /2 on the falling edge, which div_rst never stops\n"
     append text "aone one pullup\n"
     append text ".model pullup d_pullup(load=1f)\n"
-    append text "arefdiv ref_d clk_d refdiv\n"
-    append text ".model refdiv d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=50p fall_delay=50p)\n\n"
+    append text "arefdiv ~ref_d clk_d refdiv\n"
+    append text ".model refdiv d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=$refdiv_delay_s fall_delay=$refdiv_delay_s)\n\n"
 
     append text "* shelq_ctrl in its host\n"
     set outputs {ref_d rst_n b3 b2 b1 b0 c2 c1 c0 i1 i0 standby tg_en preset_en cp_en div_rst vco_en inj_bias_en disturb done}
-    append text "ahost \[clk_d cnt_d phase_ok cap_ok vctrl_ok\] \[$outputs\] host\n"
+    append text "ahost \[clk_d cnt_d phase_ok cap_ok vctrl_ok entry_ref entry_fb\] \[$outputs\] host\n"
     # every output of the host leaves 1 ns after its event, which stands for the logic's clk to
     # output delay at ss (flop, clock and output buffers) and sets the phase error at release
     append text ".model host d_cosim simulation=\"ivlng\" delay=1n sim_args=\[\"[file join $dir host.vvp]\"\]\n"
@@ -132,7 +141,7 @@ proc deck {case dir} {
     }
     append text "\n"
     append text "nilfd vco_phase vco_frequency vco_en_a c2_a c1_a c0_a standby_a div_rst_a cp_en_a fb ilfd_fit\n"
-    append text ".model ilfd_fit ilfd_codes vlogic=$vdd flock=$ilfd_lock_hz dead=$dead"
+    append text ".model ilfd_fit ilfd_codes vlogic=$vdd flock=$ilfd_lock_hz dead=$dead first=$div_first_count"
     for {set k 0} {$k < 8} {incr k} {
         append text " f$k=[lindex $ilfd_code_hz $k]"
     }
@@ -150,6 +159,10 @@ proc deck {case dir} {
     append text ".model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)\n"
     append text ".model reset_delay d_and(rise_delay=$pfd_reset_s fall_delay=1p)\n"
     append text ".model gate_or d_or(rise_delay=1p fall_delay=1p)\n\n"
+
+    append text "* first edges compared after each pump enable\n"
+    append text "aentryref one ref_d NULL ~cp_en entry_ref NULL flop\n"
+    append text "aentryfb one fb_d NULL ~cp_en entry_fb NULL flop\n\n"
 
     append text "* phase_ok, UP or DN still high 1 ns after its edge\n"
     append text "areflate ref_d ref_late late\n"
@@ -547,6 +560,9 @@ foreach case $cases {
         }
     }
     if {![catch {logic::lock_time $records} lock]} {append detail ", lock [format %.2f [expr {$lock / 1000.0}]] us"}
+    if {![catch {logic::entry_errors $records} errors]} {
+        append detail ", entry [join [lmap error $errors {format %+.2f $error}] /] ns"
+    }
     if {[dict exists $timings $name]} {append detail ", relock [format %.2f [dict get $timings $name]] us"}
     if {[llength $misses]} {
         incr failures

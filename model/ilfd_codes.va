@@ -4,11 +4,12 @@
 module ilfd_codes(vco_phase, vco_frequency, inject, code2, code1, code0, standby, div_rst, fine, fb);
     inout vco_phase, vco_frequency, inject, code2, code1, code0, standby, div_rst, fine, fb;
     electrical vco_phase, vco_frequency, inject, code2, code1, code0, standby, div_rst, fine, fb;
-    electrical phase, divider;
+    electrical phase, anchor;
 
     parameter real flock = 48e6 from [0:inf);
     parameter real ratio = 4 from [1:inf);
     parameter real divide = 8 from [1:inf);
+    parameter integer first = 3 from [1:inf);
     parameter real vlogic = 1.8 from (0:inf);
     parameter integer dead = 0 from [0:255];
     parameter real steps = 4 from [3:inf);
@@ -58,12 +59,14 @@ module ilfd_codes(vco_phase, vco_frequency, inject, code2, code1, code0, standby
         I(phase) <+ cphase * ddt(V(phase));
         I(phase) <+ -cphase * freq;
 
-        // the feedback divider in ILFD cycles, pulled to zero while held in reset; its output
-        // is high in reset and its first rising edge comes divide - 1 cycles after release
-        I(divider) <+ cphase * ddt(V(divider));
-        I(divider) <+ -cphase * (1.0 - held) * freq;
-        I(divider) <+ cphase * held * V(divider) / reset_time;
-        V(fb) <+ vlogic / 2 * (1 - cos(2 * `M_PI * (V(divider) - divide + 1 + divide / 4) / divide));
+        // feedback divider on ILFD edges, each where the phase passes an integer
+        // anchor follows the phase while held and keeps the phase of the release, so the first
+        // rising edge follows ILFD edge number first after the release, wherever the release falls
+        // between edges. The output is held low in reset so that the release makes no edge.
+        I(anchor) <+ cphase * ddt(V(anchor));
+        I(anchor) <+ -cphase * held * (freq + (V(phase) - V(anchor)) / reset_time);
+        V(fb) <+ (1.0 - held) * vlogic / 2
+            * (1 + sin(2 * `M_PI * (V(phase) + floor(-V(anchor)) - first + 1) / divide));
 
         // steps resolve the feedback edge for the detector, the divider output for the count
         // and the beat of the injection, so that an unlocked ILFD is never sampled into lock

@@ -206,4 +206,42 @@ test logic-log-10 {a garbled control word fails} -body {
     logic::lock_time $records
 } -returnCodes error -match glob -result {*no control*}
 
+# phase error at lock entry
+
+test logic-entry-1 {feedback lagging at one entry, leading at the next} -body {
+    set records [logic::read_log [logic_test::write entry.log "entry reference 3017.611
+entry feedback 3018.611
+entry reference 9017.500
+entry feedback 9017.250
+done 9500.000
+"]]
+    lmap error [logic::entry_errors $records] {format %.3f $error}
+} -result {1.000 -0.250}
+
+test logic-entry-2 {the feedback logged first gives the same errors} -body {
+    set records [logic::read_log [logic_test::write entry.log "entry feedback 3018.611
+entry reference 3017.611
+entry feedback 9017.250
+entry reference 9017.500
+"]]
+    lmap error [logic::entry_errors $records] {format %.3f $error}
+} -result {1.000 -0.250}
+
+test logic-entry-3 {a missing feedback edge fails} -body {
+    set records [logic::read_log [logic_test::write entry.log "entry reference 3017.611
+entry reference 9017.500
+entry feedback 9017.250
+"]]
+    logic::entry_errors $records
+} -returnCodes error -match glob -result {*2 reference and 1 feedback*}
+
+test logic-entry-4 {no entry at all fails} -body {
+    logic::entry_errors [logic::read_log [logic_test::write entry.log "done 9500.000\n"]]
+} -returnCodes error -match glob -result {*0 reference and 0 feedback*}
+
+test logic-entry-5 {a garbled edge name or time fails} -body {
+    list [catch {logic::entry_errors [logic::read_log [logic_test::write entry.log "entry refrence 1.0\nentry feedback 2.0\n"]]} message] $message \
+        [catch {logic::entry_errors [logic::read_log [logic_test::write entry.log "entry reference 1.x\nentry feedback 2.0\n"]]} message] $message
+} -match glob -result {1 {*neither reference nor feedback} 1 {*not a number*}}
+
 cleanupTests

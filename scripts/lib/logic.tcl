@@ -130,7 +130,7 @@ proc logic::read_log {path} {
     set fields {
         scenario 7 reset_released 1 reset_asserted 1 write 3 controls 6 status 3 state 2
         count 5 register 4 clk_in_div_rst 1 clk_in_standby 1 done 1 disturb 1 wake 1
-        controls_in_reset 5
+        controls_in_reset 5 entry 2
     }
     set in [open $path]
     set text [read $in]
@@ -278,4 +278,22 @@ proc logic::held_time {records name {after 0}} {
         set total [expr {$total + $end - $since}]
     }
     return $total
+}
+
+# feedback edge minus reference edge in ns at each pump enable, positive when the feedback lags
+proc logic::entry_errors {records} {
+    set edges {reference {} feedback {}}
+    foreach record [logic::records $records entry] {
+        lassign $record which time
+        if {![dict exists $edges $which]} {
+            error "logic: entry edge '$which' is neither reference nor feedback"
+        }
+        dict lappend edges $which [logic::number $time "entry time"]
+    }
+    set references [dict get $edges reference]
+    set feedbacks [dict get $edges feedback]
+    if {![llength $references] || [llength $references] != [llength $feedbacks]} {
+        error "logic: [llength $references] reference and [llength $feedbacks] feedback edges at lock entry"
+    }
+    return [lmap reference $references feedback $feedbacks {expr {$feedback - $reference}}]
 }

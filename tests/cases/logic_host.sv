@@ -16,6 +16,8 @@ module logic_host #(
     input  logic       phase_ok,
     input  logic       cap_ok,
     input  logic       vctrl_ok,
+    input  logic       entry_reference,
+    input  logic       entry_feedback,
     output logic       reference,
     output logic       rst_n,
     output logic [3:0] vco_band,
@@ -127,6 +129,10 @@ module logic_host #(
             $fdisplay(log, "status %b%b%b%b%b %b %.3f", dut.lost_lock, dut.band_fail, dut.cal_fail,
                       dut.cal_done, dut.locked, vctrl_ok, now_ns());
     end
+
+    // first reference and feedback edges after each pump enable
+    always @(posedge entry_reference) if (log != 0) $fdisplay(log, "entry reference %.3f", now_ns());
+    always @(posedge entry_feedback) if (log != 0) $fdisplay(log, "entry feedback %.3f", now_ns());
 
     always @(dut.state_code) begin
         if (log != 0) $fdisplay(log, "state %0d %.3f", dut.state_code, now_ns());
