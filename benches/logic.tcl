@@ -465,7 +465,7 @@ proc judge {case expected records} {
             if {$record ne [list 0 0 0 1000100 [lindex $record end]]} {
                 lappend misses "outputs in reset: $record"
             }
-            foreach {address value} {0 0 1 0 5 0 6 4 7 24 8 4 9 0 10 4 13 96 14 0} {
+            foreach {address value} {0 0 1 0 5 0 6 4 7 24 8 4 9 0 10 4 13 48 14 0} {
                 if {[logic::register $records reset $address] != $value} {
                     lappend misses "register $address is [logic::register $records reset $address] in reset, $value expected"
                 }

@@ -90,7 +90,7 @@ module shelq_ctrl (
             window <= 12'd1024;
             ilfd_target <= 13'd1048;
             band_target <= 13'd1024;
-            wake_cycles <= 8'd96;
+            wake_cycles <= 8'd48;
             lost_lock <= 1'b0;
             loss_seen <= 1'b0;
         end else begin

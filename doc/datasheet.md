@@ -96,7 +96,7 @@ shelq_ctrl (rtl/) is synthesisable SystemVerilog clocked at clk, the reference d
 | 0x7, 0x8 | ILFD_TARGET | [12:0] ILFD target count | 1048 |
 | 0x9, 0xA | BAND_TARGET | [12:0] band target count | 1024 |
 | 0xB, 0xC | COUNT, read only | [12:0] last count, bit 7 of 0xC set when it is valid | 0 |
-| 0xD | WAKE | [7:0] wake wait in clk cycles | 96 |
+| 0xD | WAKE | [7:0] wake wait in clk cycles | 48 |
 | 0xE | STATE, read only | [3:0] sequencer state | 0 |
 
 The ILFD target is set for a free-running ILFD at 1.208 GHz, which centres its locking window on the loop's range at every corner: 1048 counts at 147.5 MHz and 1014 at 152.5 MHz with the 1024-cycle window. The band target equals the window. The pump code for each band comes from a table (rtl/shelq_pump_table.svh) that the model and loop benches read too.
@@ -109,7 +109,7 @@ The sequence after enable is:
 4. Lock entry: preset off, div_rst asserted for one clk cycle and released with cp_en on.
 5. Lock is 64 clean phase_ok samples in a row. Loss is 4 failed samples in the last 16, or 1500 clk cycles (20 us) without lock. Any loss sets lost_lock and reruns the cold start.
 
-Standby turns the pump off with the dividers in reset, then asserts standby with the TG open and the VCO off. Wake waits the WAKE count, closes the TG, and releases div_rst with cp_en on. The wake count must exceed the wake time that bench wake measures at the corner (126 ns at tt, the CML bias being slowest), so the reset value of 96 cycles (1.3 us) leaves margin. The pump's V-to-I in the bias leaf slews for about 0.36 us after cp_en rises (bench cp, wake_ns), so the first reference cycles after lock entry see a reduced pump current.
+Standby turns the pump off with the dividers in reset, then asserts standby with the TG open and the VCO off. Wake waits the WAKE count, closes the TG, and releases div_rst with cp_en on. The wake count must exceed the wake time that bench wake measures at the corner (124 ns at tt and 152 ns at ss, the CML bias being slowest). The reset value of 48 cycles (about 0.65 us) leaves four times that, and keeps most of the 2 us relock time for the loop. The pump's V-to-I in the bias leaf slews for about 0.36 us after cp_en rises (bench cp, wake_ns), so the first reference cycles after lock entry see a reduced pump current.
 
 ### Known weaknesses
 
