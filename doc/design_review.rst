@@ -185,3 +185,58 @@ The first loop locked on transistors at tt, ss and ff, and its review found figu
      - medium
      - The cause was the count /2 on fb_clk. A clk_buf leaf isolates the reference /2 and the count /2 from the detector's inputs.
      - Bench loop (even_odd_ps); bench spur (half-rate spur).
+
+Faults found while closing the corner rows
+------------------------------------------
+
+These faults were found in the project's own benches and runs after the second review. Each is kept with its case, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - At ff the sixteen bands at the preset ran from 4.756 to 5.396 GHz, so the band search could not bracket 4.72 GHz and a part at ff would set band_fail with a 147.5 MHz reference.
+     - high
+     - The bank steps were widened by about 27 %, the fixed MIM trimmed and the varactor kept at 31.5 um so that both targets lie inside the bank at the preset with at least one band to spare at every corner. The bank switches were widened 1.5 times because band 15 stopped oscillating at ss with the wider bank.
+     - Bench vco_bank (f_low_preset_ghz, f_high_preset_ghz, margin_4p72_bands, margin_4p88_bands, step_min_counts, step_max_counts); bench vco_drift.
+   * - CR-2
+     - The ILFD window at ss was 5.04 % wide and sat 0.47 % above four times the free-running frequency, because the window narrows with temperature (PTAT pair current up, injector mobility down at 125 C).
+     - high
+     - Injectors M3 and M4 at 16 um and C1 at 1.5 pF. The window at ss is 6.00 % and centred; ilfd_lock_low is still missed at ss and stands on the pending list with its attempts.
+     - Bench ilfd_lock at tt, ss and ff (range_pct, range_open_pct, centre_offset_pct).
+   * - CR-3
+     - The logic bench predicted the band counts at vctrl 0.85 V, while the band search runs at the preset, which follows the supply (0.807 V at ss), so the bench and the logic disagreed on the band at ss.
+     - medium
+     - The bench evaluates each band at the fitted preset with the fitted Kvco and its curvature, and treats the ILFD as locked, pulled or free.
+     - Bench logic, cases cold_ss_147 and cold_ss_152; tests/logic.test.
+   * - CR-4
+     - The model's relock run placed the first compared reference edge one period after the divider release. clk is the reference /2, which rises on the reference falling edge, so on chip the release comes about half a period before the first compared edge.
+     - high
+     - The fit releases div_rst from a kit flop clocked by the transistor reference /2 and measures the release delay. The relock run places the first compared edge from it.
+     - Bench model (release_delay_ps, relock_us); tests/model.test.
+   * - CR-5
+     - In the logic bench the reference /2 toggled on the reference rising edge and the model's /8 gave its first edge seven ILFD cycles after release, where the transistor divider gives it on the third edge.
+     - medium
+     - The bench's /2 toggles on the falling edge and the ILFD model's /8 fires on the third edge after release. Two flops record the first reference and feedback edges after each pump enable.
+     - Bench logic (lock-entry error of every cold start); tests/logic.test.
+   * - CR-6
+     - The standby droop was taken from an operating point with the settled standby state applied for the whole millisecond (+163 mV at ss). In standby at ss vctrl rises about 0.7 V, fed by the pump's dummy buffer load through its lvt switches.
+     - medium
+     - The droop comes from a 1 ms standby transient started from the loop's state, and the change of vctrl is reported and used by the relock run.
+     - Bench wake and bench model (droop_mv); tests/top.test.
+   * - CR-7
+     - The wake lock test asked every ILFD cycle to hold four VCO cycles within 0.02 of a period, below the scatter of edges interpolated between time steps, and rejected a locked record.
+     - medium
+     - Lock is judged on the accumulated ILFD phase against the VCO over a span of edges, with a bound on its drift.
+     - Bench model and bench wake; tests/top.test.
+   * - CR-8
+     - After the bias leaf gained its replica the fixed-seed quadrature samples were drawn anew and one sample reached 4.563 deg.
+     - medium
+     - A sensitivity run showed the cml2cmos front end carrying most of the spacing error. Its input inverter and first two stages were doubled in width.
+     - Bench quad (20 fixed-seed samples at tt, quad_corners at every corner).
