@@ -784,3 +784,67 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=l199 lab=vdd}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l200 lab=vcn}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l201 lab=en_b}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l202 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=MPH
+L=0.5
+W=1
+nf=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {standby switch, long to keep its own leakage off vdum} 2240 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 1170 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 2220 1230 0 1 {name=l204 lab=hold_p}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l205 lab=en}
+C {devices/lab_pin.sym} 2220 1200 0 1 {name=l206 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1200 0 0 {name=MPHD
+L=0.5
+W=4
+nf=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {diode, with MNHD holds vdum at 0.84 to 0.94 V in standby} 2640 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2620 1170 0 1 {name=l207 lab=hold_p}
+C {devices/lab_pin.sym} 2620 1230 0 1 {name=l208 lab=vdum}
+C {devices/lab_pin.sym} 2580 1200 0 0 {name=l209 lab=vdum}
+C {devices/lab_pin.sym} 2620 1200 0 1 {name=l210 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=MNHD
+L=8
+W=0.42
+nf=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {long diode, 0.5 to 0.65 uA through the hold} 3040 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 1170 0 1 {name=l211 lab=vdum}
+C {devices/lab_pin.sym} 3020 1230 0 1 {name=l212 lab=hold_n}
+C {devices/lab_pin.sym} 2980 1200 0 0 {name=l213 lab=vdum}
+C {devices/lab_pin.sym} 3020 1200 0 1 {name=l214 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MNH
+L=0.5
+W=0.42
+nf=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {standby switch} 240 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 1370 0 1 {name=l215 lab=hold_n}
+C {devices/lab_pin.sym} 220 1430 0 1 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l217 lab=en_b}
+C {devices/lab_pin.sym} 220 1400 0 1 {name=l218 lab=vss}

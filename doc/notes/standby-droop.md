@@ -20,7 +20,7 @@ C1 is now taken from a 1 ms transient of standby that starts from the state the 
 | ss | +163 mV | +17.3 mV | +694 mV |
 | ff | +0.17 mV | +0.02 uV | +0.04 mV |
 
-Note that the leak path is still in the circuit. At ss, once vctrl has risen, C1 charges at about 160 mV/ms, so a standby longer than 1 ms at 125 C will move C1 much further. Turning XMUPB off in standby does not cut the path (2.03 nA into C1), because the lvt devices leak with their gates at vdd.
+The leak path itself was then cut in the pump, which now holds its dummy line near mid-supply in standby (note on the pump's standby leakage). At ss the change over 1 ms is then -3.24 mV on C1 and -115 mV on vctrl.
 
 ## Run
 
