@@ -109,7 +109,7 @@ The second review worked five cases through the plan by reading. Each case below
      - The 8-cycle wake wait leaves out the settling of the gated mirrors, pump V-to-I, AC-coupled biases and the ILFD's lock, so the model's relock can pass while the circuit misses it.
      - high
      - A transistor wake bench measures the delay from settled standby to valid biases, VCO amplitude and ILFD lock at each corner. The model's relock run uses it and the sequencer's wait must exceed it.
-     - Bench wake and top::wake inside bench model (wake_s at each corner); the model's relock run in bench model. The relock row is still missed and listed.
+     - Bench wake and top::wake inside bench model (wake_s at each corner); the model's relock run in bench model. The wake count is 48 clk cycles, four times the slowest wake delay (153 ns at ss). Relock is met at tt (1.46 us) and ff (1.21 us); at ss the settled error (about 64 ps) is above the row's 50 ps and the row stays listed.
    * - R2-5
      - The ILFD row could pass on a lucky code offset with about half the range that the budget needs.
      - high
@@ -240,3 +240,8 @@ These faults were found in the project's own benches and runs after the second r
      - medium
      - A sensitivity run showed the cml2cmos front end carrying most of the spacing error. Its input inverter and first two stages were doubled in width.
      - Bench quad (20 fixed-seed samples at tt, quad_corners at every corner).
+   * - CR-9
+     - In standby at ss the pump's dummy buffer load (lvt) kept its line powered while its tail was off, and the off lvt steering switches passed about 2.2 nA into vctrl, which rose 0.69 V in 1 ms.
+     - medium
+     - A switched diode stack, on only in standby, holds the dummy line near mid-supply (0.6 uA), so both steering switches are reverse biased. The change of C1 over 1 ms at ss is -3.2 mV.
+     - Bench model (droop_mv at every corner); bench pfd_cp and bench standby unchanged in their rows.

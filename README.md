@@ -16,38 +16,40 @@ Shelq is a 4.8 GHz integer-N clock IP on SKY130 (sky130A, 1.8 V within 5 %, -40 
 
 ## Results
 
-Every figure below is a schematic figure (xschem netlists with junction areas and estimated wire loads, no layout extracted) from one whole `.ci/run` on a clean clone (`signoff run signoff/shelq.toml` at tt, ss and ff, eight jobs on eight cores); the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. That run ended SIGNOFF FAIL only on rows that the pending list did not yet name, and the list now names them; it is not a sign-off, and every row marked missed or not built stands in signoff/pending.
+Every figure below is a schematic figure (xschem netlists with junction areas and estimated wire loads, no layout extracted) from one whole `.ci/run` on a clean clone (`signoff run signoff/shelq.toml` at tt, ss and ff, eight jobs on eight cores); the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. That run ended SIGNOFF FAIL only on pending rows that had since been met, and the pending list now names exactly the rows that it missed; it is not a sign-off, and every row marked missed or not built stands in signoff/pending.
 
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 4.17 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
-| lock_corners | at most 20 ps pp | 4.17, 4.17, 4.17 ps | loop, settling run | met |
+| lock_typical | at most 20 ps pp | 4.18 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
+| lock_corners | at most 20 ps pp | 4.18, 0.0001, 0.0001 ps | loop, settling run | met |
 | lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 5.46, 5.79, 6.45 % | loop, model against the settling run | met |
-| active_power | at most 36 mW | 28.45 mW at tt (25.94, 31.31 at ss, ff) | loop, whole transistor deck | met (stretch 24 mW missed) |
-| standby_power | at most 0.2 mW | 0.065, 0.065, 0.069 mW | standby, schematic | met |
-| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.405, 4.189, 4.688 and 5.202, 4.968, 5.458 GHz | vco_bank, schematic | met |
-| vco_band_overlap | at least 30 % | 64.7, 69.9, 61.0 % | vco_bank, schematic | met |
-| ilfd_lock_low | at most 4.70 GHz | 4.6886, 4.7895, 4.6061 GHz | ilfd_lock, schematic, edges shifted to the worst accepted code offset | missed at ss |
-| ilfd_lock_high | at least 4.90 GHz | 4.9158, 4.9158, 4.9069 GHz | ilfd_lock, schematic | met |
+| model_agreement | at most 20 % | 6.27, 8.60, 6.49 % | loop, model against the settling run | met |
+| active_power | at most 36 mW | 30.49 mW at tt (27.90, 34.22 at ss, ff) | loop, whole transistor deck | met (stretch 24 mW missed) |
+| standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
+| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.311, 4.102, 4.592 and 5.255, 5.025, 5.510 GHz | vco_bank, schematic | met |
+| vco_band_overlap | at least 30 % | 54.2, 61.8, 55.5 % | vco_bank, schematic | met |
+| ilfd_lock_low | at most 4.70 GHz | 4.6703, 4.7436, 4.6153 GHz | ilfd_lock, schematic, edges shifted to the worst accepted code offset | missed at ss |
+| ilfd_lock_high | at least 4.90 GHz | 4.9337, 4.9158, 4.9337 GHz | ilfd_lock, schematic | met |
 | static_phase_error | at most 100 ps | 32.6, 52.3, 24.8 ps | pfd_cp, schematic, worst over the window and the four pump codes | met |
-| ref_spur | at most -42 dBc at ss | -59.8 dBc (half-rate spur -83.1 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
-| quad_mismatch | at most 4 deg, 20 samples | 4.563 deg worst (sample 13) | quad, schematic | missed |
-| quad_corners | at most 4 deg | 0.21, 0.36, 0.08 deg | quad, schematic | met |
-| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | ss 3.78 to 4.11 MHz; tt and ff stopped | model, fitted at each corner | high end missed at ss, tt and ff not measured |
-| phase_margin | at least 45 deg | ss 58.3 deg; tt and ff stopped | model | met at ss, tt and ff not measured |
-| relock | at most 2 us | no relock at ss; tt and ff stopped | model with the wake delay and droop of bench wake | missed |
-| jitter | at most 1.5 ps at tt | bench stopped; 1.47 ps from a hand run (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | not measured in the run |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 3 failures of 16 cases | logic, shelq_ctrl around the model | cases met, failures missed |
+| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -90.1 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
+| quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
+| quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
+| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.21 to 4.39, 4.07 to 4.83, 3.82 to 4.29 MHz | model, fitted at each corner, pump code 0 | low end met, high end missed |
+| phase_margin | at least 45 deg | 57.0, 56.4, 54.4 deg | model | met |
+| relock | at most 2 us | 1.46 us, none, 1.21 us | model with the wake delay and droop of the fit's wake and standby runs | missed at ss |
+| jitter | at most 1.5 ps at tt | 1.47 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures of 16 cases | logic, shelq_ctrl around the model | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
-| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.691 to 1.006, 0.636 to 1.090, 0.653 to 1.101 V | vco_drift, schematic | met |
+| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.677 to 1.029, 0.618 to 1.110, 0.643 to 1.199 V | vco_drift, schematic | met |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
-| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.005, 0.995, 1.003 | pfd_cp, schematic | met |
+| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.005, 0.995, 1.002 | pfd_cp, schematic | met |
 
-Bench model stops at tt in top::wake, whose lock test is too strict for the edge interpolation of a locked record, and at ff in the band search, because the VCO bank at vctrl 0.85 V does not reach 4.72 GHz there (the logic would set band_fail at 147.5 MHz). Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter and buffers as transistors around the fitted behavioural oscillator and dividers, and bench cycles runs ten reference cycles on transistors alone. The loop settles by its stated criterion (slope under 0.1 ps a cycle over the last 30 cycles, mean of the last 20 within 2 ps of the 20 before) at cycle 145, 199 and 154 of 240, and lock_pp_ps is one step of the 4.17 ps grid on which the behavioural divider places its edges. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
+Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter and buffers as transistors around the fitted behavioural oscillator and dividers, and bench cycles runs ten reference cycles on transistors alone. The loop settles by its stated criterion (slope under 0.1 ps a cycle over the last 30 cycles, mean of the last 20 within 2 ps of the 20 before) at cycle 144, 192 and 154 of 240. The behavioural divider places its edges on the 4.17 ps step grid, so lock_pp_ps is either one step (tt) or zero within rounding (ss and ff), where the settled error does not cross a grid line. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
 
-Two benches have no row and do not run in CI (wake and cp), and loop_pilot was not rerun. Bench wake gave a wake time of 126 ns at tt (the CML bias settling last) and a droop of 4.6 mV over 1 ms of standby; bench cp gives a pump wake of 364 ns at tt.
+Bench model fits every block at its corner and runs the logic's band search, the loop at both reference ends, the noise budget and the relock after 1 ms of standby. The relock row is missed at ss because the settled error there (64 to 65 ps) lies above the 50 ps to which it is judged, although the loop holds lock. The bandwidth row is missed at its high end at every corner because Kvco at the chosen bands is about twice the planned gain (note on the bandwidth attempts in doc/notes).
+
+Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wake and standby runs inside bench model give a wake time of 125, 153 and 100 ns and a C1 change over 1 ms of standby of -0.0003, -3.2 and 0.000004 mV at tt, ss and ff.
 
 ## Commands
 

@@ -28,34 +28,34 @@ Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A that supplies quadrature
 
 ## Results
 
-Every figure is a schematic figure from one whole `.ci/run` on a clean clone at tt, ss and ff; model rows come from the behavioural loop fitted to block simulations at the same corner, and random jitter is an estimate from simulated sensitivities and device noise. Rows marked missed or not measured stand in signoff/pending.
+Every figure is a schematic figure from one whole `.ci/run` on a clean clone at tt, ss and ff unless a bench is named beside it; model rows come from the behavioural loop fitted to block simulations at the same corner, and random jitter is an estimate from simulated sensitivities and device noise. Rows marked missed or not measured stand in signoff/pending.
 
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 4.17 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
-| lock_corners | at most 20 ps pp | 4.17, 4.17, 4.17 ps | loop, settling run | met |
+| lock_typical | at most 20 ps pp | 4.18 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
+| lock_corners | at most 20 ps pp | 4.18, 0.0001, 0.0001 ps | loop, settling run | met |
 | lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 5.46, 5.79, 6.45 % | loop, model against the settling run | met |
-| active_power | at most 36 mW | 28.45 mW at tt (25.94, 31.31 at ss, ff) | loop, whole transistor deck | met (stretch 24 mW missed) |
-| standby_power | at most 0.2 mW | 0.065, 0.065, 0.069 mW | standby, schematic | met |
-| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.405, 4.189, 4.688 and 5.202, 4.968, 5.458 GHz | vco_bank, schematic | met |
-| vco_band_overlap | at least 30 % | 64.7, 69.9, 61.0 % | vco_bank, schematic | met |
-| ilfd_lock_low | at most 4.70 GHz | 4.6886, 4.7895, 4.6061 GHz | ilfd_lock, schematic, edges shifted to the worst accepted code offset | missed at ss |
-| ilfd_lock_high | at least 4.90 GHz | 4.9158, 4.9158, 4.9069 GHz | ilfd_lock, schematic | met |
+| model_agreement | at most 20 % | 6.27, 8.60, 6.49 % | loop, model against the settling run | met |
+| active_power | at most 36 mW | 30.49 mW at tt (27.90, 34.22 at ss, ff) | loop, whole transistor deck | met (stretch 24 mW missed) |
+| standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
+| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.311, 4.102, 4.592 and 5.255, 5.025, 5.510 GHz | vco_bank, schematic | met |
+| vco_band_overlap | at least 30 % | 54.2, 61.8, 55.5 % | vco_bank, schematic | met |
+| ilfd_lock_low | at most 4.70 GHz | 4.6703, 4.7436, 4.6153 GHz | ilfd_lock, schematic, edges shifted to the worst accepted code offset | missed at ss |
+| ilfd_lock_high | at least 4.90 GHz | 4.9337, 4.9158, 4.9337 GHz | ilfd_lock, schematic | met |
 | static_phase_error | at most 100 ps | 32.6, 52.3, 24.8 ps | pfd_cp, schematic, worst over the window and the four pump codes | met |
-| ref_spur | at most -42 dBc at ss | -59.8 dBc (half-rate spur -83.1 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
-| quad_mismatch | at most 4 deg, 20 samples | 4.563 deg worst (sample 13) | quad, schematic | missed |
-| quad_corners | at most 4 deg | 0.21, 0.36, 0.08 deg | quad, schematic | met |
-| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | ss 3.78 to 4.11 MHz; tt and ff stopped | model, fitted at each corner | high end missed at ss, tt and ff not measured |
-| phase_margin | at least 45 deg | ss 58.3 deg; tt and ff stopped | model | met at ss, tt and ff not measured |
-| relock | at most 2 us | no relock at ss; tt and ff stopped | model with the wake delay and droop of bench wake | missed |
-| jitter | at most 1.5 ps at tt | bench stopped; 1.47 ps from a hand run (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | not measured in the run |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 3 failures of 16 cases | logic, shelq_ctrl around the model | cases met, failures missed |
+| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -90.1 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
+| quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
+| quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
+| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.21 to 4.39, 4.07 to 4.83, 3.82 to 4.29 MHz | model, fitted at each corner, pump code 0 | low end met, high end missed |
+| phase_margin | at least 45 deg | 57.0, 56.4, 54.4 deg | model | met |
+| relock | at most 2 us | 1.46 us, none, 1.21 us | model with the wake delay and droop of the fit's wake and standby runs | missed at ss |
+| jitter | at most 1.5 ps at tt | 1.47 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures of 16 cases | logic, shelq_ctrl around the model | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
-| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.691 to 1.006, 0.636 to 1.090, 0.653 to 1.101 V | vco_drift, schematic | met |
+| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.677 to 1.029, 0.618 to 1.110, 0.643 to 1.199 V | vco_drift, schematic | met |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
-| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.005, 0.995, 1.003 | pfd_cp, schematic | met |
+| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.005, 0.995, 1.002 | pfd_cp, schematic | met |
 
 
 ## Blocks
@@ -63,11 +63,11 @@ Every figure is a schematic figure from one whole `.ci/run` on a clean clone at 
 | Block | Design | Figures (tt, ss, ff) |
 |---|---|---|
 | Coils | octagonal met5 spirals with met4 underpasses, inductance from the current-sheet expression (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), substrate and winding capacitance from the metal area, Q from the corner's coil_q | VCO 3 turns, 164 um, 1.99 nH; ILFD 8 turns, 560 um, 49.9 nH, 920 fF to the substrate; LB 5 turns, 260 um, 6.1 nH |
-| VCO | NMOS pair fed from a top PMOS tail through 120 Ohm, 4-bit MIM bank with its off nodes held at 0.75 of the tap through res_high_po | Kvco at 0.85 V 199 to 237, 226 to 294, 171 to 198 MHz/V over the bands; 10.5 mW with its buffers at tt |
-| ILFD | calibration target 1.208 GHz (1048 counts at 147.5 MHz, 1014 at 152.5 MHz), injection gate bias from a replica of the tank common mode | code 4, 2, 6; locking range 7.17, 5.04, 8.76 % with the 2f feedback and 2.98, 1.49, 2.98 % without it |
+| VCO | NMOS pair fed from a top PMOS tail through 120 Ohm, 4-bit MIM bank (1.2 % step at tt) with its off nodes held at 0.75 of the tap through res_high_po, bank switches sized for a bank Q near 24 | bank at the preset 4.37 to 5.19, 4.17 to 4.96, 4.66 to 5.45 GHz, at least one band beyond each target; Kvco fitted over the window 168 to 189, 173 to 200, 156 to 197 MHz/V over the bands, local slope at the chosen bands 211 to 221, 289 to 296, 170 to 172 MHz/V (bench vco_bank); 10.5 mW with its buffers at tt |
+| ILFD | calibration target 1.208 GHz (1048 counts at 147.5 MHz, 1014 at 152.5 MHz), injection gate bias from a replica of the tank common mode, injectors 16 um, 2f feedback capacitor 1.5 pF | code 4, 2, 6; locking range 7.92, 6.00, 9.10 % with the 2f feedback and 2.96, 1.49, 4.43 % without it |
 | Detector | static tristate NAND detector | reset overlap 350, 453, 272 ps; delay 272, 364, 216 ps |
-| Pump | codes 0 to 3 at 0.75, 1.0, 1.25 and 1.5 units | charge-slope gain 0.94 to 1.04 of the DC current; code 1 slope 256, 204, 326 uA |
-| Filter | res_high_po and cap_mim_m3_1 with a TG | fitted R 17.2, 20.8 kOhm and C1 12.0, 13.5 pF at tt, ss; TG off-state leakage 44.5 pA at 125 C |
+| Pump | codes 0 to 3 at 0.75, 1.0, 1.25 and 1.5 units; in standby a switched diode stack (0.6 uA) holds the dummy line near mid-supply so that the off steering switches cannot leak into vctrl | charge-slope gain 0.94 to 1.04 of the DC current; code 0 slope 190, 152, 241 uA |
+| Filter | res_high_po and cap_mim_m3_1 with a TG | fitted R 17.4, 21.0, 14.4 kOhm and C1 12.0, 13.5, 10.6 pF; TG off-state leakage 44.5 pA at 125 C |
 
 ## Operation
 
@@ -113,5 +113,9 @@ Standby turns the pump off with the dividers in reset, then asserts standby with
 
 ### Known weaknesses
 
-- After a release the transistor /8 gives its first feedback edge on the third ILFD edge, 3.5 to 4.3 ns before the next reference edge. The DN pulse that follows pulls the VCO below the ILFD's window in the model's relock run, which then does not relock within the relock row.
+- Kvco at the operating point is 168 to 200 MHz/V over the bands, about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner. The spread of Kvco between ss and ff (about 1.7 times at the chosen bands) is wider than the bandwidth row allows with a pump code chosen from the band alone, so a code from a VCO gain counted during the band search is needed.
+- The static phase offset at ss (about 60 ps in the model's relock run) is above the 50 ps to which the relock row is judged, so the relock run at ss does not settle within the row although the loop holds lock.
+- The band steps at the preset reach 14.9 counts at ss, against the band search's limit of 16 counts a band (W/64), so the run detection has about one count of margin there.
+- The quadrature spacing error has an estimated sigma of 1.29 deg a gap before trim (sensitivity run at tt), above the 1 deg budget; the worst of the 20 fixed-seed samples is 3.61 deg.
+- The logic bench takes the reference /2's own delay (129 ps) and the feedback /8's first edge (the third ILFD edge) from the transistor decks at tt, because the fit files do not carry them yet.
 - The pump's DC solution has a second state (320 uA with vcn at 1.10 V instead of 260 uA) reached from a dummy-steering start (doc/notes/cp-dc-states.md). Transient runs settle on the 260 uA state.
