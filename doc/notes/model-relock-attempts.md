@@ -13,6 +13,7 @@ The first three attempts placed the first compared reference edge one period aft
 | 4 | release 466 ps after the reference falling edge (divider deck at tt), first feedback edge 517 ps ahead of and 315 ps behind the first compared reference edge at the two ends of the ILFD phase | 1.847 us (early end) and 1.534 us (late end) after wake | the two relock decks of the whole tt run of attempt 3, rerun with only the reference delay moved |
 | 5, ss | as attempt 4 in the bench itself at ss: release 644 ps after the reference falling edge, first feedback edge 263 ps ahead of and 569 ps behind the first compared reference edge | 1.796 and 1.936 us after wake, relock_us 1.936 (met) | `signoff sim signoff/shelq.toml model --corner ss` |
 | 6 | as attempt 5 on the widened VCO bank, the ILFD with 16 um injectors and the standby droop from a 1 ms transient, at tt, ss and ff | tt 2.101 and 1.555 us; ss no relock within 2.5 us, the error ending at 62 and 64 ps; ff 1.851 and 1.504 us | `signoff sim signoff/shelq.toml model --corner C` with the wake count at 96 |
+| 7 | as attempt 6 with the wake count at 48 clk cycles and the pump's dummy line held in standby | tt 1.461 and 0.915 us; ss no relock within 2.5 us, the error ending at 65 and 64 ps; ff 1.210 and 0.863 us | whole `.ci/run` on a clean clone, bench model |
 
 At ss the pump's static offset is 44.8 ps, which leaves about 5 ps between the settled error and the 50 ps tolerance, and the late end takes 0.46 us after the release. The wake count of 96 clk cycles (1.28 us) is far longer than the analog wake delay (124 ns at tt, 153 ns at ss), so most of the 2 us is spent in the wait.
 
