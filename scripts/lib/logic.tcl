@@ -1,5 +1,6 @@
 # rules of shelq_ctrl restated for the logic bench, and readers for its event log
 package provide shelq::logic 1.0
+package require shelq::fit
 
 namespace eval logic {}
 
@@ -98,8 +99,7 @@ proc logic::vco_frequency {band_hz kvco kvco2 vctrl {v0 0.85}} {
     foreach {value what} [list $band_hz "band frequency" $kvco Kvco $kvco2 "Kvco slope" $vctrl vctrl $v0 v0] {
         logic::number $value $what
     }
-    set dv [expr {$vctrl - $v0}]
-    return [expr {$band_hz + $kvco * $dv + $kvco2 * $dv * $dv}]
+    return [fit::curve_frequency [dict create f0 $band_hz v0 $v0 kvco $kvco kvco2 $kvco2] $vctrl]
 }
 
 # mean ILFD output for an input already divided by the ratio: locked within lock_hz of free,
