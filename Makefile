@@ -2,9 +2,9 @@
 LEAVES := bias pfd cp lpf vco vco_buf_div vco_buf_inj ilfd ilfd_buf tspc_div2 cml_div2 cml2cmos clk_buf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist model coils test loop signoff plots clean
+.PHONY: all netlist model coils test loop signoff plots clean layout layout_plot
 
-all: netlist model
+all: netlist model layout
 
 netlist: $(NETLISTS)
 
@@ -17,14 +17,19 @@ model:
 coils:
 	tclsh scripts/coils.tcl
 
+layout: build/layout/ilfd.gds
+
+build/layout/ilfd.gds: layout/ilfd.tcl scripts/layout.tcl
+	tclsh scripts/layout.tcl
+
 test:
 	tclsh tests/all.tcl
 
 loop: netlist model
 	tclsh scripts/loop_typical.tcl
 
-signoff: netlist model
-	signoff run signoff/shelq.toml
+signoff: netlist model layout
+	tclsh scripts/signoff.tcl
 
 clean:
 	tclsh scripts/clean.tcl
@@ -35,3 +40,7 @@ plots:
 # phase noise by source from the model bench at tt, outside CI because it needs gnuplot
 noise_plot:
 	tclsh scripts/plot_phase_noise.tcl
+
+# the layout plot from the built GDS, with KLayout's Python module
+layout_plot: layout
+	tclsh scripts/layout_plot.tcl

@@ -161,12 +161,12 @@ C {devices/lab_pin.sym} 740 170 0 1 {name=l33 lab=a}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l34 lab=g}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C2 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
-T {fixed tank C, 122 fF, code 3.5 at the calibration target at tt} 1020 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C2 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+T {fixed tank C, 67 fF, code 3.5 at the calibration target at tt with the extracted wiring} 1020 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l37 lab=tp}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C4 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
-T {fixed tank C, 122 fF, code 3.5 at the calibration target at tt} 1280 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C4 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+T {fixed tank C, 67 fF, code 3.5 at the calibration target at tt with the extracted wiring} 1280 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1240 170 0 1 {name=l39 lab=tn}
 C {devices/lab_pin.sym} 1240 230 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
@@ -359,26 +359,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C13 model=cap_mim_m3_1 W=15
 T {450 fF, tunes lb near 2.4 GHz} 1540 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 770 0 1 {name=l96 lab=cs}
 C {devices/lab_pin.sym} 1500 830 0 1 {name=l97 lab=vss}
-C {devices/capa.sym} 200 1000 0 0 {name=Cw1 value=5f}
-T {wire load estimate} 240 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 970 0 1 {name=l98 lab=tp}
-C {devices/lab_pin.sym} 200 1030 0 1 {name=l99 lab=vss}
-C {devices/capa.sym} 460 1000 0 0 {name=Cw2 value=5f}
-T {wire load estimate} 500 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 460 970 0 1 {name=l100 lab=tn}
-C {devices/lab_pin.sym} 460 1030 0 1 {name=l101 lab=vss}
-C {devices/capa.sym} 720 1000 0 0 {name=Cw3 value=2f}
-T {wire load estimate} 760 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 720 970 0 1 {name=l102 lab=a}
-C {devices/lab_pin.sym} 720 1030 0 1 {name=l103 lab=vss}
-C {devices/capa.sym} 980 1000 0 0 {name=Cw4 value=3f}
-T {wire load estimate} 1020 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 970 0 1 {name=l104 lab=cs}
-C {devices/lab_pin.sym} 980 1030 0 1 {name=l105 lab=vss}
-C {devices/capa.sym} 1240 1000 0 0 {name=Cw5 value=2f}
-T {wire load estimate} 1280 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1240 970 0 1 {name=l106 lab=g}
-C {devices/lab_pin.sym} 1240 1030 0 1 {name=l107 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1200 0 0 {name=R2
 L=100
 model=res_high_po_0p35
