@@ -245,3 +245,18 @@ These faults were found in the project's own benches and runs after the second r
      - medium
      - A switched diode stack, on only in standby, holds the dummy line near mid-supply (0.6 uA), so both steering switches are reverse biased. The change of C1 over 1 ms at ss is -3.2 mV.
      - Bench model (droop_mv at every corner); bench pfd_cp and bench standby unchanged in their rows.
+   * - CR-10
+     - The drawn ILFD core free-ran 3.7 to 6.1 % below its schematic, because each tank side carries about 53 fF of extracted wiring. Calibration on the extraction reached code 0, the top of the bank, at ss.
+     - high
+     - The fixed tank capacitors C2 and C4 were cut from 7.6 to 5.6 um a side, so that the calibration target falls near the middle of the bank at every corner (codes 4, 2 and 5 at tt, ss and ff on the extraction).
+     - Bench ilfd_core (signoff/ilfd.toml) and bench ilfd_lock, both on the extracted core.
+   * - CR-11
+     - A first form of bench ilfd_core applied the buffer's loaded swing as the open-circuit amplitude behind its output resistance, so inj swung 12 to 21 % less than in the loop and the ss window came out narrower than the buffer delivers.
+     - medium
+     - The bench raises the source behind the resistance until inj swings the smallest swing that vco_buf_inj delivers at the corner (bench inj_drive), measured at the calibrated code on the extracted load.
+     - Bench ilfd_core (drive_delivered_v, drive_source_v).
+   * - CR-12
+     - The ILFD leaf kept estimated wire loads that the extraction now replaces.
+     - low
+     - Cw1 to Cw5 were removed from the leaf. signoff/shelq.toml names the drawn layout for the ilfd cell, so every bench that holds the ILFD simulates its extraction.
+     - Every bench with the ilfd cell; lvs of signoff/ilfd.toml matches the leaf without them.

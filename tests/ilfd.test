@@ -105,4 +105,124 @@ test ilfd-3.5 {one missing edge is a slip} -body {
     ilfd::bounded [lreplace $edges 50 50] 833.3e-12 80e-9
 } -result 0
 
+# edge shift by the calibration error
+proc ilfd_test::calibration {code offset_pct} {
+    return [dict create code $code offset_pct $offset_pct]
+}
+
+proc ilfd_test::window {low high} {
+    return [dict create f_low_hz $low f_high_hz $high]
+}
+
+test ilfd-4.1 {edges at zero offset move in by the acceptance} -body {
+    set edges [ilfd::shifted [list [ilfd_test::calibration 4 0]] [dict create 4 [ilfd_test::window 4.6e9 5.0e9]]]
+    list [format %.4f [expr {[dict get $edges f_low_hz] / 1e9}]] [format %.4f [expr {[dict get $edges f_high_hz] / 1e9}]] \
+            [format %.3f [dict get $edges range_pct]]
+} -result {4.6552 4.9400 8.333}
+
+test ilfd-4.2 {a code counting low shifts both edges up} -body {
+    set edges [ilfd::shifted [list [ilfd_test::calibration 4 -1.0]] [dict create 4 [ilfd_test::window 4.6e9 5.0e9]]]
+    list [format %.4f [expr {[dict get $edges f_low_hz] / 1e9}]] [format %.4f [expr {[dict get $edges f_high_hz] / 1e9}]]
+} -result {4.7022 4.9899}
+
+test ilfd-4.3 {worst of two ends, in either order} -body {
+    set windows [dict create 3 [ilfd_test::window 4.64e9 4.98e9] 4 [ilfd_test::window 4.58e9 4.90e9]]
+    set first [ilfd_test::calibration 3 0.5]
+    set second [ilfd_test::calibration 4 -0.5]
+    set results {}
+    foreach order [list [list $first $second] [list $second $first]] {
+        set edges [ilfd::shifted $order $windows]
+        lappend results [format %.4f [expr {[dict get $edges f_low_hz] / 1e9}]] \
+                [format %.4f [expr {[dict get $edges f_high_hz] / 1e9}]] \
+                [format %.2f [expr {[dict get $edges raw_low_hz] / 1e9}]] \
+                [format %.2f [expr {[dict get $edges raw_high_hz] / 1e9}]]
+    }
+    set results
+} -result {4.6723 4.8655 4.64 4.90 4.6723 4.8655 4.64 4.90}
+
+test ilfd-4.4 {a code without a window fails} -body {
+    ilfd::shifted [list [ilfd_test::calibration 5 0]] [dict create 4 [ilfd_test::window 4.6e9 5.0e9]]
+} -returnCodes error -result {ilfd: no window at code 5}
+
+test ilfd-4.5 {a garbled edge fails} -body {
+    ilfd::shifted [list [ilfd_test::calibration 4 0]] [dict create 4 [ilfd_test::window 4.6e9 nan]]
+} -returnCodes error -match glob -result {*high edge*}
+
+test ilfd-4.6 {edges in the wrong order fail} -body {
+    ilfd::shifted [list [ilfd_test::calibration 4 0]] [dict create 4 [ilfd_test::window 5.0e9 4.6e9]]
+} -returnCodes error -match glob -result {*empty*}
+
+test ilfd-4.7 {no calibration fails} -body {
+    ilfd::shifted {} [dict create 4 [ilfd_test::window 4.6e9 5.0e9]]
+} -returnCodes error -match glob -result {*no calibration*}
+
+# injection through the buffer's output resistance
+test ilfd-5.1 {source drive injects the typed swing through the resistance} -setup {
+    set saved $ilfd::source
+    set ilfd::source [dict create amplitude 0.35 common 1.2 rest 1.25 resistance 640]
+} -body {
+    set lines [split [ilfd::source_drive inject 4.8e9] \n]
+    list [lsearch -inline $lines vdrive*] [lsearch -inline $lines rdrive*]
+} -cleanup {
+    set ilfd::source $saved
+} -result {{vdrive sdrive 0 sin(1.2 0.35 4.8e9)} {rdrive sdrive inj 640}}
+
+test ilfd-5.2 {free-running holds the dc output with no swing} -setup {
+    set saved $ilfd::source
+    set ilfd::source [dict create amplitude 0.35 common 1.2 rest 1.25 resistance 640]
+} -body {
+    lsearch -inline [split [ilfd::source_drive free] \n] vdrive*
+} -cleanup {
+    set ilfd::source $saved
+} -result {vdrive sdrive 0 1.25}
+
+test ilfd-5.3 {a drive without its resistance fails} -setup {
+    set saved $ilfd::source
+    set ilfd::source [dict create amplitude 0.35 common 1.2 rest 1.25]
+} -body {
+    ilfd::source_drive inject 4.8e9
+} -cleanup {
+    set ilfd::source $saved
+} -returnCodes error -result {ilfd: source drive has no resistance}
+
+test ilfd-5.4 {a zero swing fails} -setup {
+    set saved $ilfd::source
+    set ilfd::source [dict create amplitude 0 common 1.2 rest 1.25 resistance 640]
+} -body {
+    ilfd::source_drive inject 4.8e9
+} -cleanup {
+    set ilfd::source $saved
+} -returnCodes error -match glob -result {*positive*}
+
+test ilfd-9.1 {the schematic's C1 is left out and nothing else} -body {
+    ilfd::without_feedback ".subckt ilfd a cs g tp
+XM3 a g tp vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8
+XC1 a cs sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
+XC13 cs vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+.ends"
+} -result ".subckt ilfd a cs g tp
+XM3 a g tp vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8
+XC13 cs vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+.ends"
+
+test ilfd-9.2 {an extraction loses C1 in either terminal order and the wiring across its plates} -body {
+    ilfd::without_feedback ".subckt ilfd a cs
+X82 cs a sky130_fd_pr__cap_mim_m3_1 l=27 w=27
+X25 cs vss sky130_fd_pr__cap_mim_m3_1 l=15 w=15
+Cw0 a cs 6.65761e-14
+Cw2 a g 1.32876e-15
+.ends"
+} -result ".subckt ilfd a cs
+X25 cs vss sky130_fd_pr__cap_mim_m3_1 l=15 w=15
+Cw2 a g 1.32876e-15
+.ends"
+
+test ilfd-9.3 {a leaf without C1 fails} -body {
+    ilfd::without_feedback ".subckt ilfd a cs\nX25 cs vss sky130_fd_pr__cap_mim_m3_1 l=15 w=15\nCw0 a cs 1e-15\n.ends"
+} -returnCodes error -result {ilfd: C1 not found once in the ilfd leaf}
+
+test ilfd-9.4 {two MIMs across a and cs fail} -body {
+    ilfd::without_feedback ".subckt ilfd a cs\nX1 a cs sky130_fd_pr__cap_mim_m3_1 l=27 w=27\nX2 a cs sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n.ends"
+} -returnCodes error -result {ilfd: C1 not found once in the ilfd leaf}
+
 array unset ::ilfd::free

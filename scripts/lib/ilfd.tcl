@@ -25,6 +25,13 @@ namespace eval ilfd {
     array set free {}
     variable drive {}
     variable vgs_peak {}
+    variable gate_probe 1
+    variable levels {spice/coils.spice}
+
+    # the injection: vco_buf_inj from the tank (buffer_drive) or its
+    # thevenin equivalent set in source (source_drive)
+    variable injector ilfd::buffer_drive
+    variable source {}
 }
 
 # count of cnt_clk (ilfd / 16) over the window of clk (reference / 2)
@@ -40,7 +47,8 @@ proc ilfd::target_count {fref} {
 
 proc ilfd::run {name body} {
     variable cpu
-    set log [bench::ngspice [bench::deck $name $body {spice/coils.spice}]]
+    variable levels
+    set log [bench::ngspice [bench::deck $name $body $levels]]
     set cpu [expr {$cpu + [bench::cpu $log]}]
     return $log
 }
@@ -64,23 +72,39 @@ proc ilfd::open_leaf {} {
     if {![regexp -nocase {\n(\.subckt ilfd .*?\n\.ends)} $text -> leaf]} {
         error "ilfd: no ilfd subcircuit in [bench::env netlist]"
     }
+    return [regsub -nocase {^\.subckt ilfd } [ilfd::without_feedback $leaf] {.subckt ilfd_open }]
+}
+
+# C1 is the one MIM between a and cs; an extraction also has wiring capacitance across its plates
+proc ilfd::without_feedback {leaf} {
     set lines {}
     set removed 0
     foreach line [split $leaf \n] {
-        if {[regexp -nocase {^xc1 } $line]} {
-            incr removed
-            continue
+        set words [regexp -inline -all {\S+} $line]
+        set nodes [lsort -dictionary [string tolower [lrange $words 1 2]]]
+        if {$nodes eq {a cs}} {
+            set element [string tolower [string index [lindex $words 0] 0]]
+            if {$element eq "x" && [string match -nocase *cap_mim_m3_1 [lindex $words 3]]} {
+                incr removed
+                continue
+            }
+            if {$element eq "c"} {
+                continue
+            }
         }
         lappend lines $line
     }
     if {$removed != 1} {
         error "ilfd: C1 not found once in the ilfd leaf"
     }
-    return [regsub -nocase {^\.subckt ilfd } [join $lines \n] {.subckt ilfd_open }]
+    return [join $lines \n]
 }
 
-# injection chain from the vco tank to the first tspc, loaded as in the loop
-proc ilfd::chain {code leaf} {
+# ilfd at a code with its next stages, loaded as in the loop
+proc ilfd::chain {code leaf {injector {}}} {
+    if {$injector eq ""} {
+        set injector $ilfd::injector
+    }
     return "
 vsup vdd 0 {vdd}
 vilfd vdd_ilfd 0 {vdd}
@@ -89,7 +113,7 @@ vinj_en inj_bias_en 0 {vdd}
 vcp_en cp_en 0 0
 [ilfd::bits $code]
 
-xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj
+[{*}$injector front]
 xilfd vdd_ilfd 0 standby ibp_ilfd vinj c0 c1 c2 inj tp tn ct cs $leaf
 xlilfd tp tn ct 0 coil_ilfd
 xlb cs 0 0 coil_lb
@@ -102,15 +126,23 @@ ikick tp 0 pulse(0 1m 0.1n 20p 20p 0.3n 1)
 "
 }
 
-# the vco held off, as during calibration
-proc ilfd::free_deck {code leaf} {
-    set extra ""
-    if {$leaf ne "ilfd"} {
-        set extra [ilfd::open_leaf]
+proc ilfd::open_extra {leaf} {
+    if {$leaf eq "ilfd"} {
+        return ""
     }
-    return "[ilfd::chain $code $leaf]
-$extra
-vvco_en vco_en 0 0
+    return [ilfd::open_leaf]
+}
+
+# vco_buf_inj driven from the vco tank; the vco is held off while free-running
+proc ilfd::buffer_drive {part {fin 0}} {
+    set bias "vvco_en vco_en 0 0
+xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias"
+    switch -- $part {
+        front {
+            return "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj"
+        }
+        free {
+            return "vvco_en vco_en 0 0
 vctrl vctrl 0 0.85
 xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
 xvco vdd 0 vco_en ibp_vco vctrl 0 0 0 vdd vco_p vco_n vco_ct vco
@@ -118,6 +150,110 @@ xlvco vco_p vco_n vco_ct 0 coil_vco
 xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div
 xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2
 "
+        }
+        hold {
+            set common [dict get [ilfd::drive] common]
+            return "$bias
+vtp vco_p 0 $common
+vtn vco_n 0 $common"
+        }
+        inject {
+            set drive [ilfd::drive]
+            set amplitude [dict get $drive amplitude]
+            set common [dict get $drive common]
+            return "$bias
+vtp stp 0 sin($common $amplitude $fin)
+vtn stn 0 sin($common [expr {-$amplitude}] $fin)
+rtp stp vco_p 50
+rtn stn vco_n 50"
+        }
+    }
+    error "ilfd: no drive part $part"
+}
+
+# vco_buf_inj replaced by its output: a sine at the output common mode in series
+# with the output resistance, or the dc output with no swing while free-running
+proc ilfd::source_drive {part {fin 0}} {
+    variable source
+    foreach key {amplitude common rest resistance} {
+        if {![dict exists $source $key] || ![string is double -strict [dict get $source $key]]} {
+            error "ilfd: source drive has no $key"
+        }
+    }
+    if {[dict get $source resistance] <= 0 || [dict get $source amplitude] <= 0} {
+        error "ilfd: source drive needs a positive amplitude and resistance"
+    }
+    set bias "vvco_en vco_en 0 0
+xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias"
+    set series "rdrive sdrive inj [dict get $source resistance]"
+    switch -- $part {
+        front {
+            return ""
+        }
+        free - hold {
+            return "$bias
+vdrive sdrive 0 [dict get $source rest]
+$series
+"
+        }
+        inject {
+            return "$bias
+vdrive sdrive 0 sin([dict get $source common] [dict get $source amplitude] $fin)
+$series"
+        }
+    }
+    error "ilfd: no drive part $part"
+}
+
+# Source amplitude that gives the wanted fundamental swing at inj with the ilfd as its load,
+# at four times the free-running frequency of the code; two passes, the load being nearly linear.
+proc ilfd::thevenin {code swing} {
+    variable source
+    variable lock_step
+    set fin [expr {4 * [ilfd::free_frequency $code]}]
+    set stop 12e-9
+    set from 6e-9
+    dict set source amplitude $swing
+    for {set pass 1} {$pass <= 2} {incr pass} {
+        set name thevenin_${code}_$pass
+        set path [file join [bench::dir] $name.txt]
+        set body "[ilfd::chain $code ilfd]
+[ilfd::source_drive inject $fin]
+.option method=trap
+.tran $lock_step $stop 0 $lock_step
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata $path v(inj)
+rusage
+.endc
+"
+        ilfd::run $name $body
+        set data [measure::read_wrdata $path]
+        set times {}
+        set values {}
+        foreach time [dict get $data time] value [dict get $data v(inj)] {
+            if {$time >= $from} {
+                lappend times $time
+                lappend values $value
+            }
+        }
+        set delivered [measure::tone_amplitude $times $values $fin]
+        if {$delivered <= 0} {
+            error "ilfd: no swing at inj from the source drive"
+        }
+        dict set source amplitude [expr {[dict get $source amplitude] * $swing / $delivered}]
+    }
+    return [dict create amplitude [dict get $source amplitude] delivered $delivered]
+}
+
+# the injection held without swing, as during calibration
+proc ilfd::free_deck {code leaf} {
+    variable injector
+    return "[ilfd::chain $code $leaf]
+[ilfd::open_extra $leaf]
+[{*}$injector free]"
 }
 
 proc ilfd::free_frequency {code {leaf ilfd}} {
@@ -183,6 +319,26 @@ proc ilfd::calibrate {fref} {
             target_hz $target_hz target_count $target offset_pct [expr {100 * $offset}]]
 }
 
+# the running vco on a band through vco_buf_inj into the ilfd, loaded as in the loop
+proc ilfd::vco_circuit {band vctrl code} {
+    if {![string is integer -strict $band] || $band < 0 || $band > 15} {
+        error "ilfd: band must be 0 to 15: $band"
+    }
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend bits [expr {($band >> $bit) & 1 ? "vdd" : 0}]
+    }
+    return "[ilfd::chain $code ilfd ilfd::buffer_drive]
+vvco_en vco_en 0 {vdd}
+vctrl vctrl 0 $vctrl
+xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
+xvco vdd 0 vco_en ibp_vco vctrl [join $bits { }] vco_p vco_n vco_ct vco
+xlvco vco_p vco_n vco_ct 0 coil_vco
+xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div
+xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2
+ivkick vco_p 0 pulse(0 1m 0 10p 10p 50p 1)"
+}
+
 # vco tank swing and common mode at the corner, band 8 at 0.85 V, loaded as in the loop
 proc ilfd::drive {} {
     variable drive
@@ -190,20 +346,8 @@ proc ilfd::drive {} {
     if {$drive ne ""} {
         return $drive
     }
-    set bits {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend bits [expr {($band >> $bit) & 1 ? "vdd" : 0}]
-    }
     set path [file join [bench::dir] vco_swing.txt]
-    set body "[ilfd::chain 3 ilfd]
-vvco_en vco_en 0 {vdd}
-vctrl vctrl 0 0.85
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
-xvco vdd 0 vco_en ibp_vco vctrl [join $bits { }] vco_p vco_n vco_ct vco
-xlvco vco_p vco_n vco_ct 0 coil_vco
-xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div
-xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2
-ivkick vco_p 0 pulse(0 1m 0 10p 10p 50p 1)
+    set body "[ilfd::vco_circuit $band 0.85 3]
 .option method=trap
 .tran 4p 16n 0 4p
 .control
@@ -243,40 +387,33 @@ proc ilfd::locked {code fin {leaf ilfd}} {
     variable lock_settle
     variable lock_judge
     variable lock_step
-    variable drift_limit
     variable vgs_peak
-    set drive [ilfd::drive]
-    set amplitude [dict get $drive amplitude]
-    set common [dict get $drive common]
+    variable gate_probe
+    variable injector
     set stop [expr {$lock_settle + $lock_judge}]
     set name lock_${leaf}_${code}_[format %.0f [expr {$fin / 1e6}]]
     set path [file join [bench::dir] $name.txt]
-    set extra ""
-    if {$leaf ne "ilfd"} {
-        set extra [ilfd::open_leaf]
+    set probe ""
+    if {$gate_probe} {
+        set probe "let vgs3 = v(xilfd.g) - v(tp)
+meas tran m3_vgs_peak max vgs3 from=$lock_settle to=$stop"
     }
     set body "[ilfd::chain $code $leaf]
-$extra
-vvco_en vco_en 0 0
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
-vtp stp 0 sin($common $amplitude $fin)
-vtn stn 0 sin($common [expr {-$amplitude}] $fin)
-rtp stp vco_p 50
-rtn stn vco_n 50
+[ilfd::open_extra $leaf]
+[{*}$injector inject $fin]
 .option method=trap
 .tran $lock_step $stop 0 $lock_step
 .control
 set wr_vecnames
 set wr_singlescale
 run
-let vgs3 = v(xilfd.g) - v(tp)
-meas tran m3_vgs_peak max vgs3 from=$lock_settle to=$stop
+$probe
 wrdata $path v(clk)
 rusage
 .endc
 "
     set log [ilfd::run $name $body]
-    if {![dict exists $vgs_peak $code]} {
+    if {$gate_probe && ![dict exists $vgs_peak $code]} {
         dict set vgs_peak $code [bench::meas $log m3_vgs_peak]
     }
     set data [measure::read_wrdata $path]
@@ -340,12 +477,50 @@ proc ilfd::window {code {leaf ilfd} {steps {}}} {
     return [dict create f_low_hz $low f_high_hz $high]
 }
 
+proc ilfd::range_pct {window} {
+    set low [dict get $window f_low_hz]
+    set high [dict get $window f_high_hz]
+    return [expr {200 * ($high - $low) / ($high + $low)}]
+}
+
+# edges at the worst accepted calibration error, over the reference ends: a code
+# that counts high runs that much slower once accepted at the far end of 1.2 %
+proc ilfd::shifted {calibrations windows} {
+    variable accept
+    if {[llength $calibrations] == 0} {
+        error "ilfd: no calibration to shift the edges by"
+    }
+    set f_low 0
+    set f_high Inf
+    set raw_low 0
+    set raw_high Inf
+    set range Inf
+    foreach calibration $calibrations {
+        set code [dict get $calibration code]
+        if {![dict exists $windows $code]} {
+            error "ilfd: no window at code $code"
+        }
+        set window [dict get $windows $code]
+        set offset [expr {[measure::number [dict get $calibration offset_pct] "code offset"] / 100}]
+        set low [measure::number [dict get $window f_low_hz] "low edge"]
+        set high [measure::number [dict get $window f_high_hz] "high edge"]
+        if {$low >= $high} {
+            error "ilfd: window at code $code is empty ($low to $high Hz)"
+        }
+        set f_low [expr {max($f_low, $low * (1 + $accept) / (1 + $offset))}]
+        set f_high [expr {min($f_high, $high * (1 - $accept) / (1 + $offset))}]
+        set raw_low [expr {max($raw_low, $low)}]
+        set raw_high [expr {min($raw_high, $high)}]
+        set range [expr {min($range, [ilfd::range_pct $window])}]
+    }
+    return [dict create f_low_hz $f_low f_high_hz $f_high raw_low_hz $raw_low \
+            raw_high_hz $raw_high range_pct $range]
+}
+
 proc ilfd::operating_point {code} {
+    variable injector
     set body "[ilfd::chain $code ilfd]
-vvco_en vco_en 0 0
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
-vtp vco_p 0 [dict get [ilfd::drive] common]
-vtn vco_n 0 [dict get [ilfd::drive] common]
+[{*}$injector hold]
 .control
 op
 print @m.xilfd.xm3.msky130_fd_pr__nfet_01v8\[vth\]
@@ -374,7 +549,7 @@ proc ilfd::off_nodes {code} {
         set code 0
         set nodes {x0 y0 x1 y1 x2 y2}
     }
-    set drive [ilfd::drive]
+    variable injector
     set fin [expr {4 * [ilfd::free_frequency $code]}]
     set measures {}
     foreach node $nodes {
@@ -382,12 +557,7 @@ proc ilfd::off_nodes {code} {
         append measures "meas tran trough_$node min v(xilfd.$node) from=20n to=30n\n"
     }
     set body "[ilfd::chain $code ilfd]
-vvco_en vco_en 0 0
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
-vtp stp 0 sin([dict get $drive common] [dict get $drive amplitude] $fin)
-vtn stn 0 sin([dict get $drive common] [expr {-[dict get $drive amplitude]}] $fin)
-rtp stp vco_p 50
-rtn stn vco_n 50
+[{*}$injector inject $fin]
 .option method=trap
 .tran $lock_step 30n 0 $lock_step
 .control

@@ -69,6 +69,16 @@ Every figure is a schematic figure from one whole `.ci/run` on a clean clone at 
 | Pump | codes 0 to 3 at 0.75, 1.0, 1.25 and 1.5 units; in standby a switched diode stack (0.6 uA) holds the dummy line near mid-supply so that the off steering switches cannot leak into vctrl | charge-slope gain 0.94 to 1.04 of the DC current; code 0 slope 190, 152, 241 uA |
 | Filter | res_high_po and cap_mim_m3_1 with a TG | fitted R 17.4, 21.0, 14.4 kOhm and C1 12.0, 13.5, 10.6 pF; TG off-state leakage 44.5 pA at 125 C |
 
+## ILFD layout
+
+The ILFD core is the one drawn block. layout/ilfd.tcl draws it in Magic with the kit's device generators (`make layout` writes build/layout/ilfd.gds in a few seconds), and its coils stay pi models outside the cell. The cell measures 65 by 133.1 um (8651.5 um2) without its coils.
+
+The cross-coupled pair is a cross-quad of four 10-finger halves about the vertical axis (M1 top left and bottom right, M2 top right and bottom left), with the injectors M3 and M4 beside its top row. tp and tn run on two metal4 trunks, mirror images of each other about the axis, and C2, C4 and the three bank bits hang on them symmetrically, each bit with its switch and pull-downs on the axis and its two res_high_po snakes below it. C1 and C13 lie below the bank; node a reaches C1 on metal4, and cs runs on metal5 down the axis to the cs port at the bottom edge. The top row holds M6 with its mirror M5 and the standby switch M7/M8 in one n-well, with M9 below M8. tp, ct and tn leave on metal4 at the top edge, where coil_ilfd attaches, and every nfet has its own p+ ring on vss and every pfet its own n-tap ring on vdd.
+
+signoff/ilfd.toml (kind analog) checks the cell with the kit's KLayout DRC deck and Magic's full rules, matches it to the leaf with Magic and netgen, and extracts its capacitance, which every bench that holds the ILFD simulates. The extraction adds about 53 fF to each tank side, so the fixed tank capacitors C2 and C4 were cut from 7.6 to 5.6 um to bring the calibration target back to the middle of the bank. The layout fault (tests/faults/ilfd_layout_c13_via.patch) leaves out the via that joins C13 and the bottom plate of C1 to cs, and LVS fails on it. doc/plots/ilfd_layout.png is drawn from the built GDS by `make layout_plot` (scripts/layout_png.py, KLayout's Python module).
+
+![ILFD layout](plots/ilfd_layout.png)
+
 ## Operation
 
 Cold start runs with the pump off, the preset on and the TG closed, so both filter capacitors charge to the preset before the VCO starts. The ILFD is calibrated with the VCO off and vco_buf_inj biased: cnt_clk (the ILFD divided by 16) is counted over the count window at each of the eight codes, and the code whose count lies nearest the ILFD target wins if it is within 1.2 % of it. The band search then starts the VCO at the preset and counts all 16 bands through the same path. Lock follows with the preset off, the dividers released on a clk edge and the pump on. In standby the pump is off, the TG is open so that C1 keeps the loop's integral state, the oscillators and the output path are gated, the feedback dividers are held in reset, and the bias runs only its core. Every code is kept through standby.

@@ -23,7 +23,7 @@ Each tank side carries about 53 fF of extracted wiring: 19 fF to vss (the trunk,
 
 ## Fix
 
-The bank was moved from under C1 and C13 to just under the pair, so that the trunks end at the last bit (76 um instead of 114 um). This took 4.6 fF off each side and raised code 4 at tt by 0.3 % in the same deck. The rest belongs to the tank as drawn. With the 1.208 GHz target and 1.2 % acceptance, calibration on the extraction takes code 1 at tt (+0.15 %), code 3 at ff (-0.3 %) and code 0 at ss (-0.9 %), the top of the bank, so the bank has no margin left at ss until the fixed tank capacitance is cut by about 60 fF a side (C2 and C4 near 5.3 um instead of 7.6 um). With C2 and C4 set to 5.3 um in the extracted netlist, the nearest codes are 2 at ss (1.2081 GHz, +0.0 %), 4 at tt (1.2018 GHz, -0.5 %) and 6 at ff (1.1984 GHz, -0.8 %).
+The bank was moved from under C1 and C13 to just under the pair, so that the trunks end at the last bit (76 um instead of 114 um). This took 4.6 fF off each side and raised code 4 at tt by 0.3 % in the same deck. The rest belongs to the tank as drawn. With the 1.208 GHz target and 1.2 % acceptance, calibration on the extraction takes code 1 at tt (+0.15 %), code 3 at ff (-0.3 %) and code 0 at ss (-0.9 %), the top of the bank, so the bank has no margin left at ss until the fixed tank capacitance is cut by about 60 fF a side (C2 and C4 near 5.3 um instead of 7.6 um). With C2 and C4 set to 5.3 um in the extracted netlist, the nearest codes are 2 at ss (1.2081 GHz, +0.0 %), 4 at tt (1.2018 GHz, -0.5 %) and 6 at ff (1.1984 GHz, -0.8 %). C2 and C4 were set to 5.6 um in the leaf and the layout instead, which puts the target nearer the middle of the bank over the three corners. On the extraction with 5.6 um, bench ilfd_lock calibrates to code 2 at ss (-0.34 %) and code 5 at ff (+0.57 %) at 147.5 MHz, and bench ilfd_core to code 4 at tt, so two codes remain beyond the target on either side of the spread (`signoff sim signoff/shelq.toml ilfd_lock --corner C` and `signoff sim signoff/ilfd.toml ilfd_core --corner C`).
 
 ## Run
 
