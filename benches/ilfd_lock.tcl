@@ -38,11 +38,12 @@ foreach fref $references {
 foreach code $codes {
     set window($code) [ilfd::window $code]
 }
+# the range without C1 is taken at the first chosen code alone, which halves the
+# bench's time where the two reference ends choose different codes
+set open_code [lindex $codes 0]
 set judge $ilfd::lock_judge
 set ilfd::lock_judge $open_judge
-foreach code $codes {
-    set open($code) [ilfd::window $code ilfd_open $open_steps]
-}
+set open_window [ilfd::window $open_code ilfd_open $open_steps]
 set ilfd::lock_judge $judge
 
 proc range_pct {window} {
@@ -57,7 +58,6 @@ set f_high Inf
 set raw_low 0
 set raw_high Inf
 set range Inf
-set range_open Inf
 set centre_offset 0
 foreach fref $references {
     set code [dict get $calibration($fref) code]
@@ -69,7 +69,6 @@ foreach fref $references {
     set raw_low [expr {max($raw_low, $low)}]
     set raw_high [expr {min($raw_high, $high)}]
     set range [expr {min($range, [range_pct $window($code)])}]
-    set range_open [expr {min($range_open, [range_pct $open($code)])}]
     set centre [expr {($low + $high) / 2 / (4 * [ilfd::free_frequency $code]) - 1}]
     if {abs($centre) > abs($centre_offset)} {
         set centre_offset $centre
@@ -78,16 +77,17 @@ foreach fref $references {
 
 foreach code $codes {
     puts "code $code: [format %.4f [expr {[dict get $window($code) f_low_hz] / 1e9}]] to\
-            [format %.4f [expr {[dict get $window($code) f_high_hz] / 1e9}]] GHz,\
-            without C1 [format %.4f [expr {[dict get $open($code) f_low_hz] / 1e9}]] to\
-            [format %.4f [expr {[dict get $open($code) f_high_hz] / 1e9}]] GHz"
+            [format %.4f [expr {[dict get $window($code) f_high_hz] / 1e9}]] GHz"
 }
+puts "code $open_code without C1: [format %.4f [expr {[dict get $open_window f_low_hz] / 1e9}]] to\
+        [format %.4f [expr {[dict get $open_window f_high_hz] / 1e9}]] GHz"
 bench::figure f_low_ghz [expr {$f_low / 1e9}] %.5g
 bench::figure f_high_ghz [expr {$f_high / 1e9}] %.5g
 bench::figure f_low_raw_ghz [expr {$raw_low / 1e9}]
 bench::figure f_high_raw_ghz [expr {$raw_high / 1e9}]
 bench::figure range_pct $range
-bench::figure range_open_pct $range_open
+bench::figure range_open_pct [range_pct $open_window]
+bench::figure range_open_code $open_code %d
 bench::figure centre_offset_pct [expr {100 * $centre_offset}]
 bench::figure slip_ns [expr {$ilfd::lock_judge * 1e9}] %.0f
 bench::figure resolution_pct [expr {100 * $ilfd::span / 2 ** $ilfd::steps}]
