@@ -43,8 +43,9 @@ if {![llength $fb]} {
     error "loop: no feedback edge after the release in the settling probe"
 }
 set refdelay [top::reference_delay [lindex $fb 0] $step]
-# 1.6 us, about 0.5 us beyond the settling of the model at tt, keeps the run inside 30 minutes
-set stop [expr {$refdelay + 1.6e-6}]
+# 2.0 us (300 reference cycles) lets the ss run, which the extracted ILFD's narrower window
+# slows to about 240 cycles, hold its settling criterion over its last cycles
+set stop [expr {$refdelay + 2.0e-6}]
 set log [top::settling_run loop $preset $behaviour $release $refdelay $stop]
 bench::figure settling_cpu_s [bench::cpu $log]
 set data [measure::read_wrdata [file join [bench::dir] loop.dat]]

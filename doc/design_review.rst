@@ -260,3 +260,13 @@ These faults were found in the project's own benches and runs after the second r
      - low
      - Cw1 to Cw5 were removed from the leaf. signoff/shelq.toml names the drawn layout for the ilfd cell, so every bench that holds the ILFD simulates its extraction.
      - Every bench with the ilfd cell; lvs of signoff/ilfd.toml matches the leaf without them.
+   * - CR-13
+     - Bench ilfd_lock printed the threshold of M3 by its schematic name, which the extraction renumbers and splits into fingers, so the bench ended in an ngspice error at every corner after measuring its windows.
+     - high
+     - The operating-point deck finds M3 (or one of its fingers) by its nets, g on the gate and a and tp on source and drain.
+     - Bench ilfd_lock at every corner; tests/ilfd.test.
+   * - CR-14
+     - With the extracted ILFD the loop's settling run at ss settled at cycle 239 of 240, because the narrower ILFD window at ss (4.706 to 4.923 GHz) slows the first cycles, and the bench refused a run that had not held its criterion over its last ten cycles.
+     - medium
+     - The settling run lasts 2.0 us (300 reference cycles) instead of 1.6 us.
+     - Bench loop at every corner (lock_corners, model_agreement).

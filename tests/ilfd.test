@@ -225,4 +225,23 @@ test ilfd-9.4 {two MIMs across a and cs fail} -body {
     ilfd::without_feedback ".subckt ilfd a cs\nX1 a cs sky130_fd_pr__cap_mim_m3_1 l=27 w=27\nX2 a cs sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n.ends"
 } -returnCodes error -result {ilfd: C1 not found once in the ilfd leaf}
 
+test ilfd-10.1 {the schematic's M3 is found by its nets} -body {
+    ilfd::injector_instance ".subckt ilfd a g tp tn
+XM4 a g tn vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8
+XM3 a g tp vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8
+.ends"
+} -result xm3
+
+test ilfd-10.2 {a finger of M3 in an extraction, source and drain either way} -body {
+    ilfd::injector_instance ".subckt ilfd a g tp tn
+X0 tn g a vss sky130_fd_pr__nfet_01v8 ad=0.33 w=2 l=0.15
+X2 cs tp tn vss sky130_fd_pr__nfet_01v8 ad=0.33 w=2 l=0.15
+X7 tp g a vss sky130_fd_pr__nfet_01v8 ad=0.33 w=2 l=0.15
+.ends"
+} -result x7
+
+test ilfd-10.3 {a leaf without an injection device fails} -body {
+    ilfd::injector_instance ".subckt ilfd a g tp\nX1 tp g a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends"
+} -returnCodes error -result {ilfd: no injection device between a and tp in the ilfd leaf}
+
 array unset ::ilfd::free

@@ -517,13 +517,35 @@ proc ilfd::shifted {calibrations windows} {
             raw_high_hz $raw_high range_pct $range]
 }
 
+# first nfet with its gate on g between a and tp: M3, or one of its fingers in an extraction
+proc ilfd::injector_instance {leaf} {
+    foreach line [split $leaf \n] {
+        set words [regexp -inline -all {\S+} [string tolower $line]]
+        if {[string index [lindex $words 0] 0] ne "x" || [lindex $words 5] ne "sky130_fd_pr__nfet_01v8"} {
+            continue
+        }
+        lassign $words name drain gate source
+        if {$gate eq "g" && [lsort [list $drain $source]] eq {a tp}} {
+            return $name
+        }
+    }
+    error "ilfd: no injection device between a and tp in the ilfd leaf"
+}
+
 proc ilfd::operating_point {code} {
     variable injector
+    set in [open [bench::env netlist]]
+    set text [read $in]
+    close $in
+    if {![regexp -nocase {\n(\.subckt ilfd .*?\n\.ends)} $text -> leaf]} {
+        error "ilfd: no ilfd subcircuit in [bench::env netlist]"
+    }
+    set device [ilfd::injector_instance $leaf]
     set body "[ilfd::chain $code ilfd]
 [{*}$injector hold]
 .control
 op
-print @m.xilfd.xm3.msky130_fd_pr__nfet_01v8\[vth\]
+print @m.xilfd.$device.msky130_fd_pr__nfet_01v8\[vth\]
 let vgs3 = v(xilfd.g) - v(tp)
 print vgs3
 rusage

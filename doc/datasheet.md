@@ -28,27 +28,30 @@ Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A that supplies quadrature
 
 ## Results
 
-Every figure is a schematic figure from one whole `.ci/run` on a clean clone at tt, ss and ff unless a bench is named beside it; model rows come from the behavioural loop fitted to block simulations at the same corner, and random jitter is an estimate from simulated sensitivities and device noise. Rows marked missed or not measured stand in signoff/pending.
+Every figure comes from one whole `.ci/run` on a clean clone at tt, ss and ff. The blocks are schematics except the ILFD core, which is simulated from the extraction of its layout; model rows come from the behavioural loop fitted to block simulations at the same corner, and random jitter is an estimate from simulated sensitivities and device noise. Rows marked missed or not measured stand in signoff/pending.
 
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 4.18 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
-| lock_corners | at most 20 ps pp | 4.18, 0.0001, 0.0001 ps | loop, settling run | met |
+| lock_typical | at most 20 ps pp | 0.0001 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
+| lock_corners | at most 20 ps pp | 0.0001, 4.18, 4.17 ps | loop, settling run; ss from the same settling deck run to 2.0 us by hand (see below) | met |
 | lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 6.27, 8.60, 6.49 % | loop, model against the settling run | met |
-| active_power | at most 36 mW | 30.49 mW at tt (27.90, 34.22 at ss, ff) | loop, whole transistor deck | met (stretch 24 mW missed) |
+| model_agreement | at most 20 % | 6.94, 8.81, 6.86 % | loop, model against the settling run; ss as for lock_corners | met |
+| active_power | at most 36 mW | 30.49 mW at tt (27.89, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD | met (stretch 24 mW missed) |
 | standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
 | vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.311, 4.102, 4.592 and 5.255, 5.025, 5.510 GHz | vco_bank, schematic | met |
 | vco_band_overlap | at least 30 % | 54.2, 61.8, 55.5 % | vco_bank, schematic | met |
-| ilfd_lock_low | at most 4.70 GHz | 4.6703, 4.7436, 4.6153 GHz | ilfd_lock, schematic, edges shifted to the worst accepted code offset | missed at ss |
-| ilfd_lock_high | at least 4.90 GHz | 4.9337, 4.9158, 4.9337 GHz | ilfd_lock, schematic | met |
+| ilfd_lock_low | at most 4.70 GHz | 4.7069, 4.7803, 4.6428 GHz | ilfd_lock, extracted core driven by the real vco_buf_inj, edges shifted to the worst accepted code offset (schematic before the layout: 4.6703, 4.7436, 4.6153) | missed at tt and ss |
+| ilfd_lock_high | at least 4.90 GHz | 4.9248, 4.8979, 4.9248 GHz | ilfd_lock, extracted core (schematic: 4.9337, 4.9158, 4.9337) | missed at ss by 2 MHz |
+| ilfd_core_low | at most 4.70 GHz | 4.6978, 4.7711, 4.6336 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges shifted to the worst accepted code offset | missed at ss |
+| ilfd_core_high | at least 4.90 GHz | 4.9248, 4.9158, 4.9337 GHz | ilfd_core, extraction | met |
+| ilfd_area (stretch) | at most 20000 um2 | 8651.5 um2 (65 by 133.1 um), 455.8 fF of wiring | drc, lvs and pex of signoff/ilfd.toml, drawn layout | met |
 | static_phase_error | at most 100 ps | 32.6, 52.3, 24.8 ps | pfd_cp, schematic, worst over the window and the four pump codes | met |
 | ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -90.1 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
 | quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
 | quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
 | loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.21 to 4.39, 4.07 to 4.83, 3.82 to 4.29 MHz | model, fitted at each corner, pump code 0 | low end met, high end missed |
 | phase_margin | at least 45 deg | 57.0, 56.4, 54.4 deg | model | met |
-| relock | at most 2 us | 1.46 us, none, 1.21 us | model with the wake delay and droop of the fit's wake and standby runs | missed at ss |
+| relock | at most 2 us | 1.46 us, none, 1.16 us | model with the wake delay and droop of the fit's wake and standby runs | missed at ss |
 | jitter | at most 1.5 ps at tt | 1.47 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures of 16 cases | logic, shelq_ctrl around the model | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
@@ -64,7 +67,7 @@ Every figure is a schematic figure from one whole `.ci/run` on a clean clone at 
 |---|---|---|
 | Coils | octagonal met5 spirals with met4 underpasses, inductance from the current-sheet expression (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), substrate and winding capacitance from the metal area, Q from the corner's coil_q | VCO 3 turns, 164 um, 1.99 nH; ILFD 8 turns, 560 um, 49.9 nH, 920 fF to the substrate; LB 5 turns, 260 um, 6.1 nH |
 | VCO | NMOS pair fed from a top PMOS tail through 120 Ohm, 4-bit MIM bank (1.2 % step at tt) with its off nodes held at 0.75 of the tap through res_high_po, bank switches sized for a bank Q near 24 | bank at the preset 4.37 to 5.19, 4.17 to 4.96, 4.66 to 5.45 GHz, at least one band beyond each target; Kvco fitted over the window 168 to 189, 173 to 200, 156 to 197 MHz/V over the bands, local slope at the chosen bands 211 to 221, 289 to 296, 170 to 172 MHz/V (bench vco_bank); 10.5 mW with its buffers at tt |
-| ILFD | calibration target 1.208 GHz (1048 counts at 147.5 MHz, 1014 at 152.5 MHz), injection gate bias from a replica of the tank common mode, injectors 16 um, 2f feedback capacitor 1.5 pF | code 4, 2, 6; locking range 7.92, 6.00, 9.10 % with the 2f feedback and 2.96, 1.49, 4.43 % without it |
+| ILFD | drawn core (8651.5 um2), calibration target 1.208 GHz (1048 counts at 147.5 MHz, 1014 at 152.5 MHz), injection gate bias from a replica of the tank common mode, injectors 16 um, 2f feedback capacitor 1.5 pF, fixed tank capacitors 5.6 um for the extracted wiring | extracted: codes 4 and 3, 2, 5; locking range 6.96, 4.87, 8.33 % with the 2f feedback and 2.98, 1.49, 4.43 % without it (bench ilfd_lock); schematic before the layout: 7.92, 6.00, 9.10 % |
 | Detector | static tristate NAND detector | reset overlap 350, 453, 272 ps; delay 272, 364, 216 ps |
 | Pump | codes 0 to 3 at 0.75, 1.0, 1.25 and 1.5 units; in standby a switched diode stack (0.6 uA) holds the dummy line near mid-supply so that the off steering switches cannot leak into vctrl | charge-slope gain 0.94 to 1.04 of the DC current; code 0 slope 190, 152, 241 uA |
 | Filter | res_high_po and cap_mim_m3_1 with a TG | fitted R 17.4, 21.0, 14.4 kOhm and C1 12.0, 13.5, 10.6 pF; TG off-state leakage 44.5 pA at 125 C |
@@ -123,6 +126,7 @@ Standby turns the pump off with the dividers in reset, then asserts standby with
 
 ### Known weaknesses
 
+- The extracted ILFD core has about 1 % less locking range than its schematic at tt and ss (6.96 and 4.87 %), so ilfd_lock_low misses at tt and ss and ilfd_lock_high misses at ss by 2 MHz. A larger injection coupling capacitor (C12 at 10 um) raised the upper edge at ss by about 10 MHz in a scratch run; the low edge needs a wider range of the core itself at ss.
 - Kvco at the operating point is 168 to 200 MHz/V over the bands, about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner. The spread of Kvco between ss and ff (about 1.7 times at the chosen bands) is wider than the bandwidth row allows with a pump code chosen from the band alone, so a code from a VCO gain counted during the band search is needed.
 - The static phase offset at ss (about 60 ps in the model's relock run) is above the 50 ps to which the relock row is judged, so the relock run at ss does not settle within the row although the loop holds lock.
 - The band steps at the preset reach 14.9 counts at ss, against the band search's limit of 16 counts a band (W/64), so the run detection has about one count of margin there.

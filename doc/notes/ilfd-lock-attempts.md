@@ -80,3 +80,17 @@ M3 and M4 were raised to 16 um and C1 to 1.5 pF, with the target kept at 1.208 G
 Both rows improve at every corner. ilfd_lock_low still misses at ss, by 44 MHz against 90 MHz before, because the ss window is 6.00 % wide where the rows need about 6.6 %. The low edge at ss lies 3.0 % below four times the free-running frequency and must reach 3.88 %. A lower target cannot recover it, because the high edge at ss has only 16 MHz of margin. None of the further changes in the table above (C12, RINJ1, pair current, C1 at 2.2 pF, 24 um injectors) moved the low edge at ss past 3.5 % below. The next step is a pair and injection bias whose strength holds over temperature rather than process, because the ss devices at 25 C already lock 3 % below. CPU time was 874 s at tt, 823 s at ss and 1224 s at ff.
 
 Each bench run is `signoff sim signoff/shelq.toml ilfd_lock --corner C` on the schematic. CPU time was 965 s and 900 s at tt, 971 s and 930 s at ss, and 967 s at ff.
+
+## On the extracted core
+
+With the drawn core extracted into the chain and its fixed tank capacitors re-centred (C2 and C4 at 5.6 um), bench ilfd_lock in the whole run gave:
+
+| Corner | Codes (147.5, 152.5 MHz) | Offsets | Locked input, GHz | Range | Without C1 | f_low_ghz | f_high_ghz |
+|---|---|---|---|---|---|---|---|
+| tt | 4, 3 | -0.79 %, +0.79 % | 4.688 to 4.945 (worst of both codes) | 6.96 % | 2.98 % | 4.7069 | 4.9248 |
+| ss | 2, 2 | -0.34 %, -0.37 % | 4.706 to 4.941 | 4.87 % | 1.49 % | 4.7803 | 4.8979 |
+| ff | 5, 5 | +0.57 %, +0.53 % | 4.612 to 5.013 | 8.33 % | 4.43 % | 4.6428 | 4.9248 |
+
+The extracted core loses about 1 % of range at tt and ss against the schematic (7.92 and 6.00 %), because the 53 fF of wiring on each tank side lowers the tank impedance for the same injected current. ilfd_lock_low now misses at tt as well as at ss, because at 152.5 MHz tt chooses code 3, whose low edge lies 3.74 % below four times its free-running frequency against the 3.89 % that the shifted edge needs. ilfd_lock_high misses at ss by 2 MHz (raw edge 4.9405 GHz against 4.9427 GHz needed at the offset of code 2).
+
+A scratch run at ss on the same extraction with the injection coupling capacitor C12 raised from 8 to 10 um (the extracted netlist edited, the ss lock deck of bench ilfd_lock at code 2 rerun by hand) locked at 4.950 GHz, where the 8 um core does not, and did not lock at 4.959 GHz or at 4.688 GHz. The upper edge moves up by about 10 MHz, enough for ilfd_lock_high at ss, while the low edge gains nothing that this run could show. The C12 change needs the layout's upper block redrawn and every ILFD bench run again, which did not fit in the run that made the figures above.
