@@ -46,34 +46,22 @@ set ilfd::lock_judge $open_judge
 set open_window [ilfd::window $open_code ilfd_open $open_steps]
 set ilfd::lock_judge $judge
 
-proc range_pct {window} {
-    set low [dict get $window f_low_hz]
-    set high [dict get $window f_high_hz]
-    return [expr {200 * ($high - $low) / ($high + $low)}]
-}
-
 # edges at the worst accepted calibration error, over both reference ends
-set f_low 0
-set f_high Inf
-set raw_low 0
-set raw_high Inf
-set range Inf
+set calibrations {}
+set windows {}
 set centre_offset 0
 foreach fref $references {
     set code [dict get $calibration($fref) code]
-    set offset [expr {[dict get $calibration($fref) offset_pct] / 100}]
+    lappend calibrations $calibration($fref)
+    dict set windows $code $window($code)
     set low [dict get $window($code) f_low_hz]
     set high [dict get $window($code) f_high_hz]
-    set f_low [expr {max($f_low, $low * (1 + $ilfd::accept) / (1 + $offset))}]
-    set f_high [expr {min($f_high, $high * (1 - $ilfd::accept) / (1 + $offset))}]
-    set raw_low [expr {max($raw_low, $low)}]
-    set raw_high [expr {min($raw_high, $high)}]
-    set range [expr {min($range, [range_pct $window($code)])}]
     set centre [expr {($low + $high) / 2 / (4 * [ilfd::free_frequency $code]) - 1}]
     if {abs($centre) > abs($centre_offset)} {
         set centre_offset $centre
     }
 }
+set edges [ilfd::shifted $calibrations $windows]
 
 foreach code $codes {
     puts "code $code: [format %.4f [expr {[dict get $window($code) f_low_hz] / 1e9}]] to\
@@ -81,12 +69,12 @@ foreach code $codes {
 }
 puts "code $open_code without C1: [format %.4f [expr {[dict get $open_window f_low_hz] / 1e9}]] to\
         [format %.4f [expr {[dict get $open_window f_high_hz] / 1e9}]] GHz"
-bench::figure f_low_ghz [expr {$f_low / 1e9}] %.5g
-bench::figure f_high_ghz [expr {$f_high / 1e9}] %.5g
-bench::figure f_low_raw_ghz [expr {$raw_low / 1e9}]
-bench::figure f_high_raw_ghz [expr {$raw_high / 1e9}]
-bench::figure range_pct $range
-bench::figure range_open_pct [range_pct $open_window]
+bench::figure f_low_ghz [expr {[dict get $edges f_low_hz] / 1e9}] %.5g
+bench::figure f_high_ghz [expr {[dict get $edges f_high_hz] / 1e9}] %.5g
+bench::figure f_low_raw_ghz [expr {[dict get $edges raw_low_hz] / 1e9}]
+bench::figure f_high_raw_ghz [expr {[dict get $edges raw_high_hz] / 1e9}]
+bench::figure range_pct [dict get $edges range_pct]
+bench::figure range_open_pct [ilfd::range_pct $open_window]
 bench::figure range_open_code $open_code %d
 bench::figure centre_offset_pct [expr {100 * $centre_offset}]
 bench::figure slip_ns [expr {$ilfd::lock_judge * 1e9}] %.0f

@@ -100,7 +100,7 @@ bench::figure rest_v [bench::meas $log rest]
 # output impedance at 4.8 GHz at the operating point of the loop, the ilfd
 # current taken out through a probe so that only the buffer is seen
 set circuit [ilfd::vco_circuit [lindex [dict get $chosen $corner] 0] 0.85 $code]
-set front "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj"
+set front [ilfd::buffer_drive front]
 if {[string first $front $circuit] < 0} {
     error "inj_drive: no vco_buf_inj in the chain"
 }

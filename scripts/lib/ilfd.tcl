@@ -32,6 +32,9 @@ namespace eval ilfd {
     # thevenin equivalent set in source (source_drive)
     variable injector ilfd::buffer_drive
     variable source {}
+
+    variable bias_off "vvco_en vco_en 0 0
+xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias"
 }
 
 # count of cnt_clk (ilfd / 16) over the window of clk (reference / 2)
@@ -66,13 +69,18 @@ proc ilfd::bits {code} {
 
 # ilfd leaf with C1 left out, for the range without the 2f feedback
 proc ilfd::open_leaf {} {
+    return [regsub -nocase {^\.subckt ilfd } [ilfd::without_feedback [ilfd::leaf]] {.subckt ilfd_open }]
+}
+
+# the ilfd subcircuit of the netlist under test, schematic or extracted
+proc ilfd::leaf {} {
     set in [open [bench::env netlist]]
     set text [read $in]
     close $in
     if {![regexp -nocase {\n(\.subckt ilfd .*?\n\.ends)} $text -> leaf]} {
         error "ilfd: no ilfd subcircuit in [bench::env netlist]"
     }
-    return [regsub -nocase {^\.subckt ilfd } [ilfd::without_feedback $leaf] {.subckt ilfd_open }]
+    return $leaf
 }
 
 # C1 is the one MIM between a and cs; an extraction also has wiring capacitance across its plates
@@ -135,16 +143,14 @@ proc ilfd::open_extra {leaf} {
 
 # vco_buf_inj driven from the vco tank; the vco is held off while free-running
 proc ilfd::buffer_drive {part {fin 0}} {
-    set bias "vvco_en vco_en 0 0
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias"
+    variable bias_off
     switch -- $part {
         front {
             return "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj"
         }
         free {
-            return "vvco_en vco_en 0 0
+            return "$bias_off
 vctrl vctrl 0 0.85
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
 xvco vdd 0 vco_en ibp_vco vctrl 0 0 0 vdd vco_p vco_n vco_ct vco
 xlvco vco_p vco_n vco_ct 0 coil_vco
 xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div
@@ -153,7 +159,7 @@ xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2
         }
         hold {
             set common [dict get [ilfd::drive] common]
-            return "$bias
+            return "$bias_off
 vtp vco_p 0 $common
 vtn vco_n 0 $common"
         }
@@ -161,7 +167,7 @@ vtn vco_n 0 $common"
             set drive [ilfd::drive]
             set amplitude [dict get $drive amplitude]
             set common [dict get $drive common]
-            return "$bias
+            return "$bias_off
 vtp stp 0 sin($common $amplitude $fin)
 vtn stn 0 sin($common [expr {-$amplitude}] $fin)
 rtp stp vco_p 50
@@ -183,26 +189,40 @@ proc ilfd::source_drive {part {fin 0}} {
     if {[dict get $source resistance] <= 0 || [dict get $source amplitude] <= 0} {
         error "ilfd: source drive needs a positive amplitude and resistance"
     }
-    set bias "vvco_en vco_en 0 0
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias"
+    variable bias_off
     set series "rdrive sdrive inj [dict get $source resistance]"
     switch -- $part {
         front {
             return ""
         }
         free - hold {
-            return "$bias
+            return "$bias_off
 vdrive sdrive 0 [dict get $source rest]
 $series
 "
         }
         inject {
-            return "$bias
+            return "$bias_off
 vdrive sdrive 0 sin([dict get $source common] [dict get $source amplitude] $fin)
 $series"
         }
     }
     error "ilfd: no drive part $part"
+}
+
+# transient at a fixed step that writes the listed vectors
+proc ilfd::recording {step stop path vectors {measures {}}} {
+    return ".option method=trap
+.tran $step $stop 0 $step
+.control
+set wr_vecnames
+set wr_singlescale
+run
+$measures
+wrdata $path $vectors
+rusage
+.endc
+"
 }
 
 # Source amplitude that gives the wanted fundamental swing at inj with the ilfd as its load,
@@ -219,16 +239,7 @@ proc ilfd::thevenin {code swing} {
         set path [file join [bench::dir] $name.txt]
         set body "[ilfd::chain $code ilfd]
 [ilfd::source_drive inject $fin]
-.option method=trap
-.tran $lock_step $stop 0 $lock_step
-.control
-set wr_vecnames
-set wr_singlescale
-run
-wrdata $path v(inj)
-rusage
-.endc
-"
+[ilfd::recording $lock_step $stop $path v(inj)]"
         ilfd::run $name $body
         set data [measure::read_wrdata $path]
         set times {}
@@ -266,19 +277,10 @@ proc ilfd::free_frequency {code {leaf ilfd}} {
     }
     set name free_$key
     set path [file join [bench::dir] $name.txt]
+    set currents "meas tran ilfd_current avg i(vilfd) from=[expr {$free_stop / 2}] to=$free_stop
+meas tran buffer_current avg i(vbuf) from=[expr {$free_stop / 2}] to=$free_stop"
     set body "[ilfd::free_deck $code $leaf]
-.option method=trap
-.tran $free_step $free_stop 0 $free_step
-.control
-set wr_vecnames
-set wr_singlescale
-run
-meas tran ilfd_current avg i(vilfd) from=[expr {$free_stop / 2}] to=$free_stop
-meas tran buffer_current avg i(vbuf) from=[expr {$free_stop / 2}] to=$free_stop
-wrdata $path v(clk)
-rusage
-.endc
-"
+[ilfd::recording $free_step $free_stop $path v(clk) $currents]"
     set log [ilfd::run $name $body]
     set data [measure::read_wrdata $path]
     set edges [measure::crossings [dict get $data time] [dict get $data v(clk)] [expr {[bench::env vdd] / 2}] rise]
@@ -401,17 +403,7 @@ meas tran m3_vgs_peak max vgs3 from=$lock_settle to=$stop"
     set body "[ilfd::chain $code $leaf]
 [ilfd::open_extra $leaf]
 [{*}$injector inject $fin]
-.option method=trap
-.tran $lock_step $stop 0 $lock_step
-.control
-set wr_vecnames
-set wr_singlescale
-run
-$probe
-wrdata $path v(clk)
-rusage
-.endc
-"
+[ilfd::recording $lock_step $stop $path v(clk) $probe]"
     set log [ilfd::run $name $body]
     if {$gate_probe && ![dict exists $vgs_peak $code]} {
         dict set vgs_peak $code [bench::meas $log m3_vgs_peak]
@@ -534,13 +526,7 @@ proc ilfd::injector_instance {leaf} {
 
 proc ilfd::operating_point {code} {
     variable injector
-    set in [open [bench::env netlist]]
-    set text [read $in]
-    close $in
-    if {![regexp -nocase {\n(\.subckt ilfd .*?\n\.ends)} $text -> leaf]} {
-        error "ilfd: no ilfd subcircuit in [bench::env netlist]"
-    }
-    set device [ilfd::injector_instance $leaf]
+    set device [ilfd::injector_instance [ilfd::leaf]]
     set body "[ilfd::chain $code ilfd]
 [{*}$injector hold]
 .control
