@@ -10,9 +10,15 @@ if {$first > 0} {
     set configs [linsert [lreplace $configs $first $first] 0 signoff/shelq.toml]
 }
 
+# The drawn cells' configurations hold a few short runs, so they take two cores and leave
+# the rest to the IP's benches, which start longest first.
 set running 0
 foreach config $configs {
-    set pipe [open "|signoff run $config 2>@1" r]
+    set jobs {}
+    if {$config ne [lindex $configs 0]} {
+        set jobs {-j 2}
+    }
+    set pipe [open "|signoff run $config $jobs 2>@1" r]
     fconfigure $pipe -blocking 0 -buffering line
     set held($pipe) ""
     set name($pipe) $config
