@@ -5,6 +5,10 @@ package require shelq::bench
 package require shelq::model
 package require shelq::logic
 
+# a run outside signoff, such as a fault's own command, works in the build folder
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    set ::env(SIGNOFF_DIR) [file join $root build logic]
+}
 set bench_dir [bench::dir]
 set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
 set host [file join $root tests cases logic_host.sv]
@@ -101,7 +105,8 @@ proc expectation {case} {
 proc deck {case dir} {
     dict with case {}
     set half [expr {$vdd / 2}]
-    set leak [expr {$droop_v * $c1_f / 1e-3}]
+    set leak [logic::leak_current $droop_v $c1_f [expr {$standby_us > 0 ? $standby_us : 1000}] \
+        [expr {$standby_us > 0 ? $droop_us : 1000}]]
     lassign $icp_code_a i0 i1 i2 i3
 
     set text "* shelq logic bench, case $name\n"
@@ -298,12 +303,7 @@ proc judge {case expected records} {
             lappend misses "[llength $counts] ILFD counts after the last reset, not a multiple of 8"
         } else {
             set counts [lrange $counts end-7 end]
-            foreach count $counts model [dict get $expected ilfd_counts] code {0 1 2 3 4 5 6 7} {
-                if {($count eq "") != ($model eq "")
-                        || ($count ne "" && abs($count - $model) > 2)} {
-                    lappend misses "ILFD code $code counted '$count', model '$model'"
-                }
-            }
+            lappend misses {*}[logic::count_misses $counts [dict get $expected ilfd_counts]]
         }
     }
 
@@ -485,19 +485,30 @@ proc case {name corner fref window args} {
     set fit [dict get $::corners $corner]
     set case [dict merge $fit [dict create name $name fref $fref window $window \
         ilfd_target [expr {round($window * [dict get $fit ilfd_target_hz] / 16 / ($fref / 2))}] band_target $window \
-        ilfd_override -1 dead 0 vco_scale 1.0 scenario 0 standby_us 0 limit_us 600 tstop_us 800 \
+        ilfd_override -1 dead 0 vco_scale 1.0 scenario 0 standby_us 0 droop_us 0 limit_us 600 tstop_us 800 \
         wall_limit_s 1200 want ""]]
-    return [dict merge $case $args]
+    set case [dict merge $case $args]
+    if {[dict get $case droop_us] == 0} {
+        dict set case droop_us [dict get $case standby_us]
+    }
+    return $case
 }
 
-set ff_codes [list]
+# codes placed around the fitted target, so that a refit keeps what the case tests
+set target_hz [dict get $corners tt ilfd_target_hz]
+set straddle_codes {}
+set best_1p5_codes {}
 for {set k 0} {$k < 8} {incr k} {
-    lappend ff_codes [expr {1.218e9 * pow(1.018, 7 - $k)}]
+    lappend straddle_codes [expr {$target_hz * (1 + 0.05 * (3.5 - $k))}]
+    lappend best_1p5_codes [expr {$target_hz * 1.015 * pow(1.018, 7 - $k)}]
 }
 set tt_codes [dict get $corners tt ilfd_code_hz]
-set wide_codes [lmap freq $tt_codes {expr {$freq * 1.05}}]
 set near_codes [lreplace $tt_codes 6 6 1.190e9]
 
+# The choice of code and band is judged at 512 or 1024 cycles. Cases that test a sequence
+# rather than a choice count over 256 cycles, the shortest window at which a locked run of
+# bands still steps by at least one count. standby_1ms sleeps 100 us with C1 leaking the
+# fitted droop of 1 ms, because the sequencer clock is stopped in standby and only C1 sees time.
 set cases [list \
     [case cold_tt_147 tt 147.5e6 1024 want lock] \
     [case cold_tt_152 tt 152.5e6 1024 want lock] \
@@ -505,21 +516,26 @@ set cases [list \
     [case cold_ss_152 ss 152.5e6 512 want lock] \
     [case cold_ff_147 ff 147.5e6 512 want lock] \
     [case cold_ff_152 ff 152.5e6 512 want lock] \
-    [case no_ilfd_code tt 150e6 512 ilfd_code_hz $wide_codes] \
-    [case ilfd_best_1p5 tt 150e6 1024 ilfd_code_hz $ff_codes] \
-    [case count_stopped_one tt 150e6 512 ilfd_code_hz $near_codes dead 32] \
-    [case count_stopped_all tt 150e6 512 dead 255] \
+    [case no_ilfd_code tt 150e6 512 ilfd_code_hz $straddle_codes want cal_fail] \
+    [case ilfd_best_1p5 tt 150e6 1024 ilfd_code_hz $best_1p5_codes want cal_fail] \
+    [case count_stopped_one tt 150e6 256 ilfd_code_hz $near_codes dead 32] \
+    [case count_stopped_all tt 150e6 256 dead 255] \
     [case no_band tt 147.5e6 512 vco_scale 1.08] \
-    [case loss_relock tt 150e6 512 scenario 1 tstop_us 1200] \
-    [case standby_1ms tt 150e6 512 scenario 2 standby_us 1000 tstop_us 1500 wall_limit_s 2400] \
-    [case reset_in_calibration tt 150e6 512 scenario 3] \
-    [case c1_at_0v tt 150e6 512 ilfd_override 5] \
-    [case refdiv_in_div_rst tt 150e6 512 scenario 2 standby_us 20] \
+    [case loss_relock tt 150e6 256 scenario 1] \
+    [case standby_1ms tt 150e6 256 scenario 2 standby_us 100 droop_us 1000] \
+    [case reset_in_calibration tt 150e6 256 scenario 3] \
+    [case c1_at_0v tt 150e6 256 ilfd_override 5] \
+    [case refdiv_in_div_rst tt 150e6 256 scenario 2 standby_us 20] \
 ]
 
-set only {}
-if {[info exists ::env(LOGIC_CASES)]} {
-    set only $::env(LOGIC_CASES)
+# cases named on the command line or in LOGIC_CASES; named cases end the run non-zero on a miss
+set named $argv
+if {![llength $named] && [info exists ::env(LOGIC_CASES)]} {
+    set named $::env(LOGIC_CASES)
+}
+if {[catch {logic::select [lmap case $cases {dict get $case name}] $named} chosen]} {
+    puts stderr $chosen
+    exit 1
 }
 
 set failures 0
@@ -529,7 +545,7 @@ set timings {}
 set total_cpu 0.0
 foreach case $cases {
     set name [dict get $case name]
-    if {[llength $only] && [lsearch -exact $only $name] < 0} continue
+    if {[lsearch -exact $chosen $name] < 0} continue
     incr count
     set dir [file join $bench_dir $name]
     file delete -force $dir
@@ -579,5 +595,9 @@ puts [format "cpu_s = %.1f" $total_cpu]
 puts "failures = $failures"
 puts "cases = $count"
 if {$broken} {
+    exit 1
+}
+if {[llength $named] && $failures} {
+    puts "logic: $failures of $count cases failed"
     exit 1
 }

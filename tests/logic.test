@@ -244,4 +244,59 @@ test logic-entry-5 {a garbled edge name or time fails} -body {
         [catch {logic::entry_errors [logic::read_log [logic_test::write entry.log "entry reference 1.x\nentry feedback 2.0\n"]]} message] $message
 } -match glob -result {1 {*neither reference nor feedback} 1 {*not a number*}}
 
+# case selection
+
+test logic-select-1 {nothing named runs every case} -body {
+    logic::select {cold_tt_147 no_band c1_at_0v} {}
+} -result {cold_tt_147 no_band c1_at_0v}
+
+test logic-select-2 {named cases keep the bench's order} -body {
+    logic::select {cold_tt_147 no_band c1_at_0v} {c1_at_0v cold_tt_147}
+} -result {cold_tt_147 c1_at_0v}
+
+test logic-select-3 {a misspelled case fails instead of running nothing} -body {
+    logic::select {count_stopped_one count_stopped_all} {count_stopped_al}
+} -returnCodes error -result {logic: no case count_stopped_al}
+
+# C1 leak in standby
+
+test logic-leak-1 {the fitted droop over 1 ms} -body {
+    # 12 pF losing 58.6 mV in 1 ms
+    format %.4g [logic::leak_current 0.0586 12e-12]
+} -result 7.032e-10
+
+test logic-leak-2 {a tenth of the standby carries the whole droop, with its sign} -body {
+    list [format %.4g [logic::leak_current 0.0586 12e-12 100 1000]] \
+        [format %.4g [logic::leak_current -0.0586 12e-12 1000 100]]
+} -result {7.032e-09 -7.032e-11}
+
+test logic-leak-3 {a zero standby or a garbled droop fails} -body {
+    list [catch {logic::leak_current 0.0586 12e-12 0 1000} message] $message \
+        [catch {logic::leak_current 0.05x6 12e-12} message] $message
+} -match glob -result {1 {*must be positive} 1 {*not a number*}}
+
+# ILFD counts against the model
+
+test logic-counts-1 {a stopped code that scored a count} -body {
+    logic::count_misses {515 0 498} {514 {} 497}
+} -result {{ILFD code 1 counted 0 with its clock stopped}}
+
+test logic-counts-2 {a live code that timed out} -body {
+    logic::count_misses {515 {} 498} {514 530 497}
+} -result {{ILFD code 1 timed out, model 530}}
+
+test logic-counts-3 {three counts off either way miss, two do not} -body {
+    list [logic::count_misses {517 494} {514 497}] [logic::count_misses {516 499} {514 497}] \
+        [logic::count_misses {511 500} {514 497}]
+} -result {{{ILFD code 0 counted 517, model 514} {ILFD code 1 counted 494, model 497}} {} {{ILFD code 0 counted 511, model 514} {ILFD code 1 counted 500, model 497}}}
+
+test logic-counts-4 {both timed out is no miss} -body {
+    logic::count_misses {{} {}} {{} {}}
+} -result {}
+
+test logic-counts-5 {a missing count or a garbled one fails} -body {
+    list [catch {logic::count_misses {515} {514 497}} message] $message \
+        [catch {logic::count_misses {515 4x8} {514 497}} message] $message
+} -match glob -result {1 {logic: 1 counts against 2 from the model} 1 {*not a number*}}
+
 cleanupTests

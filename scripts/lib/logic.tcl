@@ -297,3 +297,60 @@ proc logic::entry_errors {records} {
     }
     return [lmap reference $references feedback $feedbacks {expr {$feedback - $reference}}]
 }
+
+# cases to run, in the bench's order; a name the bench does not hold fails rather than running nothing
+proc logic::select {names wanted} {
+    if {![llength $wanted]} {
+        return $names
+    }
+    foreach name $wanted {
+        if {[lsearch -exact $names $name] < 0} {
+            error "logic: no case $name"
+        }
+    }
+    set chosen {}
+    foreach name $names {
+        if {[lsearch -exact $wanted $name] >= 0} {
+            lappend chosen $name
+        }
+    }
+    return $chosen
+}
+
+# C1's leak in amperes that takes in standby_us what the fitted droop over 1 ms takes in droop_us,
+# so that a shortened standby wakes at the same control voltage
+proc logic::leak_current {droop_v c1_f {standby_us 1000} {droop_us 1000}} {
+    foreach {value what} [list $droop_v droop $c1_f C1 $standby_us "standby time" $droop_us "droop time"] {
+        logic::number $value $what
+    }
+    if {$standby_us <= 0 || $droop_us < 0 || $c1_f <= 0} {
+        error "logic: standby time and C1 must be positive"
+    }
+    return [expr {$c1_f * $droop_v * $droop_us / 1000.0 / ($standby_us * 1e-6)}]
+}
+
+# the logic's ILFD counts against the model's, empty for a code whose count timed out
+proc logic::count_misses {counts model {slack 2}} {
+    if {[llength $counts] != [llength $model]} {
+        error "logic: [llength $counts] counts against [llength $model] from the model"
+    }
+    set misses {}
+    set code 0
+    foreach count $counts expected $model {
+        if {$count ne ""} {
+            logic::number $count "count of code $code"
+        }
+        if {$expected ne ""} {
+            logic::number $expected "model count of code $code"
+        }
+        if {$expected eq "" && $count ne ""} {
+            lappend misses "ILFD code $code counted $count with its clock stopped"
+        } elseif {$expected ne "" && $count eq ""} {
+            lappend misses "ILFD code $code timed out, model $expected"
+        } elseif {$count ne "" && abs($count - $expected) > $slack} {
+            lappend misses "ILFD code $code counted $count, model $expected"
+        }
+        incr code
+    }
+    return $misses
+}
