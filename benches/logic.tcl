@@ -105,8 +105,11 @@ proc expectation {case} {
 proc deck {case dir} {
     dict with case {}
     set half [expr {$vdd / 2}]
-    set leak [logic::leak_current $droop_v $c1_f [expr {$standby_us > 0 ? $standby_us : 1000}] \
-        [expr {$standby_us > 0 ? $droop_us : 1000}]]
+    if {$standby_us > 0} {
+        set leak [logic::leak_current $droop_v $c1_f $standby_us $droop_us]
+    } else {
+        set leak [logic::leak_current $droop_v $c1_f]
+    }
     lassign $icp_code_a i0 i1 i2 i3
 
     set text "* shelq logic bench, case $name\n"
@@ -115,6 +118,8 @@ proc deck {case dir} {
     append text "pre_osdi [model::osdi ilfd_codes]\n"
     append text "save v(done_a) v(vctrl) v(cap)\n"
     append text "stop when v(done_a) > [expr {$vdd / 2}]\n"
+    # no step may pass the host's 1 ns output delay, because Icarus cannot take back an event
+    # of a rejected step
     append text "tran 1n [expr {$tstop_us * 1e-6}] 0 1n uic\n"
     append text "rusage all\n"
     append text ".endc\n\n"
@@ -146,7 +151,8 @@ proc deck {case dir} {
     }
     append text "\n"
     append text "nilfd vco_phase vco_frequency vco_en_a c2_a c1_a c0_a standby_a div_rst_a cp_en_a fb ilfd_fit\n"
-    append text ".model ilfd_fit ilfd_codes vlogic=$vdd flock=$ilfd_lock_hz dead=$dead first=$div_first_count"
+    # three steps a beat cycle of a pulled ILFD, the model's least, count within one of five
+    append text ".model ilfd_fit ilfd_codes vlogic=$vdd flock=$ilfd_lock_hz dead=$dead first=$div_first_count beat_steps=3"
     for {set k 0} {$k < 8} {incr k} {
         append text " f$k=[lindex $ilfd_code_hz $k]"
     }
