@@ -118,8 +118,7 @@ proc deck {case dir} {
     append text "pre_osdi [model::osdi ilfd_codes]\n"
     append text "save v(done_a) v(vctrl) v(cap)\n"
     append text "stop when v(done_a) > [expr {$vdd / 2}]\n"
-    # no step may pass the host's 1 ns output delay, because Icarus cannot take back an event
-    # of a rejected step
+    # a step longer than the host's 1 ns output delay miscounts the ILFD
     append text "tran 1n [expr {$tstop_us * 1e-6}] 0 1n uic\n"
     append text "rusage all\n"
     append text ".endc\n\n"
