@@ -11,22 +11,20 @@ bench::figure reset_overlap_ps [expr {1e12 * [dict get $timing reset_overlap_s]}
 bench::figure delay_ps [expr {1e12 * [dict get $timing delay_s]}]
 set cpu [expr {$cpu + [dict get $timing cpu_s]}]
 
-# static offset, dead zone and slope gain over the window at code 1; the static error is
-# the worst of these and of every code at mid window
+# static offset, dead zone and slope gain over the window at code 1
 set worst 0.0
 set flattest Inf
-set guess 0.0
 foreach level $levels {
     set tag [string map {. _} $level]
-    set result [pump::slope $level 1 $guess]
-    set guess [dict get $result offset_s]
+    set result [pump::slope $level 1]
+    set offset [dict get $result offset_s]
     set dc [expr {([dict get $result up_a] + [dict get $result dn_a]) / 2}]
     set ratio [expr {[dict get $result icp_eff_a] / [dict get $result wide_a]}]
-    bench::figure static_error_ps_$tag [expr {1e12 * $guess}]
+    bench::figure static_error_ps_$tag [expr {1e12 * $offset}]
     bench::figure dead_zone_ratio_$tag $ratio
     bench::figure slope_gain_$tag [expr {[dict get $result icp_eff_a] / $dc}]
-    if {abs($guess) > abs($worst)} {
-        set worst $guess
+    if {abs($offset) > abs($worst)} {
+        set worst $offset
     }
     set flattest [expr {min($flattest, $ratio)}]
     set cpu [expr {$cpu + [dict get $result cpu_s]}]
@@ -35,20 +33,20 @@ foreach level $levels {
     }
 }
 bench::figure dead_zone_ratio $flattest
+bench::figure icp_eff_ua_code1 [expr {1e6 * [dict get $mid icp_eff_a]}]
 
-# every pump code at mid window
+# static offset of every other code at mid window, from the chord
 foreach code {0 1 2 3} {
     if {$code == 1} {
-        set result $mid
+        set offset [dict get $mid offset_s]
+        set dc [list [dict get $mid up_a] [dict get $mid dn_a]]
     } else {
-        set result [pump::slope 0.85 $code [dict get $mid offset_s]]
+        set result [pump::offset 0.85 $code]
+        set offset [dict get $result offset_s]
         set cpu [expr {$cpu + [dict get $result cpu_s]}]
+        set dc [pump::dc 0.85 $code]
     }
-    set dc [expr {([dict get $result up_a] + [dict get $result dn_a]) / 2}]
-    set offset [dict get $result offset_s]
-    bench::figure icp_eff_ua_code$code [expr {1e6 * [dict get $result icp_eff_a]}]
-    bench::figure icp_dc_ua_code$code [expr {1e6 * $dc}]
-    bench::figure slope_gain_code$code [expr {[dict get $result icp_eff_a] / $dc}]
+    bench::figure icp_dc_ua_code$code [expr {1e6 * ([lindex $dc 0] + [lindex $dc 1]) / 2}]
     bench::figure static_error_ps_code$code [expr {1e12 * $offset}]
     if {abs($offset) > abs($worst)} {
         set worst $offset

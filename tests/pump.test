@@ -159,6 +159,40 @@ test zero_offset-2.2 {no crossing fails} -body {
     pump::zero_offset {-10e-12 0 10e-12} {1e-15 2e-15 3e-15}
 } -returnCodes error -match glob -result {*crosses zero 0 times*}
 
+test chord-1.1 {zero of the chord, the upper end from its second cycle} -body {
+    lassign [pump::chord {-50e-12 50e-12 50e-12} {-1.5e-14 8.0e-15 1.0e-14}] side zero
+    list $side [expr {round($zero * 1e15) / 1e15}]
+} -result {zero 1e-11}
+
+test chord-1.2 {a leading offset} -body {
+    lassign [pump::chord {-40e-12 60e-12 60e-12} {-3.0e-15 3.0e-14 2.7e-14}] side zero
+    list $side [expr {round($zero * 1e15) / 1e15}]
+} -result {zero -3e-11}
+
+test chord-1.3 {charge below zero at both ends moves the chord up} -body {
+    pump::chord {-50e-12 50e-12 50e-12} {-2.0e-14 -4.0e-15 -5.0e-15}
+} -result {above {}}
+
+test chord-1.4 {charge above zero at both ends moves the chord down} -body {
+    pump::chord {-50e-12 50e-12 50e-12} {3.0e-15 2.0e-14 2.2e-14}
+} -result {below {}}
+
+test chord-2.1 {a falling chord, as from swapped inputs, fails} -body {
+    pump::chord {-50e-12 50e-12 50e-12} {1.0e-14 -8.0e-15 -9.0e-15}
+} -returnCodes error -match glob -result {*wrong sign or swapped inputs*}
+
+test chord-2.2 {cycles out of order fail} -body {
+    pump::chord {50e-12 -50e-12 -50e-12} {1.0e-14 -8.0e-15 -9.0e-15}
+} -returnCodes error -match glob -result {*not a lower lag and an upper lag twice*}
+
+test chord-2.3 {two cycles alone fail} -body {
+    pump::chord {-50e-12 50e-12} {-1.0e-14 1.0e-14}
+} -returnCodes error -match glob -result {*three cycles*}
+
+test chord-2.4 {a garbled charge fails} -body {
+    pump::chord {-50e-12 50e-12 50e-12} {-1.0e-14 x 1.0e-14}
+} -returnCodes error -match glob -result {*charges element 1 is not a finite number*}
+
 # detector timing
 
 test pulse_timing-1.1 {overlap and delays at zero lag} -body {

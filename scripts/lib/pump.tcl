@@ -7,10 +7,13 @@ namespace eval pump {
     variable edge 40e-12
     # reference edge in each cycle, so that a leading feedback edge stays inside its cycle
     variable lead 1e-9
-    variable warmup 2
-    # a 2 ps ceiling halves the run time of 1 ps, and needs edge times written in full
-    variable step 2e-12
-    variable sweep {0 -2e-12 2e-12 -4e-12 4e-12}
+    variable warmup 1
+    # Edge times are written in full, because seven digits stopped the run. A 4 ps ceiling
+    # gives the charge slope of 2 ps within 1.5 %, and the offset alone holds within 0.1 ps
+    # up to 8 ps, where the slope scatters by a few percent.
+    variable step 4e-12
+    variable locate_step 8e-12
+    variable sweep {0 -4e-12 4e-12}
     variable near 5e-12
     variable wide 50e-12
 }
@@ -288,14 +291,18 @@ proc pump::code_lines {code} {
     return "vicp0 icp0 0 [expr {($code & 1) * $vdd}]\nvicp1 icp1 0 [expr {(($code >> 1) & 1) * $vdd}]\n"
 }
 
-# detector, pump, filter and bias with vctrl held, one cycle for each feedback lag after a warm-up
-proc pump::run {tag vctrl code lags} {
+# Detector, pump, filter and bias with vctrl held, one cycle for each feedback lag after a
+# warm-up at the first lag. A warm-up at another lag left about 0.2 fC in the first measured
+# cycle, as much as a picosecond of lag.
+proc pump::run {tag vctrl code lags {step {}}} {
     variable lead
     variable warmup
-    variable step
+    if {$step eq ""} {
+        set step $pump::step
+    }
     set period [pump::period]
     set dir [bench::dir]
-    set lags [concat [lrepeat $warmup 0.0] $lags]
+    set lags [concat [lrepeat $warmup [lindex $lags 0]] $lags]
     set ref {}
     set fb {}
     set k 0
@@ -364,14 +371,74 @@ proc pump::dc {vctrl code} {
 
 # api
 
-# the sweep is placed about a guess of the static offset and placed again when it lands outside
-proc pump::slope {vctrl code {guess 0.0}} {
+# Zero of the chord over a located run's cycles at the lower lag and twice at the upper lag.
+# A cycle keeps about 3 % of the lag step from the cycle before, so the upper end is read from
+# the second cycle there. Charge of one sign gives the side to move to (below or above).
+proc pump::chord {offsets charges} {
+    set offsets [measure::numbers $offsets offsets]
+    set charges [measure::numbers $charges charges]
+    if {[llength $offsets] != 3 || [llength $charges] != 3} {
+        error "pump: a chord needs three cycles, the lower lag and the upper lag twice"
+    }
+    lassign $offsets low upper again
+    if {abs($upper - $again) > 1e-12 || $upper <= $low} {
+        error "pump: chord cycles at [format %.4g $low], [format %.4g $upper] and [format %.4g $again] s are not a lower lag and an upper lag twice"
+    }
+    set ends [list $low $again]
+    set values [list [lindex $charges 0] [lindex $charges 2]]
+    if {[lindex $values 0] < 0 && [lindex $values 1] < 0} {
+        return {above {}}
+    }
+    if {[lindex $values 0] >= 0 && [lindex $values 1] >= 0} {
+        return {below {}}
+    }
+    return [list zero [pump::zero_offset $ends $values]]
+}
+
+# chord about a center, moved by more than the wide lags while the charge keeps one sign
+proc pump::locate {tag vctrl code center} {
+    variable wide
+    variable locate_step
+    set cpu 0.0
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set lags [lmap lag [list [expr {-$wide}] $wide $wide] {expr {$center + $lag}}]
+        set run [pump::run ${tag}_locate$pass $vctrl $code $lags $locate_step]
+        set cpu [expr {$cpu + [dict get $run cpu_s]}]
+        lassign [pump::chord [dict get $run offsets] [dict get $run charges]] side zero
+        switch $side {
+            above {set center [expr {$center + 1.5 * $wide}]}
+            below {set center [expr {$center - 1.5 * $wide}]}
+            default {
+                return [dict create offset_s $zero cpu_s $cpu \
+                    offsets [dict get $run offsets] charges [dict get $run charges]]
+            }
+        }
+    }
+    error "pump: no charge of both signs at $vctrl V, code $code within 4 runs, last about [format %.3g $center] s"
+}
+
+# static offset alone, from the chord
+proc pump::offset {vctrl code {guess 0.0}} {
+    measure::number $vctrl vctrl
+    set tag [string map {. _ - m} pump_[format %.3f $vctrl]_$code]
+    return [pump::locate $tag $vctrl $code [measure::number $guess guess]]
+}
+
+# The sweep is placed about the located offset, or about a guess, and placed again when the
+# offset lands more than 3 ps from its center.
+proc pump::slope {vctrl code {guess {}}} {
     variable sweep
     variable wide
     measure::number $vctrl vctrl
-    set center [measure::number $guess guess]
     set tag [string map {. _ - m} pump_[format %.3f $vctrl]_$code]
     set cpu 0.0
+    if {$guess eq ""} {
+        set located [pump::locate $tag $vctrl $code 0.0]
+        set center [dict get $located offset_s]
+        set cpu [dict get $located cpu_s]
+    } else {
+        set center [measure::number $guess guess]
+    }
     for {set pass 1} {1} {incr pass} {
         set lags [lmap lag [concat $sweep [list [expr {-$wide}] $wide]] {expr {$center + $lag}}]
         set run [pump::run ${tag}_$pass $vctrl $code $lags]
