@@ -6,12 +6,13 @@ package require shelq::vco
 set dir [bench::dir]
 set centre 0.85
 set targets {4.72e9 4.80e9 4.88e9}
-set sweep {0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25}
+set ends {0.45 1.25}
+set local {0.65 0.75 0.95 1.05}
 set vdd [bench::env vdd]
 
-proc run_path {band vctrl} {
+proc run_path {band name} {
     global dir
-    return [file join $dir [format "band%02d_%03d.txt" $band [expr {round($vctrl * 100)}]]]
+    return [file join $dir [format "band%02d_%s.txt" $band $name]]
 }
 
 proc mean {values} {
@@ -22,83 +23,47 @@ proc mean {values} {
     return [expr {$total / [llength $values]}]
 }
 
-# every band over the window in one deck
-set tank {vdiff v(tp) v(tn)}
-set supplies {v(ct) v(inj) v(div_p) v(div_n) i(vvco) i(vbufd) i(vbufi)}
-set runs {}
-for {set band 0} {$band < 16} {incr band} {
-    foreach vctrl $sweep {
-        set vectors [concat $tank [vco::off_vectors]]
-        if {$vctrl == $centre} {
-            lappend vectors {*}$supplies
-        }
-        lappend runs [vco::run $band $vctrl [run_path $band $vctrl] $vectors]
+# one deck of {band levels name} runs into frequency, with the off-node and tank extremes
+proc measure_runs {deck runs} {
+    global frequency off_peak off_trough tank_peak
+    set vectors [concat {vdiff v(tp) v(tn)} [vco::off_vectors] {v(ct) v(inj) v(div_p) v(div_n) i(vvco) i(vbufd) i(vbufi)}]
+    set lines {}
+    foreach item $runs {
+        lassign $item band levels name
+        lappend lines [vco::run $band $levels [run_path $band $name] $vectors]
     }
-}
-set cpu [vco::simulate vco_bank $runs]
-
-# frequencies and off-node extremes
-set off_peak {}
-set off_trough {}
-set tank_peak {}
-for {set band 0} {$band < 16} {incr band} {
-    foreach vctrl $sweep {
-        set data [measure::read_wrdata [run_path $band $vctrl]]
-        dict set frequency $band $vctrl [vco::tank_frequency $data "band $band at vctrl $vctrl V"]
+    set cpu [vco::simulate $deck $lines]
+    foreach item $runs {
+        lassign $item band levels name
+        set data [measure::read_wrdata [run_path $band $name]]
+        foreach vctrl $levels value [vco::level_frequencies $data [llength $levels] "band $band at vctrl $levels V"] {
+            dict set frequency $band $vctrl $value
+        }
         lassign [vco::off_extremes $data $band] peak trough
         if {$peak ne "" && ($off_peak eq "" || $peak > [lindex $off_peak 0])} {
-            set off_peak [list $peak $band $vctrl]
+            set off_peak [list $peak $band]
         }
         if {$trough ne "" && ($off_trough eq "" || $trough < [lindex $off_trough 0])} {
-            set off_trough [list $trough $band $vctrl]
+            set off_trough [list $trough $band]
         }
         set high [tcl::mathfunc::max {*}[dict get $data v(tp)] {*}[dict get $data v(tn)]]
         if {$tank_peak eq "" || $high > $tank_peak} {
             set tank_peak $high
         }
     }
+    return $cpu
 }
 
-# bank figures over the window
-set bands {}
-set all {}
+# every band at the preset and the ends of the window, in one run a band
+set frequency [dict create]
+set off_peak {}
+set off_trough {}
+set tank_peak {}
+set runs {}
 for {set band 0} {$band < 16} {incr band} {
-    set curve [dict values [dict get $frequency $band]]
-    lappend all {*}$curve
-    lappend bands [list [dict get $frequency $band [lindex $sweep 0]] [dict get $frequency $band [lindex $sweep end]]]
+    lappend runs [list $band [list $centre {*}$ends] main]
 }
-set f_low [tcl::mathfunc::min {*}$all]
-set f_high [tcl::mathfunc::max {*}$all]
-set overlap [lindex [measure::overlap_pct $bands] 0]
-set spans {}
-set steps {}
-foreach lower [lrange $bands 0 end-1] upper [lrange $bands 1 end] {
-    lappend spans [expr {abs([lindex $lower 1] - [lindex $lower 0])}]
-    lappend steps [expr {abs(([lindex $lower 0] + [lindex $lower 1]) - ([lindex $upper 0] + [lindex $upper 1])) / 2}]
-}
-set last [lindex $bands end]
-lappend spans [expr {abs([lindex $last 1] - [lindex $last 0])}]
-set step_span [expr {[tcl::mathfunc::max {*}$steps] / [tcl::mathfunc::min {*}$spans]}]
-
-# kvco of every band, for the pump code table
-set table [open [file join $dir kvco_bands.txt] w]
-puts $table "band f_0.85_ghz kvco_0.55 kvco_0.85 kvco_1.15 spread_pct"
-set spread_worst 0.0
-for {set band 0} {$band < 16} {incr band} {
-    set curve [dict get $frequency $band]
-    set gains {}
-    foreach vctrl {0.55 0.85 1.15} {
-        lappend gains [expr {[vco::kvco $curve $vctrl] / 1e6}]
-    }
-    lassign $gains low mid high
-    set spread [expr {100 * max(abs($low - $mid), abs($high - $mid)) / $mid}]
-    set spread_worst [expr {max($spread_worst, $spread)}]
-    dict set kvco_mid $band $mid
-    set line [format "%2d %.4f %.1f %.1f %.1f %.1f" $band [expr {[dict get $curve $centre] / 1e9}] $low $mid $high $spread]
-    puts $table $line
-    puts "kvco band $line"
-}
-close $table
+set cpu [measure_runs vco_bank $runs]
 
 # band that the search picks for each end of the range
 set centres {}
@@ -115,6 +80,64 @@ foreach target $targets {
 }
 lassign $picked band_low nearest band_high
 
+# the local gain 0.1 V either side of 0.85 V on the picked bands, and of 0.55
+# and 1.15 V on the band nearest 4.8 GHz
+set runs [list [list $nearest $local local]]
+foreach band [lsort -integer -unique [list $band_low $band_high]] {
+    if {$band != $nearest} {
+        lappend runs [list $band {0.75 0.95} local]
+    }
+}
+set cpu [expr {$cpu + [measure_runs vco_bank_local $runs]}]
+
+# bank figures over the window
+set bands {}
+set all {}
+for {set band 0} {$band < 16} {incr band} {
+    set curve [dict get $frequency $band]
+    lappend all {*}[dict values $curve]
+    lappend bands [list [dict get $curve [lindex $ends 0]] [dict get $curve [lindex $ends 1]]]
+}
+set f_low [tcl::mathfunc::min {*}$all]
+set f_high [tcl::mathfunc::max {*}$all]
+set overlap [lindex [measure::overlap_pct $bands] 0]
+set spans {}
+set steps {}
+foreach lower [lrange $bands 0 end-1] upper [lrange $bands 1 end] {
+    lappend spans [expr {abs([lindex $lower 1] - [lindex $lower 0])}]
+    lappend steps [expr {abs(([lindex $lower 0] + [lindex $lower 1]) - ([lindex $upper 0] + [lindex $upper 1])) / 2}]
+}
+set last [lindex $bands end]
+lappend spans [expr {abs([lindex $last 1] - [lindex $last 0])}]
+set step_span [expr {[tcl::mathfunc::max {*}$steps] / [tcl::mathfunc::min {*}$spans]}]
+
+# gain across the window on every band, and the local gain on the picked bands
+set table [open [file join $dir kvco_bands.txt] w]
+puts $table "band f_0.85_ghz kvco_window kvco_0.55 kvco_0.85 kvco_1.15 spread_pct"
+for {set band 0} {$band < 16} {incr band} {
+    set curve [dict get $frequency $band]
+    set window [expr {([dict get $curve [lindex $ends 1]] - [dict get $curve [lindex $ends 0]]) \
+        / ([lindex $ends 1] - [lindex $ends 0]) / 1e6}]
+    set line [format "%2d %.4f %.1f" $band [expr {[dict get $curve $centre] / 1e9}] $window]
+    if {$band == $nearest} {
+        set gains {}
+        foreach vctrl {0.55 0.85 1.15} {
+            lappend gains [expr {[vco::kvco $curve $vctrl] / 1e6}]
+        }
+        lassign $gains low mid high
+        set spread [expr {100 * max(abs($low - $mid), abs($high - $mid)) / $mid}]
+        append line [format " %.1f %.1f %.1f %.1f" $low $mid $high $spread]
+    } elseif {$band in $picked} {
+        append line [format " - %.1f - -" [expr {[vco::kvco $curve 0.85] / 1e6}]]
+    }
+    if {$band in $picked} {
+        dict set kvco_mid $band [expr {[vco::kvco $curve 0.85] / 1e6}]
+    }
+    puts $table $line
+    puts "kvco band $line"
+}
+close $table
+
 # bank at the preset, where the band search runs
 set margins {}
 foreach target {4.72e9 4.88e9} {
@@ -128,7 +151,7 @@ lassign $margins margin_low margin_high
 set preset_steps [vco::preset_steps $centres [expr {4.8e9 / 1024}]]
 
 # tank, buffers and currents at mid window on the band nearest 4.8 GHz
-set data [measure::read_wrdata [run_path $nearest $centre]]
+set data [vco::slice [measure::read_wrdata [run_path $nearest main]] [lindex [vco::windows 3] 0]]
 set times [dict get $data time]
 set f_mid [dict get $frequency $nearest $centre]
 set amplitude [expr {[measure::peak_to_peak [dict get $data vdiff]] / 2}]
@@ -161,9 +184,7 @@ bench::figure f_mid_ghz [expr {$f_mid / 1e9}]
 bench::figure kvco_low_mhz_v [expr {[vco::kvco $curve 0.55] / 1e6}]
 bench::figure kvco_mid_mhz_v [expr {[vco::kvco $curve 0.85] / 1e6}]
 bench::figure kvco_high_mhz_v [expr {[vco::kvco $curve 1.15] / 1e6}]
-bench::figure kvco_mid_min_mhz_v [tcl::mathfunc::min {*}[dict values $kvco_mid]]
-bench::figure kvco_mid_max_mhz_v [tcl::mathfunc::max {*}[dict values $kvco_mid]]
-bench::figure kvco_spread_pct $spread_worst
+bench::figure kvco_spread_pct $spread
 bench::figure amplitude_v $amplitude
 bench::figure tank_cm_v [mean [dict get $data v(ct)]]
 bench::figure tank_peak_v $tank_peak

@@ -8,31 +8,50 @@ set temperatures {-40 125}
 set span {4.72e9 4.88e9}
 set count [expr {4.8e9 / 1024}]
 set centre 0.85
+set samples {0 5 10 15}
+set grid {0.45 0.65 1.05 1.25}
 set reach {0.3 1.6}
-set grid [list [lindex $reach 0] 0.45 0.65 0.85 1.05 1.25 1.4 [lindex $reach 1]]
 set rounds 3
 set tolerance 0.5e6
+set near 0.05
 set cpu 0.0
 
-proc run_path {temp band vctrl} {
+proc run_path {temp band vctrls} {
     global dir
-    return [file join $dir [format "%s_band%02d_%04d.txt" [string map {- m} $temp] $band [expr {round($vctrl * 1000)}]]]
+    return [file join $dir [format "%s_band%02d_%s.txt" [string map {- m} $temp] $band \
+        [join [lmap vctrl $vctrls {expr {round($vctrl * 1000)}}] _]]]
 }
 
-# one deck for a batch of {temp band vctrl} runs, results into measured
+# One deck for a batch of {temp band vctrl} points, results into measured. The
+# points of one band and temperature share a run, up to the levels a run holds.
 proc simulate {name points} {
     global cpu measured
-    set runs {}
-    foreach point $points {
+    set groups [dict create]
+    foreach point [lsort -unique $points] {
         lassign $point temp band vctrl
-        lappend runs [vco::run $band $vctrl [run_path $temp $band $vctrl] vdiff $temp]
+        dict lappend groups [list $temp $band] $vctrl
+    }
+    set items {}
+    dict for {key vctrls} $groups {
+        lassign $key temp band
+        set vctrls [lsort -real $vctrls]
+        for {set first 0} {$first < [llength $vctrls]} {incr first $vco::most} {
+            lappend items [list $temp $band [lrange $vctrls $first [expr {$first + $vco::most - 1}]]]
+        }
+    }
+    set runs {}
+    foreach item $items {
+        lassign $item temp band vctrls
+        lappend runs [vco::run $band $vctrls [run_path $temp $band $vctrls] vdiff $temp]
     }
     set cpu [expr {$cpu + [vco::simulate $name $runs]}]
-    foreach point $points {
-        lassign $point temp band vctrl
-        set data [measure::read_wrdata [run_path $temp $band $vctrl]]
-        set what "band $band at $temp C and vctrl $vctrl V"
-        dict set measured [list $temp $band] $vctrl [vco::tank_frequency $data $what]
+    foreach item $items {
+        lassign $item temp band vctrls
+        set data [measure::read_wrdata [run_path $temp $band $vctrls]]
+        set what "band $band at $temp C and vctrl $vctrls V"
+        foreach vctrl $vctrls value [vco::level_frequencies $data [llength $vctrls] $what] {
+            dict set measured [list $temp $band] $vctrl $value
+        }
     }
 }
 
@@ -46,39 +65,27 @@ proc curve {temp band} {
     return [lsort -real -index 0 -stride 2 [dict get $measured [list $temp $band]]]
 }
 
-# bands the calibration can pick at mid window, nearest first
-proc chosen_bands {temp target} {
-    global centre
+# the bank at mid window, run where a band was run and estimated elsewhere
+proc bank_centres {temp} {
+    global bank centre measured
     set centres {}
     for {set band 0} {$band < 16} {incr band} {
-        lappend centres [frequency_at $temp $band $centre]
+        if {[dict exists $measured [list $temp $band] $centre]} {
+            lappend centres [frequency_at $temp $band $centre]
+        } else {
+            lappend centres [lindex [dict get $bank $temp] $band]
+        }
     }
-    return [vco::chosen_bands $centres $target [expr {$target / 1024}]]
+    return $centres
 }
 
-# vctrl for the target by interpolation in the first bracket from below, as
-# {vctrl residual_hz bound}, where bound is below or above when out of reach
+# bands the calibration can pick at mid window, nearest first
+proc chosen_bands {temp target} {
+    return [vco::chosen_bands [bank_centres $temp] $target [expr {$target / 1024}]]
+}
+
 proc solve {temp band target} {
-    set points [curve $temp $band]
-    set best {}
-    foreach {vctrl frequency} $points {
-        set residual [expr {abs($frequency - $target)}]
-        if {$best eq "" || $residual < $best} {
-            set best $residual
-        }
-    }
-    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
-        if {($f0 - $target) * ($f1 - $target) <= 0} {
-            if {$f1 == $f0} {
-                return [list $v0 $best {}]
-            }
-            return [list [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}] $best {}]
-        }
-    }
-    if {$target < [lindex $points 1]} {
-        return [list [lindex $points 0] $best below]
-    }
-    return [list [lindex $points end-1] $best above]
+    return [vco::solve [curve $temp $band] $target]
 }
 
 proc highest {temp band} {
@@ -97,11 +104,28 @@ proc lowest {temp band} {
     return [tcl::mathfunc::min {*}$frequencies]
 }
 
-# every band at mid window, both temperatures
+# The bank at mid window, both temperatures: four bands first, then every band
+# whose estimate lies near the reference range. A band further out owns no
+# share, so its estimate only stands beyond the bands that do.
 set runs {}
 foreach temp $temperatures {
-    for {set band 0} {$band < 16} {incr band} {
+    foreach band $samples {
         lappend runs [list $temp $band $centre]
+    }
+}
+simulate vco_drift_samples $runs
+set runs {}
+foreach temp $temperatures {
+    set sampled [dict create]
+    foreach band $samples {
+        dict set sampled $band [frequency_at $temp $band $centre]
+    }
+    lassign [vco::bank_estimate $sampled {*}$span] estimate near_bands
+    dict set bank $temp $estimate
+    foreach band $near_bands {
+        if {![dict exists $measured [list $temp $band] $centre]} {
+            lappend runs [list $temp $band $centre]
+        }
     }
 }
 simulate vco_drift_bands $runs
@@ -110,19 +134,23 @@ simulate vco_drift_bands $runs
 # at the ends of its share of the reference range, found at the other end
 set cases {}
 foreach chosen $temperatures service [lreverse $temperatures] {
-    set centres {}
-    for {set band 0} {$band < 16} {incr band} {
-        lappend centres [frequency_at $chosen $band $centre]
-    }
+    set centres [bank_centres $chosen]
+    set order [lsort -real -decreasing -indices $centres]
     foreach range [vco::target_ranges $centres {*}$span $count] {
         lassign $range band first last
+        set rank [lsearch $order $band]
+        foreach neighbour [list $band [lindex $order $rank-1] [lindex $order $rank+1]] {
+            if {$neighbour ne "" && ![dict exists $measured [list $chosen $neighbour] $centre]} {
+                error "vco_drift: band $neighbour at $chosen C bounds a share but was not run"
+            }
+        }
         foreach target [lsort -unique -real [list $first $last]] {
             lappend cases [list $target $chosen $service $band]
         }
     }
 }
 
-# coarse points over the reach on every band that a case needs
+# the window on every band that a case needs, in one run a band
 set runs {}
 foreach case $cases {
     lassign $case target chosen service band
@@ -132,16 +160,31 @@ foreach case $cases {
         }
     }
 }
-simulate vco_drift_grid [lsort -unique $runs]
+simulate vco_drift_grid $runs
 
-# refine each bracket; a case stops once a point lies within the tolerance
+# Only the lowest and highest vctrl make a figure, so a point is added at the
+# estimate of every case within near of either, until it lies within the
+# tolerance. The estimate from the grid and mid window is within about 10 mV.
 for {set round 1} {$round <= $rounds} {incr round} {
+    set estimates {}
+    foreach case $cases {
+        lassign $case target chosen service band
+        lassign [solve $service $band $target] vctrl residual bound
+        if {$bound eq ""} {
+            lappend estimates $vctrl
+        }
+    }
+    if {![llength $estimates]} {
+        break
+    }
+    set low [tcl::mathfunc::min {*}$estimates]
+    set high [tcl::mathfunc::max {*}$estimates]
     set runs {}
     foreach case $cases {
         lassign $case target chosen service band
         lassign [solve $service $band $target] vctrl residual bound
         set vctrl [expr {round($vctrl * 1000) / 1000.0}]
-        if {$bound ne "" || $residual < $tolerance
+        if {$bound ne "" || $residual < $tolerance || ($vctrl > $low + $near && $vctrl < $high - $near)
                 || [dict exists $measured [list $service $band] $vctrl]} {
             continue
         }
@@ -150,7 +193,7 @@ for {set round 1} {$round <= $rounds} {incr round} {
     if {[llength $runs] == 0} {
         break
     }
-    simulate vco_drift_refine$round [lsort -unique $runs]
+    simulate vco_drift_refine$round $runs
 }
 
 # results by case
@@ -162,12 +205,14 @@ foreach case $cases {
     set label "target $ghz GHz, band $band chosen at $chosen C"
     switch $bound {
         below {
-            puts [format "%s, out of reach at %d C (lowest %.4f GHz), vctrl printed as %s" \
-                $label $service [expr {[lowest $service $band] / 1e9}] [lindex $reach 0]]
+            set vctrl [lindex $reach 0]
+            puts [format "%s, out of the window at %d C (lowest %.4f GHz), vctrl printed as %s" \
+                $label $service [expr {[lowest $service $band] / 1e9}] $vctrl]
         }
         above {
-            puts [format "%s, out of reach at %d C (highest %.4f GHz), vctrl printed as %s" \
-                $label $service [expr {[highest $service $band] / 1e9}] [lindex $reach 1]]
+            set vctrl [lindex $reach 1]
+            puts [format "%s, out of the window at %d C (highest %.4f GHz), vctrl printed as %s" \
+                $label $service [expr {[highest $service $band] / 1e9}] $vctrl]
         }
         default {
             puts [format "%s, vctrl %.3f V at %d C (nearest point %.2f MHz off)" \

@@ -55,6 +55,49 @@ test vco-run-2 {no temperature line at the corner's own temperature} -body {
     string match "*option temp*" [vco::run 3 0.85 /tmp/out.txt vdiff]
 } -result 0
 
+test vco-windows-1 {windows follow the start-up, one ramp and re-settling apart} -body {
+    lmap span [vco::windows 3] {lmap time $span {format %.2f [expr {$time * 1e9}]}}
+} -result {{2.50 3.30} {3.70 4.50} {4.90 5.70}}
+
+test vco-windows-2 {more levels than a run holds fail} -body {
+    vco::windows 5
+} -returnCodes error -match glob -result {*1 to 4 vctrl levels*}
+
+test vco-windows-3 {a garbled count fails} -body {
+    vco::windows 2x
+} -returnCodes error -match glob -result {*1 to 4 vctrl levels*}
+
+test vco-staircase-1 {each level holds to the end of its window, then ramps to the next} -body {
+    string map {e-09 n} [vco::staircase]
+} -result {0 {vctrl_1} 3.3000n {vctrl_1} 3.4000n {vctrl_2} 4.5000n {vctrl_2} 4.6000n {vctrl_3} 5.7000n {vctrl_3} 5.8000n {vctrl_4} 6.9000n {vctrl_4}}
+
+test vco-run-3 {levels past the last hold the last, and the run stops after its window} -body {
+    set text [vco::run 3 {0.85 0.45 1.25} /tmp/out.txt vdiff]
+    list [regexp -all {alterparam vctrl_4 = 1.25} $text] [regexp {tran \S+ 5.7000e-09 2.5e-0?9 } $text]
+} -result {1 1}
+
+test vco-run-4 {a garbled level fails} -body {
+    vco::run 3 {0.85 x} /tmp/out.txt vdiff
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test vco-levels-1 {one frequency for each window of a staircase} -body {
+    set pi [expr {acos(-1.0)}]
+    set data [dict create time {} vdiff {}]
+    set phase 0.0
+    for {set k 0} {$k <= 7000} {incr k} {
+        set time [expr {$k * 1e-12}]
+        set freq [expr {$time < 3.35e-9 ? 4.8e9 : ($time < 4.55e-9 ? 4.6e9 : 5.0e9)}]
+        set phase [expr {$phase + 2 * $pi * $freq * 1e-12}]
+        dict lappend data time $time
+        dict lappend data vdiff [expr {sin($phase)}]
+    }
+    lmap value [vco::level_frequencies $data 3 test] {format %.3f [expr {$value / 1e9}]}
+} -result {4.800 4.600 5.000}
+
+test vco-levels-2 {a record that ends before the last window fails} -body {
+    vco::level_frequencies [vco_test::tank 4.8e9 12 {}] 1 test
+} -returnCodes error -match glob -result {*no window*}
+
 test vco-circuit-1 {buffers drive their next stages} -body {
     set text [vco::circuit]
     list [regexp {\nxcml vdd 0 standby ibn_cml div_p div_n } $text] \
@@ -104,6 +147,58 @@ test vco-kvco-2 {a falling curve gives a negative gain} -body {
 test vco-kvco-3 {a missing point fails} -body {
     vco::kvco {0.75 4.80e9 0.85 4.81e9} 0.85
 } -returnCodes error -result {vco: no frequency at vctrl 0.95 V}
+
+test vco-solve-1 {a straight curve gives the straight answer} -body {
+    lassign [vco::solve {0.45 4.70e9 0.85 4.78e9 1.25 4.86e9} 4.80e9] vctrl residual bound
+    list [format %.6f $vctrl] [format %.0f $residual] $bound
+} -result {0.950000 20000000 {}}
+
+test vco-solve-2 {the inverse quadratic through three points of a bent curve} -body {
+    lindex [vco::solve {0.55 4.70e9 0.85 4.80e9 1.55 4.90e9} 4.75e9] 0
+} -match near -result 0.65
+
+test vco-solve-3 {the first bracket from below on a curve that peaks, and a neighbour out of order left out} -body {
+    lassign [vco::solve {0.45 4.70e9 0.85 4.80e9 1.25 4.90e9 1.6 4.85e9} 4.87e9] vctrl residual bound
+    list [format %.6f $vctrl] [format %.0f $residual] $bound
+} -result {1.130000 20000000 {}}
+
+test vco-solve-4 {targets beyond the curve at either end} -body {
+    list [vco::solve {0.45 4.70e9 0.85 4.78e9 1.25 4.86e9} 4.60e9] \
+        [vco::solve {0.45 4.70e9 0.85 4.78e9 1.25 4.86e9} 4.95e9]
+} -result {{0.45 100000000.0 below} {1.25 90000000.0 above}}
+
+test vco-solve-5 {points out of order fail} -body {
+    vco::solve {0.85 4.78e9 0.45 4.70e9} 4.75e9
+} -returnCodes error -match glob -result {*must rise in vctrl*}
+
+test vco-solve-6 {a garbled frequency fails} -body {
+    vco::solve {0.45 4.70e9 0.85 x} 4.75e9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test vco-solve-7 {a single point fails} -body {
+    vco::solve {0.45 4.70e9} 4.75e9
+} -returnCodes error -match glob -result {*two or more pairs*}
+
+test vco-bank-1 {straight between samples, and the bands near the range} -body {
+    lassign [vco::bank_estimate {0 5.2e9 5 4.9e9 10 4.6e9 15 4.3e9} 4.73e9 4.87e9] estimate near
+    list [format %.4f [expr {[lindex $estimate 7] / 1e9}]] $near
+} -result {4.7800 {4 5 6 7 8 9}}
+
+test vco-bank-2 {the largest step of any segment sets the margin} -body {
+    lindex [vco::bank_estimate {0 5.2e9 5 4.9e9 10 4.8e9 15 4.3e9} 4.73e9 4.87e9] 1
+} -result {3 4 5 6 7 8 9 10 11 12}
+
+test vco-bank-3 {a band above the band before it fails} -body {
+    vco::bank_estimate {0 5.2e9 5 4.6e9 10 4.9e9 15 4.3e9} 4.72e9 4.88e9
+} -returnCodes error -match glob -result {*band 10 at 4.9e+09 Hz is not below band 5*}
+
+test vco-bank-4 {samples without band 15 fail} -body {
+    vco::bank_estimate {0 5.2e9 5 4.9e9 10 4.6e9} 4.72e9 4.88e9
+} -returnCodes error -match glob -result {*bands 0 and 15*}
+
+test vco-bank-5 {a garbled frequency fails} -body {
+    vco::bank_estimate {0 5.2e9 5 x 15 4.3e9} 4.72e9 4.88e9
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test vco-bands-1 {nearest band first, a band two counts further is out} -body {
     # one count is 4.6875 MHz at 4.8 GHz

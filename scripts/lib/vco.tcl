@@ -3,9 +3,15 @@ package require shelq::bench
 package require shelq::measure
 
 namespace eval vco {
-    variable settle 2e-9
-    variable stop 4e-9
-    variable step 3.5e-12
+    # Start-up from the kick, then a window at each vctrl level of a run. A step
+    # of vctrl re-settles within 1 MHz in 0.3 ns, where a new run needs over 2 ns
+    # to start, so one run holds up to four levels of a band.
+    variable settle 2.5e-9
+    variable window 0.8e-9
+    variable ramp 0.1e-9
+    variable resettle 0.3e-9
+    variable most 4
+    variable step [expr {1.0 / (50 * 4.8e9)}]
     variable levels {spice/coils.spice}
     variable off_nodes {bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3}
     variable ilfd_code 4
@@ -27,8 +33,8 @@ vstandby standby 0 0
 vvco_en vco_en 0 {vdd}
 vinj_en inj_bias_en 0 {vdd}
 vcp_en cp_en 0 0
-.param vctrl_set=0.85 bit0=0 bit1=0 bit2=0 bit3=0
-vc vctrl 0 {vctrl_set}
+.param vctrl_1=0.85 vctrl_2=0.85 vctrl_3=0.85 vctrl_4=0.85 bit0=0 bit1=0 bit2=0 bit3=0
+vc vctrl 0 pwl([vco::staircase])
 vb0 b0 0 {bit0*vdd}
 vb1 b1 0 {bit1*vdd}
 vb2 b2 0 {bit2*vdd}
@@ -51,8 +57,10 @@ xlb ilfd_cs 0 0 coil_lb
 xload_cp ibn_cp ibn_cp 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
 cload_preset vpreset 0 1p
 
-* start-up kick, one 50 ps pulse into one tank side
-ikick tp 0 pulse(0 1m 0 10p 10p 50p 1)
+* Start-up kick, one 50 ps pulse into one tank side. At 10 mA the swing starts
+* at about half its final value and the tank is within 3 MHz of its settled
+* frequency from 2.5 ns at tt. 1 mA left band 15 25 MHz low from 2 to 4 ns.
+ikick tp 0 pulse(0 10m 0 10p 10p 50p 1)
 .option method=trap
 "
 }
@@ -68,20 +76,94 @@ proc vco::bits {band} {
     return [join $lines \n]
 }
 
+# start and stop of the window of each of count levels
+proc vco::windows {count} {
+    variable settle
+    variable window
+    variable ramp
+    variable resettle
+    variable most
+    if {![string is integer -strict $count] || $count < 1 || $count > $most} {
+        error "vco: a run holds 1 to $most vctrl levels, not \"$count\""
+    }
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$settle + $k * ($window + $ramp + $resettle)}]
+        lappend result [list $start [expr {$start + $window}]]
+    }
+    return $result
+}
+
+# vctrl held at each level through its window, then ramped to the next
+proc vco::staircase {} {
+    variable ramp
+    variable most
+    set points "0 {vctrl_1}"
+    set k 1
+    foreach span [vco::windows $most] {
+        lassign $span start stop
+        append points " [format %.4e $stop] {vctrl_$k}"
+        if {$k < $most} {
+            append points " [format %.4e [expr {$stop + $ramp}]] {vctrl_[expr {$k + 1}]}"
+        }
+        incr k
+    }
+    return $points
+}
+
 # Every run is rebuilt by reset, because a source changed by alter kept the
 # previous run's state and could settle the tank into another mode. Reset also
 # reloads the header's .temp, so a temperature is set after it.
-proc vco::run {band vctrl path vectors {temp {}}} {
+proc vco::run {band vctrls path vectors {temp {}}} {
     variable settle
-    variable stop
     variable step
-    set lines [list [vco::bits $band] "alterparam vctrl_set = $vctrl" reset]
+    variable most
+    set count [llength $vctrls]
+    set stop [lindex [vco::windows $count] end 1]
+    set lines [list [vco::bits $band]]
+    for {set k 0} {$k < $most} {incr k} {
+        set level [lindex $vctrls [expr {min($k, $count - 1)}]]
+        lappend lines "alterparam vctrl_[expr {$k + 1}] = [measure::number $level vctrl]"
+    }
+    lappend lines reset
     if {$temp ne ""} {
         lappend lines "option temp=$temp"
     }
-    lappend lines "tran $step $stop $settle $step" "rusage time"
+    lappend lines "tran $step [format %.4e $stop] $settle $step" "rusage time"
     lappend lines "let vdiff = v(tp) - v(tn)" "wrdata $path $vectors"
     return [join $lines \n]
+}
+
+# the part of a record inside one window
+proc vco::slice {data span} {
+    lassign $span start stop
+    set keep {}
+    set index 0
+    foreach time [dict get $data time] {
+        if {$time >= $start && $time <= $stop} {
+            lappend keep $index
+        }
+        incr index
+    }
+    if {[llength $keep] < 2} {
+        error "vco: the record holds no window from $start to $stop s"
+    }
+    set first [lindex $keep 0]
+    set last [lindex $keep end]
+    set result [dict create]
+    dict for {name values} $data {
+        dict set result $name [lrange $values $first $last]
+    }
+    return $result
+}
+
+# tank frequency in each window of a staircase record
+proc vco::level_frequencies {data count what} {
+    set result {}
+    foreach span [vco::windows $count] {
+        lappend result [vco::tank_frequency [vco::slice $data $span] "$what, window from [lindex $span 0] s"]
+    }
+    return $result
 }
 
 # one deck of runs, returning the summed analysis time
@@ -142,6 +224,108 @@ proc vco::kvco {frequencies vctrl {half 0.1}} {
         }
     }
     return [expr {([dict get $frequencies $above] - [dict get $frequencies $below]) / (2 * $half)}]
+}
+
+# vctrl for a target on a curve {vctrl frequency ...} in rising vctrl, as
+# {vctrl residual_hz bound}. The first bracket from below is taken, with the
+# inverse quadratic through it and its nearer neighbour that keeps the three
+# in order, where that stays inside the bracket. Bound is below or above when
+# no pair of points brackets the target.
+proc vco::solve {points target} {
+    set points [measure::numbers $points "curve points"]
+    set target [measure::number $target target]
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "vco: a curve needs two or more pairs of vctrl and frequency"
+    }
+    set voltages {}
+    set frequencies {}
+    foreach {vctrl frequency} $points {
+        if {[llength $voltages] && $vctrl <= [lindex $voltages end]} {
+            error "vco: curve points must rise in vctrl, $vctrl V follows [lindex $voltages end] V"
+        }
+        lappend voltages $vctrl
+        lappend frequencies $frequency
+    }
+    set residual [tcl::mathfunc::min {*}[lmap frequency $frequencies {expr {abs($frequency - $target)}}]]
+    set last [expr {[llength $voltages] - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        lassign [lrange $voltages $k $k+1] v0 v1
+        lassign [lrange $frequencies $k $k+1] f0 f1
+        if {($f0 - $target) * ($f1 - $target) > 0} {
+            continue
+        }
+        if {$f1 == $f0} {
+            return [list $v0 $residual {}]
+        }
+        set vctrl [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        set side {}
+        set gap Inf
+        if {$k > 0 && ([lindex $frequencies $k-1] - $f0) * ($f1 - $f0) < 0} {
+            set side [expr {$k - 1}]
+            set gap [expr {$v0 - [lindex $voltages $side]}]
+        }
+        if {$k + 2 <= $last && ([lindex $frequencies $k+2] - $f1) * ($f1 - $f0) > 0
+                && [lindex $voltages $k+2] - $v1 < $gap} {
+            set side [expr {$k + 2}]
+        }
+        if {$side ne ""} {
+            set f2 [lindex $frequencies $side]
+            set v2 [lindex $voltages $side]
+            set curved [expr {$v0 * ($target - $f1) * ($target - $f2) / (($f0 - $f1) * ($f0 - $f2))
+                + $v1 * ($target - $f0) * ($target - $f2) / (($f1 - $f0) * ($f1 - $f2))
+                + $v2 * ($target - $f0) * ($target - $f1) / (($f2 - $f0) * ($f2 - $f1))}]
+            if {$curved >= $v0 && $curved <= $v1} {
+                set vctrl $curved
+            }
+        }
+        return [list $vctrl $residual {}]
+    }
+    if {$target < [lindex $frequencies 0]} {
+        return [list [lindex $voltages 0] $residual below]
+    }
+    return [list [lindex $voltages end] $residual above]
+}
+
+# The bank as a list of sixteen frequencies from a dict of sampled bands,
+# straight between samples, and the bands whose estimate lies within two of
+# the largest steps a band of low..high. Frequencies must fall as the band
+# rises, as the logic's search assumes, so that no band between two samples
+# can lie outside them.
+proc vco::bank_estimate {samples low high} {
+    set bands [lsort -integer [dict keys $samples]]
+    if {[llength $bands] < 2 || [lindex $bands 0] != 0 || [lindex $bands end] != 15} {
+        error "vco: a bank estimate needs samples of bands 0 and 15"
+    }
+    set step 0.0
+    foreach lower [lrange $bands 0 end-1] upper [lrange $bands 1 end] {
+        set f0 [measure::number [dict get $samples $lower] "band $lower frequency"]
+        set f1 [measure::number [dict get $samples $upper] "band $upper frequency"]
+        if {$f1 >= $f0} {
+            error "vco: band $upper at [format %.6g $f1] Hz is not below band $lower at [format %.6g $f0] Hz"
+        }
+        set step [expr {max($step, ($f0 - $f1) / ($upper - $lower))}]
+    }
+    set estimate {}
+    set index 0
+    for {set band 0} {$band < 16} {incr band} {
+        while {[lindex $bands $index+1] < $band} {
+            incr index
+        }
+        set lower [lindex $bands $index]
+        set upper [lindex $bands $index+1]
+        set f0 [dict get $samples $lower]
+        set f1 [dict get $samples $upper]
+        lappend estimate [expr {$f0 + ($f1 - $f0) * ($band - $lower) / double($upper - $lower)}]
+    }
+    set near {}
+    set band 0
+    foreach frequency $estimate {
+        if {$frequency >= $low - 2 * $step && $frequency <= $high + 2 * $step} {
+            lappend near $band
+        }
+        incr band
+    }
+    return [list $estimate $near]
 }
 
 # Bands the count can pick, nearest first. A count is off by less than one
