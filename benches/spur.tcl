@@ -20,10 +20,10 @@ bench::figure icp_code $icp_code %d
 bench::figure vctrl_v $vctrl
 bench::figure kvco_mhz_v [expr {$kvco_here / 1e6}]
 
-# static offset of the pump at that vctrl and code
-set slope [pump::slope $vctrl $icp_code]
-set offset [dict get $slope offset_s]
-set cpu [expr {$cpu + [dict get $slope cpu_s]}]
+# static offset of the pump at that vctrl and code, from the chord alone
+set located [pump::offset $vctrl $icp_code]
+set offset [dict get $located offset_s]
+set cpu [expr {$cpu + [dict get $located cpu_s]}]
 bench::figure offset_ps [expr {1e12 * $offset}]
 
 # The feedback comes from the last /8 stage, released from reset before its first drive edge
@@ -68,7 +68,7 @@ lassign [reference_lines 4 $lead] edges text
 set guess [lmap edge $edges {expr {$edge - 150e-12}}]
 set body "$supplies$text[feedback_lines $guess 0.5e-9]$detector"
 append body "vhold vctrl 0 $vctrl\n.options method=trap\n"
-append body ".control\nset wr_vecnames\nset wr_singlescale\ntran 2p [format %.12e [expr {$lead + 3.5 * $period}]] 0 2p\nrusage time\n"
+append body ".control\nset wr_vecnames\nset wr_singlescale\ntran 4p [format %.12e [expr {$lead + 3.5 * $period}]] 0 4p\nrusage time\n"
 append body "wrdata [file join $dir spur_delay.dat] v(ref_clk) v(fb_clk)\nquit\n.endc\n"
 set log [bench::ngspice [bench::deck spur_delay $body {}]]
 set cpu [expr {$cpu + [bench::cpu $log]}]
@@ -78,9 +78,13 @@ set fb [measure::crossings [dict get $data time] [dict get $data v(fb_clk)] [exp
 set lags [pump::offsets [lrange $ref 1 end] [lrange $fb 1 end] $period]
 set shift [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
 
-# pump, filter and the running vco of the chosen band, fed at the static offset; the last
-# eight reference cycles are kept, which hold four cycles of the half-rate tone
+# Pump, filter and the running vco of the chosen band, fed at the static offset; the last
+# eight reference cycles are kept, which hold four cycles of the half-rate tone. The
+# half-rate tone still carries a start-up transient that fades over some 50 ns, so the
+# warm-up keeps its seven cycles. No vco frequency is taken here, and 32 steps a vco cycle
+# give the ripple of 50 within 0.2 %.
 set count 15
+set ripple_step 6.25e-12
 lassign [reference_lines $count $lead] edges text
 set drive [lmap edge $edges {expr {$edge - 150e-12 - $shift + $offset}}]
 set body "$supplies$text[feedback_lines $drive 0.5e-9]$detector"
@@ -98,7 +102,7 @@ append body ".options method=trap\n"
 set stop [expr {[lindex $edges end] + $period / 2}]
 set keep [expr {$stop - 8 * $period}]
 append body ".control\nset wr_vecnames\nset wr_singlescale\n"
-append body "tran $::top::step [format %.12e $stop] [format %.12e $keep] $::top::step\nrusage time\n"
+append body "tran $ripple_step [format %.12e $stop] [format %.12e $keep] $ripple_step\nrusage time\n"
 append body "wrdata [file join $dir ripple.dat] v(vctrl) v(ref_clk) v(fb_clk)\nquit\n.endc\n"
 set log [bench::ngspice [bench::deck spur_ripple $body {spice/coils.spice}]]
 set cpu [expr {$cpu + [bench::cpu $log]}]
