@@ -164,7 +164,7 @@ simulate vco_drift_grid $runs
 
 # Only the lowest and highest vctrl make a figure, so a point is added at the
 # estimate of every case within near of either, until it lies within the
-# tolerance. The estimate from the grid and mid window is within about 10 mV.
+# tolerance. The estimate from the grid and mid window was within 3 mV at tt.
 for {set round 1} {$round <= $rounds} {incr round} {
     set estimates {}
     foreach case $cases {
