@@ -31,6 +31,8 @@ The order of the lags inside a sweep is the same as before (centre, below, above
 | static offset at codes 0, 2, 3, 0.85 V (ps) | 32.6, -1.57, -14.26 | 32.5, -2.22, -14.94 |
 | cpu_s | 452.9 | 72.9 |
 
+pump::slope called alone at 0.85 V with codes 0, 2 and 3 gives 191.5, 319.3 and 365.6 uA and static offsets of 32.4, -1.6 and -14.2 ps, against 192.1, 313.2 and 363.9 uA and 32.6, -1.6 and -14.3 ps from the sweeps of the bench before. A call now takes 18 to 20 s of CPU at tt, against 70 to 120 s. At ss the bench gives static_error_ps = 52.6 and dead_zone_ratio = 0.996 in 103 s of CPU.
+
 ## Run
 
 `signoff sim signoff/shelq.toml pfd_cp --corner tt` before and after, schematic. The ceilings and the one-cycle chord were tried with pump::slope called by hand on the same corner files at 0.85 V and codes 1 and 2.

@@ -37,6 +37,8 @@ The 1 mA kick starts the tank at about 5 % of its final swing, and the swing gro
 | vco_drift drift_mhz | 5.75 | 5.11 |
 | vco_drift cpu_s | 482.6 | 107.3 |
 
+At ss vco_bank gives 4.103 GHz, 5.022 GHz and 50.59 % (79.6 s of CPU), and vco_drift 0.546 to 1.119 V (88.6 s). At ff vco_bank gives 4.596 GHz, 5.507 GHz and 54.93 % (85.7 s), and vco_drift misses its high row, as described in the note "VCO drift row missed at ff once the tank is settled". The overlap at ss was 61.8 % in the whole run before, on frequencies that were furthest from settled at that corner.
+
 The drift rows moved because the shares of the reference range come from the band frequencies at 0.85 V, which were up to 10 MHz low before at the band nearest 4.8 GHz. The targets at the ends of the shares moved by up to 10 MHz with them (4.7363 to 4.7465 GHz for band 7 chosen at -40 C).
 
 ## Run
