@@ -81,8 +81,8 @@ set shift [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
 # Pump, filter and the running vco of the chosen band, fed at the static offset; the last
 # eight reference cycles are kept, which hold four cycles of the half-rate tone. The
 # half-rate tone still carries a start-up transient that fades over some 50 ns, so the
-# warm-up keeps its seven cycles. No vco frequency is taken here, and 32 steps a vco cycle
-# give the ripple of 50 within 0.2 %.
+# warm-up keeps its seven cycles. No vco frequency is taken here, and at 32 steps a vco
+# cycle the reference ripple stays within 0.2 % of its value at 50 steps.
 set count 15
 set ripple_step 6.25e-12
 lassign [reference_lines $count $lead] edges text
