@@ -184,6 +184,77 @@ test crossings-2.5 {times that go backwards fail} -body {
     measure::crossings {0 2 1} {0 1 2} 0.5 rise
 } -returnCodes error -match glob -result {*backwards*}
 
+# refined edges
+
+# shift of the edges of v(fb) against v(ref) in steps of the 20 ps grid, for each edge
+proc measure_test::edge_shift {name edge} {
+    set data [measure_test::wrdata $name]
+    set ref [measure::edges [dict get $data time] [dict get $data v(ref)] 0.9 $edge]
+    set fb [measure::edges [dict get $data time] [dict get $data v(fb)] 0.9 $edge]
+    return [lmap a $ref b $fb {expr {($b - $a) / 20e-12}}]
+}
+
+# within 5 % of a step, where the linear crossings of the same records are 7 % short
+proc measure_test::step_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 0.05} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch step measure_test::step_match
+
+test edges-1.1 {a cubic sampled on a unit grid gives its own root} -body {
+    set times {0 1 2 3 4 5}
+    set values [lmap t $times {expr {($t - 2.3) ** 3 + ($t - 2.3)}}]
+    measure::edges $times $values 0 rise
+} -match close -result {2.3}
+
+test edges-1.2 {edges of 73 ps sampled every 20 ps and shifted by 0.3 step, rising} -body {
+    measure_test::edge_shift edge_shift rise
+} -match step -result {0.3 0.3 0.3}
+
+test edges-1.3 {the same records, falling} -body {
+    measure_test::edge_shift edge_shift fall
+} -match step -result {0.3 0.3 0.3}
+
+test edges-1.4 {the records swapped give the shift with its sign} -body {
+    set data [measure_test::wrdata edge_shift]
+    set ref [measure::edges [dict get $data time] [dict get $data v(fb)] 0.9 rise]
+    set fb [measure::edges [dict get $data time] [dict get $data v(ref)] 0.9 rise]
+    lmap a $ref b $fb {expr {($b - $a) / 20e-12}}
+} -match step -result {-0.3 -0.3 -0.3}
+
+test edges-1.5 {a ramp crossing keeps its linear time} -body {
+    measure::edges {0 1 2 3 4 5} {0 0 0.5 1.5 2 2} 1 rise
+} -match close -result {2.5}
+
+test edges-2.1 {a rising edge asked of a falling record fails} -body {
+    set times {0 1 2 3 4 5}
+    measure::edges $times [lmap t $times {expr {0.9 * (1 - tanh($t - 2.5))}}] 0.9 rise
+} -returnCodes error -match glob -result {*no rising crossing*}
+
+test edges-2.2 {a falling edge asked of a rising record fails} -body {
+    set times {0 1 2 3 4 5}
+    measure::edges $times [lmap t $times {expr {0.9 * (1 + tanh($t - 2.5))}}] 0.9 fall
+} -returnCodes error -match glob -result {*no falling crossing*}
+
+test edges-2.3 {a garbled record fails} -body {
+    measure_test::edge_shift edge_garbled rise
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test edges-2.4 {a garbled sample in a list fails} -body {
+    measure::edges {0 1 2 3} {0 1 x 2} 0.5 rise
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test edges-2.5 {unequal lengths fail} -body {
+    measure::edges {0 1 2 3} {0 1 2} 0.5 rise
+} -returnCodes error -match glob -result {*4 times against 3 values*}
+
 # periods and frequency
 
 test periods-1.1 {uneven periods in order} -body {

@@ -139,6 +139,78 @@ proc measure::crossings {times values level edge} {
     return $result
 }
 
+# Crossings refined on the cubic through the two samples either side of each linear crossing,
+# so that an edge sampled by a few points keeps its time to a small part of a step. The record
+# must hold at least one crossing in the asked direction.
+proc measure::edges {times values level edge} {
+    set linear [measure::crossings $times $values $level $edge]
+    if {![llength $linear]} {
+        error "measure: the record has no [expr {$edge eq "rise" ? "rising" : "falling"}] crossing of $level"
+    }
+    set times [measure::numbers $times times]
+    set values [measure::numbers $values values]
+    set last [expr {[llength $times] - 1}]
+    set result {}
+    for {set k 0} {$k < $last} {incr k} {
+        set v0 [lindex $values $k]
+        set v1 [lindex $values $k+1]
+        if {$edge eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {!$hit} continue
+        set t0 [lindex $times $k]
+        set t1 [lindex $times $k+1]
+        set first [expr {max(0, min($k - 1, $last - 3))}]
+        set points [lrange $times $first $first+3]
+        if {$t1 == $t0 || [llength [lsort -unique -real $points]] < 4} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            continue
+        }
+        set offsets [lmap value [lrange $values $first $first+3] {expr {$value - $level}}]
+        lappend result [measure::cubic_root $points $offsets $t0 $t1]
+    }
+    return $result
+}
+
+# zero of the Lagrange cubic through four points, between two times that bracket it
+proc measure::cubic_root {points offsets low high} {
+    set at_low [measure::cubic $points $offsets $low]
+    set at_high [measure::cubic $points $offsets $high]
+    if {$at_low == 0} {
+        return $low
+    }
+    if {$at_low * $at_high > 0} {
+        error "measure: no crossing between $low and $high"
+    }
+    # bisection to a millionth of the step, then the chord
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set middle [expr {($low + $high) / 2}]
+        set at_middle [measure::cubic $points $offsets $middle]
+        if {$at_middle == 0} {
+            return $middle
+        }
+        if {($at_middle < 0) == ($at_low < 0)} {
+            set low $middle
+            set at_low $at_middle
+        } else {
+            set high $middle
+            set at_high $at_middle
+        }
+    }
+    return [expr {$low - $at_low * ($high - $low) / ($at_high - $at_low)}]
+}
+
+proc measure::cubic {points offsets t} {
+    lassign $points x0 x1 x2 x3
+    lassign $offsets y0 y1 y2 y3
+    return [expr {$y0 * ($t - $x1) * ($t - $x2) * ($t - $x3) / (($x0 - $x1) * ($x0 - $x2) * ($x0 - $x3))
+        + $y1 * ($t - $x0) * ($t - $x2) * ($t - $x3) / (($x1 - $x0) * ($x1 - $x2) * ($x1 - $x3))
+        + $y2 * ($t - $x0) * ($t - $x1) * ($t - $x3) / (($x2 - $x0) * ($x2 - $x1) * ($x2 - $x3))
+        + $y3 * ($t - $x0) * ($t - $x1) * ($t - $x2) / (($x3 - $x0) * ($x3 - $x1) * ($x3 - $x2))}]
+}
+
 # periods and frequency
 
 proc measure::periods {edges} {
