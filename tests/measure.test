@@ -194,13 +194,14 @@ proc measure_test::edge_shift {name edge} {
     return [lmap a $ref b $fb {expr {($b - $a) / 20e-12}}]
 }
 
-# within 5 % of a step, where the linear crossings of the same records are 7 % short
+# within 1.5 % of a step; on these records the cubic is 1.1 % of a step short and the linear
+# crossings 2.0 %
 proc measure_test::step_match {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
     }
     foreach e $expected a $actual {
-        if {![string is double -strict $a] || abs($a - $e) > 0.05} {
+        if {![string is double -strict $a] || abs($a - $e) > 0.015} {
             return 0
         }
     }
