@@ -105,13 +105,13 @@ test top-slope-1 {slope of a line, per index} -body {
     top::slope {1.0 3.0 5.0 7.0}
 } -match near -result 2.0
 
-test top-settled-1 {a decaying error settles once its drift and mean shift are small} -body {
+test top-settled-1 {a decaying error settles once its slope over 80 cycles is small} -body {
     set errors {}
     for {set k 0} {$k < 200} {incr k} {
         lappend errors [expr {1e-9 * exp(-$k / 10.0)}]
     }
     top::settled_at $errors
-} -result 92
+} -result 123
 
 test top-settled-2 {a steady drift of 0.2 ps a cycle never settles} -body {
     set errors {}
@@ -121,14 +121,37 @@ test top-settled-2 {a steady drift of 0.2 ps a cycle never settles} -body {
     top::settled_at $errors
 } -result -1
 
-test top-settled-3 {a settled stretch that moves again at the end does not count} -body {
-    set errors [concat [lrepeat 60 0.0] [lrepeat 20 5e-12]]
+test top-settled-3 {a settled stretch that drifts again at the end does not count} -body {
+    set errors {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend errors [expr {$k < 150 ? 0.0 : 0.15e-12 * ($k - 150)}]
+    }
     top::settled_at $errors
 } -result -1
 
+test top-settled-4 {one step of a 4.2 ps time grid in a settled record does not trip it} -body {
+    set errors {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend errors [expr {$k < 130 ? 10e-12 : 14.2e-12}]
+    }
+    top::settled_at $errors
+} -result 79
+
+test top-settled-5 {a step of 6 ps holds the settling back until it leaves the span's middle} -body {
+    set errors {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend errors [expr {$k < 130 ? 10e-12 : 16e-12}]
+    }
+    top::settled_at $errors
+} -result 183
+
+test top-settled-6 {a garbled error fails} -body {
+    top::settled_at [concat [lrepeat 90 0.0] nan]
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test top-tail-1 {even-odd difference of an alternating error, with its sign} -body {
     set errors {}
-    for {set k 0} {$k < 60} {incr k} {
+    for {set k 0} {$k < 80} {incr k} {
         lappend errors [expr {$k % 2 ? -30e-12 : -23e-12}]
     }
     set tail [top::tail $errors]
@@ -137,15 +160,15 @@ test top-tail-1 {even-odd difference of an alternating error, with its sign} -bo
 
 test top-tail-2 {the same alternation in the other phase gives the other sign} -body {
     set errors {}
-    for {set k 0} {$k < 61} {incr k} {
+    for {set k 0} {$k < 81} {incr k} {
         lappend errors [expr {$k % 2 ? -30e-12 : -23e-12}]
     }
     format %.3g [dict get [top::tail [lrange $errors 1 end]] even_odd]
 } -result -7e-12
 
 test top-tail-3 {too short a record fails} -body {
-    top::tail [lrepeat 39 0.0]
-} -returnCodes error -match glob -result {*at least 40*}
+    top::tail [lrepeat 79 0.0]
+} -returnCodes error -match glob -result {*at least 80*}
 
 # vco fit
 

@@ -10,6 +10,9 @@ namespace eval top {
     variable vmid 0.85
     # 50 steps a vco cycle in every deck that runs the oscillator
     variable step [expr {1.0 / (4.8e9 * 50)}]
+    variable settling_step 50e-12
+    variable settling_span 2.0e-6
+    variable settled_span 80
     variable release 12e-9
     variable code_default 4
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -419,19 +422,18 @@ proc top::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# The error is settled at cycle k when its slope over the 30 cycles to k is under 0.1 ps a
-# cycle and the mean of the 20 cycles to k is within 2 ps of the mean of the 20 before. The
-# result is the first cycle from which that holds at every later cycle, or -1. The band is half
-# a time step because the behavioural divider of the settling run places each feedback edge on
-# the 4.17 ps step grid, so single errors come in steps of about 4.2 ps.
-proc top::settled_at {errors {drift 0.1e-12} {band 2e-12}} {
+# The error is settled at cycle k when the least-squares slope of the 80 errors to k is under
+# 0.1 ps a cycle, so the fitted line moves by less than 8 ps over the span. One step of h in
+# the span moves the slope by at most 1.5 h / 80, so a single step of up to 5 ps cannot trip it,
+# while a drift of 0.1 ps a cycle or a tail that still decays by that much does. The result is
+# the first cycle from which that holds at every later cycle, or -1.
+proc top::settled_at {errors {drift 0.1e-12}} {
+    variable settled_span
     set errors [measure::numbers $errors errors]
     set since -1
-    for {set k 39} {$k < [llength $errors]} {incr k} {
-        set slope [top::slope [lrange $errors $k-29 $k]]
-        set last [top::mean [lrange $errors $k-19 $k]]
-        set before [top::mean [lrange $errors $k-39 $k-20]]
-        if {abs($slope) < $drift && abs($last - $before) < $band} {
+    for {set k [expr {$settled_span - 1}]} {$k < [llength $errors]} {incr k} {
+        set slope [top::slope [lrange $errors $k-[expr {$settled_span - 1}] $k]]
+        if {abs($slope) < $drift} {
             if {$since < 0} {
                 set since $k
             }
@@ -442,11 +444,12 @@ proc top::settled_at {errors {drift 0.1e-12} {band 2e-12}} {
     return $since
 }
 
-# tail figures of a phase-error sequence, in seconds
+# tail figures of a phase-error sequence in seconds, the drift over the settling span
 proc top::tail {errors} {
+    variable settled_span
     set errors [measure::numbers $errors errors]
-    if {[llength $errors] < 40} {
-        error "measure: [llength $errors] cycles, at least 40 are needed for the tail"
+    if {[llength $errors] < $settled_span} {
+        error "measure: [llength $errors] cycles, at least $settled_span are needed for the tail"
     }
     set last [lrange $errors end-19 end]
     set even {}
@@ -461,7 +464,7 @@ proc top::tail {errors} {
         incr k
     }
     return [dict create \
-        drift [top::slope [lrange $errors end-29 end]] \
+        drift [top::slope [lrange $errors end-[expr {$settled_span - 1}] end]] \
         mean [top::mean $last] \
         mean_before [top::mean [lrange $errors end-39 end-20]] \
         pp [measure::peak_to_peak $last] \
@@ -470,9 +473,10 @@ proc top::tail {errors} {
 
 # settling run: transistor detector, pump and filter with the behavioural oscillator and dividers
 
-# The vco and ilfd are the model's Verilog-A blocks fitted at the corner, the first two
-# divider stages are an XSPICE /4, and the last /2 is the transistor TSPC, so fb_clk keeps its
-# real driver and both detector inputs carry their buffers and /2 stages.
+# The vco, the ilfd /4 and the first two TSPC stages are one Verilog-A block fitted at the
+# corner (vco_feedback), which drives div4 from the integrated phase. The last /2 is the
+# transistor TSPC, so fb_clk keeps its real driver and both detector inputs carry their
+# buffers and /2 stages.
 proc top::settling_circuit {preset release refdelay} {
     set body [top::sources $refdelay]
     append body [top::controls [dict merge [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 cp_en 1 \
@@ -491,32 +495,34 @@ proc top::settling_circuit {preset release refdelay} {
     append body "cvar vctrl 0 [dict get $preset cvar]\n"
     set v [dict get $preset vctrl]
     append body ".ic v(vctrl)=$v v(xlpf.nr)=$v v(xlpf.nc)=$v\n"
-    append body ".options method=trap\n"
+    append body ".options method=trap trtol=0.1\n"
     return $body
 }
 
+# The ilfd is taken as locked, so it divides by exactly 4 and needs no window. The divider
+# delay is that of the transistor /8 fitted at the corner, and the edge of div4 has the slope
+# of a 50 ps ramp at mid-supply.
 proc top::settling_models {preset params} {
     set vdd [bench::env vdd]
-    set body "nvco vctrl vco_en vco_p vco_n vco_fit\n"
-    append body ".model vco_fit vco f0=[dict get $preset f0] v0=[dict get $preset v0] kvco=[dict get $preset kvco]"
-    append body " kvco2=[dict get $preset kvco2] ven=$vdd amp=0.8\n"
-    append body "nilfd vco_p vco_n ilfd_p ilfd_n ilfd_fit\n"
-    append body ".model ilfd_fit ilfd ffree=[dict get $params ilfd_free] flock=[dict get $params ilfd_lock] ratio=4 ainj=0.8\n"
-    append body "ailfd \[ilfd_p\] \[ilfd_d\] threshold\n"
-    append body ".model threshold adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)\n"
-    set delay [dict get $params div_delay]
-    append body "adiv ilfd_d div4_d divider\n"
-    append body ".model divider d_fdiv(div_factor=4 high_cycles=2 i_count=1 rise_delay=$delay fall_delay=$delay)\n"
-    append body "adrive \[div4_d\] \[div4\] drive\n"
-    append body ".model drive dac_bridge(out_low=0 out_high=$vdd t_rise=50e-12 t_fall=50e-12)\n"
+    set body "nfeedback vctrl vco_en div_rst div4 feedback_fit\n"
+    append body ".model feedback_fit vco_feedback f0=[dict get $preset f0] v0=[dict get $preset v0]"
+    append body " kvco=[dict get $preset kvco] kvco2=[dict get $preset kvco2] fnom=$::top::fvco ratio=16"
+    append body " delay=[dict get $params div_delay] vdd=$vdd ven=$vdd tedge=50e-12\n"
     return $body
 }
 
-# The behavioural phase states have no dc solution, so the transient starts from initial
-# conditions. They are the operating point of the same deck with div4 held low in place of the
-# behavioural parts, to avoid the charge that a start from zero dumps on vctrl.
+# The phase states have no dc solution, so the transient starts from initial conditions. They
+# are the operating point of the same deck with div4 held low in place of the behavioural
+# block, to avoid the charge that a start from zero dumps on vctrl.
+#
+# The step is ngspice's own under settling_step, 50 ps, so that no 50 ps edge of div4 lies
+# between two time points unseen by the truncation test. That test runs at trtol 0.1 instead
+# of 7, which puts steps of a few ps on the detector's edges and pump pulses. With the default
+# test the errors of a run under 20 ps steps were up to 6 ps off a run at 2 ps steps; at trtol
+# 0.1 they are within 0.25 ps of it, as close as a run at 5 ps steps, with under half its points.
 proc top::settling_run {tag preset params release refdelay stop} {
     package require shelq::model
+    variable settling_step
     set dir [bench::dir]
     set circuit [top::settling_circuit $preset $release $refdelay]
     set state [file join $dir ${tag}_state.ic]
@@ -532,15 +538,18 @@ proc top::settling_run {tag preset params release refdelay stop} {
     append body [top::settling_models $preset $params]
     append body ".include $state\n"
     append body ".control\n"
-    foreach name {vco ilfd} {
-        append body "pre_osdi [model::osdi $name]\n"
-    }
+    append body "pre_osdi [model::osdi vco_feedback]\n"
     append body "set wr_vecnames\nset wr_singlescale\n"
     append body "save v(ref_clk) v(fb_clk) v(vctrl)\n"
-    append body "tran $::top::step $stop 0 $::top::step uic\n"
+    append body "tran 1p $stop 0 $settling_step uic\n"
     append body "wrdata [file join $dir $tag.dat] v(ref_clk) v(fb_clk) v(vctrl)\n"
     append body "rusage all\nquit\n.endc\n"
     return [bench::ngspice [bench::deck $tag $body {}]]
+}
+
+# rising edges of a detector input, refined between the time points of the settling run
+proc top::settling_edges {data vector} {
+    return [measure::edges [dict get $data time] [dict get $data $vector] [expr {[bench::env vdd] / 2}] rise]
 }
 
 # vctrl load of the drawn vco, from the charge that a 50 mV step draws between two zero
