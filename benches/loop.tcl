@@ -5,7 +5,6 @@ package require shelq::top
 package require shelq::model
 package require shelq::fit
 package require shelq::pump
-package require shelq::ilfd
 
 set started [clock milliseconds]
 set period [expr {1.0 / $top::fref}]
@@ -22,15 +21,8 @@ bench::figure kvco_mhz_v [expr {[dict get $preset kvco] / 1e6}]
 dict set preset cvar [top::varactor_load [dict get $preset band] [dict get $preset code] [dict get $preset vctrl]]
 bench::figure varactor_ff [expr {[dict get $preset cvar] * 1e15}]
 
-# ilfd window at the calibrated code and divider delay at the corner, for the behavioural
-# parts of the settling run
-set window [ilfd::window [dict get $preset code] ilfd 3]
-set low [dict get $window f_low_hz]
-set high [dict get $window f_high_hz]
-bench::figure ilfd_window_low_ghz [expr {$low / 1e9}]
-bench::figure ilfd_window_high_ghz [expr {$high / 1e9}]
-set behaviour [dict create ilfd_free [expr {($low + $high) / 8}] ilfd_lock [expr {($high - $low) / 8}] \
-    div_delay [dict get [fit::divider_delay [dict get $preset code]] delay_s]]
+# divider delay at the corner, for the behavioural feedback of the settling run
+set behaviour [dict create div_delay [dict get [fit::divider_delay [dict get $preset code]] delay_s]]
 bench::figure div_delay_ps [expr {[dict get $behaviour div_delay] * 1e12}]
 
 # Settling run. The whole transistor loop at 50 steps a vco cycle would take well over 30
@@ -38,18 +30,17 @@ bench::figure div_delay_ps [expr {[dict get $behaviour div_delay] * 1e12}]
 set release 20e-9
 top::settling_run settle_probe $preset $behaviour $release [expr {$release + 0.5 * $period}] [expr {$release + 8e-9}]
 set data [measure::read_wrdata [file join [bench::dir] settle_probe.dat]]
-set fb [lmap t [top::edges $data v(fb_clk)] {if {$t < $release} continue; set t}]
+set fb [lmap t [top::settling_edges $data v(fb_clk)] {if {$t < $release} continue; set t}]
 if {![llength $fb]} {
     error "loop: no feedback edge after the release in the settling probe"
 }
 set refdelay [top::reference_delay [lindex $fb 0] $step]
-# 2.0 us (300 reference cycles) lets the ss run, which the extracted ILFD's narrower window
-# slows to about 240 cycles, hold its settling criterion over its last cycles
-set stop [expr {$refdelay + 2.0e-6}]
+set stop [expr {$refdelay + $top::settling_span}]
 set log [top::settling_run loop $preset $behaviour $release $refdelay $stop]
 bench::figure settling_cpu_s [bench::cpu $log]
+bench::figure settling_points [bench::accepted $log] %d
 set data [measure::read_wrdata [file join [bench::dir] loop.dat]]
-set errors [measure::phase_errors [top::edges $data v(ref_clk)] [top::edges $data v(fb_clk)]]
+set errors [measure::phase_errors [top::settling_edges $data v(ref_clk)] [top::settling_edges $data v(fb_clk)]]
 set out [open [file join [bench::dir] phase_error.txt] w]
 puts $out [join $errors \n]
 close $out
@@ -65,32 +56,22 @@ bench::figure static_error_ps [expr {[dict get $tail mean] * 1e12}]
 bench::figure even_odd_ps [expr {[dict get $tail even_odd] * 1e12}]
 bench::figure vctrl_end_v [lindex [dict get $data v(vctrl)] end]
 
-# the pump bench's static offset at the settled vctrl, beside the loop's own
+# The pump bench's static offset at the settled vctrl, beside the loop's own. The sweep starts
+# about the loop's offset, which saves a sweep when both lie far from zero.
 if {[catch {
-    set slope [pump::slope [lindex [dict get $data v(vctrl)] end] [dict get $preset icp_code]]
+    set slope [pump::slope [lindex [dict get $data v(vctrl)] end] [dict get $preset icp_code] [dict get $tail mean]]
     bench::figure pump_offset_ps [expr {[dict get $slope offset_s] * 1e12}]
     bench::figure icp_eff_ua [expr {[dict get $slope icp_eff_a] * 1e6}]
 } message]} {
     puts stderr "loop: no pump offset: $message"
 }
 
-# active power of the whole transistor deck, over three reference cycles in lock
-set first [top::first_feedback $preset $top::release]
-set delay [top::reference_delay $first 0]
-set stop [expr {$delay + 3.6 * $period}]
-set log [bench::ngspice [top::loop_deck power $preset $top::release $delay $stop {v(ref_clk) i(vsup)}]]
-bench::figure power_cpu_s [bench::cpu $log]
-set data [measure::read_wrdata [file join [bench::dir] power.dat]]
-set from [lindex [top::edges $data v(ref_clk)] 0]
-set to [expr {$from + 3 * $period}]
-set charge [top::integral [dict get $data time] [dict get $data i(vsup)] $from $to]
-bench::figure active_power_mw [expr {-$charge / ($to - $from) * [bench::env vdd] * 1e3}]
-
 # The model from the same preset and step, against the settling run on the same cycles. It
-# reuses the preset's curve, the ILFD window, the divider delay and the pump slope measured above,
-# because fit::loop_params would measure them again and take the bench past its time limit. A
-# failure here leaves the lock and power figures standing and step_mismatch_pct unmeasured, so
-# that row fails on its own.
+# reuses the preset's curve, the divider delay and the pump slope measured above, because
+# fit::loop_params would measure them again and take the bench past its time limit. Its ILFD
+# runs free at a quarter of the target, so it holds lock at no phase offset like the divider of
+# the settling run. A failure here leaves the lock and power figures standing and
+# step_mismatch_pct unmeasured, so that row fails on its own.
 if {[catch {
     set curve [dict create f0 [dict get $preset f0] v0 [dict get $preset v0] \
         kvco [dict get $preset kvco] kvco2 [dict get $preset kvco2]]
@@ -100,14 +81,29 @@ if {[catch {
     set tau [fit::pump_tau $slope [dict get $detector reset_overlap_s]]
     set filter [fit::filter [dict get $preset band] [dict get $preset vctrl] [dict get $preset icp_code]]
     set params [dict merge [fit::loop_at $point $detector $filter $slope $tau] $behaviour \
-        [dict create step $step tstop 3e-6 vpreset [dict get $preset vctrl]]]
+        [dict create step $step tstop [expr {$top::settling_span + 2 * $period}] \
+        vpreset [dict get $preset vctrl] ilfd_free [expr {$top::fvco / 4}]]]
     set model [model::run_loop $params [file join [bench::dir] model]]
     bench::figure model_cpu_s [dict get $model cpu_s]
     bench::figure model_settle_cycle [top::settled_at [dict get $model errors]] %d
+    bench::figure model_static_error_ps [expr {[top::mean [lrange [dict get $model errors] end-19 end]] * 1e12}]
     bench::figure step_mismatch_pct [model::step_mismatch [dict get $model errors] $errors]
 } message]} {
     puts stderr "loop: no model comparison: $message"
 }
+
+# Active power of the whole transistor deck over two reference cycles in lock, the period
+# after which every clock of the deck repeats
+set first [top::first_feedback $preset $top::release]
+set delay [top::reference_delay $first 0]
+set stop [expr {$delay + 2.2 * $period}]
+set log [bench::ngspice [top::loop_deck power $preset $top::release $delay $stop {v(ref_clk) i(vsup)}]]
+bench::figure power_cpu_s [bench::cpu $log]
+set data [measure::read_wrdata [file join [bench::dir] power.dat]]
+set from [lindex [top::edges $data v(ref_clk)] 0]
+set to [expr {$from + 2 * $period}]
+set charge [top::integral [dict get $data time] [dict get $data i(vsup)] $from $to]
+bench::figure active_power_mw [expr {-$charge / ($to - $from) * [bench::env vdd] * 1e3}]
 
 bench::figure cpu_s [expr {([clock milliseconds] - $started) / 1000.0}]
 if {$at < 0 || $at > [llength $errors] - 10} {
