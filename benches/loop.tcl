@@ -106,6 +106,9 @@ set charge [top::integral [dict get $data time] [dict get $data i(vsup)] $from $
 bench::figure active_power_mw [expr {-$charge / ($to - $from) * [bench::env vdd] * 1e3}]
 
 bench::figure cpu_s [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# Settled means a least-squares slope under 0.1 ps a cycle over the 80 cycles to each cycle
+# (top::settled_at), and it must hold over at least the last ten cycles of the run.
 if {$at < 0 || $at > [llength $errors] - 10} {
     error "loop: the settling run has not held its settling criterion over its last ten cycles"
 }

@@ -11,7 +11,8 @@ namespace eval top {
     # 50 steps a vco cycle in every deck that runs the oscillator
     variable step [expr {1.0 / (4.8e9 * 50)}]
     variable settling_step 50e-12
-    variable settling_span 2.0e-6
+    # 250 reference cycles: the ss run meets its settling test at cycle 214
+    variable settling_span [expr {250 / $fref}]
     variable settled_span 80
     variable release 12e-9
     variable code_default 4
@@ -495,7 +496,7 @@ proc top::settling_circuit {preset release refdelay} {
     append body "cvar vctrl 0 [dict get $preset cvar]\n"
     set v [dict get $preset vctrl]
     append body ".ic v(vctrl)=$v v(xlpf.nr)=$v v(xlpf.nc)=$v\n"
-    append body ".options method=trap trtol=0.1\n"
+    append body ".options method=trap trtol=0.3\n"
     return $body
 }
 
@@ -516,10 +517,10 @@ proc top::settling_models {preset params} {
 # block, to avoid the charge that a start from zero dumps on vctrl.
 #
 # The step is ngspice's own under settling_step, 50 ps, so that no 50 ps edge of div4 lies
-# between two time points unseen by the truncation test. That test runs at trtol 0.1 instead
-# of 7, which puts steps of a few ps on the detector's edges and pump pulses. With the default
-# test the errors of a run under 20 ps steps were up to 6 ps off a run at 2 ps steps; at trtol
-# 0.1 they are within 0.25 ps of it, as close as a run at 5 ps steps, with under half its points.
+# between two time points unseen by the truncation test. That test runs at trtol 0.3 instead
+# of 7, which puts steps of a few ps on the detector's edges and pump pulses. Over the first
+# 72 cycles at tt the errors of a run at trtol 7 under 20 ps steps were up to 6 ps off a run
+# at 2 ps steps, and at trtol 0.3 they are within 0.6 ps of it, with as many points.
 proc top::settling_run {tag preset params release refdelay stop} {
     package require shelq::model
     variable settling_step
