@@ -248,11 +248,15 @@ test edges-2.3 {a garbled record fails} -body {
     measure_test::edge_shift edge_garbled rise
 } -returnCodes error -match glob -result {*not a finite number*}
 
-test edges-2.4 {a garbled sample in a list fails} -body {
+test edges-2.4 {a missing record fails} -body {
+    measure_test::edge_shift no_such_record rise
+} -returnCodes error -match glob -result {*no wrdata file*}
+
+test edges-2.5 {a garbled sample in a list fails} -body {
     measure::edges {0 1 2 3} {0 1 x 2} 0.5 rise
 } -returnCodes error -match glob -result {*not a finite number*}
 
-test edges-2.5 {unequal lengths fail} -body {
+test edges-2.6 {unequal lengths fail} -body {
     measure::edges {0 1 2 3} {0 1 2} 0.5 rise
 } -returnCodes error -match glob -result {*4 times against 3 values*}
 
