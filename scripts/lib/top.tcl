@@ -520,7 +520,7 @@ proc top::settling_models {preset params} {
 # between two time points unseen by the truncation test. That test runs at trtol 0.3 instead
 # of 7, which puts steps of a few ps on the detector's edges and pump pulses. Over the first
 # 72 cycles at tt the errors of a run at trtol 7 under 20 ps steps were up to 6 ps off a run
-# at 2 ps steps, and at trtol 0.3 they are within 0.6 ps of it, with as many points.
+# at 2 ps steps, and at trtol 0.3 they are within 0.6 ps of it, with about as many points.
 proc top::settling_run {tag preset params release refdelay stop} {
     package require shelq::model
     variable settling_step

@@ -10,4 +10,4 @@ The default test let the step reach the 20 ps ceiling everywhere, the detector's
 
 ## Fix
 
-The truncation test runs at trtol 0.3 under a 50 ps ceiling, which places steps of a few ps on the edges and pulses and leaves the quiet part of each cycle to long steps. Over the first 72 cycles at tt that run lies within 0.57 ps of the 2 ps run with 27004 points against 25795 for the 20 ps run. trtol 0.1 came within 0.23 ps with 37605 points and trtol 1 within 2.9 ps with 18765 points (all 0.5 us runs of the same deck).
+The truncation test runs at trtol 0.3 under a 50 ps ceiling, which places steps of a few ps on the edges and pulses and leaves the quiet part of each cycle to long steps. A rising edge of fb_clk then holds about eight points between 10 and 90 % of the supply, against four at 20 ps steps, so its refined crossing is not limited by the sampling. Over the first 72 cycles at tt that run lies within 0.57 ps of the 2 ps run with 27004 points against 25795 for the 20 ps run. trtol 0.1 came within 0.23 ps with 37605 points and trtol 1 within 2.9 ps with 18765 points (all 0.5 us runs of the same deck).
