@@ -294,4 +294,112 @@ test top-leakage-1 {the standby run fails without its corner} -setup {
     array set ::env $saved
 } -returnCodes error -match glob -result {*SIGNOFF_* is not set*}
 
+# start of the ten-cycle runs
+
+proc top_test::close {expected actual} {
+    if {[catch {llength $actual} count] || $count != [llength $expected]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 1e-6 * abs($e)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close top_test::close
+
+# a 4.8 GHz tank on 0.9 V, vctrl at level with a ripple at twice its rate, C1 at cap
+proc top_test::start_record {level cap {stop 10e-9}} {
+    set pi [expr {acos(-1.0)}]
+    set step [expr {1.0 / (4.8e9 * 50)}]
+    set record [dict create time {} v(xtop.xpll.vco_p) {} v(xtop.xpll.vco_n) {} v(vctrl) {} v(xtop.xpll.xlpf.nc) {}]
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        set t [expr {$k * $step}]
+        set phase [expr {2 * $pi * 4.8e9 * $t}]
+        dict lappend record time $t
+        dict lappend record v(xtop.xpll.vco_p) [expr {0.9 + 0.3 * sin($phase)}]
+        dict lappend record v(xtop.xpll.vco_n) [expr {0.9 - 0.3 * sin($phase)}]
+        dict lappend record v(vctrl) [expr {$level + 0.03 * cos(2 * $phase)}]
+        dict lappend record v(xtop.xpll.xlpf.nc) $cap
+    }
+    return $record
+}
+
+test top-cycle-mean-1 {a ripple at the edge rate averages out over whole cycles} -body {
+    set record [top_test::start_record 1.0 0.98]
+    set edges [top::differential_edges $record v(xtop.xpll.vco_p) v(xtop.xpll.vco_n)]
+    top::cycle_mean [dict get $record time] [dict get $record v(vctrl)] [lrange $edges 3 20]
+} -match close -result 1.0
+
+test top-cycle-mean-2 {one edge gives no mean} -body {
+    top::cycle_mean {0 1 2} {1 1 1} {0.5}
+} -returnCodes error -match glob -result {*at least 2 are needed*}
+
+test top-cycle-mean-3 {a garbled sample fails} -body {
+    top::cycle_mean {0 1 2} {1 x 1} {0.5 1.5}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test top-start-state-1 {frequency, vctrl, C1 and their difference before the release} -body {
+    set state [top::start_state [top_test::start_record 1.0 0.98] 6e-9 10e-9]
+    list [top_test::close 4.8e9 [dict get $state f]] [top_test::close 1.0 [dict get $state vctrl_v]] \
+        [top_test::close 0.98 [dict get $state vcap_v]] [top_test::close 0.02 [dict get $state imbalance_v]]
+} -result {1 1 1 1}
+
+test top-start-state-2 {C2 below C1 gives a negative imbalance} -body {
+    dict get [top::start_state [top_test::start_record 0.95 0.97] 6e-9 10e-9] imbalance_v
+} -match close -result -0.02
+
+test top-start-state-3 {a record without C1 fails} -body {
+    top::start_state [dict remove [top_test::start_record 1.0 0.98] v(xtop.xpll.xlpf.nc)] 6e-9 10e-9
+} -returnCodes error -match glob -result {*not known in dictionary*}
+
+test top-start-state-4 {a window with no tank cycles fails} -body {
+    top::start_state [top_test::start_record 1.0 0.98 2e-9] 6e-9 10e-9
+} -returnCodes error -match glob -result {*0 vco edges*}
+
+test top-start-offset-1 {offset that a 14 ns decay leaves at 10 ns} -body {
+    top::start_offset 10e-9 [expr {0.04 * exp(-10.0 / 14)}] 14e-9
+} -match close -result 0.04
+
+test top-start-offset-2 {a negative imbalance keeps its sign} -body {
+    top::start_offset 4e-9 [expr {-0.01 * exp(-0.5)}] 8e-9
+} -match close -result -0.01
+
+test top-start-offset-3 {a time constant that is not positive fails} -body {
+    top::start_offset 10e-9 0.02 0
+} -returnCodes error -match glob -result {*positive time constant*}
+
+test top-start-offset-4 {a garbled imbalance fails} -body {
+    top::start_offset 10e-9 x 14e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test top-secant-1 {vctrl between two points on a line} -body {
+    list [top::secant_vctrl {0.9 4.79e9 1.0 4.81e9} 4.8e9] [top::secant_vctrl {1.0 4.81e9 0.9 4.79e9} 4.805e9]
+} -match close -result {0.95 0.975}
+
+test top-secant-2 {the last two points are used} -body {
+    top::secant_vctrl {0.5 1e9 0.9 4.79e9 1.0 4.81e9} 4.8e9
+} -match close -result 0.95
+
+test top-secant-3 {two points of one frequency fail} -body {
+    top::secant_vctrl {0.9 4.8e9 1.0 4.8e9} 4.8e9
+} -returnCodes error -match glob -result {*do not tune*}
+
+test top-secant-4 {one point or a garbled one fails} -body {
+    list [catch {top::secant_vctrl {0.9 4.8e9} 4.8e9}] [catch {top::secant_vctrl {0.9 4.8e9 1.0 nope} 4.8e9}]
+} -result {1 1}
+
+test top-worst-start-1 {the larger figure wins in either order} -body {
+    list [top::worst_start {lag 3.5 lead 12.25}] [top::worst_start {lag 12.25 lead 3.5}]
+} -result {{start lead value 12.25} {start lag value 12.25}}
+
+test top-worst-start-2 {a garbled figure fails} -body {
+    top::worst_start {lag 3.5 lead n/a}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test top-worst-start-3 {no figures fail} -body {
+    list [catch {top::worst_start {}}] [catch {top::worst_start {lag}}]
+} -result {1 1}
+
 cleanupTests

@@ -236,10 +236,24 @@ proc top::preset {} {
         ilfd_free_hz [dict get $calibration free_hz] ilfd_offset_pct [dict get $calibration offset_pct]]]
 }
 
+# ILFD code and band as calibration leaves them, and the band's curve about vmid from one
+# three-level sweep, which places the first whole-deck run
+proc top::sweep_preset {} {
+    package require shelq::ilfd
+    package require shelq::fit
+    set calibration [ilfd::calibrate $::top::fref]
+    set code [dict get $calibration code]
+    lassign [top::choose_band $::top::fvco $code] band bands
+    set curve [fit::band_curve $band $::fit::band_points $code]
+    return [dict create band $band code $code icp_code [top::pump_code $band] curve $curve bands $bands \
+        ilfd_free_hz [dict get $calibration free_hz] ilfd_offset_pct [dict get $calibration offset_pct]]
+}
+
 # the whole transistor deck
 
 # The pump is on from the start with no edge to answer before the first reference edge, and
-# the feedback dividers are released at release. With hold, vctrl is held by a source.
+# the feedback dividers are released at release. With hold, vctrl is held by a source. C1
+# starts at vcap when the preset gives one, and on vctrl otherwise.
 proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_clk) v(vctrl) i(vsup)}} {hold {}}} {
     set body [top::sources $refdelay]
     append body [top::controls [dict merge [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 cp_en 1 \
@@ -253,6 +267,9 @@ proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_
         append body "vhold vctrl 0 $hold\n"
     } else {
         append body ".ic v(vctrl)=[dict get $preset vctrl]\n"
+        if {[dict exists $preset vcap]} {
+            append body ".ic v(xtop.xpll.xlpf.nc)=[dict get $preset vcap]\n"
+        }
     }
     append body ".ic v(xtop.xpll.vco_p)=0.9 v(xtop.xpll.vco_n)=0.7\n"
     append body ".ic v(xtop.xpll.ilfd_p)=1.0 v(xtop.xpll.ilfd_n)=0.4\n"
@@ -264,50 +281,108 @@ proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_
     return [bench::deck $tag $body]
 }
 
-# vco frequency and first feedback edge of the whole deck with vctrl held
-proc top::loop_frequency {tag preset vctrl} {
-    set release $::top::release
+# the whole deck from its start to the first feedback edge, vctrl on C2 and C1 as the preset
+# sets them, with the state over the last span before the release
+proc top::loop_frequency {tag preset {release {}} {span 4e-9}} {
+    if {$release eq ""} {
+        set release $::top::release
+    }
     set stop [expr {$release + 4e-9}]
-    set vectors {v(fb_clk) v(xtop.xpll.vco_p) v(xtop.xpll.vco_n)}
-    set log [bench::ngspice [top::loop_deck $tag $preset $release 1e-6 $stop $vectors $vctrl]]
+    set vectors {v(fb_clk) v(vctrl) v(xtop.xpll.xlpf.nc) v(xtop.xpll.vco_p) v(xtop.xpll.vco_n)}
+    set log [bench::ngspice [top::loop_deck $tag $preset $release 1e-6 $stop $vectors]]
     set data [measure::read_wrdata [file join [bench::dir] $tag.dat]]
-    set edges [top::differential_edges $data v(xtop.xpll.vco_p) v(xtop.xpll.vco_n)]
-    set late [lmap t $edges {if {$t < 6e-9} continue; set t}]
     set fb [lmap t [top::edges $data v(fb_clk)] {if {$t < $release} continue; set t}]
     if {![llength $fb]} {
         error "top: no feedback edge after the dividers were released in $tag"
     }
-    return [dict create f [measure::frequency $late] first [lindex $fb 0] cpu_s [bench::cpu $log]]
+    set state [top::start_state $data [expr {$release - $span}] $release]
+    return [dict merge $state [dict create first [lindex $fb 0] cpu_s [bench::cpu $log]]]
 }
 
-# vctrl that holds the target in the whole deck itself, by secant steps from the preset; the
-# step, loads and pulling of the loop run are then those of the solve
-proc top::solve_loop_vctrl {preset {tolerance 2e-4}} {
-    set target $::top::fvco
-    set va [dict get $preset vctrl]
-    set vb [expr {$va + 0.05}]
-    set a [top::loop_frequency hold_a $preset $va]
-    set b [top::loop_frequency hold_b $preset $vb]
-    set cpu [expr {[dict get $a cpu_s] + [dict get $b cpu_s]}]
-    for {set pass 1} {$pass <= 3} {incr pass} {
-        set fa [dict get $a f]
-        set fb [dict get $b f]
-        if {$fa == $fb} {
-            error "top: the whole deck does not tune between $va and $vb V"
-        }
-        set vc [expr {$vb + ($target - $fb) * ($vb - $va) / ($fb - $fa)}]
-        set c [top::loop_frequency hold_c$pass $preset $vc]
-        set cpu [expr {$cpu + [dict get $c cpu_s]}]
-        if {abs([dict get $c f] / $target - 1) <= $tolerance} {
-            return [dict create vctrl $vc f [dict get $c f] first [dict get $c first] \
-                kvco [expr {($fb - $fa) / ($vb - $va)}] cpu_s $cpu]
-        }
-        set va $vb
-        set a $b
-        set vb $vc
-        set b $c
+# VCO frequency between from and to, and the means of vctrl and of C1 over the whole VCO
+# cycles there; imbalance_v is vctrl less C1, which R draws to zero
+proc top::start_state {data from to} {
+    set vco [top::differential_edges $data v(xtop.xpll.vco_p) v(xtop.xpll.vco_n)]
+    set inside [lmap t $vco {if {$t < $from || $t > $to} continue; set t}]
+    if {[llength $inside] < 3} {
+        error "top: [llength $inside] vco edges between $from and $to s"
     }
-    error "top: the whole deck is still [format %.3g [expr {[dict get $c f] / $target - 1}]] off the target after three secant steps"
+    set times [dict get $data time]
+    set vctrl [top::cycle_mean $times [dict get $data v(vctrl)] $inside]
+    set vcap [top::cycle_mean $times [dict get $data v(xtop.xpll.xlpf.nc)] $inside]
+    return [dict create f [measure::frequency $inside] vctrl_v $vctrl vcap_v $vcap \
+        imbalance_v [expr {$vctrl - $vcap}] center_s [expr {([lindex $inside 0] + [lindex $inside end]) / 2}]]
+}
+
+# mean of a record from the first to the last of the given edges, so that a ripple at their
+# rate averages out
+proc top::cycle_mean {times values edges} {
+    set edges [measure::increasing $edges edges]
+    set from [lindex $edges 0]
+    set to [lindex $edges end]
+    return [expr {[top::integral $times $values $from $to] / ($to - $from)}]
+}
+
+# The VCO's varactors take a charge from vctrl as the tank starts, which lifts vctrl above C1,
+# and R then shares it with C1 at the time constant tau of R, C1 and C2 in series. A start with C2
+# lower than C1 by this offset leaves them level at the time of an imbalance seen in a start
+# from a level filter.
+proc top::start_offset {time imbalance tau} {
+    foreach name {time imbalance tau} {
+        set $name [measure::number [set $name] $name]
+    }
+    if {$time < 0 || $tau <= 0} {
+        error "top: the start-up offset needs a time after the start and a positive time constant"
+    }
+    return [expr {$imbalance * exp($time / $tau)}]
+}
+
+# vctrl that puts the free whole deck on the target, C2 lowered by the start-up offset so that
+# vctrl stays on C1. One probe from the curve's vctrl gives the offset and a frequency, and the
+# curve's gain steps from there. The probe's first feedback edge places the reference of the
+# first ten-cycle run, which then checks the start itself.
+proc top::solve_loop_vctrl {preset curve {release {}}} {
+    package require shelq::fit
+    set target $::top::fvco
+    set guess [fit::solve_curve $curve $target]
+    set filter [fit::filter [dict get $preset band] $guess [dict get $preset icp_code]]
+    dict with filter {
+        set tau [expr {$r * $c1 * $c2 / ($c1 + $c2)}]
+    }
+    set probe [top::loop_frequency probe [dict merge $preset [dict create vctrl $guess vcap $guess]] $release]
+    set offset [top::start_offset [dict get $probe center_s] [dict get $probe imbalance_v] $tau]
+    set v [dict get $probe vctrl_v]
+    set next [expr {$v + ($target - [dict get $probe f]) / [fit::curve_gain $curve $v]}]
+    return [dict create vctrl [expr {$next - $offset}] vcap $next offset_v $offset first [dict get $probe first] \
+        points [list $v [dict get $probe f]] cpu_s [dict get $probe cpu_s]]
+}
+
+# next vcap by a secant through the solve points {v f ...}, the last two
+proc top::secant_vctrl {points target} {
+    set points [measure::numbers $points "solve points"]
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "top: a secant needs two {v f} points"
+    }
+    lassign [lrange $points end-3 end] va fa vb fb
+    if {$fa == $fb || $va == $vb} {
+        error "top: the solve points do not tune ($va V, $vb V)"
+    }
+    return [expr {$vb + ($target - $fb) * ($vb - $va) / ($fb - $fa)}]
+}
+
+# the start with the largest figure, from {start value ...}
+proc top::worst_start {figures} {
+    if {[catch {dict size $figures}] || ![dict size $figures]} {
+        error "top: no figures to compare: \"$figures\""
+    }
+    set worst {}
+    dict for {start value} $figures {
+        set value [measure::number $value "figure of the $start start"]
+        if {$worst eq "" || $value > [dict get $worst value]} {
+            set worst [dict create start $start value $value]
+        }
+    }
+    return $worst
 }
 
 # first feedback edge after the release, from a short run of the loop deck
