@@ -14,8 +14,8 @@ puts "icp_code = [dict get $preset icp_code]"
 set curve [dict get $preset curve]
 
 # The dividers are released 8 ns after the start, where the tank and the ILFD have settled
-# (the ILFD phase to under 1 ps), and not at 12 ns as in the other whole-deck runs, which saves
-# 4 ns of every run.
+# (the ILFD phase to about 1 ps at tt), and not at 12 ns as in the other whole-deck runs, which
+# saves 4 ns of every run.
 set release 8e-9
 
 # vctrl in the free whole deck, with C2 below C1 by the varactors' start-up charge
@@ -64,7 +64,8 @@ for {set pass 1} {1} {incr pass} {
     set placed [expr {abs([lindex [dict get $lead errors] 0] + 0.3e-9) <= 50e-12}]
     if {abs($miss) <= $tolerance && $placed} break
     if {$pass == 3} {
-        error "cycles: the leading start is still [format %.0f [expr {$miss * 1e6}]] ppm off the target after $pass runs"
+        error "cycles: after $pass runs the leading start is still [format %.0f [expr {$miss * 1e6}]] ppm off\
+            the target with a first error of [format %.1f [expr {[lindex [dict get $lead errors] 0] * 1e12}]] ps"
     }
     if {abs($miss) > $tolerance} {
         lappend points [dict get $state vctrl_v] [dict get $state f]
@@ -124,7 +125,8 @@ bench::figure ngspice_cpu_s $cpu
 # The model on the same step. The whole deck's own frequencies at the probe and at the start
 # give f0 and the local gain, and its own feedback edges the divider delay (the measurement of
 # fit::divider_delay, without a deck of its own). The ILFD model runs on a quarter of f0, so
-# that it starts locked at no phase offset as the transistors do.
+# that it starts locked at no phase offset as the transistors do, with the locking strength
+# that the transistor ILFD shows in the same runs.
 if {[catch {
     set state [dict get $lead state]
     lassign [lrange $points 0 1] v1 f1
@@ -160,8 +162,19 @@ if {[catch {
     bench::figure pump_offset_ps [expr {[dict get $slope offset_s] * 1e12}]
     set tau [fit::pump_tau $slope [dict get $detector reset_overlap_s]]
     set filter [fit::filter [dict get $preset band] $v2 [dict get $preset icp_code]]
+
+    # the ILFD's pull against its input frequency over both runs gives its locking strength
+    set pairs {}
+    foreach run [list $lead $lag] {
+        set data [dict get $run data]
+        lappend pairs {*}[top::ilfd_pull [top::differential_edges $data v(xtop.xpll.vco_p) v(xtop.xpll.vco_n)] \
+            [top::differential_edges $data v(xtop.xpll.ilfd_p) v(xtop.xpll.ilfd_n)] $release]
+    }
+    set flock [top::lock_strength $pairs]
+    bench::figure ilfd_lock_mhz [expr {$flock / 1e6}]
+
     set params [dict merge [fit::loop_at $point $detector $filter $slope $tau] \
-        [dict create div_delay $delay ilfd_free [expr {$f2 / 4}] vcap $v2]]
+        [dict create div_delay $delay ilfd_free [expr {$f2 / 4}] ilfd_lock $flock vcap $v2]]
 
     set worst {}
     foreach tag {lag lead} {

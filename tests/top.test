@@ -402,4 +402,62 @@ test top-worst-start-3 {no figures fail} -body {
     list [catch {top::worst_start {}}] [catch {top::worst_start {lag}}]
 } -result {1 1}
 
+# vco edges swept sinusoidally by spread about 4.8 GHz over 200 ns, and ilfd edges on every
+# fourth of them moved by slope vco cycles a hertz of f / 4
+proc top_test::pulled {slope spread} {
+    set pi [expr {acos(-1.0)}]
+    set t 0.0
+    set k 0
+    set vco {}
+    set ilfd {}
+    while {$t < 200e-9} {
+        set f [expr {4.8e9 + $spread * sin(2 * $pi * $t / 200e-9)}]
+        lappend vco $t
+        if {$k % 4 == 0} {
+            lappend ilfd [expr {$t + $slope * ($f / 4 - 1.2e9) / $f}]
+        }
+        set t [expr {$t + 1.0 / $f}]
+        incr k
+    }
+    return [list $vco $ilfd]
+}
+
+proc top_test::within {expected actual} {
+    if {[catch {llength $actual} count] || $count != [llength $expected]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 1e-3 * abs($e)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within top_test::within
+
+test top-lock-strength-1 {a pull of 4 ns a hertz is a strength of 39.8 MHz} -body {
+    lassign [top_test::pulled 4e-9 20e6] vco ilfd
+    top::lock_strength [top::ilfd_pull $vco $ilfd 10e-9]
+} -match within -result 39.789e6
+
+test top-lock-strength-2 {twice the pull is half the strength, and a pull the other way the same} -body {
+    lassign [top_test::pulled 8e-9 20e6] vco ilfd
+    set double [top::lock_strength [top::ilfd_pull $vco $ilfd 10e-9]]
+    lassign [top_test::pulled -8e-9 20e6] vco ilfd
+    list $double [top::lock_strength [top::ilfd_pull $vco $ilfd 10e-9]]
+} -match within -result {19.894e6 19.894e6}
+
+test top-lock-strength-3 {a vco that does not move fails} -body {
+    lassign [top_test::pulled 4e-9 0] vco ilfd
+    top::lock_strength [top::ilfd_pull $vco $ilfd 10e-9]
+} -returnCodes error -match glob -result {*too little*}
+
+test top-lock-strength-4 {garbled or too few pairs fail} -body {
+    list [catch {top::lock_strength {4.8e9 0.1 4.81e9 x 4.82e9 0.3}}] [catch {top::lock_strength {4.8e9 0.1}}]
+} -result {1 1}
+
+test top-ilfd-pull-1 {ilfd edges out of order fail} -body {
+    top::ilfd_pull {0 1 2 3 4 5 6 7 8 9} {4 2} 0
+} -returnCodes error -match glob -result {*not increasing*}
+
 cleanupTests

@@ -749,6 +749,64 @@ proc top::cycle_peaks {times positive negative} {
     return $peaks
 }
 
+# Phase of each ilfd edge after from against the vco, in vco cycles less four a cycle, with the
+# vco frequency about it, as {f phase ...}. An injection-locked divider sits at a phase that
+# moves with its input frequency, by 1 / (2 pi flock cos theta) cycles a hertz of f / 4.
+proc top::ilfd_pull {vco ilfd from} {
+    set vco [measure::increasing $vco "vco edges"]
+    set ilfd [measure::increasing $ilfd "ilfd edges"]
+    set from [measure::number $from from]
+    set pairs {}
+    set index 0
+    set count 0
+    foreach edge $ilfd {
+        while {$index < [llength $vco] - 1 && [lindex $vco $index+1] <= $edge} {
+            incr index
+        }
+        if {[lindex $vco $index] > $edge || $index < 2 || $index >= [llength $vco] - 3} {
+            continue
+        }
+        set t0 [lindex $vco $index]
+        set t1 [lindex $vco $index+1]
+        set phase [expr {$index + ($edge - $t0) / ($t1 - $t0) - 4 * $count}]
+        incr count
+        if {$edge < $from} continue
+        lappend pairs [expr {4.0 / ([lindex $vco $index+2] - [lindex $vco $index-2])}] $phase
+    }
+    return $pairs
+}
+
+# locking strength flock cos theta of the ilfd, from the slope of its phase against a quarter of
+# the vco frequency in {f phase ...} pairs
+proc top::lock_strength {pairs} {
+    set pairs [measure::numbers $pairs "ilfd phase pairs"]
+    if {[llength $pairs] < 6 || [llength $pairs] % 2} {
+        error "measure: the ilfd phase needs three {f phase} pairs or more"
+    }
+    set quarters {}
+    set phases {}
+    foreach {f phase} $pairs {
+        lappend quarters [expr {$f / 4}]
+        lappend phases $phase
+    }
+    set mean_x [top::mean $quarters]
+    set mean_y [top::mean $phases]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $quarters y $phases {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    if {$sxx < 1e10} {
+        error "measure: the vco frequency spreads over [format %.3g [expr {sqrt($sxx / [llength $quarters]) * 4}]] Hz, too little for the ilfd's pull"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope == 0} {
+        error "measure: the ilfd phase does not move with its input frequency"
+    }
+    return [expr {1.0 / (2 * acos(-1.0) * abs($slope))}]
+}
+
 # First ilfd edge from which the ilfd phase, counted in vco cycles less four a cycle, stays within
 # tolerance of its mean over the last span edges. Judging the accumulated phase catches a slow slip
 # and ignores the scatter of single edges interpolated between time steps. The phase may drift by
