@@ -105,6 +105,197 @@ test ilfd-3.5 {one missing edge is a slip} -body {
     ilfd::bounded [lreplace $edges 50 50] 833.3e-12 80e-9
 } -result 0
 
+# Adler's phase in slips, integrated by RK4, and divided-clock edges that carry it
+proc ilfd_test::adler_slips {detuning half stop step} {
+    set pi [expr {acos(-1)}]
+    set phase 0.0
+    set times {}
+    set slips {}
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
+        lappend times $time
+        lappend slips [expr {$phase / (2 * $pi)}]
+        set k1 [expr {2 * $pi * ($detuning - $half * sin($phase))}]
+        set k2 [expr {2 * $pi * ($detuning - $half * sin($phase + $step * $k1 / 2))}]
+        set k3 [expr {2 * $pi * ($detuning - $half * sin($phase + $step * $k2 / 2))}]
+        set k4 [expr {2 * $pi * ($detuning - $half * sin($phase + $step * $k3))}]
+        set phase [expr {$phase + $step * ($k1 + 2 * $k2 + 2 * $k3 + $k4) / 6}]
+    }
+    return [list $times $slips]
+}
+
+proc ilfd_test::adler_edges {fin detuning half stop} {
+    set period [expr {4.0 / $fin}]
+    lassign [ilfd_test::adler_slips $detuning $half $stop [expr {$period / 8}]] times slips
+    set edges {}
+    foreach time $times slip $slips index [lsearch -all $times *] {
+        if {$index % 8 == 0} {
+            lappend edges [expr {1e-9 + $time + $slip / 4 * $period}]
+        }
+    }
+    return $edges
+}
+
+proc ilfd_test::read_edges {name} {
+    set in [open [file join $ilfd_test::root tests cases $name]]
+    set edges [regexp -inline -all {\S+} [read $in]]
+    close $in
+    return $edges
+}
+
+test ilfd-6.1 {beat of Adler's phase above the window is sqrt(detuning^2 - half^2)} -body {
+    lassign [ilfd_test::adler_slips 60e6 50e6 200e-9 0.05e-9] times slips
+    format %.2f [expr {[ilfd::slip_frequency $times $slips] / 1e6}]
+} -result 33.17
+
+test ilfd-6.2 {below the window the beat is negative} -body {
+    lassign [ilfd_test::adler_slips -60e6 50e6 200e-9 0.05e-9] times slips
+    format %.2f [expr {[ilfd::slip_frequency $times $slips] / 1e6}]
+} -result -33.17
+
+test ilfd-6.3 {one slip is no whole slip period} -body {
+    lassign [ilfd_test::adler_slips 52e6 50e6 60e-9 0.05e-9] times slips
+    ilfd::slip_frequency $times $slips
+} -returnCodes error -match glob -result {*fewer than two passings*}
+
+test ilfd-6.4 {a phase that does not move fails} -body {
+    ilfd::slip_frequency {0 1e-9 2e-9 3e-9} {0.2 0.2 0.2 0.2}
+} -returnCodes error -match glob -result {*does not move*}
+
+test ilfd-6.5 {garbled phases fail} -body {
+    ilfd::slip_frequency {0 1e-9 2e-9} {0.1 x 0.3}
+} -returnCodes error -match glob -result {*slips*}
+
+test ilfd-6.6 {times and phases of different lengths fail} -body {
+    ilfd::slip_frequency {0 1e-9 2e-9} {0.1 0.2}
+} -returnCodes error -match glob -result {*3 times against 2*}
+
+test ilfd-7.1 {edges of a run below the window slip with a negative beat} -body {
+    set verdict [ilfd::classify [ilfd_test::adler_edges 4.9e9 -60e6 50e6 150e-9] 4.9e9 10e-9 150e-9]
+    list [dict get $verdict state] [format %.0f [expr {-[dict get $verdict beat] / 1e6}]]
+} -result {slipping 33}
+
+test ilfd-7.2 {edges of a run inside the window lock} -body {
+    dict get [ilfd::classify [ilfd_test::adler_edges 4.8e9 -40e6 50e6 100e-9] 4.8e9 15e-9 100e-9] state
+} -result locked
+
+test ilfd-7.3 {a run that stops before its second slip is undecided} -body {
+    dict get [ilfd::classify [ilfd_test::adler_edges 4.9e9 -52e6 50e6 100e-9] 4.9e9 10e-9 100e-9] state
+} -result undecided
+
+test ilfd-7.4 {a divider that stops fails} -body {
+    ilfd::classify [lrange [ilfd_test::adler_edges 4.8e9 -40e6 50e6 100e-9] 0 20] 4.8e9 15e-9 100e-9
+} -returnCodes error -match glob -result {*not running*}
+
+test ilfd-7.5 {extracted core, tt, code 4: 4.5946 GHz slips below its edge, 4.6036 GHz locks} -body {
+    set slipping [ilfd::classify [ilfd_test::read_edges ilfd_edges_slipping.txt] 4594.641e6 10e-9 105e-9]
+    set locked [ilfd::classify [ilfd_test::read_edges ilfd_edges_locked.txt] 4603.627e6 15e-9 105e-9]
+    list [dict get $slipping state] [expr {[dict get $slipping beat] < -40e6 && [dict get $slipping beat] > -70e6}] \
+            [dict get $locked state]
+} -result {slipping 1 locked}
+
+test ilfd-8.1 {edge below the window from its beat} -body {
+    format %.5f [expr {[ilfd::beat_edge 4.6e9 -28.6e6 165e6] / 1e9}]
+} -result 4.60246
+
+test ilfd-8.2 {edge above the window from its beat} -body {
+    format %.5f [expr {[ilfd::beat_edge 5.0e9 28.6e6 165e6] / 1e9}]
+} -result 4.99754
+
+test ilfd-8.3 {a zero beat places no edge} -body {
+    ilfd::beat_edge 4.6e9 0 165e6
+} -returnCodes error -match glob -result {*no beat*}
+
+test ilfd-8.4 {a garbled half range fails} -body {
+    ilfd::beat_edge 4.6e9 -28.6e6 wide
+} -returnCodes error -match glob -result {*half range*}
+
+test ilfd-8.5 {window from beats below and above, off centre} -body {
+    set window [ilfd::adler 4.62e9 [expr {-sqrt(180e6 ** 2 - 150e6 ** 2)}] 5.0e9 [expr {sqrt(200e6 ** 2 - 150e6 ** 2)}]]
+    list [format %.4f [expr {[dict get $window low] / 1e9}]] [format %.4f [expr {[dict get $window high] / 1e9}]] \
+            [format %.1f [expr {[dict get $window half] / 1e6}]]
+} -result {4.6500 4.9500 150.0}
+
+test ilfd-8.6 {beats with swapped signs fail} -body {
+    ilfd::adler 4.62e9 99.5e6 5.0e9 -132.3e6
+} -returnCodes error -match glob -result {*must beat negative*}
+
+test ilfd-8.7 {runs in the wrong order fail} -body {
+    ilfd::adler 5.0e9 -99.5e6 4.62e9 132.3e6
+} -returnCodes error -match glob -result {*not below*}
+
+test ilfd-8.8 {beats too fast for any window fail} -body {
+    ilfd::adler 4.6e9 -210e6 5.0e9 210e6
+} -returnCodes error -match glob -result {*fit no window*}
+
+test ilfd-8.15 {edge from two beats above the window, Adler's slope left free} -body {
+    format %.4f [expr {[ilfd::two_beats 4.97e9 [expr {sqrt(20e6 * 320e6)}] 5.0e9 [expr {sqrt(50e6 * 350e6)}]] / 1e9}]
+} -result 4.9500
+
+test ilfd-8.16 {edge from two beats below the window} -body {
+    format %.4f [expr {[ilfd::two_beats 4.63e9 [expr {-sqrt(20e6 * 320e6)}] 4.6e9 [expr {-sqrt(50e6 * 350e6)}]] / 1e9}]
+} -result 4.6500
+
+test ilfd-8.17 {a slope unlike Adler's moves the edge that one beat would give} -body {
+    set near [expr {sqrt(20e6 * 400e6)}]
+    set far [expr {sqrt(50e6 * 430e6)}]
+    list [format %.4f [expr {[ilfd::two_beats 4.97e9 $near 5.0e9 $far] / 1e9}]] \
+            [format %.4f [expr {[ilfd::beat_edge 4.97e9 $near 150e6] / 1e9}]]
+} -result {4.9500 4.9454}
+
+test ilfd-8.18 {two beats in the wrong order fail} -body {
+    ilfd::two_beats 5.0e9 [expr {sqrt(50e6 * 350e6)}] 4.97e9 [expr {sqrt(20e6 * 320e6)}]
+} -returnCodes error -match glob -result {*further out*}
+
+test ilfd-8.19 {two beats of opposite sign fail} -body {
+    ilfd::two_beats 4.97e9 80e6 5.0e9 -132e6
+} -returnCodes error -match glob -result {*one sign*}
+
+test ilfd-8.20 {the nearest two of three runs place the edge, in any order} -body {
+    set points [list [list 5.1e9 [expr {sqrt(150e6 * 450e6)}]] [list 4.97e9 [expr {sqrt(20e6 * 320e6)}]] \
+            [list 5.0e9 [expr {sqrt(50e6 * 350e6)}]]]
+    lmap order [list $points [lreverse $points]] {format %.4f [expr {[ilfd::place $order 100e6] / 1e9}]}
+} -result {4.9500 4.9500}
+
+test ilfd-8.21 {one run places the edge with Adler's slope} -body {
+    format %.4f [expr {[ilfd::place [list [list 4.97e9 [expr {sqrt(20e6 * 320e6)}]]] 150e6] / 1e9}]
+} -result 4.9500
+
+test ilfd-8.22 {no run outside fails} -body {
+    ilfd::place {} 150e6
+} -returnCodes error -match glob -result {*no run outside*}
+
+test ilfd-8.9 {slip period 0.1 % outside a 330 MHz range} -body {
+    format %.2f [expr {[ilfd::slip_period 4.8e6 165e6] * 1e9}]
+} -result 24.95
+
+test ilfd-8.10 {the slip period needs a positive distance} -body {
+    ilfd::slip_period -4.8e6 165e6
+} -returnCodes error -match glob -result {*positive*}
+
+test ilfd-8.11 {worst judged value in either order} -body {
+    set first [dict create slip_low_s 20e-9 slip_high_s 25e-9]
+    set second [dict create slip_low_s 31e-9 slip_high_s 18e-9]
+    lmap order [list [list $first $second] [list $second $first]] {format %.3g [ilfd::worst $order slip_low_s slip_high_s]}
+} -result {3.1e-08 3.1e-08}
+
+test ilfd-8.12 {a window without the value fails} -body {
+    ilfd::worst [list [dict create slip_low_s 20e-9]] slip_low_s slip_high_s
+} -returnCodes error -match glob -result {*no slip_high_s*}
+
+test ilfd-8.13 {free-running rate over an even count of alternating periods} -body {
+    set edges {}
+    set time 0.0
+    for {set i 0} {$i < 30} {incr i} {
+        lappend edges $time
+        set time [expr {$time + ($i % 2 ? 0.8271e-9 : 0.8404e-9)}]
+    }
+    format %.5f [expr {[ilfd::free_rate $edges 2e-9] / 1e9}]
+} -result 1.19940
+
+test ilfd-8.14 {a free run with too few late edges fails} -body {
+    ilfd::free_rate {1e-9 2e-9 3e-9 9e-9} 2e-9
+} -returnCodes error -match glob -result {*did not oscillate*}
+
 # edge shift by the calibration error
 proc ilfd_test::calibration {code offset_pct} {
     return [dict create code $code offset_pct $offset_pct]

@@ -10,14 +10,29 @@ namespace eval ilfd {
     variable accept 0.012
     variable window_cycles 1024
 
-    variable free_stop 30e-9
-    variable free_step 20e-12
-    variable lock_settle 25e-9
-    variable lock_judge 80e-9
+    # free runs at 10 ps: at the former 20 ps the trapezoidal rule ran the tank 0.15 %
+    # slow against the locking runs (0.03 % at 10 ps), which moved every calibration
+    # offset by as much
+    variable free_stop 18e-9
+    variable free_from 8e-9
+    variable free_step 10e-12
     variable lock_step 4e-12
     variable drift_limit 0.1
     variable span 0.06
-    variable steps 5
+    variable steps 6
+
+    # outside runs count slips after slip_settle and last between the two run limits;
+    # confirming runs judge judge_slips slip periods at the resolution after judge_settle
+    variable slip_settle 10e-9
+    variable slip_run {25e-9 70e-9}
+    variable judge_settle 15e-9
+    variable judge_slips 3
+    variable guard 0.004
+    variable near 0.006
+    variable prior {ilfd {-0.04 0.035} open {-0.02 0.017}}
+    variable shape {}
+    variable trials {}
+    variable probes {}
 
     variable band 8
     variable cpu 0.0
@@ -270,6 +285,7 @@ proc ilfd::free_deck {code leaf} {
 proc ilfd::free_frequency {code {leaf ilfd}} {
     variable free
     variable free_stop
+    variable free_from
     variable free_step
     set key [expr {$leaf eq "ilfd" ? $code : "${leaf}_$code"}]
     if {[info exists free($key)]} {
@@ -277,26 +293,35 @@ proc ilfd::free_frequency {code {leaf ilfd}} {
     }
     set name free_$key
     set path [file join [bench::dir] $name.txt]
-    set currents "meas tran ilfd_current avg i(vilfd) from=[expr {$free_stop / 2}] to=$free_stop
-meas tran buffer_current avg i(vbuf) from=[expr {$free_stop / 2}] to=$free_stop"
+    set currents "meas tran ilfd_current avg i(vilfd) from=$free_from to=$free_stop
+meas tran buffer_current avg i(vbuf) from=$free_from to=$free_stop"
     set body "[ilfd::free_deck $code $leaf]
 [ilfd::recording $free_step $free_stop $path v(clk) $currents]"
     set log [ilfd::run $name $body]
     set data [measure::read_wrdata $path]
     set edges [measure::crossings [dict get $data time] [dict get $data v(clk)] [expr {[bench::env vdd] / 2}] rise]
-    set late {}
-    foreach edge $edges {
-        if {$edge >= $free_stop / 2} {
-            lappend late $edge
-        }
-    }
-    if {[llength $late] < 10} {
-        error "ilfd: code $code did not oscillate"
-    }
-    set free($key) [measure::frequency $late]
+    set free($key) [ilfd::free_rate $edges $free_from]
     set free(current_$key) [expr {-[bench::meas $log ilfd_current]}]
     set free(buffer_$key) [expr {-[bench::meas $log buffer_current]}]
     return $free($key)
+}
+
+# Frequency over an even count of periods from the given time: the divider load
+# lengthens every other period, by about 1.6 % at tt.
+proc ilfd::free_rate {edges from} {
+    set late {}
+    foreach edge [measure::numbers $edges edges] {
+        if {$edge >= $from} {
+            lappend late $edge
+        }
+    }
+    if {[llength $late] < 9} {
+        error "ilfd: [llength $late] edges after [format %.0f [expr {$from * 1e9}]] ns, the ilfd did not oscillate"
+    }
+    if {[llength $late] % 2 == 0} {
+        set late [lrange $late 0 end-1]
+    }
+    return [measure::frequency $late]
 }
 
 # the logic's choice: least count error, accepted within 1.2 % of the target
@@ -384,89 +409,453 @@ rusage
     return $drive
 }
 
-# lock holds when the output phase against fin/4 stays bounded over the judged run
-proc ilfd::locked {code fin {leaf ilfd}} {
-    variable lock_settle
-    variable lock_judge
+# one locking run at fin: the deck, its edges and their verdict
+proc ilfd::trial {code fin leaf settle stop} {
     variable lock_step
     variable vgs_peak
     variable gate_probe
     variable injector
-    set stop [expr {$lock_settle + $lock_judge}]
-    set name lock_${leaf}_${code}_[format %.0f [expr {$fin / 1e6}]]
+    variable probes
+    variable trials
+    set name lock_${leaf}_${code}_[format %.0f [expr {$fin / 1e5}]]_[format %.0f [expr {$stop * 1e9}]]
     set path [file join [bench::dir] $name.txt]
+
+    # gate swing and the bank's off nodes, read once a code from a run that locks
     set probe ""
-    if {$gate_probe} {
-        set probe "let vgs3 = v(xilfd.g) - v(tp)
-meas tran m3_vgs_peak max vgs3 from=$lock_settle to=$stop"
+    set nodes {}
+    if {$gate_probe && $leaf eq "ilfd" && ![dict exists $probes $code]} {
+        set nodes [ilfd::off_bits $code]
+        append probe "let vgs3 = v(xilfd.g) - v(tp)\nmeas tran m3_vgs_peak max vgs3 from=$settle to=$stop\n"
+        foreach node $nodes {
+            append probe "meas tran peak_$node max v(xilfd.$node) from=$settle to=$stop\n"
+            append probe "meas tran trough_$node min v(xilfd.$node) from=$settle to=$stop\n"
+        }
     }
     set body "[ilfd::chain $code $leaf]
 [ilfd::open_extra $leaf]
 [{*}$injector inject $fin]
 [ilfd::recording $lock_step $stop $path v(clk) $probe]"
     set log [ilfd::run $name $body]
-    if {$gate_probe && ![dict exists $vgs_peak $code]} {
+    set data [measure::read_wrdata $path]
+    set edges [measure::crossings [dict get $data time] [dict get $data v(clk)] [expr {[bench::env vdd] / 2}] rise]
+    set verdict [ilfd::classify $edges $fin $settle $stop]
+    dict set verdict code $code
+    dict set verdict leaf $leaf
+    dict set verdict stop $stop
+    lappend trials $verdict
+
+    if {$probe ne "" && [dict get $verdict state] eq "locked"} {
+        set peak -Inf
+        set trough Inf
+        foreach node $nodes {
+            set peak [expr {max($peak, [bench::meas $log peak_$node])}]
+            set trough [expr {min($trough, [bench::meas $log trough_$node])}]
+        }
+        dict set probes $code [dict create peak $peak trough $trough code $code]
         dict set vgs_peak $code [bench::meas $log m3_vgs_peak]
     }
-    set data [measure::read_wrdata $path]
-    set edges {}
-    foreach edge [measure::crossings [dict get $data time] [dict get $data v(clk)] [expr {[bench::env vdd] / 2}] rise] {
-        if {$edge >= $lock_settle} {
-            lappend edges $edge
-        }
-    }
-    return [ilfd::bounded $edges [expr {4.0 / $fin}] $lock_judge]
+    return $verdict
 }
 
-# phase of each edge against the ideal grid, in cycles; a slip shows as a whole cycle
+# phase of each edge against the grid of fin/4, in output cycles, from the first edge
+proc ilfd::phases {edges period} {
+    set edges [measure::increasing $edges edges]
+    set period [measure::number $period period]
+    if {$period <= 0} {
+        error "ilfd: period must be positive: $period"
+    }
+    set first [lindex $edges 0]
+    set result {}
+    set count 0
+    foreach edge $edges {
+        lappend result [expr {($edge - $first) / $period - $count}]
+        incr count
+    }
+    return $result
+}
+
+# A run is locked when its phase stays bounded after the settling time, slipping when
+# it passes at least two slips (a slip is one input cycle, a quarter of an output
+# cycle), and undecided otherwise; the beat is fin - 4 f_out, so negative below the window.
+proc ilfd::classify {edges fin settle stop} {
+    set fin [measure::number $fin "input frequency"]
+    set period [expr {4.0 / $fin}]
+    set judge [expr {$stop - $settle}]
+    if {$judge <= 0} {
+        error "ilfd: no time left to judge after $settle s of settling"
+    }
+    set late {}
+    foreach edge [measure::numbers $edges edges] {
+        if {$edge >= $settle} {
+            lappend late $edge
+        }
+    }
+    if {[llength $late] < 0.5 * $judge / $period} {
+        error "ilfd: [llength $late] output edges in [format %.1f [expr {$judge * 1e9}]] ns at\
+                [format %.4f [expr {$fin / 1e9}]] GHz, the divider is not running"
+    }
+    set result [dict create fin $fin state undecided beat 0.0]
+    if {[ilfd::bounded $late $period $judge]} {
+        dict set result state locked
+        return $result
+    }
+
+    # pairs of edges cancel the odd-even step of the divider load
+    set phases [ilfd::phases $late $period]
+    set times {}
+    set slips {}
+    foreach a [lrange $late 0 end-1] b [lrange $late 1 end] p [lrange $phases 0 end-1] q [lrange $phases 1 end] {
+        lappend times [expr {($a + $b) / 2}]
+        lappend slips [expr {2 * ($p + $q)}]
+    }
+    if {![catch {ilfd::slip_frequency $times $slips} beat]} {
+        dict set result state slipping
+        dict set result beat $beat
+    }
+    return $result
+}
+
+# Beat from the phase in slips: the level where the phase moves fastest is passed once
+# each slip, so the time between its first and last passing spans whole slips.
+proc ilfd::slip_frequency {times slips} {
+    set times [measure::increasing $times times]
+    set slips [measure::numbers $slips slips]
+    if {[llength $times] != [llength $slips]} {
+        error "ilfd: [llength $times] times against [llength $slips] phases"
+    }
+    set total [expr {[lindex $slips end] - [lindex $slips 0]}]
+    set direction [expr {$total >= 0 ? 1 : -1}]
+    set fastest 0.0
+    set level {}
+    foreach a [lrange $slips 0 end-1] b [lrange $slips 1 end] {
+        if {$direction * ($b - $a) > $fastest} {
+            set fastest [expr {$direction * ($b - $a)}]
+            set level [expr {($a + $b) / 2}]
+        }
+    }
+    if {$level eq ""} {
+        error "ilfd: the phase does not move"
+    }
+
+    # passings of level + k slips in the direction of the drift, first time each
+    set passed {}
+    set previous [expr {$direction * ([lindex $slips 0] - $level)}]
+    set before [lindex $times 0]
+    set reached [expr {int(floor($previous))}]
+    foreach time [lrange $times 1 end] slip [lrange $slips 1 end] {
+        set now [expr {$direction * ($slip - $level)}]
+        while {$now >= $reached + 1 && $now > $previous} {
+            incr reached
+            set fraction [expr {($reached - $previous) / ($now - $previous)}]
+            lappend passed $reached [expr {$before + $fraction * ($time - $before)}]
+        }
+        set previous $now
+        set before $time
+    }
+    if {[llength $passed] < 4} {
+        error "ilfd: fewer than two passings of one phase, no whole slip"
+    }
+    lassign [lrange $passed 0 1] first start
+    lassign [lrange $passed end-1 end] last end
+    return [expr {$direction * ($last - $first) / ($end - $start)}]
+}
+
+# Edge from one run outside it. Near a saddle-node edge the beat follows
+# beat^2 = d (2 half + d) for a distance d beyond the edge, half being half the range.
+proc ilfd::beat_edge {fin beat half} {
+    set fin [measure::number $fin "input frequency"]
+    set beat [measure::number $beat beat]
+    set half [measure::number $half "half range"]
+    if {$half <= 0 || $fin <= 0} {
+        error "ilfd: input frequency and half range must be positive"
+    }
+    if {$beat == 0} {
+        error "ilfd: no beat, the run is not outside an edge"
+    }
+    set distance [expr {sqrt($half * $half + $beat * $beat) - $half}]
+    return [expr {$beat < 0 ? $fin + $distance : $fin - $distance}]
+}
+
+# window centre and half range from a run below and a run above it (Adler)
+proc ilfd::adler {low_fin low_beat high_fin high_beat} {
+    foreach name {low_fin low_beat high_fin high_beat} {
+        set $name [measure::number [set $name] [string map {_ " "} $name]]
+    }
+    if {$low_beat >= 0 || $high_beat <= 0} {
+        error "ilfd: the run below must beat negative and the run above positive"
+    }
+    if {$low_fin >= $high_fin} {
+        error "ilfd: the run below is not below the run above"
+    }
+    set centre [expr {($low_fin + $high_fin) / 2
+        + ($low_beat ** 2 - $high_beat ** 2) / (2 * ($high_fin - $low_fin))}]
+    set square [expr {($centre - $low_fin) ** 2 - $low_beat ** 2}]
+    if {$centre <= $low_fin || $centre >= $high_fin || $square <= 0} {
+        error "ilfd: the beats of the two runs fit no window"
+    }
+    set half [expr {sqrt($square)}]
+    return [dict create centre $centre half $half low [expr {$centre - $half}] high [expr {$centre + $half}]]
+}
+
+# Edge from two runs outside it on one side, the law's slope left free:
+# beat^2 = a d + d^2 at both gives a quadratic in the nearer distance.
+proc ilfd::two_beats {near_fin near_beat far_fin far_beat} {
+    foreach name {near_fin near_beat far_fin far_beat} {
+        set $name [measure::number [set $name] [string map {_ " "} $name]]
+    }
+    if {$near_beat == 0 || $near_beat * $far_beat <= 0} {
+        error "ilfd: two beats of one edge must have one sign"
+    }
+    set sign [expr {$near_beat > 0 ? 1 : -1}]
+    set step [expr {$sign * ($far_fin - $near_fin)}]
+    if {$step <= 0 || abs($far_beat) <= abs($near_beat)} {
+        error "ilfd: the far run must lie further out and beat faster"
+    }
+    set near_square [expr {$near_beat ** 2}]
+    set linear [expr {$near_square - $far_beat ** 2 + $step ** 2}]
+    set discriminant [expr {$linear ** 2 - 4 * $step * $near_square * $step}]
+    if {$discriminant < 0} {
+        error "ilfd: the two beats fit no edge"
+    }
+    set distance [expr {(-$linear - sqrt($discriminant)) / (2 * $step)}]
+    if {$distance <= 0} {
+        error "ilfd: the two beats fit no edge"
+    }
+    return [expr {$near_fin - $sign * $distance}]
+}
+
+# edge from the runs that slipped outside it: the nearest two, else the nearest and Adler's slope
+proc ilfd::place {points half} {
+    if {[llength $points] == 0} {
+        error "ilfd: no run outside the edge"
+    }
+    set points [lsort -real -index 1 [lmap point $points {list [lindex $point 0] [expr {abs([lindex $point 1])}] [lindex $point 1]}]]
+    lassign [lindex $points 0] near_fin - near_beat
+    if {[llength $points] > 1} {
+        lassign [lindex $points 1] far_fin - far_beat
+        if {![catch {ilfd::two_beats $near_fin $near_beat $far_fin $far_beat} edge]} {
+            return $edge
+        }
+    }
+    return [ilfd::beat_edge $near_fin $near_beat $half]
+}
+
+# slip period of a run the given distance outside an edge
+proc ilfd::slip_period {distance half} {
+    if {$distance <= 0 || $half <= 0} {
+        error "ilfd: distance and half range must be positive"
+    }
+    return [expr {1.0 / sqrt($distance * (2 * $half + $distance))}]
+}
+
+# phase held within the drift limit over the judged edges
 proc ilfd::bounded {edges period judge} {
     variable drift_limit
     if {[llength $edges] < 0.8 * $judge / $period} {
         return 0
     }
-    set first [lindex $edges 0]
-    set unwrapped {}
-    set count 0
-    foreach edge $edges {
-        lappend unwrapped [expr {($edge - $first) / $period - $count}]
-        incr count
-    }
-    return [expr {[measure::peak_to_peak $unwrapped] < $drift_limit}]
+    return [expr {[measure::peak_to_peak [ilfd::phases $edges $period]] < $drift_limit}]
 }
 
-proc ilfd::edge {code inside outside steps leaf} {
-    for {set i 0} {$i < $steps} {incr i} {
-        set middle [expr {($inside + $outside) / 2}]
-        if {[ilfd::locked $code $middle $leaf]} {
-            set inside $middle
-        } else {
-            set outside $middle
+# Run outside one edge and step out while the run stays locked; returns the first
+# slipping or undecided verdict. The sign turns the distance outwards.
+proc ilfd::outside {code leaf edge half sign} {
+    variable guard
+    variable slip_settle
+    variable slip_run
+    set offset $guard
+    for {set try 0} {$try < 4} {incr try} {
+        set fin [expr {$edge * (1 + $sign * $offset)}]
+        set distance [expr {abs($fin - $edge)}]
+        set stop [expr {$slip_settle + 2.5 * [ilfd::slip_period $distance $half]}]
+        set stop [expr {min(max($stop, [lindex $slip_run 0]), [lindex $slip_run 1])}]
+        set verdict [ilfd::trial $code $fin $leaf $slip_settle $stop]
+        switch -- [dict get $verdict state] {
+            slipping {
+                if {$sign * [dict get $verdict beat] < 0} {
+                    error "ilfd: code $code beats the wrong way at [format %.4f [expr {$fin / 1e9}]] GHz"
+                }
+                return $verdict
+            }
+            undecided {
+                return $verdict
+            }
+        }
+        set offset [expr {2 * $offset}]
+    }
+    error "ilfd: code $code still locks [format %.1f [expr {100 * $offset / 2}]] % outside its expected edge"
+}
+
+# Confirm an edge by a run one resolution inside its estimate, judged over several slip
+# periods of a run one resolution outside; a run that slips places the edge again, and
+# an undecided run moves the next one a resolution further in.
+proc ilfd::confirm {code leaf estimate points half resolution sign} {
+    variable judge_settle
+    variable judge_slips
+    set outside {}
+    for {set try 0} {$try < 4} {incr try} {
+        set fin [expr {$estimate * (1 - $sign * $resolution)}]
+        set judge [expr {$judge_slips * [ilfd::slip_period [expr {$resolution * $fin}] $half]}]
+        set verdict [ilfd::trial $code $fin $leaf $judge_settle [expr {$judge_settle + $judge}]]
+        switch -- [dict get $verdict state] {
+            locked {
+                return [dict create edge $fin estimate $estimate judge $judge outside $outside]
+            }
+            slipping {
+                if {$sign * [dict get $verdict beat] < 0} {
+                    error "ilfd: code $code beats the wrong way at [format %.4f [expr {$fin / 1e9}]] GHz"
+                }
+                lappend points [list $fin [dict get $verdict beat]]
+                set estimate [ilfd::place $points $half]
+                if {$sign * ($estimate - $fin) >= 0} {
+                    set estimate $fin
+                }
+            }
+            undecided {
+                set estimate $fin
+            }
+        }
+        set outside $fin
+    }
+    error "ilfd: code $code found no locked run inside its [expr {$sign < 0 ? "low" : "high"}] edge"
+}
+
+# Edges at a code from their beats alone. A run outside each edge places it, the two
+# beats together give the half range, and an edge placed from far out is placed again
+# from a run near it.
+proc ilfd::beat_window {code {leaf ilfd}} {
+    variable near
+    variable shape
+    set centre [expr {4 * [ilfd::free_frequency $code $leaf]}]
+    lassign [ilfd::prior $code $leaf] low high
+    set expected [dict create low $low high $high]
+    set half [expr {([dict get $expected high] - [dict get $expected low]) / 2}]
+
+    set points [dict create low {} high {}]
+    set nearest [dict create]
+    foreach side {low high} sign {-1 1} {
+        set verdict [ilfd::outside $code $leaf [dict get $expected $side] $half $sign]
+        dict set nearest $side [dict get $verdict fin]
+        if {[dict get $verdict state] eq "slipping"} {
+            dict lappend points $side [list [dict get $verdict fin] [dict get $verdict beat]]
         }
     }
-    return $inside
+    if {[llength [dict get $points low]] && [llength [dict get $points high]]} {
+        lassign [lindex [dict get $points low] 0] low_fin low_beat
+        lassign [lindex [dict get $points high] 0] high_fin high_beat
+        if {![catch {ilfd::adler $low_fin $low_beat $high_fin $high_beat} fitted]} {
+            set half [dict get $fitted half]
+        }
+    }
+
+    set estimate [dict create]
+    foreach side {low high} sign {-1 1} {
+        if {[llength [dict get $points $side]]} {
+            set edge [ilfd::place [dict get $points $side] $half]
+        } else {
+            set edge [dict get $nearest $side]
+        }
+        if {abs([dict get $nearest $side] - $edge) > $near * $edge} {
+            set verdict [ilfd::outside $code $leaf $edge $half $sign]
+            dict set nearest $side [dict get $verdict fin]
+            if {[dict get $verdict state] eq "slipping"} {
+                dict lappend points $side [list [dict get $verdict fin] [dict get $verdict beat]]
+                set edge [ilfd::place [dict get $points $side] $half]
+            } else {
+                set edge [dict get $verdict fin]
+            }
+        }
+        dict set estimate $side $edge
+    }
+    set low [dict get $estimate low]
+    set high [dict get $estimate high]
+    if {$low >= $high} {
+        error "ilfd: code $code has no window between its beats"
+    }
+    dict set shape $leaf [list [expr {$low / $centre - 1}] [expr {$high / $centre - 1}]]
+    return [dict create f_low_hz $low f_high_hz $high half_hz [expr {($high - $low) / 2}] \
+            outside_low_hz [dict get $nearest low] outside_high_hz [dict get $nearest high] \
+            points_low [dict get $points low] points_high [dict get $points high]]
 }
 
-# input locking edges at a code, bisected from the centre found by a coarse scan
+# Input locking edges at a code: each edge placed from its beats, then confirmed by a
+# locked run one resolution inside it. The resolution is that of a bisection of the
+# given steps over the span.
 proc ilfd::window {code {leaf ilfd} {steps {}}} {
     variable span
     if {$steps eq ""} {
         set steps $ilfd::steps
     }
-    set free [ilfd::free_frequency $code $leaf]
-    set found 0
-    foreach shift {0 -0.02 0.02 -0.04 0.04} {
-        set centre [expr {4 * $free * (1 + $shift)}]
-        if {[ilfd::locked $code $centre $leaf]} {
-            set found 1
-            break
+    set resolution [expr {$span / 2.0 ** $steps}]
+    set placed [ilfd::beat_window $code $leaf]
+    set half [dict get $placed half_hz]
+    set result [dict create resolution $resolution half_hz $half]
+    foreach side {low high} sign {-1 1} {
+        set found [ilfd::confirm $code $leaf [dict get $placed f_${side}_hz] \
+                [dict get $placed points_$side] $half $resolution $sign]
+        dict set result f_${side}_hz [dict get $found edge]
+        dict set result estimate_${side}_hz [dict get $found estimate]
+        set outside [dict get $found outside]
+        if {$outside eq ""} {
+            set outside [dict get $placed outside_${side}_hz]
+        }
+        dict set result outside_${side}_hz $outside
+        dict set result judge_${side}_s [dict get $found judge]
+        dict set result slip_${side}_s [ilfd::slip_period [expr {$resolution * [dict get $found edge]}] $half]
+    }
+    return $result
+}
+
+# Expected edges at a code: the last window of the leaf scaled to this code, else for
+# the open leaf the window with C1 at this code narrowed about its centre (without C1
+# the tank runs slower free but locks about the same centre), else the typed prior.
+proc ilfd::prior {code leaf} {
+    variable shape
+    variable prior
+    set centre [expr {4 * [ilfd::free_frequency $code $leaf]}]
+    if {[dict exists $shape $leaf]} {
+        lassign [dict get $shape $leaf] low high
+        return [list [expr {$centre * (1 + $low)}] [expr {$centre * (1 + $high)}]]
+    }
+    if {$leaf ne "ilfd" && [dict exists $shape ilfd]} {
+        set closed [expr {4 * [ilfd::free_frequency $code]}]
+        lassign [dict get $shape ilfd] low high
+        set middle [expr {$closed * (1 + ($low + $high) / 2)}]
+        set half [expr {$closed * ($high - $low) / 2 * 0.45}]
+        return [list [expr {$middle - $half}] [expr {$middle + $half}]]
+    }
+    lassign [dict get $prior [expr {$leaf eq "ilfd" ? "ilfd" : "open"}]] low high
+    return [list [expr {$centre * (1 + $low)}] [expr {$centre * (1 + $high)}]]
+}
+
+# largest of the named values over a list of windows
+proc ilfd::worst {windows args} {
+    if {[llength $windows] == 0 || [llength $args] == 0} {
+        error "ilfd: no window or no value to take the worst of"
+    }
+    set worst -Inf
+    foreach window $windows {
+        foreach key $args {
+            if {![dict exists $window $key]} {
+                error "ilfd: window has no $key"
+            }
+            set worst [expr {max($worst, [measure::number [dict get $window $key] $key])}]
         }
     }
-    if {!$found} {
-        error "ilfd: code $code does not lock within 4 % of four times its free-running frequency"
+    return $worst
+}
+
+# one line a window: confirmed edges, where the beats placed them and the runs outside
+proc ilfd::report {label window} {
+    set line "$label: [format %.4f [expr {[dict get $window f_low_hz] / 1e9}]] to\
+            [format %.4f [expr {[dict get $window f_high_hz] / 1e9}]] GHz"
+    if {[dict exists $window estimate_low_hz]} {
+        append line ", placed at [format %.4f [expr {[dict get $window estimate_low_hz] / 1e9}]] and\
+                [format %.4f [expr {[dict get $window estimate_high_hz] / 1e9}]] GHz"
     }
-    set low [ilfd::edge $code $centre [expr {$centre * (1 - $span)}] $steps $leaf]
-    set high [ilfd::edge $code $centre [expr {$centre * (1 + $span)}] $steps $leaf]
-    return [dict create f_low_hz $low f_high_hz $high]
+    append line ", slipping at [format %.4f [expr {[dict get $window outside_low_hz] / 1e9}]] and\
+            [format %.4f [expr {[dict get $window outside_high_hz] / 1e9}]] GHz"
+    puts $line
 }
 
 proc ilfd::range_pct {window} {
@@ -544,20 +933,32 @@ rusage
     return [dict create vth $vth vgs [bench::meas $log vgs3]]
 }
 
-# peak and trough of the bank nodes whose switches are off, locked at the window centre
-proc ilfd::off_nodes {code} {
-    variable lock_step
+# bank nodes whose switches are off at a code
+proc ilfd::off_bits {code} {
     set nodes {}
     foreach bit {0 1 2} {
         if {!(($code >> $bit) & 1)} {
             lappend nodes x$bit y$bit
         }
     }
-    if {$nodes eq ""} {
-        set code 0
-        set nodes {x0 y0 x1 y1 x2 y2}
-    }
+    return $nodes
+}
+
+# Peak and trough of the bank nodes whose switches are off, from the first locked run
+# at the code; code 7 has none off, so code 0 is run locked at four times its frequency.
+proc ilfd::off_nodes {code} {
+    variable probes
+    variable lock_step
     variable injector
+    if {[dict exists $probes $code]} {
+        return [dict get $probes $code]
+    }
+    set nodes [ilfd::off_bits $code]
+    if {$nodes ne ""} {
+        error "ilfd: no locked run at code $code to read its off nodes from"
+    }
+    set code 0
+    set nodes [ilfd::off_bits 0]
     set fin [expr {4 * [ilfd::free_frequency $code]}]
     set measures {}
     foreach node $nodes {
