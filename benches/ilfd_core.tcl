@@ -70,10 +70,10 @@ set windows {}
 foreach code $codes {
     set window [ilfd::window $code]
     dict set windows $code $window
-    puts "code $code: [format %.4f [expr {[dict get $window f_low_hz] / 1e9}]] to\
-            [format %.4f [expr {[dict get $window f_high_hz] / 1e9}]] GHz"
+    ilfd::report "code $code" $window
 }
 set edges [ilfd::shifted $calibrations $windows]
+set judged [dict values $windows]
 
 bench::figure f_low_ghz [expr {[dict get $edges f_low_hz] / 1e9}] %.5g
 bench::figure f_high_ghz [expr {[dict get $edges f_high_hz] / 1e9}] %.5g
@@ -85,6 +85,8 @@ bench::figure drive_source_v [dict get $ilfd::source amplitude]
 bench::figure drive_common_v [dict get $ilfd::source common]
 bench::figure drive_rest_v [dict get $ilfd::source rest]
 bench::figure drive_resistance_ohm [dict get $ilfd::source resistance] %.1f
-bench::figure slip_ns [expr {$ilfd::lock_judge * 1e9}] %.0f
-bench::figure resolution_pct [expr {100 * $ilfd::span / 2 ** $ilfd::steps}]
+bench::figure resolution_pct [expr {100 * [ilfd::worst $judged resolution]}]
+bench::figure slip_ns [expr {1e9 * [ilfd::worst $judged slip_low_s slip_high_s]}] %.1f
+bench::figure judge_ns [expr {1e9 * [ilfd::worst $judged judge_low_s judge_high_s]}] %.1f
+bench::figure lock_runs [llength $ilfd::trials] %d
 bench::figure cpu_s $ilfd::cpu %.1f

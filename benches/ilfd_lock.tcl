@@ -5,8 +5,6 @@ package require shelq::ilfd
 
 set corner [bench::env corner]
 set references {147.5e6 152.5e6}
-set open_steps 3
-set open_judge 40e-9
 
 # free-running codes, vco off and injection bias on
 for {set code 0} {$code < 8} {incr code} {
@@ -38,13 +36,10 @@ foreach fref $references {
 foreach code $codes {
     set window($code) [ilfd::window $code]
 }
-# the range without C1 is taken at the first chosen code alone, which halves the
-# bench's time where the two reference ends choose different codes
+
+# the range without C1 is placed from its beats at the first chosen code and judged by no row
 set open_code [lindex $codes 0]
-set judge $ilfd::lock_judge
-set ilfd::lock_judge $open_judge
-set open_window [ilfd::window $open_code ilfd_open $open_steps]
-set ilfd::lock_judge $judge
+set open_window [ilfd::beat_window $open_code ilfd_open]
 
 # edges at the worst accepted calibration error, over both reference ends
 set calibrations {}
@@ -64,11 +59,9 @@ foreach fref $references {
 set edges [ilfd::shifted $calibrations $windows]
 
 foreach code $codes {
-    puts "code $code: [format %.4f [expr {[dict get $window($code) f_low_hz] / 1e9}]] to\
-            [format %.4f [expr {[dict get $window($code) f_high_hz] / 1e9}]] GHz"
+    ilfd::report "code $code" $window($code)
 }
-puts "code $open_code without C1: [format %.4f [expr {[dict get $open_window f_low_hz] / 1e9}]] to\
-        [format %.4f [expr {[dict get $open_window f_high_hz] / 1e9}]] GHz"
+ilfd::report "code $open_code without C1, beats only" $open_window
 bench::figure f_low_ghz [expr {[dict get $edges f_low_hz] / 1e9}] %.5g
 bench::figure f_high_ghz [expr {[dict get $edges f_high_hz] / 1e9}] %.5g
 bench::figure f_low_raw_ghz [expr {[dict get $edges raw_low_hz] / 1e9}]
@@ -77,8 +70,11 @@ bench::figure range_pct [dict get $edges range_pct]
 bench::figure range_open_pct [ilfd::range_pct $open_window]
 bench::figure range_open_code $open_code %d
 bench::figure centre_offset_pct [expr {100 * $centre_offset}]
-bench::figure slip_ns [expr {$ilfd::lock_judge * 1e9}] %.0f
-bench::figure resolution_pct [expr {100 * $ilfd::span / 2 ** $ilfd::steps}]
+set judged [dict values $windows]
+bench::figure resolution_pct [expr {100 * [ilfd::worst $judged resolution]}]
+bench::figure slip_ns [expr {1e9 * [ilfd::worst $judged slip_low_s slip_high_s]}] %.1f
+bench::figure judge_ns [expr {1e9 * [ilfd::worst $judged judge_low_s judge_high_s]}] %.1f
+bench::figure lock_runs [llength $ilfd::trials] %d
 
 # injection device bias and the bank's off nodes at the first chosen code
 set code [lindex $codes 0]
