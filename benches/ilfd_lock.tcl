@@ -37,9 +37,13 @@ foreach code $codes {
     set window($code) [ilfd::window $code]
 }
 
-# the range without C1 is placed from its beats at the first chosen code and judged by no row
+# The range without C1 is placed from one beat a side at the first chosen code, twice
+# as far out as usual for shorter slips, because no row judges it.
 set open_code [lindex $codes 0]
-set open_window [ilfd::beat_window $open_code ilfd_open]
+set guard $ilfd::guard
+set ilfd::guard [expr {2 * $guard}]
+set open_window [ilfd::beat_window $open_code ilfd_open 0]
+set ilfd::guard $guard
 
 # edges at the worst accepted calibration error, over both reference ends
 set calibrations {}

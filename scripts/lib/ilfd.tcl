@@ -28,7 +28,8 @@ namespace eval ilfd {
     variable judge_settle 15e-9
     variable judge_slips 3
     variable guard 0.004
-    variable near 0.006
+    variable near 0.0025
+    variable near_guard 0.0015
     variable prior {ilfd {-0.04 0.035} open {-0.02 0.017}}
     variable shape {}
     variable trials {}
@@ -659,11 +660,13 @@ proc ilfd::bounded {edges period judge} {
 
 # Run outside one edge and step out while the run stays locked; returns the first
 # slipping or undecided verdict. The sign turns the distance outwards.
-proc ilfd::outside {code leaf edge half sign} {
+proc ilfd::outside {code leaf edge half sign {offset {}}} {
     variable guard
     variable slip_settle
     variable slip_run
-    set offset $guard
+    if {$offset eq ""} {
+        set offset $guard
+    }
     for {set try 0} {$try < 4} {incr try} {
         set fin [expr {$edge * (1 + $sign * $offset)}]
         set distance [expr {abs($fin - $edge)}]
@@ -721,10 +724,12 @@ proc ilfd::confirm {code leaf estimate points half resolution sign} {
 }
 
 # Edges at a code from their beats alone. A run outside each edge places it, the two
-# beats together give the half range, and an edge placed from far out is placed again
-# from a run near it.
-proc ilfd::beat_window {code {leaf ilfd}} {
+# beats together give the half range, and an edge placed from further out than near
+# gets a second run near_guard outside it unless refine is 0; Adler's slope is low
+# away from an edge, so the nearest two runs place the edge better than one.
+proc ilfd::beat_window {code {leaf ilfd} {refine 1}} {
     variable near
+    variable near_guard
     variable shape
     set centre [expr {4 * [ilfd::free_frequency $code $leaf]}]
     lassign [ilfd::prior $code $leaf] low high
@@ -755,8 +760,8 @@ proc ilfd::beat_window {code {leaf ilfd}} {
         } else {
             set edge [dict get $nearest $side]
         }
-        if {abs([dict get $nearest $side] - $edge) > $near * $edge} {
-            set verdict [ilfd::outside $code $leaf $edge $half $sign]
+        if {$refine && abs([dict get $nearest $side] - $edge) > $near * $edge} {
+            set verdict [ilfd::outside $code $leaf $edge $half $sign $near_guard]
             dict set nearest $side [dict get $verdict fin]
             if {[dict get $verdict state] eq "slipping"} {
                 dict lappend points $side [list [dict get $verdict fin] [dict get $verdict beat]]
