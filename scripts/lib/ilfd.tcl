@@ -476,8 +476,8 @@ proc ilfd::phases {edges period} {
 }
 
 # A run is locked when its phase stays bounded after the settling time, slipping when
-# it passes at least two slips (a slip is one input cycle, a quarter of an output
-# cycle), and undecided otherwise; the beat is fin - 4 f_out, so negative below the window.
+# it passes at least two slips, and undecided otherwise. A slip is one input cycle, a
+# quarter of an output cycle. The beat is fin - 4 f_out, negative below the window.
 proc ilfd::classify {edges fin settle stop} {
     set fin [measure::number $fin "input frequency"]
     set period [expr {4.0 / $fin}]
@@ -788,11 +788,14 @@ proc ilfd::beat_window {code {leaf ilfd} {refine 1}} {
 # given steps over the span.
 proc ilfd::window {code {leaf ilfd} {steps {}}} {
     variable span
+    variable near
     if {$steps eq ""} {
         set steps $ilfd::steps
     }
     set resolution [expr {$span / 2.0 ** $steps}]
-    set placed [ilfd::beat_window $code $leaf]
+
+    # a placement from far out errs by about a tenth of a percent, which only a fine resolution sees
+    set placed [ilfd::beat_window $code $leaf [expr {$resolution < 2 * $near}]]
     set half [dict get $placed half_hz]
     set result [dict create resolution $resolution half_hz $half]
     foreach side {low high} sign {-1 1} {
