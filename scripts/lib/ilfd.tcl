@@ -25,11 +25,11 @@ namespace eval ilfd {
     # confirming runs judge judge_slips slip periods at the resolution after judge_settle
     variable slip_settle 10e-9
     variable slip_run {25e-9 70e-9}
-    variable judge_settle 15e-9
+    variable judge_settle 12e-9
     variable judge_slips 3
     variable guard 0.004
     variable near 0.0025
-    variable near_guard 0.0015
+    variable near_guard 0.002
     variable prior {ilfd {-0.04 0.035} open {-0.02 0.017}}
     variable shape {}
     variable trials {}
