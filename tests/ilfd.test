@@ -193,6 +193,17 @@ test ilfd-7.5 {extracted core, tt, code 4: 4.5946 GHz slips below its edge, 4.60
             [dict get $locked state]
 } -result {slipping 1 locked}
 
+test ilfd-7.6 {a run 0.02 % beyond the edge passes a 60 ns judge but not one of three slip periods} -body {
+    set period [ilfd::slip_period 1e6 50e6]
+    set edges [ilfd_test::adler_edges 4.8e9 51e6 50e6 [expr {12e-9 + 3 * $period}]]
+    list [format %.1f [expr {$period * 1e9}]] [dict get [ilfd::classify $edges 4.8e9 12e-9 72e-9] state] \
+            [dict get [ilfd::classify $edges 4.8e9 12e-9 [expr {12e-9 + 3 * $period}]] state]
+} -result {99.5 locked slipping}
+
+test ilfd-7.7 {garbled edges fail} -body {
+    ilfd::classify {1e-9 2e-9 late} 4.8e9 0 3e-9
+} -returnCodes error -match glob -result {*edges*}
+
 test ilfd-8.1 {edge below the window from its beat} -body {
     format %.5f [expr {[ilfd::beat_edge 4.6e9 -28.6e6 165e6] / 1e9}]
 } -result 4.60246

@@ -487,7 +487,7 @@ proc ilfd::classify {edges fin settle stop} {
     }
     set late {}
     foreach edge [measure::numbers $edges edges] {
-        if {$edge >= $settle} {
+        if {$edge >= $settle && $edge <= $stop} {
             lappend late $edge
         }
     }
@@ -853,7 +853,7 @@ proc ilfd::worst {windows args} {
     return $worst
 }
 
-# one line a window: confirmed edges, where the beats placed them and the runs outside
+# one line a window: confirmed edges, where the beats placed them and the nearest runs outside
 proc ilfd::report {label window} {
     set line "$label: [format %.4f [expr {[dict get $window f_low_hz] / 1e9}]] to\
             [format %.4f [expr {[dict get $window f_high_hz] / 1e9}]] GHz"
@@ -861,7 +861,7 @@ proc ilfd::report {label window} {
         append line ", placed at [format %.4f [expr {[dict get $window estimate_low_hz] / 1e9}]] and\
                 [format %.4f [expr {[dict get $window estimate_high_hz] / 1e9}]] GHz"
     }
-    append line ", slipping at [format %.4f [expr {[dict get $window outside_low_hz] / 1e9}]] and\
+    append line ", nearest runs outside at [format %.4f [expr {[dict get $window outside_low_hz] / 1e9}]] and\
             [format %.4f [expr {[dict get $window outside_high_hz] / 1e9}]] GHz"
     puts $line
 }
