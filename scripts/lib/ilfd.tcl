@@ -21,8 +21,9 @@ namespace eval ilfd {
     variable span 0.06
     variable steps 6
 
-    # outside runs count slips after slip_settle and last between the two run limits;
-    # confirming runs judge judge_slips slip periods at the resolution after judge_settle
+    # outside runs count slips after slip_settle over 2.2 slip periods of Adler's law,
+    # which is slow, within the two run limits; confirming runs judge judge_slips slip
+    # periods at the resolution after judge_settle
     variable slip_settle 10e-9
     variable slip_run {25e-9 70e-9}
     variable judge_settle 12e-9
@@ -670,7 +671,7 @@ proc ilfd::outside {code leaf edge half sign {offset {}}} {
     for {set try 0} {$try < 4} {incr try} {
         set fin [expr {$edge * (1 + $sign * $offset)}]
         set distance [expr {abs($fin - $edge)}]
-        set stop [expr {$slip_settle + 2.5 * [ilfd::slip_period $distance $half]}]
+        set stop [expr {$slip_settle + 2.2 * [ilfd::slip_period $distance $half]}]
         set stop [expr {min(max($stop, [lindex $slip_run 0]), [lindex $slip_run 1])}]
         set verdict [ilfd::trial $code $fin $leaf $slip_settle $stop]
         switch -- [dict get $verdict state] {
@@ -816,7 +817,8 @@ proc ilfd::window {code {leaf ilfd} {steps {}}} {
 
 # Expected edges at a code: the last window of the leaf scaled to this code, else for
 # the open leaf the window with C1 at this code narrowed about its centre (without C1
-# the tank runs slower free but locks about the same centre), else the typed prior.
+# the tank runs slower free but locks about the same centre, over 43 to 55 % of the
+# range), else the typed prior.
 proc ilfd::prior {code leaf} {
     variable shape
     variable prior
@@ -829,7 +831,7 @@ proc ilfd::prior {code leaf} {
         set closed [expr {4 * [ilfd::free_frequency $code]}]
         lassign [dict get $shape ilfd] low high
         set middle [expr {$closed * (1 + ($low + $high) / 2)}]
-        set half [expr {$closed * ($high - $low) / 2 * 0.45}]
+        set half [expr {$closed * ($high - $low) / 2 * 0.55}]
         return [list [expr {$middle - $half}] [expr {$middle + $half}]]
     }
     lassign [dict get $prior [expr {$leaf eq "ilfd" ? "ilfd" : "open"}]] low high
