@@ -21,9 +21,9 @@ namespace eval ilfd {
     variable span 0.06
     variable steps 6
 
-    # outside runs count slips after slip_settle over 2.2 slip periods of Adler's law,
-    # which is slow, within the two run limits; confirming runs judge judge_slips slip
-    # periods at the resolution after judge_settle
+    # Outside runs count slips after slip_settle over 2.2 slip periods of Adler's law
+    # (the ILFD slips faster), within the two run limits. Confirming runs judge
+    # judge_slips slip periods at the resolution after judge_settle.
     variable slip_settle 10e-9
     variable slip_run {25e-9 70e-9}
     variable judge_settle 12e-9
