@@ -31,7 +31,7 @@ namespace eval ilfd {
     variable guard 0.004
     variable near 0.0025
     variable near_guard 0.002
-    variable prior {ilfd {-0.04 0.035} open {-0.02 0.017}}
+    variable prior {ilfd {-0.045 0.033} open {-0.02 0.017}}
     variable shape {}
     variable trials {}
     variable probes {}
@@ -659,8 +659,9 @@ proc ilfd::bounded {edges period judge} {
     return [expr {[measure::peak_to_peak [ilfd::phases $edges $period]] < $drift_limit}]
 }
 
-# Run outside one edge and step out while the run stays locked; returns the first
-# slipping or undecided verdict. The sign turns the distance outwards.
+# Run outside one edge and step out while the run stays locked, by 1, 2, 3.5, 5.5 and 8
+# times the first offset; returns the first slipping or undecided verdict. The sign
+# turns the distance outwards.
 proc ilfd::outside {code leaf edge half sign {offset {}}} {
     variable guard
     variable slip_settle
@@ -668,9 +669,14 @@ proc ilfd::outside {code leaf edge half sign {offset {}}} {
     if {$offset eq ""} {
         set offset $guard
     }
-    for {set try 0} {$try < 4} {incr try} {
+    set first $offset
+    set inside 0.0
+    foreach scale {1 2 3.5 5.5 8} {
+        set offset [expr {$scale * $first}]
         set fin [expr {$edge * (1 + $sign * $offset)}]
-        set distance [expr {abs($fin - $edge)}]
+
+        # after a locked run the edge lies beyond it, so the slips are slower
+        set distance [expr {($offset - $inside) * $edge}]
         set stop [expr {$slip_settle + 2.2 * [ilfd::slip_period $distance $half]}]
         set stop [expr {min(max($stop, [lindex $slip_run 0]), [lindex $slip_run 1])}]
         set verdict [ilfd::trial $code $fin $leaf $slip_settle $stop]
@@ -685,9 +691,9 @@ proc ilfd::outside {code leaf edge half sign {offset {}}} {
                 return $verdict
             }
         }
-        set offset [expr {2 * $offset}]
+        set inside $offset
     }
-    error "ilfd: code $code still locks [format %.1f [expr {100 * $offset / 2}]] % outside its expected edge"
+    error "ilfd: code $code still locks [format %.1f [expr {100 * $offset}]] % outside its expected edge"
 }
 
 # Confirm an edge by a run one resolution inside its estimate, judged over several slip
