@@ -88,5 +88,6 @@ bench::figure drive_resistance_ohm [dict get $ilfd::source resistance] %.1f
 bench::figure resolution_pct [expr {100 * [ilfd::worst $judged resolution]}]
 bench::figure slip_ns [expr {1e9 * [ilfd::worst $judged slip_low_s slip_high_s]}] %.1f
 bench::figure judge_ns [expr {1e9 * [ilfd::worst $judged judge_low_s judge_high_s]}] %.1f
+bench::figure bracket_pct [expr {100 * [ilfd::bracket $judged]}]
 bench::figure lock_runs [llength $ilfd::trials] %d
 bench::figure cpu_s $ilfd::cpu %.1f

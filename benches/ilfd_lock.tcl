@@ -78,6 +78,7 @@ set judged [dict values $windows]
 bench::figure resolution_pct [expr {100 * [ilfd::worst $judged resolution]}]
 bench::figure slip_ns [expr {1e9 * [ilfd::worst $judged slip_low_s slip_high_s]}] %.1f
 bench::figure judge_ns [expr {1e9 * [ilfd::worst $judged judge_low_s judge_high_s]}] %.1f
+bench::figure bracket_pct [expr {100 * [ilfd::bracket $judged]}]
 bench::figure lock_runs [llength $ilfd::trials] %d
 
 # injection device bias and the bank's off nodes at the first chosen code

@@ -275,6 +275,16 @@ test ilfd-8.22 {no run outside fails} -body {
     ilfd::place {} 150e6
 } -returnCodes error -match glob -result {*no run outside*}
 
+test ilfd-8.23 {widest bracket over both edges and windows, in either order} -body {
+    set first [dict create f_low_hz 4.6e9 outside_low_hz 4.59e9 f_high_hz 4.95e9 outside_high_hz 4.96e9]
+    set second [dict create f_low_hz 4.7e9 outside_low_hz 4.695e9 f_high_hz 5.0e9 outside_high_hz 5.02e9]
+    lmap order [list [list $first $second] [list $second $first]] {format %.4f [expr {100 * [ilfd::bracket $order]}]}
+} -result {0.4000 0.4000}
+
+test ilfd-8.24 {a window without its run outside fails} -body {
+    ilfd::bracket [list [dict create f_low_hz 4.6e9 outside_low_hz 4.59e9 f_high_hz 4.95e9 outside_high_hz {}]]
+} -returnCodes error -match glob -result {*run outside the high edge*}
+
 test ilfd-8.9 {slip period 0.1 % outside a 330 MHz range} -body {
     format %.2f [expr {[ilfd::slip_period 4.8e6 165e6] * 1e9}]
 } -result 24.95

@@ -861,6 +861,19 @@ proc ilfd::worst {windows args} {
     return $worst
 }
 
+# widest interval, in parts of the edge, between a confirmed edge and the nearest run that slipped beyond it
+proc ilfd::bracket {windows} {
+    set widest 0.0
+    foreach window $windows {
+        foreach side {low high} {
+            set edge [measure::number [dict get $window f_${side}_hz] "$side edge"]
+            set outside [measure::number [dict get $window outside_${side}_hz] "run outside the $side edge"]
+            set widest [expr {max($widest, abs($outside - $edge) / $edge)}]
+        }
+    }
+    return $widest
+}
+
 # one line a window: confirmed edges, where the beats placed them and the nearest runs outside
 proc ilfd::report {label window} {
     set line "$label: [format %.4f [expr {[dict get $window f_low_hz] / 1e9}]] to\
