@@ -10,7 +10,7 @@ The trapezoidal rule turns a resonance at f into a slightly lower one, by about 
 
 ## Fix
 
-Free runs are 18 ns at 10 ps, and the frequency is taken from 8 ns on over an even count of periods, because the divider load lengthens every other period by about 1.6 % (1.2088 and 1.1899 GHz alternately at tt). The residual bias is 0.03 %. The runs cost about as much as before (8 to 13 s each on a loaded machine). With the corrected frequencies, tt chooses code 4 at both reference ends (-0.71 % and -0.75 %).
+Free runs are 18 ns at 10 ps, and the frequency is taken from 8 ns on over an even count of periods, because the divider load lengthens every other period by about 1.6 % (1.2088 and 1.1899 GHz alternately at tt). The residual bias is 0.03 %. A run costs 6 to 16 s of CPU in bench ilfd_lock and 4 to 11 s in ilfd_core on a machine busy with other simulations, against 5 to 8 s for the former 30 ns at 20 ps. With the corrected frequencies, tt chooses code 4 at both reference ends in both benches (-0.73 and -0.76 % in ilfd_lock, -0.69 and -0.73 % in ilfd_core).
 
 Every bench that calibrates through the ILFD library (ilfd_lock, ilfd_core, loop, model and inj_drive) now sees these frequencies, so a code choice near the midpoint of two codes can differ from runs made before this change.
 

@@ -10,8 +10,8 @@ Without C1 the tank runs 1.8 % slower free (1.178 against 1.199 GHz at code 4), 
 
 ## Fix
 
-The open leaf is expected about the centre of the window with C1 at the same code, narrowed to 45 % of its half range, and a run that still locks steps out a fourth time (3.2 %).
+The open leaf is expected about the centre of the window with C1 at the same code, over 55 % of its range (the window without C1 spans 43 to 55 % of the window with C1 at tt and ss), and runs step out further (note on the ILFD outside run length).
 
 ## Run
 
-`bash build/scratch/bench.sh tt ...` running benches/ilfd_lock.tcl by hand on the extracted core at tt, with the header and netlist of a `signoff sim signoff/shelq.toml ilfd_lock --corner tt` run.
+benches/ilfd_lock.tcl run by hand at tt on the header and extracted netlist of a `signoff sim signoff/shelq.toml ilfd_lock --corner tt` run.
