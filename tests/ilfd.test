@@ -204,6 +204,11 @@ test ilfd-7.7 {garbled edges fail} -body {
     ilfd::classify {1e-9 2e-9 late} 4.8e9 0 3e-9
 } -returnCodes error -match glob -result {*edges*}
 
+test ilfd-7.8 {extracted core, ff: a run that ends just before the fastest level comes round is read from another} -body {
+    set verdict [ilfd::classify [ilfd_test::read_edges ilfd_edges_late_slip.txt] 4579476146.55 10e-9 31e-9]
+    list [dict get $verdict state] [expr {[dict get $verdict beat] < -92e6 && [dict get $verdict beat] > -105e6}]
+} -result {slipping 1}
+
 test ilfd-8.1 {edge below the window from its beat} -body {
     format %.5f [expr {[ilfd::beat_edge 4.6e9 -28.6e6 165e6] / 1e9}]
 } -result 4.60246

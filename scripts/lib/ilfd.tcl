@@ -517,8 +517,10 @@ proc ilfd::classify {edges fin settle stop} {
     return $result
 }
 
-# Beat from the phase in slips: the level where the phase moves fastest is passed once
-# each slip, so the time between its first and last passing spans whole slips.
+# Beat from the phase in slips. A level where the phase moves fast is passed once each
+# slip, so the time between its first and last passing spans whole slips. Every level
+# of a step at least half as fast as the fastest is tried, and the one passed most
+# often wins, because a run can end just before the fastest level comes round again.
 proc ilfd::slip_frequency {times slips} {
     set times [measure::increasing $times times]
     set slips [measure::numbers $slips slips]
@@ -527,19 +529,37 @@ proc ilfd::slip_frequency {times slips} {
     }
     set total [expr {[lindex $slips end] - [lindex $slips 0]}]
     set direction [expr {$total >= 0 ? 1 : -1}]
-    set fastest 0.0
-    set level {}
+    set steps {}
     foreach a [lrange $slips 0 end-1] b [lrange $slips 1 end] {
-        if {$direction * ($b - $a) > $fastest} {
-            set fastest [expr {$direction * ($b - $a)}]
-            set level [expr {($a + $b) / 2}]
-        }
+        lappend steps [list [expr {$direction * ($b - $a)}] [expr {($a + $b) / 2}]]
     }
-    if {$level eq ""} {
+    set steps [lsort -real -decreasing -index 0 $steps]
+    set fastest [lindex $steps 0 0]
+    if {$fastest <= 0} {
         error "ilfd: the phase does not move"
     }
 
-    # passings of level + k slips in the direction of the drift, first time each
+    set passed {}
+    foreach step $steps {
+        lassign $step speed level
+        if {$speed < 0.5 * $fastest} {
+            break
+        }
+        set here [ilfd::passings $times $slips $direction $level]
+        if {[llength $here] > [llength $passed]} {
+            set passed $here
+        }
+    }
+    if {[llength $passed] < 4} {
+        error "ilfd: fewer than two passings of one phase, no whole slip"
+    }
+    lassign [lrange $passed 0 1] first start
+    lassign [lrange $passed end-1 end] last end
+    return [expr {$direction * ($last - $first) / ($end - $start)}]
+}
+
+# passings of level + k slips in the direction of the drift, first time each, as k and time
+proc ilfd::passings {times slips direction level} {
     set passed {}
     set previous [expr {$direction * ([lindex $slips 0] - $level)}]
     set before [lindex $times 0]
@@ -554,12 +574,7 @@ proc ilfd::slip_frequency {times slips} {
         set previous $now
         set before $time
     }
-    if {[llength $passed] < 4} {
-        error "ilfd: fewer than two passings of one phase, no whole slip"
-    }
-    lassign [lrange $passed 0 1] first start
-    lassign [lrange $passed end-1 end] last end
-    return [expr {$direction * ($last - $first) / ($end - $start)}]
+    return $passed
 }
 
 # Edge from one run outside it. Near a saddle-node edge the beat follows
