@@ -4,7 +4,7 @@ The locking window of the ILFD at a code (`ilfd::window`) is placed from the bea
 
 ## The divided clock outside the window
 
-Each run drives the ILFD at a fixed input frequency fin at a 4 ps step and records the rising edges of the ilfd_buf output. The phase of every edge against a grid of period 4/fin is unwrapped in output cycles. Inside the window it settles within a few nanoseconds and then stays within a few thousandths of a cycle (the odd-even step of the divider load is 0.004 cycle at tt). Outside the window it stays nearly still for a while and then jumps by a quarter of an output cycle, which is one input cycle. Those jumps are the slips. They come at the beat fb = fin - 4 f_out, which is negative below the window and positive above it.
+Each run drives the ILFD at a fixed input frequency fin at a 4 ps step and records the rising edges of the ilfd_buf output. The phase of every edge against a grid of period 4/fin is unwrapped in output cycles. Inside the window it settles within a few nanoseconds and then stays within a few thousandths of a cycle (the odd-even step of the divider load is 0.004 cycle at tt). Outside the window it stays nearly still for a while and then jumps by a quarter of an output cycle, which is one input cycle. Those jumps are the slips. They come at the beat fb = fin - 4 f_out, which is negative below the window and positive above it. The beat is read from the phase of pairs of edges (which cancels the odd-even step), as whole slips between the first and last passing of one phase level where the phase moves fast. Each level at which the phase moves at least half as fast as its fastest is tried, and the one passed most often is used, because a short run can end just before the fastest level comes round again. A run with fewer than two passings gives no beat.
 
 Near an edge the phase follows a saddle-node law, and in Adler's form the beat at a distance d beyond the edge is
 
