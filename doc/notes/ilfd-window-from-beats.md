@@ -29,14 +29,14 @@ Adler's slope is too low away from an edge. On the extracted core at tt, code 4,
 
 ## Why the bisection was slow
 
-The former search scanned for a locked centre and then bisected each edge five steps from 6 % either side, every step a 105 ns run (25 ns settling, 80 ns judged). A window took 11 to 15 runs, about 1.2 us of simulated time at 4 ps, and each run far from an edge gave one bit although its slips carried the distance to the edge. The 80 ns judge already spanned about three slip periods at that bisection's resolution of 0.19 %. The new search takes six to twelve runs of 25 to 100 ns, about 0.4 to 0.6 us.
+The former search scanned for a locked centre and then bisected each edge five steps from 6 % either side, every step a 105 ns run (25 ns settling, 80 ns judged). A window took 11 to 15 runs, about 1.2 us of simulated time at 4 ps, and each run far from an edge gave one bit although its slips carried the distance to the edge. The 80 ns judge already spanned about three slip periods at that bisection's resolution of 0.19 %. The new search takes seven or eight runs of 31 to 102 ns at a code, about 0.4 us.
 
 ## Results
 
 | Bench, corner | Code | Window, GHz | Placed, GHz | Bracket | Runs | f_low_ghz | f_high_ghz | Before: f_low, f_high | CPU, s |
 |---|---|---|---|---|---|---|---|---|---|
 | ilfd_lock, tt | 4 | 4.6061 to 4.9419 | 4.6018 and 4.9465 | 0.30 % | 9 | 4.6972 | 4.9183 | 4.7069, 4.9248 | 365 |
-| ilfd_lock, ss | 2 | 4.7028 to 4.9423 | 4.6984 and 4.9469 | 0.21 % | 9 | 4.7752 | 4.8976 | 4.7803, 4.8979 | 454 |
+| ilfd_lock, ss | 2 | 4.7028 to 4.9422 | 4.6984 and 4.9469 | 0.20 % | 9 | 4.7752 | 4.8975 | 4.7803, 4.8979 | 418 |
 | ilfd_lock, ff | 5 | 4.6068 to 5.0107 | 4.6025 and 5.0154 | 0.28 % | 12 | 4.6337 | 4.9187 | 4.6428, 4.9248 | 427 |
 | ilfd_core, tt | 4 | 4.6038 to 4.9489 | 4.5994 and 4.9536 | 0.32 % | 7 | 4.6933 | 4.9238 | 4.6978, 4.9248 | 259 |
 | ilfd_core, ss | 2 | 4.6964 to 4.9561 | 4.6920 and 4.9608 | 0.21 % | 7 | 4.7669 | 4.9095 | 4.7711, 4.9158 | 310 |
@@ -48,7 +48,7 @@ Before this change bench ilfd_lock took 31 to 53 CPU-minutes a corner and ilfd_c
 
 The confirmed edges agree with the former bisection within its resolution. On code 4 at tt, the bisection of the same extraction bracketed the low edge between 4.5946 GHz (slipping) and 4.6036 GHz (locked) and the high edge between 4.9451 (locked) and 4.9541 GHz (slipping). At ff the former raw window at code 5 in ilfd_lock was 4.612 to 5.013 GHz.
 
-The shifted figures moved further than the edges, because the calibration now reads the free-running frequency higher (note on the ILFD calibration read at 20 ps). A higher reading raises the code's offset and lowers both shifted edges. At tt the offset of code 4 at 147.5 MHz rose from -0.79 to -0.73 %, and the 152.5 MHz end now chooses code 4 instead of code 3, whose low edge had set f_low_ghz at 4.7069 GHz. That change of code is the one difference from the former figures clearly larger than the former resolution (f_low_ghz 0.21 % lower at tt in ilfd_lock). At ff f_low_ghz of ilfd_lock is 0.20 % lower, of which 0.11 % is the raw low edge (4.6068 against 4.612 GHz, which the former bisection could place up to 0.19 % inside the edge) and 0.08 % the higher calibration offset. Every other figure moved by 0.13 % or less.
+The shifted figures moved further than the edges, because the calibration now reads the free-running frequency higher (note on the ILFD calibration read at 20 ps). A higher reading raises the code's offset and lowers both shifted edges. At tt the offset of code 4 at 147.5 MHz rose from -0.79 to -0.73 %, and the 152.5 MHz end now chooses code 4 instead of code 3, whose low edge had set f_low_ghz at 4.7069 GHz. That change of code is the one difference from the former figures clearly larger than the former resolution (f_low_ghz 0.21 % lower at tt in ilfd_lock). At ff f_low_ghz of ilfd_lock is 0.20 % lower, of which 0.11 % is the raw low edge (4.6068 against 4.612 GHz, which the former bisection could place up to 0.19 % inside the edge) and 0.08 % the higher calibration offset. Every other figure moved down by 0.17 % or less.
 
 ## Run
 
