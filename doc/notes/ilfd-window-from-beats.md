@@ -21,11 +21,11 @@ where fL is half the locking range, both in input hertz. One run a known distanc
 | 3 | an edge placed from more than 0.25 % out gets a second run 0.2 % beyond it, and the nearest two runs of a side fit the slope of the law (fb^2 = a d + d^2) instead of taking it as 2 fL | as step 1 |
 | 4 | a confirming run one resolution inside each placed edge, locked when its phase stays within 0.1 output cycle | 12 ns settling plus three slip periods of a run one resolution outside |
 
-The edge figure is the input frequency of the confirming run that locked. A confirming run that slips adds its beat to that side and places the edge again. A run that neither locks nor shows two whole slips moves the next one a resolution further in. After four confirming runs the bench stops with an error. The expected edges of the first window come from a typed prior (4.5 % below and 3.3 % above four times the free-running frequency), a later code reuses the window found before it, and the window without C1 is expected about the centre of the window with C1 at the same code, over 55 % of its range.
+An outside run that neither locks nor shows two whole slips lies within a slip or so of the edge, and the edge is placed at it. The edge figure is the input frequency of the confirming run that locked. A confirming run that slips adds its beat to that side and places the edge again. A run that neither locks nor shows two whole slips moves the next one a resolution further in. After four confirming runs the bench stops with an error. The expected edges of the first window come from a typed prior (4.5 % below and 3.3 % above four times the free-running frequency), a later code reuses the window found before it, and the window without C1 is expected about the centre of the window with C1 at the same code, over 55 % of its range.
 
 The resolution is that of the bisection the function replaced, the span of 6 % halved once a step. Benches ilfd_lock and ilfd_core take 6 steps (0.094 % of the input) and judge over 68 to 90 ns. The model and loop benches take 3 steps (0.75 %) and skip step 3. A confirming run spans three slip periods at the resolution, so it shows a slip from any run more than about a ninth of the resolution beyond the edge.
 
-Adler's slope is too low away from an edge. On the extracted core at tt, code 4, single runs 0.2, 0.37 and 0.57 % below the low edge placed it 0.02, 0.05 and 0.12 % too far out, which is why step 3 places a far edge again and why the figure is the locked run and not the placement.
+Adler's slope is too low away from an edge. On the extracted core at tt, code 4, single runs 0.16, 0.34 and 0.55 % below the low edge placed it 0.05, 0.08 and 0.14 % too far out, against 4.6018 GHz from the nearest two runs. That is why step 3 places a far edge again and why the figure is the locked run and not the placement.
 
 ## Why the bisection was slow
 
