@@ -15,8 +15,9 @@ namespace eval fit {
     # three points a band for its gain at 0.85 V, five over the window for the chosen band
     variable band_points {0.65 0.85 1.05}
     variable curve_points {0.45 0.65 0.85 1.05 1.25}
-    # start-up, settling after a vctrl step, and timed span of the band sweep
-    variable sweep {3e-9 0.5e-9 2e-9}
+    # Start-up, settling after a vctrl step, and timed span of the band sweep. After 2.5 ns of
+    # start-up or 0.5 ns after a step, a 1 ns span lies within 0.002 % of the settled frequency.
+    variable sweep {2.5e-9 0.5e-9 1e-9}
     # The divider deck's first reference falling edge comes at 14.3 ns, so the ILFD has run
     # freely for about 15 ns when the logic's flop releases div_rst on the clk edge that follows.
     variable refdelay 11e-9
@@ -142,8 +143,8 @@ proc fit::curve_from_points {points} {
 }
 
 # Every band at three levels in one run, loaded as top::vco_frequency loads it. vctrl steps
-# through the levels, and each level is timed over its last 2 ns, after 3 ns of start-up at the
-# first level and 0.5 ns of settling at the others.
+# through the levels, and each level is timed over the span of fit::sweep after the start-up at
+# the first level and the settling at the others.
 proc fit::band_sweep {band voltages code} {
     variable sweep
     lassign $sweep start settle span
