@@ -728,7 +728,12 @@ proc top::wake {{preset {}}} {
         set preset [top::preset]
     }
     set t0 5e-9
-    set stop [expr {$t0 + 250e-9}]
+    # The slowest corner wakes in about 150 ns, on its cml bias line. The record ends 30 ns later,
+    # which holds the 10 ns that the settling test judges and the ilfd's 32 locked edges.
+    set stop [expr {$t0 + 180e-9}]
+    # 25 steps a vco cycle: the wake is judged to a nanosecond, and the trapezoidal rule slows
+    # both tanks alike by well under their locking range
+    set step [expr {2 * $::top::step}]
     set edge 50e-12
     set body [top::sources 1e-9]
     append body [top::controls [dict merge [dict remove [top::standby_controls] standby vco_en inj_bias_en] \
@@ -749,7 +754,7 @@ proc top::wake {{preset {}}} {
         append body "ikick_$node 0 xtop.xpll.$node pulse(0 1u $t0 10p 10p 25p 1n)\n"
     }
     append body ".options method=trap\n"
-    append body ".tran $::top::step $stop 0 $::top::step\n"
+    append body ".tran $step $stop 0 $step\n"
     set biases {ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml vinj}
     set vectors {v(xtop.xpll.vco_p) v(xtop.xpll.vco_n) v(xtop.xpll.ilfd_p) v(xtop.xpll.ilfd_n)}
     foreach name $biases {
