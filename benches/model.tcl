@@ -134,12 +134,14 @@ bench::figure release_delay_ps [expr {[dict get $divider release_s] * 1e12}]
 bench::figure first_feedback_count $count %d
 dict set params tstop 2.5e-6
 set times {}
+set tails {}
 foreach {tag phase} {early 0.0 late 0.999} {
     set initial [expr {($phase + $count - 1) * $ilfd_period + [dict get $params div_delay] - $lead}]
     set result [model::relock $params [file join [bench::dir] relock_$tag] $initial 50e-12 $lead]
     bench::figure relock_${tag}_initial_ps [expr {$initial * 1e12}]
     bench::figure relock_${tag}_cpu_s [dict get $result cpu_s]
     bench::figure relock_${tag}_vctrl_end_v [dict get $result vctrl_end]
+    lappend tails [top::mean [measure::settled [dict get $result errors] 20]]
     if {[dict get $result relock_s] eq ""} {
         puts "relock_$tag: no relock within [format %.2f [expr {[dict get $params tstop] * 1e6}]] us of the release,\
             phase error [format %.0f [expr {[lindex [dict get $result errors] end] * 1e12}]] ps at the end"
@@ -149,6 +151,11 @@ foreach {tag phase} {early 0.0 late 0.999} {
     bench::figure relock_${tag}_us [expr {($release + [dict get $result relock_s]) * 1e6}]
     lappend times [expr {$release + [dict get $result relock_s]}]
 }
+
+# the model's settled error over the last 20 cycles of each run, beside the pump fit's offset
+bench::figure pump_offset_ps [expr {[dict get $nominal slope offset_s] * 1e12}]
+set index [lindex [measure::worst [lmap tail $tails {expr {abs($tail)}}] max] 1]
+bench::figure model_static_error_ps [expr {[lindex $tails $index] * 1e12}]
 
 # with either run unsettled no relock time is printed, so the relock row fails as unmeasured
 if {"" ni $times} {

@@ -28,6 +28,20 @@ proc model_test::percent_match {expected actual} {
 }
 customMatch percent model_test::percent_match
 
+# lists equal to 1 % in every element
+proc model_test::percent_pair {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![model_test::percent_match $e $a]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch percent_pair model_test::percent_pair
+
 # tuning curve
 
 proc model_test::curve_points {voltages} {
@@ -215,6 +229,67 @@ test model-pump-7 {a wide secant below the dc current fits no decaying excess} -
 test model-pump-8 {wide offsets out of order fail} -body {
     fit::pump_tau [dict merge [model_test::slope_record 60e-12] {offsets {0 1e-12 55e-12 -45e-12}}] 171e-12
 } -returnCodes error -match glob -result {*not in order*}
+
+# loaded pump line
+
+# two blocks of eight cycles whose charge settles onto a line of 150 uA through 29 ps
+proc model_test::blocks {first second {slope 150e-6} {offset 29e-12}} {
+    set offsets {}
+    set charges {}
+    foreach lag [list $first $second] {
+        for {set k 0} {$k < 8} {incr k} {
+            lappend offsets $lag
+            lappend charges [expr {$slope * ($lag - $offset) + 1e-15 * exp(-$k)}]
+        }
+    }
+    return [list $offsets $charges]
+}
+
+test model-loaded-1 {slope gain and static offset from the last cycle of each block} -body {
+    lassign [model_test::blocks 20e-12 40e-12] offsets charges
+    set line [fit::block_line $offsets $charges 8]
+    list [dict get $line icp_eff_a] [dict get $line offset_s]
+} -match percent_pair -result {150e-6 29e-12}
+
+test model-loaded-2 {the same line with the blocks in the other order} -body {
+    lassign [model_test::blocks 40e-12 20e-12] offsets charges
+    set line [fit::block_line $offsets $charges 8]
+    list [dict get $line icp_eff_a] [dict get $line offset_s]
+} -match percent_pair -result {150e-6 29e-12}
+
+test model-loaded-3 {a leading offset keeps its sign} -body {
+    lassign [model_test::blocks -30e-12 -10e-12 300e-6 -17e-12] offsets charges
+    set line [fit::block_line $offsets $charges 8]
+    list [dict get $line icp_eff_a] [dict get $line offset_s]
+} -match percent_pair -result {300e-6 -17e-12}
+
+test model-loaded-4 {charge that falls as the feedback lags more fails} -body {
+    lassign [model_test::blocks 20e-12 40e-12 -150e-6] offsets charges
+    fit::block_line $offsets $charges 8
+} -returnCodes error -match glob -result {*wrong sign or swapped inputs*}
+
+test model-loaded-5 {a block whose charge still moves fails} -body {
+    lassign [model_test::blocks 20e-12 40e-12] offsets charges
+    lset charges 7 [expr {[lindex $charges 7] + 1e-15}]
+    fit::block_line $offsets $charges 8
+} -returnCodes error -match glob -result {*still moves*}
+
+test model-loaded-6 {a lag that moves within a block fails} -body {
+    lassign [model_test::blocks 20e-12 40e-12] offsets charges
+    lset offsets 3 25e-12
+    fit::block_line $offsets $charges 8
+} -returnCodes error -match glob -result {*lag moves*}
+
+test model-loaded-7 {a garbled charge fails} -body {
+    lassign [model_test::blocks 20e-12 40e-12] offsets charges
+    lset charges 10 1.2x-15
+    fit::block_line $offsets $charges 8
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test model-loaded-8 {a short record fails} -body {
+    lassign [model_test::blocks 20e-12 40e-12] offsets charges
+    fit::block_line [lrange $offsets 0 end-1] [lrange $charges 0 end-1] 8
+} -returnCodes error -match glob -result {*need 16 offsets*}
 
 # loop figures of a second-order loop
 

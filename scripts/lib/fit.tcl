@@ -21,6 +21,10 @@ namespace eval fit {
     # The divider deck's first reference falling edge comes at 14.3 ns, so the ILFD has run
     # freely for about 15 ns when the logic's flop releases div_rst on the clk edge that follows.
     variable refdelay 11e-9
+    # loaded pump run: half the lag between its two blocks, cycles a block and time step
+    variable loaded {10e-12 8 5e-12}
+    # guess of the delay from a div4 falling edge to fb_clk rising, which moves only the lags
+    variable tspc_delay 50e-12
     variable keys {corner vdd vco_band_hz kvco_hz_v kvco2_hz_v2 ilfd_code_hz ilfd_target_hz
         ilfd_lock_hz icp_code_a r_ohm c1_f c2_f vpreset_v pfd_reset_s pfd_delay_s div_delay_s
         wake_s droop_v}
@@ -411,6 +415,146 @@ proc fit::pump {vctrl code} {
     return $slope
 }
 
+# Charge slope and static offset as the loop sees them: vctrl on the filter and the varactor
+# load, fb_clk from the last feedback /2, and both detector inputs loaded by their clk_buf and
+# /2. The pump bench holds vctrl with a source and drives fb from an ideal ramp, which at ss
+# puts the offset twice as far from the settled loop's. Each run holds one lag for a block of
+# cycles and then another, and the last cycle of each block gives a point of the line.
+proc fit::pump_loaded {vctrl code cvar {guess 20e-12}} {
+    package require shelq::pump
+    variable loaded
+    lassign $loaded half count
+    set cpu 0.0
+    set tag [string map {. _ - m} pump_loaded_[format %.3f $vctrl]_$code]
+    for {set pass 1} {1} {incr pass} {
+        set lags [list [expr {$guess - $half}] [expr {$guess + $half}]]
+        set run [fit::loaded_run ${tag}_$pass $vctrl $code $cvar $lags $count]
+        set cpu [expr {$cpu + [dict get $run cpu_s]}]
+        set line [fit::block_line [dict get $run offsets] [dict get $run charges] $count]
+        set offset [dict get $line offset_s]
+        if {abs($offset - $guess) <= 2 * $half} {
+            break
+        }
+        if {$pass == 3} {
+            error "fit: loaded static offset at $vctrl V, code $code not bracketed within $pass runs,\
+                last about [format %.3g $offset] s"
+        }
+        set guess $offset
+    }
+    lassign [pump::dc $vctrl $code] up dn
+    return [dict merge $line [dict create up_a $up dn_a $dn cpu_s $cpu \
+        offsets [dict get $run offsets] charges [dict get $run charges]]]
+}
+
+# Detector, pump, filter and varactor load, with count cycles at each of the lags after two at
+# the first. The reference comes through 50 Ohm like the pump bench's, and div4 clocks the last
+# /2 so that fb_clk rises the lag after the reference, less the guessed delay of the /2.
+proc fit::loaded_run {tag vctrl code cvar lags count} {
+    variable tspc_delay
+    variable loaded
+    set step [lindex $loaded 2]
+    set period [pump::period]
+    set quarter [expr {$period / 4}]
+    set vdd [bench::env vdd]
+    set dir [bench::dir]
+    # the div4 edges of the first cycle come three quarters of a period ahead of its reference
+    set lead 6e-9
+    set ref {}
+    set points "0 0"
+    set edge 50e-12
+    set driven [concat [lrepeat 2 [lindex $lags 0]] [lrepeat $count [lindex $lags 0]] [lrepeat $count [lindex $lags 1]]]
+    set k 0
+    foreach lag $driven {
+        set time [expr {$lead + $k * $period}]
+        lappend ref $time
+        set fall [expr {$time + $lag - $tspc_delay}]
+        # After its reset the /2 rises on the fall of the first div4 pulse, so that pulse of the
+        # first cycle is the later one.
+        set rises [list [expr {$fall - $period / 2 - $quarter}] [expr {$fall - $quarter}]]
+        foreach rise [lrange $rises [expr {$k == 0}] end] {
+            set drop [expr {$rise + $quarter}]
+            append points [format " %.12e 0 %.12e %s %.12e %s %.12e 0" $rise [expr {$rise + $edge}] $vdd \
+                $drop $vdd [expr {$drop + $edge}]]
+        }
+        incr k
+    }
+    set stop [expr {$lead + ($k - 0.5) * $period + 0.1e-9}]
+    set body "vsup vdd 0 {vdd}\nvstb standby 0 0\nvon on 0 {vdd}\nvoff off 0 0\n"
+    append body [pump::code_lines $code]
+    append body [pump::clock ref ref $ref]
+    append body "vdiv4 div4 0 pwl($points)\n"
+    append body "vrst div_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)\n"
+    append body "xdiv3 vdd 0 div_rst div4 fb tspc_div2\n"
+    append body "xbref vdd 0 ref ref_buf clk_buf\nxdivr vdd 0 off ref_buf clk tspc_div2\n"
+    append body "xbfb vdd 0 fb fb_buf clk_buf\nxdivc vdd 0 div_rst fb_buf cnt_clk tspc_div2\n"
+    append body "xbias vdd 0 standby off off on ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
+    append body "xpfd vdd 0 on ref fb up upb dn dnb phase_ok pfd\n"
+    append body "xcp vdd 0 on icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"
+    append body "vsense vctrl filter 0\n"
+    append body "xlpf vdd 0 on off vpreset filter lpf\n"
+    append body "cvar vctrl 0 $cvar\ncok phase_ok 0 5f\n"
+    append body ".ic v(vctrl)=$vctrl v(filter)=$vctrl v(xlpf.nr)=$vctrl v(xlpf.nc)=$vctrl\n"
+    append body ".options method=trap\n"
+    append body ".control\nset wr_vecnames\nset wr_singlescale\n"
+    append body "tran $step [format %.12e $stop] 0 $step\nrusage time\n"
+    append body "wrdata [file join $dir $tag.dat] i(vsense) v(ref) v(fb)\nquit\n.endc\n"
+    set log [bench::ngspice [bench::deck $tag $body {}]]
+    set data [measure::read_wrdata [file join $dir $tag.dat]]
+    set half [expr {$vdd / 2}]
+    set times [dict get $data time]
+    set measured [lrange [measure::crossings $times [dict get $data v(ref)] $half rise] 2 end]
+    if {[llength $measured] != 2 * $count} {
+        error "fit: $tag has [expr {[llength $measured] + 2}] reference edges, [expr {2 * $count + 2}] were driven"
+    }
+    set offsets [pump::offsets $measured [measure::crossings $times [dict get $data v(fb)] $half rise] $period]
+    foreach offset $offsets lag [lrange $driven 2 end] {
+        if {abs($offset - $lag) > 4 * $tspc_delay} {
+            error "fit: fb_clk of $tag lags the reference by [format %.3g $offset] s where $lag s was driven"
+        }
+    }
+    # the current into the filter is pump charge, so a lagging feedback gives a positive charge
+    return [dict create cpu_s [bench::cpu $log] offsets $offsets \
+        charges [pump::cycle_charges $times [dict get $data i(vsense)] $measured $period]]
+}
+
+# Line through the last cycle of each of two blocks of count cycles at one lag each. The lag
+# must hold within a block, and the charge must have stopped moving by its last cycle.
+proc fit::block_line {offsets charges count} {
+    set offsets [measure::numbers $offsets offsets]
+    set charges [measure::numbers $charges charges]
+    if {![string is integer -strict $count] || $count < 2} {
+        error "fit: a block needs at least two cycles, not \"$count\""
+    }
+    if {[llength $offsets] != 2 * $count || [llength $charges] != 2 * $count} {
+        error "fit: two blocks of $count cycles need [expr {2 * $count}] offsets and charges,\
+            got [llength $offsets] and [llength $charges]"
+    }
+    set points {}
+    foreach first [list 0 $count] {
+        set last [expr {$first + $count - 1}]
+        set lags [lrange $offsets $first $last]
+        if {[measure::peak_to_peak $lags] > 1e-12} {
+            error "fit: the lag moves by [format %.3g [measure::peak_to_peak $lags]] s within a block"
+        }
+        lappend points [lindex $lags end] [lindex $charges $last] [lindex $charges $last-1]
+    }
+    lassign $points x0 y0 before0 x1 y1 before1
+    if {abs($x1 - $x0) < 1e-12} {
+        error "fit: the two blocks hold the same lag"
+    }
+    set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
+    if {$slope <= 0} {
+        error "fit: charge falls from [format %.3g $y0] C to [format %.3g $y1] C as the feedback lags more,\
+            wrong sign or swapped inputs"
+    }
+    foreach y [list $y0 $y1] before [list $before0 $before1] {
+        if {abs($y - $before) > 0.05 * abs($y1 - $y0)} {
+            error "fit: the charge still moves by [format %.3g [expr {$y - $before}]] C a cycle at the end of a block"
+        }
+    }
+    return [dict create icp_eff_a $slope offset_s [expr {$x0 - $y0 / $slope}]]
+}
+
 # Pump of the model from its slope gain at the static offset and its dc currents. The wider
 # pulse at the static offset belongs to UP when the offset is positive (feedback lagging), and
 # its current sets the slope. With tau at zero the slope gain holds at every offset. Otherwise
@@ -746,10 +890,13 @@ proc fit::corner {} {
     set detector [fit::detector]
     set wake [fit::wake [dict get $points 150e6] [dict get $ilfd code]]
 
-    # one charge-slope run at 150 MHz, and every other code and vctrl scaled by its dc currents
+    # One loaded charge-slope run at 150 MHz, and every other code and vctrl scaled by its dc
+    # currents. It gives the slope near lock only, so the model's pump is linear (tau 0), which
+    # the detector's flat charge slope over 50 ps either side of the offset allows.
     set nominal [dict get $points 150e6]
-    set measured [fit::pump [dict get $nominal vctrl] [dict get $nominal icp_code]]
-    set tau [fit::pump_tau $measured [dict get $detector reset_overlap_s]]
+    set cvar [top::varactor_load [dict get $nominal band] [dict get $ilfd code] [dict get $nominal vctrl]]
+    set measured [fit::pump_loaded [dict get $nominal vctrl] [dict get $nominal icp_code] $cvar]
+    set tau 0.0
     set gains {}
     for {set code 0} {$code < 4} {incr code} {
         set slope [fit::scaled_slope $measured [dict get $nominal vctrl] $code]
