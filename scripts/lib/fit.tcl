@@ -22,7 +22,7 @@ namespace eval fit {
     # freely for about 15 ns when the logic's flop releases div_rst on the clk edge that follows.
     variable refdelay 11e-9
     # loaded pump run: half the lag between its two blocks, cycles a block and time step
-    variable loaded {10e-12 8 5e-12}
+    variable loaded {10e-12 12 10e-12}
     # guess of the delay from a div4 falling edge to fb_clk rising, which moves only the lags
     variable tspc_delay 50e-12
     variable keys {corner vdd vco_band_hz kvco_hz_v kvco2_hz_v2 ilfd_code_hz ilfd_target_hz
@@ -336,7 +336,8 @@ proc fit::divider_delay {code} {
     append body "xpfd vdd 0 cp_en ref_clk fb_clk up upb dn dnb phase_ok pfd\n"
     append body "cok phase_ok 0 5f\ncup up 0 20f\ncupb upb 0 20f\ncdn dn 0 20f\ncdnb dnb 0 20f\n"
     append body ".ic v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
-    append body ".options method=trap\n.tran 5p 40n 0 5p\n"
+    # the release comes near 15 ns and fb_clk near 18 and 25 ns, the two edges that the delay needs
+    append body ".options method=trap\n.tran 5p 27n 0 5p\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
     append body "wrdata [file join [bench::dir] divider.dat] v(ref_clk) v(div_rst) v(ilfd_clk) v(fb_clk)\nquit\n.endc\n"
     bench::ngspice [bench::deck divider $body {spice/coils.spice}]
