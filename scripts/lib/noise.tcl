@@ -444,7 +444,8 @@ proc noise::divider_run {params} {
     append body "xl ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
     append body [noise::divider_chain]
     append body ".ic v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
-    append body ".options method=trap\n.tran 2p 30n 0 2p\n"
+    # every stage is steady after 3 ns, and fb_clk has made two edges of each sense by 17 ns
+    append body ".options method=trap\n.tran 2p 18n 0 2p\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
     append body "wrdata [file join [bench::dir] divider.dat] v(ilfd_p) v(ilfd_n) v(ilfd_clk) v(div2) v(div4) v(fb_clk) "
     append body "v(xbuf.yp) v(xdiv1.x) v(xdiv2.x) v(xdiv3.x)\nrusage all\nquit\n.endc\n"
