@@ -755,9 +755,9 @@ proc fit::ilfd {fref} {
 # locking window at a code as the Adler range of the model, both at the ILFD output rate
 proc fit::ilfd_window {code} {
     package require shelq::ilfd
-    # Two bisection steps a side resolve each edge to 1.5 % of the centre, always inside the
-    # window. After a release the model's vco moves by about 0.3 %, well within what is left.
-    set window [ilfd::window $code ilfd 2]
+    # Three bisection steps a side resolve each edge to 0.75 % of the centre, always inside the
+    # window. Two steps put both edges at 1.5 % at ss and halved the model's lock range there.
+    set window [ilfd::window $code ilfd 3]
     set low [dict get $window f_low_hz]
     set high [dict get $window f_high_hz]
     if {$high <= $low} {
