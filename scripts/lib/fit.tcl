@@ -419,8 +419,8 @@ proc fit::pump {vctrl code} {
 # Charge slope and static offset as the loop sees them: vctrl on the filter and the varactor
 # load, fb_clk from the last feedback /2, and both detector inputs loaded by their clk_buf and
 # /2. The pump bench holds vctrl with a source and drives fb from an ideal ramp, which at ss
-# puts the offset twice as far from the settled loop's. Each run holds one lag for a block of
-# cycles and then another, and the last cycle of each block gives a point of the line.
+# doubles the offset against the settled loop's. Each run holds one lag for a block of cycles
+# and then another, and the last cycle of each block gives a point of the line.
 proc fit::pump_loaded {vctrl code cvar {guess 20e-12}} {
     package require shelq::pump
     variable loaded
@@ -756,7 +756,7 @@ proc fit::ilfd {fref} {
 proc fit::ilfd_window {code} {
     package require shelq::ilfd
     # Three bisection steps a side resolve each edge to 0.75 % of the centre, always inside the
-    # window. Two steps put both edges at 1.5 % at ss and halved the model's lock range there.
+    # window. Two steps put both edges at 1.5 % at ss and cut the model's lock range by a third.
     set window [ilfd::window $code ilfd 3]
     set low [dict get $window f_low_hz]
     set high [dict get $window f_high_hz]
