@@ -732,7 +732,7 @@ proc top::wake {{preset {}}} {
     # which holds the 10 ns that the settling test judges and the ilfd's 32 locked edges.
     set stop [expr {$t0 + 180e-9}]
     # 25 steps a vco cycle: the wake is judged to a nanosecond, and the trapezoidal rule slows
-    # both tanks alike by well under their locking range
+    # the vco by about 0.5 %, well inside the ilfd's locking range
     set step [expr {2 * $::top::step}]
     set edge 50e-12
     set body [top::sources 1e-9]
