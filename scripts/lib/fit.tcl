@@ -339,9 +339,9 @@ proc fit::divider_delay {code} {
     # the release comes near 15 ns and fb_clk near 18 and 25 ns, the two edges that the delay needs
     append body ".options method=trap\n.tran 5p 27n 0 5p\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
-    append body "wrdata [file join [bench::dir] divider.dat] v(ref_clk) v(div_rst) v(ilfd_clk) v(fb_clk)\nquit\n.endc\n"
-    bench::ngspice [bench::deck divider $body {spice/coils.spice}]
-    set data [measure::read_wrdata [file join [bench::dir] divider.dat]]
+    append body "wrdata [file join [bench::dir] divider_delay.dat] v(ref_clk) v(div_rst) v(ilfd_clk) v(fb_clk)\nquit\n.endc\n"
+    bench::ngspice [bench::deck divider_delay $body {spice/coils.spice}]
+    set data [measure::read_wrdata [file join [bench::dir] divider_delay.dat]]
     set half [expr {[bench::env vdd] / 2}]
     set release [lindex [measure::crossings [dict get $data time] [dict get $data v(div_rst)] $half fall] 0]
     if {$release eq ""} {
