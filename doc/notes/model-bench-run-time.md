@@ -18,15 +18,15 @@ The ILFD window keeps its three bisection steps a side (see the note on the ILFD
 
 Analysis time of the decks of one bench run, on this machine with five to eight other ngspice runs at once, schematic blocks and the extracted ILFD core (`signoff sim signoff/shelq.toml model --corner C`):
 
-| Deck group | tt | ss |
-|---|---|---|
-| ILFD lock transients (seven) | 424 s | 479 s |
-| wake deck | 239 s | 161 s |
-| noise budget | 256 s | not run |
-| ILFD free-running and drive | 75 s | 69 s |
-| loaded pump, dc currents and detector | 56 s | 63 s |
-| relock model runs | 30 s | 25 s |
-| band sweeps, filter, divider, preset, deck loading | about 210 s | about 180 s |
-| bench cpu_s | 1293 s | 979 s |
+| Deck group | tt | ss | ff |
+|---|---|---|---|
+| ILFD lock transients (seven) | 424 s | 479 s | 476 s |
+| wake deck | 239 s | 161 s | 207 s |
+| noise budget | 256 s | not run | not run |
+| ILFD free-running and drive | 75 s | 69 s | 87 s |
+| loaded pump, dc currents and detector | 56 s | 63 s | 53 s |
+| relock model runs | 30 s | 25 s | 28 s |
+| band sweeps, filter, divider, preset, deck loading | about 210 s | about 180 s | about 190 s |
+| bench cpu_s | 1293 s | 979 s | 1045 s |
 
-About 1.7 s of every deck goes to loading and expanding the netlist, about 2 minutes over the 70 decks of a corner. The ILFD lock transients are the largest part left, and they belong to the ILFD library, which fit::ilfd_window calls.
+About 1.7 s of every deck goes to loading and expanding the netlist, about 2 minutes over the 70 decks of a corner. The ILFD lock transients are the largest part left, about 8 minutes a corner, and they belong to the ILFD library, which fit::ilfd_window calls. Without them a corner takes 9 to 14 minutes on this machine, so the bench's 12 minutes are not reached yet.

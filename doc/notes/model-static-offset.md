@@ -39,7 +39,8 @@ Bench model before (whole run of the extracted ILFD, pump fitted with vctrl held
 |---|---|---|---|---|---|
 | tt | not printed | not printed | 23.9 ps | 24.1 ps | 5 to 10 ps |
 | ss | 63.9 ps | 64 to 65 ps | 29.0 ps | 29.1 ps | 31.3 ps |
+| ff | not printed | not printed | 15.9 ps | 15.9 ps | 5 to 10 ps |
 
-At ss the model now settles within 3 ps of the settling run, and the relock row is met (1.34 us). At tt the loaded fit gives 23.9 ps, the same with every bias enable on as in the loop, against 5 to 10 ps for the settling run. That difference is not explained yet.
+At ss the model now settles within 3 ps of the settling run, and the relock row is met at every corner (1.276, 1.34 and 1.199 us at tt, ss and ff). At tt the loaded fit gives 23.9 ps, the same with every bias enable on as in the loop, and at ff 15.9 ps, against 5 to 10 ps for the settling run. That difference is not explained yet.
 
 The loaded slope gain also sets the loop figures and the pump's share of the jitter estimate. It is 187.4 uA at tt and 141.9 uA at ss, against dc means of 196.8 and 157.2 uA. At tt the jitter estimate came to 1.491 ps and the bandwidth to 4.15 to 4.34 MHz. With blocks of eight cycles, which left the slope gain 5 % low at tt (178.6 uA), the estimate had been 1.553 ps.
