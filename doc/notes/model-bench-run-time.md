@@ -29,4 +29,4 @@ Analysis time of the decks of one bench run, on this machine with five to eight 
 | band sweeps, filter, divider, preset, deck loading | about 210 s | about 180 s | about 190 s |
 | bench cpu_s | 1293 s | 979 s | 1045 s |
 
-About 1.7 s of every deck goes to loading and expanding the netlist, about 2 minutes over the 70 decks of a corner. The ILFD lock transients are the largest part left, about 8 minutes a corner, and they belong to the ILFD library, which fit::ilfd_window calls. Without them a corner takes 9 to 14 minutes on this machine, so the bench's 12 minutes are not reached yet.
+About 1.7 s of every deck goes to loading and expanding the netlist, about 2 minutes over the 70 decks of a corner. The ILFD lock transients are the largest part left, about 8 minutes a corner, and they belong to the ILFD library, which fit::ilfd_window calls. Without them a corner takes 8 to 15 minutes on this machine, so the bench's 12 minutes are not reached yet.
