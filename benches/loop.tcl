@@ -67,20 +67,23 @@ if {[catch {
 }
 
 # The model from the same preset and step, against the settling run on the same cycles. It
-# reuses the preset's curve, the divider delay and the pump slope measured above, because
-# fit::loop_params would measure them again and take the bench past its time limit. Its ILFD
+# reuses the preset's curve and the divider delay, and takes its pump from the loaded charge
+# slope at the preset (vctrl on the filter, fb_clk from the last /2), as the model bench does,
+# because the pump bench's held vctrl puts its offset about twice the loop's at ss. Its ILFD
 # runs free at a quarter of the target, so it holds lock at no phase offset like the divider of
 # the settling run. A failure here leaves the lock and power figures standing and
 # step_mismatch_pct unmeasured, so that row fails on its own.
 if {[catch {
+    set loaded [fit::pump_loaded [dict get $preset vctrl] [dict get $preset icp_code] [dict get $preset cvar]]
+    bench::figure loaded_offset_ps [expr {[dict get $loaded offset_s] * 1e12}]
+    bench::figure loaded_icp_ua [expr {[dict get $loaded icp_eff_a] * 1e6}]
     set curve [dict create f0 [dict get $preset f0] v0 [dict get $preset v0] \
         kvco [dict get $preset kvco] kvco2 [dict get $preset kvco2]]
     set point [dict create fref $top::fref band [dict get $preset band] curve $curve \
         vctrl [dict get $preset vctrl] icp_code [dict get $preset icp_code]]
     set detector [fit::detector]
-    set tau [fit::pump_tau $slope [dict get $detector reset_overlap_s]]
     set filter [fit::filter [dict get $preset band] [dict get $preset vctrl] [dict get $preset icp_code]]
-    set params [dict merge [fit::loop_at $point $detector $filter $slope $tau] $behaviour \
+    set params [dict merge [fit::loop_at $point $detector $filter $loaded 0] $behaviour \
         [dict create step $step tstop [expr {$top::settling_span + 2 * $period}] \
         vpreset [dict get $preset vctrl] ilfd_free [expr {$top::fvco / 4}]]]
     set model [model::run_loop $params [file join [bench::dir] model]]

@@ -755,11 +755,11 @@ proc fit::ilfd {fref} {
 # locking window at a code as the Adler range of the model, both at the ILFD output rate
 proc fit::ilfd_window {code} {
     package require shelq::ilfd
-    # Three bisection steps a side resolve each edge to 0.75 % of the centre, always inside the
-    # window. Two steps put both edges at 1.5 % at ss and cut the model's lock range by a third.
+    # The model takes the edges placed from the slip beats, not the confirmed ones, which lie
+    # one resolution (0.75 % at three steps) inside them and would shrink the lock range.
     set window [ilfd::window $code ilfd 3]
-    set low [dict get $window f_low_hz]
-    set high [dict get $window f_high_hz]
+    set low [dict get $window estimate_low_hz]
+    set high [dict get $window estimate_high_hz]
     if {$high <= $low} {
         error "fit: ILFD window at code $code is empty ($low to $high Hz)"
     }
