@@ -270,3 +270,38 @@ These faults were found in the project's own benches and runs after the second r
      - medium
      - The settling run lasts 2.0 us (300 reference cycles) instead of 1.6 us.
      - Bench loop at every corner (lock_corners, model_agreement).
+
+Findings of the review of the corners
+-------------------------------------
+
+The review of the corners read the logic, the fitted model, the noise budget, the static detector and the drawn ILFD with one whole sign-off run. The findings below are fixed, each with the run that covers it; DR-35 is fixed in its first part (the three offsets reconciled), and the cut of the offset at 125 C is not made yet. DR-24 to DR-28, DR-31, DR-32 and DR-34 are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - The settling run's divider edges came through an adc_bridge onto the 4.17 ps step grid, so lock_pp_ps (0.0001, 4.18, 4.17 ps) measured the grid, and one grid crossing in the last 30 cycles could trip the settling test.
+     - major
+     - One Verilog-A block (vco_feedback) drives div4 from the integrated excess phase of the fitted VCO, divided by 16 with the fitted divider delay, so the deck holds no 4.8 GHz node and ngspice sets its own step. Edge times are refined on a cubic through the samples around each crossing (test of a 0.3-step shift), and the loop is settled when the slope of the last 80 errors stays under 0.1 ps a cycle, which one step of 5 ps cannot trip.
+     - Bench loop at tt, ss and ff in the whole run: lock_pp_ps 0.156, 0.230, 0.177 ps, drift 0.002, 0.031, 0.001 ps a cycle, even-odd 0.002, -0.046, 0.028 ps, settled at cycle 175, 214, 148 of 250; tests/measure.test and tests/top.test.
+   * - DR-30
+     - model_agreement compared the model only with the settling run, which shares its VCO curve and dividers, so an error in the Kvco fit could not move it.
+     - major
+     - Bench cycles also runs the model from the transistor run's own vctrl, band, codes and initial error, with the VCO curve taken from the whole deck's own frequencies near that vctrl, and compares the ten errors and the vctrl move. The row model_agreement_cycles holds the worse start to 20 %.
+     - Bench cycles at tt, ss and ff in the whole run: 12.46, 13.75, 10.80 % (the leading start is the worse at every corner); model_agreement against the settling run 5.97, 6.32, 2.58 %.
+   * - DR-33
+     - A whole run took 118 minutes on 8 cores and about 877 CPU-minutes, mostly block fits repeated inside the loop, model and cycles benches, the settling run's 4.8 GHz nodes, and the logic bench rerun whole by its fault.
+     - high
+     - Rows reordered in the locked table, longest first. The settling run on a continuous phase. The ILFD window from slip beats, each edge confirmed by a locked run 0.094 % inside it over three slip periods. The loop and cycles benches fit only what their runs use (no ILFD window in either). Shorter settling before each VCO and pump measurement where the figure does not move. The logic fault runs only the two cases that catch it.
+     - The closing run of .ci/run on a clean clone: 17 minutes of wall time on 8 cores and about 118 CPU-minutes in all (user and system time of make signoff); per bench and corner in the note on the sign-off run time.
+   * - DR-35
+     - The relock row missed at ss because the model settled 64 to 65 ps off, while the settling run settled 31 ps off and the pump bench gave 52 ps.
+     - major
+     - The pump bench holds vctrl with a source and drives ideal edges, which about doubles the offset at ss. The model's pump is now fitted from a loaded run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), linear near lock. Cutting the offset at 125 C is not done yet.
+     - Bench loop at tt, ss and ff, offsets side by side: settling run 25.6, 29.8, 17.8 ps; model 23.4, 28.6, 15.3 ps; pump bench 43.7, 62.6, 27.5 ps. Bench model: relock 1.26, 1.33, 1.20 us.

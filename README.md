@@ -16,43 +16,46 @@ Shelq is a 4.8 GHz integer-N clock IP on SKY130 (sky130A, 1.8 V within 5 %, -40 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (`make signoff`: signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff, eight jobs on eight cores). The blocks are simulated from their schematics (xschem netlists with junction areas and estimated wire loads) except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout; the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. That run is not a sign-off, and every row marked missed or not built stands in signoff/pending.
+Every figure below comes from one whole `.ci/run` on a clean clone (`make signoff`: signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff, eight jobs on eight cores for the IP and two for the drawn core, 17 minutes of wall time and about 118 CPU-minutes). The blocks are simulated from their schematics (xschem netlists with junction areas and estimated wire loads) except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout; the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. That run is not a sign-off, and every row marked missed or not built stands in signoff/pending.
 
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 0.0001 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
-| lock_corners | at most 20 ps pp | 0.0001, 4.18, 4.17 ps | loop, settling run; ss from the same settling deck run to 2.0 us by hand (see below) | met |
+| lock_typical | at most 20 ps pp | 0.156 ps at tt | loop, settling run (transistor detector, pump, filter, bias, clock buffers and last /2; the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block on a continuous phase), edges interpolated | met |
+| lock_corners | at most 20 ps pp | 0.156, 0.230, 0.177 ps | loop, settling run, settled at cycle 175, 214 and 148 of 250 | met |
 | lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 6.94, 8.81, 6.86 % | loop, model against the settling run; ss as for lock_corners | met |
-| active_power | at most 36 mW | 30.49 mW at tt (27.89, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD | met (stretch 24 mW missed) |
+| model_agreement | at most 20 % | 5.97, 6.32, 2.58 % | loop, model against the settling run | met |
+| model_agreement_cycles (own row) | at most 20 % | 12.46, 13.75, 10.80 % | cycles, model against the ten transistor cycles from the same vctrl, worse of the lagging and leading start | met |
+| active_power | at most 36 mW | 30.50 mW at tt (27.90, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD, two reference cycles in lock | met (stretch 24 mW missed) |
 | standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
-| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.311, 4.102, 4.592 and 5.255, 5.025, 5.510 GHz | vco_bank, schematic | met |
-| vco_band_overlap | at least 30 % | 54.2, 61.8, 55.5 % | vco_bank, schematic | met |
-| ilfd_lock_low | at most 4.70 GHz | 4.7069, 4.7803, 4.6428 GHz | ilfd_lock, extracted core driven by the real vco_buf_inj, edges shifted to the worst accepted code offset (schematic before the layout: 4.6703, 4.7436, 4.6153) | missed at tt and ss |
-| ilfd_lock_high | at least 4.90 GHz | 4.9248, 4.8979, 4.9248 GHz | ilfd_lock, extracted core (schematic: 4.9337, 4.9158, 4.9337) | missed at ss by 2 MHz |
-| ilfd_core_low | at most 4.70 GHz | 4.6978, 4.7711, 4.6336 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges shifted to the worst accepted code offset | missed at ss |
-| ilfd_core_high | at least 4.90 GHz | 4.9248, 4.9158, 4.9337 GHz | ilfd_core, extraction | met |
+| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.336, 4.103, 4.596 and 5.251, 5.022, 5.507 GHz | vco_bank, schematic, settled tank | met |
+| vco_band_overlap | at least 30 % | 51.9, 50.6, 54.9 % | vco_bank, schematic | met |
+| ilfd_lock_low | at most 4.70 GHz | 4.6972, 4.7752, 4.6337 GHz | ilfd_lock, extracted core driven by the real vco_buf_inj, each edge placed from slip beats and confirmed by a locked run 0.094 % inside it, shifted to the worst accepted code offset | missed at ss |
+| ilfd_lock_high | at least 4.90 GHz | 4.9183, 4.8975, 4.9187 GHz | ilfd_lock, extracted core | missed at ss by 2.5 MHz |
+| ilfd_core_low | at most 4.70 GHz | 4.6933, 4.7669, 4.6257 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges as for ilfd_lock | missed at ss |
+| ilfd_core_high | at least 4.90 GHz | 4.9238, 4.9095, 4.9288 GHz | ilfd_core, extraction | met |
 | ilfd_area (stretch) | at most 20000 um2 | 8651.5 um2 (65 by 133.1 um), 455.8 fF of wiring | drc, lvs and pex of signoff/ilfd.toml, drawn layout | met |
-| static_phase_error | at most 100 ps | 32.6, 52.3, 24.8 ps | pfd_cp, schematic, worst over the window and the four pump codes | met |
-| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -90.1 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
+| static_phase_error | at most 100 ps | 32.5, 52.6, 24.8 ps | pfd_cp, schematic, vctrl held by a source, worst over the window and the four pump codes | met |
+| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -88.5 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
 | quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
 | quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
-| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.21 to 4.39, 4.07 to 4.83, 3.82 to 4.29 MHz | model, fitted at each corner, pump code 0 | low end met, high end missed |
-| phase_margin | at least 45 deg | 57.0, 56.4, 54.4 deg | model | met |
-| relock | at most 2 us | 1.46 us, none, 1.16 us | model with the wake delay and droop of the fit's wake and standby runs | missed at ss |
-| jitter | at most 1.5 ps at tt | 1.47 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
+| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
+| phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
+| relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
+| jitter | at most 1.5 ps at tt | 1.49 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures of 16 cases | logic, shelq_ctrl around the model | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
-| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.677 to 1.029, 0.618 to 1.110, 0.643 to 1.199 V | vco_drift, schematic | met |
+| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
-| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.005, 0.995, 1.002 | pfd_cp, schematic | met |
+| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
 
-Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter and buffers as transistors around the fitted behavioural oscillator and dividers, and bench cycles runs ten reference cycles on transistors alone. The loop settles by its stated criterion (slope under 0.1 ps a cycle over the last 30 cycles, mean of the last 20 within 2 ps of the 20 before) at cycle 147 and 151 of 240 at tt and ff in the whole run. At ss the run settled at cycle 239 of 240, too late for the ten settled cycles that the bench requires at the end of the run, because the extracted ILFD's narrower window at ss slows the first cycles; the settling run now lasts 2.0 us, and the ss settling deck of that run rerun to 2.0 us by hand settles at cycle 247 of 300 (drift 0.034 ps a cycle, pp 4.18 ps, static error 31.3 ps, model agreement 8.81 %). The behavioural divider places its edges on the 4.17 ps step grid, so lock_pp_ps is either one step (ss and ff) or zero within rounding (tt), where the settled error does not cross a grid line. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
+Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter, bias, clock buffers and the last /2 as transistors, and bench cycles runs ten reference cycles on transistors alone. In the settling run one Verilog-A block (model/vco_feedback.va) stands for the VCO, the ILFD and the first two /2 stages: it integrates the fitted VCO curve as an excess phase against 4.8 GHz, divides it by 16, applies the fitted divider delay and drives div4 with a 50 ps edge, so the deck holds no 4.8 GHz node and ngspice chooses its own step (at most 50 ps, trtol 0.3). Edge times are refined on a cubic through the samples around each crossing, so lock_pp_ps, the drift and the even-odd difference measure the loop and not a time grid. The loop is settled when the least-squares slope of the last 80 errors stays under 0.1 ps a cycle, which one step of up to 5 ps cannot trip; the 250-cycle run settles at cycle 175, 214 and 148 at tt, ss and ff, with an even-odd difference under 0.05 ps.
 
-Bench model fits every block at its corner and runs the logic's band search, the loop at both reference ends, the noise budget and the relock after 1 ms of standby. The relock row is missed at ss because the settled error there (64 to 65 ps) lies above the 50 ps to which it is judged, although the loop holds lock. The bandwidth row is missed at its high end at every corner because Kvco at the chosen bands is about twice the planned gain (note on the bandwidth attempts in doc/notes).
+The settled static offset is printed three ways beside each other (bench loop): the settling run settles 25.6, 29.8 and 17.8 ps late at tt, ss and ff; the model, whose pump is fitted from a loaded charge-slope run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), settles 23.4, 28.6 and 15.3 ps late; the pump bench with vctrl held by a source and ideal input edges reads 43.7, 62.6 and 27.5 ps. The held bench is the one that is off, because the held vctrl and the unloaded inputs change the pulse widths at the detector; its static_phase_error row therefore stays on the safe side (note on the model's static offset). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
 
-Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wake and standby runs inside bench model give a wake time of 125, 153 and 100 ns and a C1 change over 1 ms of standby of -0.0003, -3.2 and 0.000004 mV at tt, ss and ff.
+Bench model fits every block at its corner and runs the logic's band search, the loop at both reference ends, the noise budget and the relock after 1 ms of standby. The bandwidth row is missed at its high end at every corner because Kvco at the chosen bands is about twice the planned gain (note on the bandwidth attempts in doc/notes). Bench cycles also runs the model from the transistor run's own vctrl and initial error and compares the ten errors and the vctrl move (row model_agreement_cycles), so the model is held to a run that shares none of its parts.
+
+Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wake and standby runs inside bench model give a wake time of 126, 144 and 103 ns and a C1 change over 1 ms of standby of -0.0003, -3.2 and 0.000004 mV at tt, ss and ff.
 
 ## Commands
 

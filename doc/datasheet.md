@@ -32,33 +32,34 @@ Every figure comes from one whole `.ci/run` on a clean clone at tt, ss and ff. T
 
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 0.0001 ps at tt | loop, settling run (transistor detector, pump, filter and buffers, fitted behavioural VCO, ILFD and /4) | met |
-| lock_corners | at most 20 ps pp | 0.0001, 4.18, 4.17 ps | loop, settling run; ss from the same settling deck run to 2.0 us by hand (see below) | met |
+| lock_typical | at most 20 ps pp | 0.156 ps at tt | loop, settling run (transistor detector, pump, filter, bias, clock buffers and last /2; the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block on a continuous phase), edges interpolated | met |
+| lock_corners | at most 20 ps pp | 0.156, 0.230, 0.177 ps | loop, settling run, settled at cycle 175, 214 and 148 of 250 | met |
 | lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 6.94, 8.81, 6.86 % | loop, model against the settling run; ss as for lock_corners | met |
-| active_power | at most 36 mW | 30.49 mW at tt (27.89, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD | met (stretch 24 mW missed) |
+| model_agreement | at most 20 % | 5.97, 6.32, 2.58 % | loop, model against the settling run | met |
+| model_agreement_cycles (own row) | at most 20 % | 12.46, 13.75, 10.80 % | cycles, model against the ten transistor cycles from the same vctrl, worse of the lagging and leading start | met |
+| active_power | at most 36 mW | 30.50 mW at tt (27.90, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD, two reference cycles in lock | met (stretch 24 mW missed) |
 | standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
-| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.311, 4.102, 4.592 and 5.255, 5.025, 5.510 GHz | vco_bank, schematic | met |
-| vco_band_overlap | at least 30 % | 54.2, 61.8, 55.5 % | vco_bank, schematic | met |
-| ilfd_lock_low | at most 4.70 GHz | 4.7069, 4.7803, 4.6428 GHz | ilfd_lock, extracted core driven by the real vco_buf_inj, edges shifted to the worst accepted code offset (schematic before the layout: 4.6703, 4.7436, 4.6153) | missed at tt and ss |
-| ilfd_lock_high | at least 4.90 GHz | 4.9248, 4.8979, 4.9248 GHz | ilfd_lock, extracted core (schematic: 4.9337, 4.9158, 4.9337) | missed at ss by 2 MHz |
-| ilfd_core_low | at most 4.70 GHz | 4.6978, 4.7711, 4.6336 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges shifted to the worst accepted code offset | missed at ss |
-| ilfd_core_high | at least 4.90 GHz | 4.9248, 4.9158, 4.9337 GHz | ilfd_core, extraction | met |
+| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.336, 4.103, 4.596 and 5.251, 5.022, 5.507 GHz | vco_bank, schematic, settled tank | met |
+| vco_band_overlap | at least 30 % | 51.9, 50.6, 54.9 % | vco_bank, schematic | met |
+| ilfd_lock_low | at most 4.70 GHz | 4.6972, 4.7752, 4.6337 GHz | ilfd_lock, extracted core driven by the real vco_buf_inj, each edge placed from slip beats and confirmed by a locked run 0.094 % inside it, shifted to the worst accepted code offset | missed at ss |
+| ilfd_lock_high | at least 4.90 GHz | 4.9183, 4.8975, 4.9187 GHz | ilfd_lock, extracted core | missed at ss by 2.5 MHz |
+| ilfd_core_low | at most 4.70 GHz | 4.6933, 4.7669, 4.6257 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges as for ilfd_lock | missed at ss |
+| ilfd_core_high | at least 4.90 GHz | 4.9238, 4.9095, 4.9288 GHz | ilfd_core, extraction | met |
 | ilfd_area (stretch) | at most 20000 um2 | 8651.5 um2 (65 by 133.1 um), 455.8 fF of wiring | drc, lvs and pex of signoff/ilfd.toml, drawn layout | met |
-| static_phase_error | at most 100 ps | 32.6, 52.3, 24.8 ps | pfd_cp, schematic, worst over the window and the four pump codes | met |
-| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -90.1 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
+| static_phase_error | at most 100 ps | 32.5, 52.6, 24.8 ps | pfd_cp, schematic, vctrl held by a source, worst over the window and the four pump codes | met |
+| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -88.5 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
 | quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
 | quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
-| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.21 to 4.39, 4.07 to 4.83, 3.82 to 4.29 MHz | model, fitted at each corner, pump code 0 | low end met, high end missed |
-| phase_margin | at least 45 deg | 57.0, 56.4, 54.4 deg | model | met |
-| relock | at most 2 us | 1.46 us, none, 1.16 us | model with the wake delay and droop of the fit's wake and standby runs | missed at ss |
-| jitter | at most 1.5 ps at tt | 1.47 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
+| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
+| phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
+| relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
+| jitter | at most 1.5 ps at tt | 1.49 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures of 16 cases | logic, shelq_ctrl around the model | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
-| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.677 to 1.029, 0.618 to 1.110, 0.643 to 1.199 V | vco_drift, schematic | met |
+| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
-| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.005, 0.995, 1.002 | pfd_cp, schematic | met |
+| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
 
 
 ## Blocks
@@ -66,11 +67,11 @@ Every figure comes from one whole `.ci/run` on a clean clone at tt, ss and ff. T
 | Block | Design | Figures (tt, ss, ff) |
 |---|---|---|
 | Coils | octagonal met5 spirals with met4 underpasses, inductance from the current-sheet expression (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), substrate and winding capacitance from the metal area, Q from the corner's coil_q | VCO 3 turns, 164 um, 1.99 nH; ILFD 8 turns, 560 um, 49.9 nH, 920 fF to the substrate; LB 5 turns, 260 um, 6.1 nH |
-| VCO | NMOS pair fed from a top PMOS tail through 120 Ohm, 4-bit MIM bank (1.2 % step at tt) with its off nodes held at 0.75 of the tap through res_high_po, bank switches sized for a bank Q near 24 | bank at the preset 4.37 to 5.19, 4.17 to 4.96, 4.66 to 5.45 GHz, at least one band beyond each target; Kvco fitted over the window 168 to 189, 173 to 200, 156 to 197 MHz/V over the bands, local slope at the chosen bands 211 to 221, 289 to 296, 170 to 172 MHz/V (bench vco_bank); 10.5 mW with its buffers at tt |
-| ILFD | drawn core (8651.5 um2), calibration target 1.208 GHz (1048 counts at 147.5 MHz, 1014 at 152.5 MHz), injection gate bias from a replica of the tank common mode, injectors 16 um, 2f feedback capacitor 1.5 pF, fixed tank capacitors 5.6 um for the extracted wiring | extracted: codes 4 and 3, 2, 5; locking range 6.96, 4.87, 8.33 % with the 2f feedback and 2.98, 1.49, 4.43 % without it (bench ilfd_lock); schematic before the layout: 7.92, 6.00, 9.10 % |
+| VCO | NMOS pair fed from a top PMOS tail through 120 Ohm, 4-bit MIM bank (1.2 % step at tt) with its off nodes held at 0.75 of the tap through res_high_po, bank switches sized for a bank Q near 24 | bank at the preset 4.39 to 5.19, 4.17 to 4.97, 4.66 to 5.45 GHz, at least one band beyond each target; local slope at the chosen bands 178 to 184, 212 to 214, 159 to 168 MHz/V (bench vco_bank, settled tank); 10.5 mW with its buffers at tt |
+| ILFD | drawn core (8651.5 um2), calibration target 1.208 GHz (1048 counts at 147.5 MHz, 1014 at 152.5 MHz), injection gate bias from a replica of the tank common mode, injectors 16 um, 2f feedback capacitor 1.5 pF, fixed tank capacitors 5.6 um for the extracted wiring | extracted: codes 4, 2, 5 at both reference ends; locking range 7.03, 4.96, 8.40 % with the 2f feedback and 3.58, 2.57, 4.47 % without it (bench ilfd_lock, edges from slip beats); schematic before the layout: 7.92, 6.00, 9.10 % |
 | Detector | static tristate NAND detector | reset overlap 350, 453, 272 ps; delay 272, 364, 216 ps |
-| Pump | codes 0 to 3 at 0.75, 1.0, 1.25 and 1.5 units; in standby a switched diode stack (0.6 uA) holds the dummy line near mid-supply so that the off steering switches cannot leak into vctrl | charge-slope gain 0.94 to 1.04 of the DC current; code 0 slope 190, 152, 241 uA |
-| Filter | res_high_po and cap_mim_m3_1 with a TG | fitted R 17.4, 21.0, 14.4 kOhm and C1 12.0, 13.5, 10.6 pF; TG off-state leakage 44.5 pA at 125 C |
+| Pump | codes 0 to 3 at 0.75, 1.0, 1.25 and 1.5 units; in standby a switched diode stack (0.6 uA) holds the dummy line near mid-supply so that the off steering switches cannot leak into vctrl | charge-slope gain 0.94 to 1.04 of the DC current; code 0 charge slope in the loaded run 187, 142, 227 uA (bench model) |
+| Filter | res_high_po and cap_mim_m3_1 with a TG | fitted R 17.3, 20.8, 14.4 kOhm and C1 12.0, 13.5, 10.6 pF; TG off-state leakage 44.5 pA at 125 C |
 
 ## ILFD layout
 
@@ -122,13 +123,14 @@ The sequence after enable is:
 4. Lock entry: preset off, div_rst asserted for one clk cycle and released with cp_en on.
 5. Lock is 64 clean phase_ok samples in a row. Loss is 4 failed samples in the last 16, or 1500 clk cycles (20 us) without lock. Any loss sets lost_lock and reruns the cold start.
 
-Standby turns the pump off with the dividers in reset, then asserts standby with the TG open and the VCO off. Wake waits the WAKE count, closes the TG, and releases div_rst with cp_en on. The wake count must exceed the wake time that bench wake measures at the corner (124 ns at tt and 152 ns at ss, the CML bias being slowest). The reset value of 48 cycles (about 0.65 us) leaves four times that, and keeps most of the 2 us relock time for the loop. The pump's V-to-I in the bias leaf slews for about 0.36 us after cp_en rises (bench cp, wake_ns), so the first reference cycles after lock entry see a reduced pump current.
+Standby turns the pump off with the dividers in reset, then asserts standby with the TG open and the VCO off. Wake waits the WAKE count, closes the TG, and releases div_rst with cp_en on. The wake count must exceed the wake time that bench wake measures at the corner (126 ns at tt and 144 ns at ss in bench model, the CML bias being slowest). The reset value of 48 cycles (about 0.65 us) leaves four times that, and keeps most of the 2 us relock time for the loop. The pump's V-to-I in the bias leaf slews for about 0.36 us after cp_en rises (bench cp, wake_ns), so the first reference cycles after lock entry see a reduced pump current.
 
 ### Known weaknesses
 
-- The extracted ILFD core has about 1 % less locking range than its schematic at tt and ss (6.96 and 4.87 %), so ilfd_lock_low misses at tt and ss and ilfd_lock_high misses at ss by 2 MHz. A larger injection coupling capacitor (C12 at 10 um) raised the upper edge at ss by about 10 MHz in a scratch run; the low edge needs a wider range of the core itself at ss.
-- Kvco at the operating point is 168 to 200 MHz/V over the bands, about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner. The spread of Kvco between ss and ff (about 1.7 times at the chosen bands) is wider than the bandwidth row allows with a pump code chosen from the band alone, so a code from a VCO gain counted during the band search is needed.
-- The static phase offset at ss (about 60 ps in the model's relock run) is above the 50 ps to which the relock row is judged, so the relock run at ss does not settle within the row although the loop holds lock.
+- The extracted ILFD core has about 1 % less locking range than its schematic at tt and ss (7.03 and 4.96 % at the calibrated code), so ilfd_lock_low and ilfd_core_low miss at ss and ilfd_lock_high misses at ss by 2.5 MHz. A larger injection coupling capacitor (C12 at 10 um) raised the upper edge at ss by about 10 MHz in a scratch run; the low edge needs a wider range of the core itself at ss.
+- Kvco at the operating point is 159 to 214 MHz/V at the chosen bands (local slope, bench vco_bank), about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner.
+- At ff, bands 11 to 13 chosen at -40 C reach the top of their share of the reference range at 125 C only above 1.25 V (1.2 to 3.2 MHz short at 1.25 V), so vco_drift_high misses at ff.
+- The pump bench's static offset (vctrl held by a source) reads about twice the loop's own at ss (62.6 against 29.8 ps); the loop, the model and the loaded pump fit agree within 2.5 ps at every corner.
 - The band steps at the preset reach 14.9 counts at ss, against the band search's limit of 16 counts a band (W/64), so the run detection has about one count of margin there.
 - The quadrature spacing error has an estimated sigma of 1.29 deg a gap before trim (sensitivity run at tt), above the 1 deg budget; the worst of the 20 fixed-seed samples is 3.61 deg.
 - The logic bench takes the reference /2's own delay (129 ps) and the feedback /8's first edge (the third ILFD edge) from the transistor decks at tt, because the fit files do not carry them yet.
