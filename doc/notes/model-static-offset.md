@@ -33,14 +33,14 @@ The held figure of bench pfd_cp still judges the static_phase_error row and over
 
 ## Results
 
-Bench model before (whole run of the extracted ILFD, pump fitted with vctrl held) and after (`signoff sim signoff/shelq.toml model --corner C` on this branch), schematic blocks and the extracted ILFD core. The settling run's figures come from bench loop in the whole run (ss rerun to 2.0 us by hand), and are approximate, because its feedback edges sit on the behavioural divider's 4.17 ps grid.
+The closing run of .ci/run on a clean clone prints the three offsets side by side in bench loop, which now fits its own model's pump with fit::pump_loaded at the preset, and the fit's offset and the model's settled error in bench model. The settling run takes its edges from a continuous phase (note on the settling run on a continuous phase), so its offset is no longer rounded to a 4.17 ps grid. Schematic blocks with the extracted ILFD core.
 
-| Corner | Pump fit offset, before | Model settled, before | Pump fit offset, now | Model settled, now | Settling run |
-|---|---|---|---|---|---|
-| tt | not printed | not printed | 23.9 ps | 24.1 ps | 5 to 10 ps |
-| ss | 63.9 ps | 64 to 65 ps | 29.0 ps | 29.1 ps | 31.3 ps |
-| ff | not printed | not printed | 15.9 ps | 15.9 ps | 5 to 10 ps |
+| Corner | Settling run (loop) | Model settled (loop) | Loaded fit (loop) | Pump bench, vctrl held (loop) | Loaded fit (model) | Model settled (model) |
+|---|---|---|---|---|---|---|
+| tt | 25.65 ps | 23.42 ps | 23.37 ps | 43.73 ps | 23.91 ps | 24.05 ps |
+| ss | 29.80 ps | 28.62 ps | 28.80 ps | 62.59 ps | 28.95 ps | 28.79 ps |
+| ff | 17.81 ps | 15.33 ps | 15.51 ps | 27.53 ps | 15.88 ps | 16.18 ps |
 
-At ss the model now settles within 3 ps of the settling run, and the relock row is met at every corner (1.276, 1.34 and 1.199 us at tt, ss and ff). At tt the loaded fit gives 23.9 ps, the same with every bias enable on as in the loop, and at ff 15.9 ps, against 5 to 10 ps for the settling run. That difference is not explained yet.
+The model and the loaded fit lie within 2.5 ps of the transistor settling run at every corner, while the held pump bench reads 1.5 to 2.1 times the loop's offset. The 5 to 10 ps that the old settling run gave at tt and ff came from its grid-bound edges. The relock row is met at every corner (1.26, 1.33 and 1.20 us at tt, ss and ff).
 
 The loaded slope gain also sets the loop figures and the pump's share of the jitter estimate. It is 187.4 uA at tt and 141.9 uA at ss, against dc means of 196.8 and 157.2 uA. At tt the jitter estimate came to 1.491 ps and the bandwidth to 4.15 to 4.34 MHz. With blocks of eight cycles, which left the slope gain 5 % low at tt (178.6 uA), the estimate had been 1.553 ps.
