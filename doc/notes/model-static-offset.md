@@ -41,6 +41,6 @@ The closing run of .ci/run on a clean clone prints the three offsets side by sid
 | ss | 29.80 ps | 28.62 ps | 28.80 ps | 62.59 ps | 28.95 ps | 28.79 ps |
 | ff | 17.81 ps | 15.33 ps | 15.51 ps | 27.53 ps | 15.88 ps | 16.18 ps |
 
-The model and the loaded fit lie within 2.5 ps of the transistor settling run at every corner, while the held pump bench reads 1.5 to 2.1 times the loop's offset. The 5 to 10 ps that the old settling run gave at tt and ff came from its grid-bound edges. The relock row is met at every corner (1.26, 1.33 and 1.20 us at tt, ss and ff).
+The model and the loaded fit lie within 2.5 ps of the transistor settling run at every corner, while the held pump bench reads 1.5 to 2.1 times the loop's offset. The relock row is met at every corner (1.26, 1.33 and 1.20 us at tt, ss and ff).
 
 The loaded slope gain also sets the loop figures and the pump's share of the jitter estimate. It is 187.4 uA at tt and 141.9 uA at ss, against dc means of 196.8 and 157.2 uA. At tt the jitter estimate came to 1.491 ps and the bandwidth to 4.15 to 4.34 MHz. With blocks of eight cycles, which left the slope gain 5 % low at tt (178.6 uA), the estimate had been 1.553 ps.
