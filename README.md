@@ -72,6 +72,7 @@ Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wa
 | `make plots` | Redraws doc/plots from the bench folders of the last whole run (needs gnuplot, which CI does not install). |
 | `make noise_plot` | Draws doc/plots/phase_noise.png from the model bench's table at tt (gnuplot). |
 | `signoff sim signoff/shelq.toml BENCH --corner tt` | One bench at one corner while designing. |
+| `tclsh benches/logic.tcl CASE ...` | Runs the named logic cases alone and exits non-zero when one misses; the logic fault's own command runs count_stopped_one and count_stopped_all this way. |
 | `signoff sim signoff/shelq.toml inj_drive --corner tt` | Measures vco_buf_inj's smallest swing at inj and its output resistance, the drive typed into bench ilfd_core (by hand, not in CI). |
 
 CI (.ci/run) installs the Debian packages it needs, prints signoff/pending, builds the netlists, the model and the layout, runs `make test` and then `make signoff`, the test command of the project.
