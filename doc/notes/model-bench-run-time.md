@@ -12,7 +12,7 @@ Bench model fits every block at its corner and then runs the behavioural loop, s
 | divider delay | 40 ns | 27 ns | the release comes near 15 ns and the two fb_clk edges that the delay needs near 18 and 25 ns, each delay equal to 0.1 ps |
 | noise divider record | 30 ns | 18 ns | every stage is steady after 3 ns, and the stage jitter takes the last rising and falling edge |
 
-The ILFD window keeps its three bisection steps a side (see the note on the ILFD window steps). The wake deck stays the whole transistor top. At 25 steps a cycle the trapezoidal rule runs the VCO about 0.5 % slow and the ILFD, at a quarter of the rate, 0.03 % slow, which the ILFD's window (4.69 to 5.02 GHz at tt) holds. The wake at ss came to 150 ns in the first run at 200 ns and 25 steps and 144 ns in the bench at 180 ns, against 153 ns at 250 ns and 50 steps before.
+The ILFD window keeps three steps a side (see the note on the ILFD window steps); it is now placed from slip beats in four runs instead of seven lock transients. The wake deck stays the whole transistor top. At 25 steps a cycle the trapezoidal rule runs the VCO about 0.5 % slow and the ILFD, at a quarter of the rate, 0.03 % slow, which the ILFD's window (4.69 to 5.02 GHz at tt) holds. The wake at ss came to 150 ns in the first run at 200 ns and 25 steps and 144 ns in the bench at 180 ns, against 153 ns at 250 ns and 50 steps before.
 
 ## Figures
 
@@ -30,3 +30,5 @@ Analysis time of the decks of one bench run, on this machine with five to eight 
 | bench cpu_s | 1293 s | 979 s | 1045 s |
 
 About 1.7 s of every deck goes to loading and expanding the netlist, about 2 minutes over the 70 decks of a corner. The ILFD lock transients are the largest part left, about 8 minutes a corner, and they belong to the ILFD library, which fit::ilfd_window calls. Without them a corner takes 8 to 15 minutes on this machine, so the bench's 12 minutes are not reached yet.
+
+In the closing run of .ci/run on a clean clone, with the ILFD window from slip beats, the bench printed cpu_s of 793, 588 and 638 s at tt, ss and ff (note on the sign-off run time).

@@ -11,3 +11,7 @@ Each bisection step keeps the side that locks, so the edges are always inside th
 ## Fix
 
 Back to three steps a side (0.75 % grid), so the lock range written to model_fit.tcl lies at most 9 MHz below the window's. The two extra transients cost about 2 minutes of a corner.
+
+## Later
+
+ilfd::window now places each edge from the slip beats of runs outside the window and confirms it with a locked run one resolution inside (note on the ILFD window from slip beats), four runs a code at three steps. The confirmed edges lie 0.75 % inside the placed ones at that resolution, so fit::ilfd_window takes the placed edges for the model. In the closing run the model's window at ss is 4.7122 to 4.9370 GHz and its lock range 28.1 MHz (bench model, extracted ILFD core).
