@@ -864,16 +864,16 @@ proc ilfd::worst {windows args} {
     if {[llength $windows] == 0 || [llength $args] == 0} {
         error "ilfd: no window or no value to take the worst of"
     }
-    set worst -Inf
+    set values {}
     foreach window $windows {
         foreach key $args {
             if {![dict exists $window $key]} {
                 error "ilfd: window has no $key"
             }
-            set worst [expr {max($worst, [measure::number [dict get $window $key] $key])}]
+            lappend values [measure::number [dict get $window $key] $key]
         }
     }
-    return $worst
+    return [lindex [measure::worst $values max] 0]
 }
 
 # widest interval, in parts of the edge, between a confirmed edge and the nearest run that slipped beyond it

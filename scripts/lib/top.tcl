@@ -379,14 +379,12 @@ proc top::worst_start {figures} {
     if {[catch {dict size $figures}] || ![dict size $figures]} {
         error "top: no figures to compare: \"$figures\""
     }
-    set worst {}
+    set values [dict values $figures]
     dict for {start value} $figures {
-        set value [measure::number $value "figure of the $start start"]
-        if {$worst eq "" || $value > [dict get $worst value]} {
-            set worst [dict create start $start value $value]
-        }
+        measure::number $value "figure of the $start start"
     }
-    return $worst
+    lassign [measure::worst $values max] value index
+    return [dict create start [lindex [dict keys $figures] $index] value $value]
 }
 
 # first feedback edge after the release, from a short run of the loop deck
