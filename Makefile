@@ -37,7 +37,7 @@ clean:
 plots:
 	tclsh scripts/plots.tcl build/signoff/shelq/spec
 
-# phase noise by source from the model bench at tt, outside CI because it needs gnuplot
+# phase noise by source from the model bench at tt, with gnuplot (installed by .ci/run)
 noise_plot:
 	tclsh scripts/plot_phase_noise.tcl
 

@@ -69,7 +69,7 @@ Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wa
 | `make model` | Compiles the Verilog-A model into build/model with OpenVAF. |
 | `make coils` | Writes spice/coils.spice from the spiral geometries in scripts/coils.tcl. |
 | `make signoff` | The whole sign-off: `signoff run` on signoff/shelq.toml (the IP, kind models) and signoff/ilfd.toml (the drawn ILFD core, kind analog) at once (scripts/signoff.tcl); the first streams its report and the second prints when both have ended. |
-| `make plots` | Redraws doc/plots from the bench folders of the last whole run (needs gnuplot, which CI does not install). |
+| `make plots` | Redraws doc/plots from the bench folders of the last whole run (gnuplot, which .ci/run installs; CI draws no plot). |
 | `make noise_plot` | Draws doc/plots/phase_noise.png from the model bench's table at tt (gnuplot). |
 | `signoff sim signoff/shelq.toml BENCH --corner tt` | One bench at one corner while designing. |
 | `tclsh benches/logic.tcl CASE ...` | Runs the named logic cases alone and exits non-zero when one misses; the logic fault's own command runs count_stopped_one and count_stopped_all this way. |
