@@ -104,15 +104,22 @@ module shelq_seq #(
     logic previous_valid;
     logic [4:0] run_length;
     logic [COUNT_WIDTH-1:0] run_first;
+    logic [3:0] run_band;
+    logic [COUNT_WIDTH-1:0] run_step;
     logic [3:0] candidate_band;
     logic [COUNT_WIDTH-1:0] candidate_error;
     logic band_found;
+    logic end_found;
+    logic [3:0] end_band;
+    logic [COUNT_WIDTH-1:0] end_error;
 
     logic [3:0] band_in_use;
     logic [2:0] ilfd_in_use;
 
     // count engine
-    assign count_clear = (state == CALIBRATE || state == BAND) && phase == COUNT_CLEAR;
+    // count_clear is a flop set and cleared with every move into and out of the CLEAR phase of a
+    // count, because it is the count domain's asynchronous reset and a decode of state and phase
+    // can glitch when both phase bits flip.
     assign count_gate = (state == CALIBRATE || state == BAND) && phase == COUNT_GATE;
     assign count_done = phase == COUNT_WAIT && seen_busy && !count_busy;
     assign count_valid = count_done;
@@ -159,6 +166,7 @@ module shelq_seq #(
     logic [COUNT_WIDTH-1:0] count_error;
     logic [COUNT_WIDTH-1:0] run_low;
     logic [COUNT_WIDTH-1:0] run_high;
+    logic run_brackets;
 
     assign step_size = previous_count - count;
     assign step_in_run = previous_valid && previous_count > count
@@ -166,6 +174,34 @@ module shelq_seq #(
     assign count_error = distance(count, band_target);
     assign run_low = (run_first < count) ? run_first : count;
     assign run_high = (run_first < count) ? count : run_first;
+    assign run_brackets = count_valid && step_in_run && run_low <= band_target && band_target <= run_high;
+
+    // a run of two bands or more ends at a band that does not continue it, or with the sweep
+    logic run_goes_on;
+    logic run_ended;
+    logic sweep_ends_run;
+    logic [COUNT_WIDTH-1:0] end_step;
+    logic [COUNT_WIDTH-1:0] end_last;
+    logic [3:0] end_last_band;
+    logic target_above;
+    logic target_below;
+    logic end_hit;
+    logic end_better;
+    logic [3:0] end_next_band;
+    logic [COUNT_WIDTH-1:0] end_next_error;
+
+    assign run_goes_on = count_valid && step_in_run;
+    assign sweep_ends_run = run_goes_on && item == 4'd15;
+    assign run_ended = sweep_ends_run || (!run_goes_on && run_length >= 5'd2);
+    assign end_step = (sweep_ends_run && step_size > run_step) ? step_size : run_step;
+    assign end_last = sweep_ends_run ? count : previous_count;
+    assign end_last_band = sweep_ends_run ? item : item - 1'b1;
+    assign target_above = band_target > run_first;
+    assign target_below = band_target < end_last;
+    assign end_next_band = target_above ? run_band : end_last_band;
+    assign end_next_error = target_above ? band_target - run_first : end_last - band_target;
+    assign end_hit = run_ended && (target_above || target_below) && end_next_error <= end_step;
+    assign end_better = end_hit && (!end_found || end_next_error < end_error);
 
     logic go_standby;
 
@@ -201,9 +237,15 @@ module shelq_seq #(
             previous_valid <= 1'b0;
             run_length <= '0;
             run_first <= '0;
+            run_band <= '0;
+            run_step <= '0;
             candidate_band <= '0;
             candidate_error <= '1;
             band_found <= 1'b0;
+            end_found <= 1'b0;
+            end_band <= '0;
+            end_error <= '1;
+            count_clear <= 1'b0;
         end else begin
             phase_ok_sync <= {phase_ok_sync[0], phase_ok};
             timer <= timer + 1'b1;
@@ -214,6 +256,7 @@ module shelq_seq #(
                     COUNT_CLEAR: if (timer == CLEAR_CYCLES - 1) begin
                         phase <= COUNT_SETTLE;
                         timer <= '0;
+                        count_clear <= 1'b0;
                     end
                     COUNT_SETTLE: if (timer == SETTLE_CYCLES - 1) begin
                         phase <= COUNT_GATE;
@@ -229,6 +272,7 @@ module shelq_seq #(
                         if (count_done || timer == window + COUNT_MARGIN - 1) begin
                             phase <= COUNT_CLEAR;
                             timer <= '0;
+                            count_clear <= 1'b1;
                             last_count <= count;
                             last_valid <= count_valid;
                         end
@@ -239,10 +283,12 @@ module shelq_seq #(
             if (!enable) begin
                 state <= IDLE;
                 locked <= 1'b0;
+                count_clear <= 1'b0;
             end else if (go_standby) begin
                 state <= SLEEP;
                 locked <= 1'b0;
                 timer <= '0;
+                count_clear <= 1'b0;
             end else begin
                 case (state)
                     IDLE: begin
@@ -265,6 +311,7 @@ module shelq_seq #(
                             cal_done <= 1'b1;
                         end else begin
                             state <= CALIBRATE;
+                            count_clear <= 1'b1;
                         end
                     end
 
@@ -278,6 +325,7 @@ module shelq_seq #(
                         end
                         if (item == 4'd7) begin
                             item <= '0;
+                            count_clear <= 1'b0;
                             if (count_valid && distance(count, ilfd_target) < best_error) begin
                                 if (accepted(distance(count, ilfd_target), ilfd_target)) begin
                                     chosen_ilfd <= item[2:0];
@@ -308,11 +356,18 @@ module shelq_seq #(
                         previous_valid <= 1'b0;
                         run_length <= '0;
                         band_found <= 1'b0;
-                        if (band_override) state <= LOCK_ENTRY;
-                        else               state <= BAND;
+                        end_found <= 1'b0;
+                        if (band_override) begin
+                            state <= LOCK_ENTRY;
+                        end else begin
+                            state <= BAND;
+                            count_clear <= 1'b1;
+                        end
                     end
 
-                    // band search, every band counted, nearest the target within a locked run
+                    // band search over every band: the first locked run that brackets the target gives
+                    // its band nearest the target. Without a bracket, the end band of a run wins when the
+                    // target lies beyond it by at most the largest step within that run, nearest first.
                     BAND: if (phase == COUNT_WAIT
                               && (count_done || timer == window + COUNT_MARGIN - 1)) begin
                         if (!count_valid) begin
@@ -323,27 +378,38 @@ module shelq_seq #(
                             previous_valid <= 1'b1;
                             if (step_in_run) begin
                                 run_length <= run_length + 1'b1;
+                                if (step_size > run_step) run_step <= step_size;
                                 if (!band_found && count_error < candidate_error) begin
                                     candidate_band <= item;
                                     candidate_error <= count_error;
                                 end
-                                if (!band_found && run_low <= band_target && band_target <= run_high) begin
+                                if (!band_found && run_brackets) begin
                                     band_found <= 1'b1;
                                     chosen_band <= (count_error < candidate_error) ? item : candidate_band;
                                 end
                             end else begin
                                 run_length <= 5'd1;
                                 run_first <= count;
+                                run_band <= item;
+                                run_step <= '0;
                                 if (!band_found) begin
                                     candidate_band <= item;
                                     candidate_error <= count_error;
                                 end
                             end
                         end
+                        if (end_better) begin
+                            end_found <= 1'b1;
+                            end_band <= end_next_band;
+                            end_error <= end_next_error;
+                        end
                         if (item == 4'd15) begin
                             timer <= '0;
-                            if (band_found || (count_valid && step_in_run
-                                               && run_low <= band_target && band_target <= run_high)) begin
+                            count_clear <= 1'b0;
+                            if (band_found || run_brackets) begin
+                                state <= LOCK_ENTRY;
+                            end else if (end_found || end_hit) begin
+                                chosen_band <= end_better ? end_next_band : end_band;
                                 state <= LOCK_ENTRY;
                             end else begin
                                 band_fail <= 1'b1;
@@ -374,7 +440,9 @@ module shelq_seq #(
                         end else begin
                             ok_run <= '0;
                         end
+                        // a 64th clean sample on the timeout cycle must not leave locked set
                         if (timer == LOCK_TIMEOUT - 1) begin
+                            locked <= 1'b0;
                             loss_toggle <= ~loss_toggle;
                             state <= PRESET;
                             timer <= '0;
