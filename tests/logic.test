@@ -84,9 +84,10 @@ test logic-band-5 {a run that does not bracket the target fails} -body {
     logic::choose_band {1100 1090 1080 1070 1060} 1024 1024
 } -returnCodes error -result {logic: no locked run of bands brackets the target}
 
-test logic-band-6 {a timeout breaks the run} -body {
+test logic-band-6 {a timeout breaks the run, so only the end bands remain} -body {
+    # band 1 ends its run 6 counts above the target and band 3 starts the next 4 below it
     logic::choose_band {1040 1030 {} 1020 1010} 1024 1024
-} -returnCodes error -result {logic: no locked run of bands brackets the target}
+} -result 3
 
 test logic-band-7 {steps of 4 to 16 at 1024 belong to a run} -body {
     list [logic::choose_band {1040 1024} 1024 1024] [catch {logic::choose_band {1041 1024} 1024 1024}] \
@@ -97,10 +98,10 @@ test logic-band-8 {the target on a band's count} -body {
     logic::choose_band {1040 1032 1024 1016} 1024 1024
 } -result 2
 
-test logic-band-10 {a run that ends one count above the target fails} -body {
+test logic-band-10 {a run that ends one count above the target gives its last band} -body {
     # cold start at ss and 147.5 MHz with 512-cycle windows, band 4 pulled at the preset
     logic::choose_band {532 526 521 515 513 519 521 521 521 522 522 522 522 522 522 522} 512 512
-} -returnCodes error -result {logic: no locked run of bands brackets the target}
+} -result 4
 
 test logic-band-11 {a tie keeps the lower band, one count either way decides} -body {
     list [logic::choose_band {515 509 504 499 497 501} 512 512] \

@@ -46,8 +46,9 @@ proc logic::choose_code {counts target} {
 }
 
 # a set bank bit adds capacitance, so bands where the ILFD is locked form a run whose counts fall
-# by half to twice the nominal 0.8 % a band; the first run that brackets the target gives its band
-# nearest the target
+# by half to twice the nominal 0.8 % a band. The first run that brackets the target gives its band
+# nearest the target. Without a bracket, the end band of a run nearest the target wins when the target
+# lies beyond it by at most the largest step within that run, the earlier run on a tie.
 proc logic::choose_band {counts target window} {
     logic::number $target target
     logic::number $window window
@@ -76,6 +77,8 @@ proc logic::choose_band {counts target window} {
         incr band
     }
     lappend runs $run
+
+    # a bracket anywhere wins
     foreach run $runs {
         if {[llength $run] < 4} continue
         set values [dict values $run]
@@ -90,6 +93,32 @@ proc logic::choose_band {counts target window} {
             }
             return $chosen
         }
+    }
+
+    # end bands within the run's largest step
+    set chosen {}
+    foreach run $runs {
+        if {[llength $run] < 4} continue
+        set bands [dict keys $run]
+        set values [dict values $run]
+        set step 0
+        foreach upper [lrange $values 0 end-1] lower [lrange $values 1 end] {
+            set step [expr {max($step, $upper - $lower)}]
+        }
+        if {$target > [lindex $values 0]} {
+            set band [lindex $bands 0]
+            set error [expr {$target - [lindex $values 0]}]
+        } else {
+            set band [lindex $bands end]
+            set error [expr {[lindex $values end] - $target}]
+        }
+        if {$error <= $step && ($chosen eq "" || $error < $chosen_error)} {
+            set chosen $band
+            set chosen_error $error
+        }
+    }
+    if {$chosen ne ""} {
+        return $chosen
     }
     error "logic: no locked run of bands brackets the target"
 }
