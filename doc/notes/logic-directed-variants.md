@@ -27,6 +27,8 @@ The planted fault of the count timeout (tests/faults/logic_count_timeout.patch, 
 | count_clear_span | the clear aligned with CLEAR (a registered copy of the decode, one cycle late) | every `count_clear <=` line deleted and an always_ff added that registers the decode | `miss count_clear_span: count_clear 0 outside the CLEAR phase (state 2, phase 0) at 1960.000 ns` |
 | count_clear_glitch | the clear from a flop | every `count_clear <=` line deleted and the decode assigned | `miss count_clear_glitch: count_clear moved between clk edges at 2021.667 ns` |
 
+The test band_rule_mirror runs the band search of shelq_seq alone on 160 sets of band counts at a 256-cycle window (three fixed sets with ties, the rest drawn with a fixed seed) and compares each choice with logic::choose_band. It missed on each of the six band variants above, for example `miss band_rule_mirror: vector 5 target 254 counts {269 268 262 262 258 249 251 248 247 247 248 246 246 242 239 241}: RTL 4, choose_band 6` on the last-step variant. It also missed with the RTL intact and choose_band changed in scripts/lib/logic.tcl, once to keep the later of two equally near end bands (`vector 0 target 256 ...: RTL 2, choose_band 4`) and once to refuse an end exactly one step beyond the target (`vector 4 target 250 ...: RTL 1, choose_band fail`).
+
 In the band_beyond run the logic took band 2 without the bound, went on to lock entry and, with no phase_ok from the testbench, timed out and was back in the band search when the test read its status. On the decoded clear count_clear_span passes, because the decode spans the CLEAR phase exactly, and only count_clear_glitch and the Yosys check logic_rules-clear-1 catch it.
 
 The RTL before the end band, lock timeout and count clear changes passes count_stopped_one, count_stopped_all, band_beyond, band_bracket and count_clear_span, and misses the other six tests with the lines above.
