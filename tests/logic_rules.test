@@ -120,4 +120,26 @@ test logic_rules-clear-3 {a missing source fails the check} -body {
     logic_rules_test::clear_driver shelq_ctrl [file join $logic_rules_test::cases none.sv] count_clear
 } -returnCodes error -match glob -result {logic_rules: shelq_ctrl: *}
 
+# the directed bench by name
+
+proc logic_rules_test::directed {args} {
+    variable root
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [tcltest::makeDirectory logic_directed]
+    set status [catch {exec tclsh [file join $root benches logic_directed.tcl] {*}$args 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    return [list $status $output]
+}
+
+test logic_rules-directed-1 {one named test runs alone and gives the figures} -body {
+    lassign [logic_rules_test::directed count_clear_glitch] status output
+    list $status [lsearch -all -inline -regexp [split $output \n] {^(pass|miss|failures|tests)}]
+} -result {0 {{pass count_clear_glitch} {failures = 0} {tests = 1}}}
+
+test logic_rules-directed-2 {a misspelled test fails instead of running nothing} -body {
+    lassign [logic_rules_test::directed count_clear_glich] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {logic_directed: no test count_clear_glich}}
+
 cleanupTests
