@@ -44,7 +44,6 @@ module logic_directed_tb;
 
     localparam logic [1:0] PHASE_CLEAR = 2'd0;
     localparam logic [1:0] PHASE_SETTLE = 2'd1;
-    localparam logic [1:0] PHASE_GATE = 2'd2;
     localparam logic [1:0] PHASE_WAIT = 2'd3;
 
     // the ILFD's free output at each code (0 for a stopped clock) and the VCO at each band at the preset
