@@ -119,9 +119,9 @@ The sequence after enable is:
 
 1. Preset on with the TG closed for 128 clk cycles.
 2. Calibration: each of the eight codes is counted (clear, settle, window). A count that has not finished window plus 32 cycles after it started scores that code as failed, so a stopped cnt_clk cannot hang the sequence. The best code is accepted if 1000 times its error is at most 12 times the target. Otherwise cal_fail is set and the sequence stops.
-3. Band search: the VCO starts, the wake wait passes, and all 16 bands are counted. A run of bands whose counts fall by between W/256 and W/64 a band (W the window) is a run where the ILFD follows the VCO. The band of that run nearest the target is chosen, and band_fail is set if no run brackets the target.
+3. Band search: the VCO starts, the wake wait passes, and all 16 bands are counted. A run of bands whose counts fall by between W/256 and W/64 a band (W the window) is a run where the ILFD follows the VCO. The band of the first run that brackets the target nearest to it is chosen. Without a bracket, the end band of a run is chosen when the target lies beyond it by at most the largest step within that run, because the loop pulls the rest and the ILFD row covers the target; the nearest such end wins. Otherwise band_fail is set.
 4. Lock entry: preset off, div_rst asserted for one clk cycle and released with cp_en on.
-5. Lock is 64 clean phase_ok samples in a row. Loss is 4 failed samples in the last 16, or 1500 clk cycles (20 us) without lock. Any loss sets lost_lock and reruns the cold start.
+5. Lock is 64 clean phase_ok samples in a row. Loss is 4 failed samples in the last 16, or 1500 clk cycles (20 us) without lock. Any loss clears locked, sets lost_lock and reruns the cold start.
 
 Standby turns the pump off with the dividers in reset, then asserts standby with the TG open and the VCO off. Wake waits the WAKE count, closes the TG, and releases div_rst with cp_en on. The wake count must exceed the wake time that bench wake measures at the corner (126 ns at tt and 144 ns at ss in bench model, the CML bias being slowest). The reset value of 48 cycles (about 0.65 us) leaves four times that, and keeps most of the 2 us relock time for the loop. The pump's V-to-I in the bias leaf slews for about 0.36 us after cp_en rises (bench cp, wake_ns), so the first reference cycles after lock entry see a reduced pump current.
 
