@@ -229,8 +229,27 @@ def vco_phase_noise(source, grid, where):
     return density / (2 * math.pi * grid) ** 2
 
 
+def overlap_current(source, grid, where):
+    """White and excess parts of a current that reaches vctrl only during the reset overlap.
+
+    White noise, folded over the reference harmonics, takes the overlap's share d of the
+    reference period. Noise slower than the reference reaches vctrl as d times itself, so its
+    density takes d squared.
+    """
+    if "current_a2" in source:
+        raise InputError(f"{where}: current_a2 and overlap_share both given")
+    share = number(source, "overlap_share", where)
+    if share >= 1:
+        raise InputError(f"{where}: overlap_share must be below 1: {share}")
+    white = number(source, "white_a2", where, positive=False)
+    if white < 0:
+        raise InputError(f"{where}: white_a2 is negative")
+    excess = spectrum(source, "excess_a2", grid, where)
+    return {"white": share * white * np.ones_like(grid), "excess": share ** 2 * excess}
+
+
 def output_jitter_density(source, loop, grid):
-    """Time-jitter density at the VCO output, s^2/Hz, of one source."""
+    """Time-jitter density at the VCO output, s^2/Hz, of one source, and of its parts if it has any."""
     where = f"source {source.get('name', '?')}"
     point = source.get("point")
     if point not in POINTS:
@@ -240,25 +259,27 @@ def output_jitter_density(source, loop, grid):
     if point == "reference":
         # L(f) is single sideband, so the one-sided phase density is twice it
         phase = 2 * 10 ** (spectrum(source, key, grid, where) / 10)
-        return loop.n ** 2 * loop.low_pass(grid) * phase / carrier ** 2
+        return loop.n ** 2 * loop.low_pass(grid) * phase / carrier ** 2, {}
     if point == "pump":
-        current = spectrum(source, key, grid, where)
-        phase = current * (2 * math.pi / loop.icp) ** 2
-        return loop.n ** 2 * loop.low_pass(grid) * phase / carrier ** 2
+        gain = loop.n ** 2 * loop.low_pass(grid) * (2 * math.pi / loop.icp) ** 2 / carrier ** 2
+        if "overlap_share" in source:
+            parts = {part: gain * current for part, current in overlap_current(source, grid, where).items()}
+            return sum(parts.values()), parts
+        return gain * spectrum(source, key, grid, where), {}
     if point == "vco":
         if "isf" in source:
             phase = vco_phase_noise(source, grid, where)
         else:
             phase = spectrum(source, key, grid, where)
-        return loop.high_pass(grid) * phase / carrier ** 2
+        return loop.high_pass(grid) * phase / carrier ** 2, {}
     sigma = number(source, key, where, positive=False)
     if sigma < 0:
         raise InputError(f"{where}: {key} is negative")
     if point == "divider":
         # white edge jitter sampled once a reference cycle, seen at the detector
-        return loop.low_pass(grid) * 2 * sigma ** 2 / loop.fref
+        return loop.low_pass(grid) * 2 * sigma ** 2 / loop.fref, {}
     rate = number(source, "rate_hz", where)
-    return 2 * sigma ** 2 / rate * np.ones_like(grid)
+    return 2 * sigma ** 2 / rate * np.ones_like(grid), {}
 
 
 def integrate(grid, density):
@@ -296,13 +317,15 @@ def budget(data):
         line = source.get("budget")
         if line not in BUDGET_LINES:
             raise InputError(f"source {name}: unknown budget line {line!r}")
-        density = output_jitter_density(source, loop, grid)
+        density, parts = output_jitter_density(source, loop, grid)
         results.append({
             "name": name,
             "budget": line,
             "density": density,
             "variance": integrate(grid, density),
+            "parts": {part: integrate(grid, value) for part, value in parts.items()},
             "note": source.get("note", ""),
+            "part_notes": {part: source.get(f"{part}_note", "") for part in parts},
         })
     total = sum(result["variance"] for result in results)
     return loop, grid, results, total
@@ -338,6 +361,8 @@ def report(data, loop, results, total):
     lines.append(f"loop_bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.4g}")
     for result in results:
         lines.append(f"{result['name']}_fs = {math.sqrt(result['variance']) * 1e15:.4g}")
+        for part, variance in result["parts"].items():
+            lines.append(f"{result['name']}_{part}_fs = {math.sqrt(variance) * 1e15:.4g}")
     for line, (title, limit) in BUDGET_LINES.items():
         variance = sum(result["variance"] for result in results if result["budget"] == line)
         members = [result["name"] for result in results if result["budget"] == line]
@@ -351,6 +376,9 @@ def report(data, loop, results, total):
     for result in results:
         if result["note"]:
             lines.append(f"note {result['name']}: {result['note']}")
+        for part, note in result["part_notes"].items():
+            if note:
+                lines.append(f"note {result['name']} {part}: {note}")
     return "\n".join(lines)
 
 

@@ -92,6 +92,36 @@ class KnownAnswers(unittest.TestCase):
         self.assertGreater(figures["reference_fs"], floor)
         self.assertLess(figures["reference_fs"], 1.5 * floor)
 
+    def test_overlap_weights_white_by_share_and_excess_by_its_square(self):
+        result, figures = run("noise_overlap.json", self.scratch)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        # through an ideal low-pass a pump current i becomes a timing density i / (icp fref)^2
+        share, scale, low, high = 0.05, (1e-4 * 150e6) ** 2, 1e4, 1e6
+        white = math.sqrt(share * 4e-21 * (high - low) / scale)
+        # 1e-15 / f integrates to 1e-15 ln(high / low)
+        excess = math.sqrt(share ** 2 * 1e-15 * math.log(high / low) / scale)
+        expected = {
+            "flat_fs": white,
+            "flat_white_fs": white,
+            "flicker_fs": excess,
+            "flicker_excess_fs": excess,
+            "mixed_white_fs": white,
+            "mixed_excess_fs": excess,
+            "mixed_fs": math.hypot(white, excess),
+        }
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name] / (value * 1e15), 1.0, delta=0.01, msg=name)
+        self.assertLess(figures["flat_excess_fs"], 1e-3)
+        self.assertEqual(figures["flicker_white_fs"], 0.0)
+
+    def test_overlap_parts_in_both_orders(self):
+        data = case("noise_overlap.json")
+        _, forward = run(data, self.scratch)
+        data["sources"].reverse()
+        _, backward = run(data, self.scratch)
+        for name in ("jitter_ps", "mixed_fs", "mixed_white_fs", "mixed_excess_fs"):
+            self.assertAlmostEqual(forward[name], backward[name], places=9)
+
     def test_table_has_every_source(self):
         result, _ = run("noise_unequal.json", self.scratch)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -188,6 +218,29 @@ class BadInputs(unittest.TestCase):
         data = case("noise_reference_ideal.json")
         data["loop"]["fref"] = "150e6"
         self.check_fails(data)
+
+    def test_overlap_part_missing_or_garbled(self):
+        changes = [
+            ("white_a2", None),
+            ("excess_a2", None),
+            ("overlap_share", None),
+            ("white_a2", "4e-21"),
+            ("white_a2", -1e-21),
+            ("excess_a2", {"f": [1e3, 1e9], "value": [1e-18]}),
+            ("excess_a2", {"f": [1e5, 1e9], "value": [1e-18, 1e-24]}),
+            ("overlap_share", 0.0),
+            ("overlap_share", 1.2),
+            ("current_a2", {"f": [1e3, 1e9], "value": [1e-24, 1e-24]}),
+        ]
+        for key, value in changes:
+            with self.subTest(key=key, value=value):
+                data = case("noise_overlap.json")
+                source = data["sources"][2]
+                if value is None:
+                    del source[key]
+                else:
+                    source[key] = value
+                self.check_fails(data)
 
     def test_unknown_point(self):
         data = case("noise_unequal.json")
