@@ -7,6 +7,7 @@ namespace eval noise_test {
 }
 lappend auto_path [file join $noise_test::root scripts lib]
 package require shelq::noise
+package require json
 
 proc noise_test::percent_match {expected actual} {
     return [expr {[string is double -strict $actual]
@@ -59,9 +60,9 @@ test budget_script-1.5 {a missing input fails} -body {
     noise::run_budget [file join $noise_test::cases noise_no_such_file.json]
 } -returnCodes error -match glob -result {noise: the budget script failed*}
 
-# the budget's input from stand-in measurements: flat pump, bias and filter currents, an
-# oscillator whose crossings the kicks do not move, and one edge jitter for each path
-proc noise_test::input {reset} {
+# the budget's input from stand-in measurements: pump, bias and filter currents (flat unless
+# given), an oscillator whose crossings the kicks do not move, and one edge jitter for each path
+proc noise_test::input_path {reset {frequency {1e3 1e10}} {pump {1e-20 1e-20}}} {
     set period [expr {1.0 / 4.8e9}]
     set crossings {}
     for {set j 0} {$j < 240} {incr j} {
@@ -77,28 +78,82 @@ proc noise_test::input {reset} {
     foreach phase {0.0 0.25 0.5 0.75} {
         lappend points [list $phase {1e3 1e9 1e10} {1e-22 1e-22 1e-22}]
     }
-    set pump [dict create frequency {1e3 1e9} pump {1e-20 1e-20} bias {1e-24 1e-24} filter {1e-24 1e-24}]
+    set flat [lrepeat [llength $frequency] 1e-24]
+    set pump [dict create frequency $frequency pump $pump bias $flat filter $flat]
     set isf [dict create crossings $crossings kick_time $times kick_charge $charges]
-    set params [dict create band 8 vctrl 0.85 icp_code 1 ilfd_code 4 pfd_reset $reset]
+    set params [dict create band 8 vctrl 0.85 icp_code 1 ilfd_code 4 pfd_reset $reset fref 150e6]
     set path [file join [tcltest::makeDirectory noise_inputs] input_[expr {round($reset * 1e12)}].json]
     set out [open $path w]
     puts -nonewline $out [noise::input_text $params $pump $isf [dict create points $points] 1e-23 \
         [dict create stages {tspc 1e-12}] [dict create stages {driver 1e-13}] "stand-in measurements"]
     close $out
-    return [lindex [noise::run_budget $path] 0]
+    return $path
 }
 
-test input_text-1.1 {the pump is weighted by the reset overlap, the filter is not} -body {
+proc noise_test::input {args} {
+    return [lindex [noise::run_budget [noise_test::input_path {*}$args]] 0]
+}
+
+# one source of the input as a dict
+proc noise_test::source {path name} {
+    set in [open $path]
+    set data [json::json2dict [read $in]]
+    close $in
+    foreach source [dict get $data sources] {
+        if {[dict get $source name] eq $name} {
+            return $source
+        }
+    }
+    error "no source $name"
+}
+
+test input_text-1.1 {a flat pump takes the reset overlap's share, the filter does not} -body {
     set short [noise_test::input 200e-12]
     set long [noise_test::input 400e-12]
-    list [format %.3f [expr {[dict get $long pump_fs] / [dict get $short pump_fs]}]] \
-        [format %.3f [expr {[dict get $long filter_fs] / [dict get $short filter_fs]}]] \
+    list [format %.3f [expr {double([dict get $long pump_fs]) / [dict get $short pump_fs]}]] \
+        [format %.3f [expr {double([dict get $long filter_fs]) / [dict get $short filter_fs]}]] \
         [expr {[dict get $short vco_fs] < 1}]
 } -cleanup {
     tcltest::removeDirectory noise_inputs
 } -result {1.414 1.000 1}
 
-test input_text-1.2 {an overlap longer than the reference period fails} -body {
+test input_text-1.2 {a pump of pure excess over a floor takes the share squared} -body {
+    set frequency {1e3 1e8 1.4e8 1e10}
+    set density {1e-15 1e-20 1e-30 1e-30}
+    set short [noise_test::input 200e-12 $frequency $density]
+    set long [noise_test::input 400e-12 $frequency $density]
+    expr {double([dict get $long pump_fs]) / [dict get $short pump_fs]}
+} -cleanup {
+    tcltest::removeDirectory noise_inputs
+} -match percent -result 2.0
+
+test input_text-1.3 {white level and excess of a mixed pump, with the share and the notes} -body {
+    set path [noise_test::input_path 350e-12 {1e3 1e6 1.5e8 1e10} {1e-18 1e-21 1e-23 1e-23}]
+    set pump [noise_test::source $path pump]
+    set excess [dict get $pump excess_a2]
+    lassign [dict get $excess value] low middle high
+    list [format %.4f [dict get $pump overlap_share]] [format %.4g [dict get $pump white_a2]] \
+        [lmap value [dict get $excess f] {format %.4g $value}] [format %.5g $low] [format %.5g $middle] [expr {$high < 1e-35}] \
+        [string match *share* [dict get $pump white_note]] [string match "*share squared*" [dict get $pump excess_note]] \
+        [dict exists $pump current_a2]
+} -cleanup {
+    tcltest::removeDirectory noise_inputs
+} -result {0.0525 1e-23 {1000 1e+06 1.5e+08} 9.9999e-19 9.9e-22 1 1 1 0}
+
+test input_text-1.4 {the bias is split like the pump} -body {
+    set pump [noise_test::source [noise_test::input_path 350e-12] bias]
+    list [format %.4g [dict get $pump white_a2]] [lsort -unique [dict get $pump excess_a2 value]]
+} -cleanup {
+    tcltest::removeDirectory noise_inputs
+} -result {1e-24 1e-40}
+
+test input_text-1.5 {a pump table short of the overlap's first null fails} -body {
+    noise_test::input 200e-12 {1e3 1e9} {1e-20 1e-20}
+} -cleanup {
+    tcltest::removeDirectory noise_inputs
+} -returnCodes error -match glob -result {*short of the overlap's first null*}
+
+test input_text-1.6 {an overlap longer than the reference period fails} -body {
     noise_test::input 10e-9
 } -cleanup {
     tcltest::removeDirectory noise_inputs
@@ -186,6 +241,30 @@ test split_flicker-1.1 {white level at the carrier, excess below it} -body {
     list [format %.3g $white] $frequency [format %.3g [lindex $excess 0]] [format %.3g [lindex $excess 1]] \
         [expr {[lindex $excess 2] > 0 && [lindex $excess 2] < 1e-35}]
 } -result {1e-23 {1e3 1e6 1e9} 1e-20 1e-23 1}
+
+test fold_level-1.1 {a flat density folds at its own level} -body {
+    noise::fold_level {1e3 1e10} {3e-22 3e-22} 150e6 0.0525
+} -match percent -result 3e-22
+
+# at a share of one half only the odd harmonics pass, weighted 1 / m^2: (4 + 2 / 9) / (1 + 1 / 9)
+test fold_level-1.2 {harmonics weighted by the overlap's sinc squared} -body {
+    noise::fold_level {1e8 2e8 3e8 4e8} {4e-22 1e-22 2e-22 1e-22} 1e8 0.5
+} -match percent -result 3.8e-22
+
+test fold_level-1.3 {a table that ends before the first null fails} -body {
+    noise::fold_level {1e3 1e9} {3e-22 3e-22} 150e6 0.0525
+} -returnCodes error -match glob -result {*short of the overlap's first null at 2.857e+09 Hz}
+
+test split_overlap-1.1 {a pure excess over a floor, kept up to the reference} -body {
+    lassign [noise::split_overlap {1e3 1e6 1.5e8 1e10} {1e-18 1e-21 1e-23 1e-23} 150e6 0.0525] white frequency excess
+    lassign $excess low middle high
+    list [format %.4g $white] $frequency [format %.5g $low] [format %.5g $middle] [expr {$high < 1e-35}]
+} -result {1e-23 {1e3 1e6 1.5e8} 9.9999e-19 9.9e-22 1}
+
+test split_overlap-1.2 {a flat density is all white} -body {
+    lassign [noise::split_overlap {1e3 1e7 1e10} {2e-22 2e-22 2e-22} 150e6 0.0525] white frequency excess
+    list [format %.4g $white] $frequency [expr {[tcl::mathfunc::max {*}$excess] < 1e-35}]
+} -result {2e-22 {1e3 1e7 150e6} 1}
 
 test json_number-1.1 {a value that is not a number fails} -body {
     noise::json_numbers {1.0 nan}

@@ -205,7 +205,8 @@ proc noise::pump_noise {params} {
     append body "vhold hold 0 [dict get $params vctrl]\nlhold hold vctrl 1e6\n"
     append body "iac 0 vctrl dc 0 ac 1\n"
     append body ".control\nset sqrnoise\nset filetype=ascii\n"
-    append body "noise v(vctrl) iac dec 10 1e3 1e9 1\n"
+    # the sweep passes the overlap's first null, so that every harmonic that folds is in the table
+    append body "noise v(vctrl) iac dec 10 1e3 1e10 1\n"
     append body "setplot noise1\nwrite pump_noise.raw all\nrusage all\nquit\n.endc\n"
     set log [bench::ngspice [bench::deck pump_noise $body {}]]
     set raw [noise::read_raw [file join [bench::dir] pump_noise.raw]]
@@ -380,18 +381,57 @@ proc noise::frozen_noise {params points} {
     return [dict create points $result cpu_s [bench::cpu $log]]
 }
 
-# white level at the carrier and the low-frequency excess over it, for each frozen point
-proc noise::split_flicker {frequency density carrier} {
-    set white [noise::interpolate $frequency $density $carrier]
-    set excess {}
+# excess of a density over its white level, up to a frequency
+proc noise::excess {frequency density white limit} {
     set kept {}
+    set excess {}
     foreach f $frequency value $density {
-        if {$f > $carrier} {
+        if {$f > $limit} {
             break
         }
         lappend kept $f
         # a floor keeps the table positive where the excess has died out
         lappend excess [expr {max($value - $white, 1e-40)}]
+    }
+    return [list $kept $excess]
+}
+
+# white level at the carrier and the low-frequency excess over it, for each frozen point
+proc noise::split_flicker {frequency density carrier} {
+    set white [noise::interpolate $frequency $density $carrier]
+    return [list $white {*}[noise::excess $frequency $density $white $carrier]]
+}
+
+# The white level of a current that reaches vctrl only during the reset overlap is read at the
+# reference harmonics, not at one frequency, because the pump's density still falls past the
+# reference. Harmonic m folds into the band with the weight sinc^2(pi m d) of a rectangular
+# overlap of share d, and both sidebands of every harmonic weigh 1/d - 1 together, so the
+# weighted mean taken here is the level that folds in as d times itself.
+proc noise::fold_level {frequency density fref share} {
+    set last [expr {int([lindex $frequency end] / $fref)}]
+    if {$last * $share < 1} {
+        error "noise: the table ends at [lindex $frequency end] Hz, short of the overlap's first null at [format %.4g [expr {$fref / $share}]] Hz"
+    }
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    set weights 0.0
+    for {set m 1} {$m <= $last} {incr m} {
+        set angle [expr {$pi * $m * $share}]
+        set weight [expr {(sin($angle) / $angle) ** 2}]
+        set sum [expr {$sum + $weight * [noise::interpolate $frequency $density [expr {$m * $fref}]]}]
+        set weights [expr {$weights + $weight}]
+    }
+    return [expr {$sum / $weights}]
+}
+
+# white level at the reference harmonics and the excess below the reference, which reaches
+# vctrl as the overlap's share times itself
+proc noise::split_overlap {frequency density fref share} {
+    set white [noise::fold_level $frequency $density $fref $share]
+    lassign [noise::excess $frequency $density $white $fref] kept excess
+    if {[lindex $kept end] < $fref} {
+        lappend kept $fref
+        lappend excess [expr {max([noise::interpolate $frequency $density $fref] - $white, 1e-40)}]
     }
     return [list $white $kept $excess]
 }
@@ -655,10 +695,6 @@ proc noise::json_table {frequency values} {
     return "{\"f\": [noise::json_numbers $frequency], \"value\": [noise::json_numbers $values]}"
 }
 
-proc noise::scale {values factor} {
-    return [lmap value $values {expr {$value * $factor}}]
-}
-
 # the budget's input from the measured sources
 proc noise::input_text {params pump isf frozen tank dividers outputs run} {
     variable integration_band
@@ -686,12 +722,18 @@ proc noise::input_text {params pump isf frozen tank dividers outputs run} {
         \"phase_dbc\": [noise::json_table $frequency $level]}"
 
     set frequency [dict get $pump frequency]
-    lappend sources "{\"name\": \"pump\", \"budget\": \"pump_detector\", \"point\": \"pump\",\
-        \"current_a2\": [noise::json_table $frequency [noise::scale [dict get $pump pump] $share]],\
-        \"note\": [noise::json_string "up and down both on, weighted by the reset overlap's share [format %.4f $share]"]}"
-    lappend sources "{\"name\": \"bias\", \"budget\": \"pump_detector\", \"point\": \"pump\",\
-        \"current_a2\": [noise::json_table $frequency [noise::scale [dict get $pump bias] $share]],\
-        \"note\": [noise::json_string "bias leaf noise reaching vctrl through the pump during the reset overlap"]}"
+    foreach name {pump bias} text {
+        "up and down both on, during the reset overlap"
+        "bias leaf noise reaching vctrl through the pump during the reset overlap"
+    } {
+        lassign [noise::split_overlap $frequency [dict get $pump $name] $fref $share] white kept excess
+        lappend sources "{\"name\": \"$name\", \"budget\": \"pump_detector\", \"point\": \"pump\",\
+            \"overlap_share\": [noise::json_number $share], \"white_a2\": [noise::json_number $white],\
+            \"excess_a2\": [noise::json_table $kept $excess],\
+            \"note\": [noise::json_string "$text, share [format %.4f $share] of the reference period"],\
+            \"white_note\": [noise::json_string "level at the reference harmonics, folded over them, weighted by the share"],\
+            \"excess_note\": [noise::json_string "density less the white level below the reference, weighted by the share squared"]}"
+    }
     lappend sources "{\"name\": \"filter\", \"budget\": \"filter_resistor\", \"point\": \"pump\",\
         \"current_a2\": [noise::json_table $frequency [dict get $pump filter]],\
         \"note\": [noise::json_string "res_high_po, TG and preset switch of the filter as a current into vctrl"]}"
