@@ -9,7 +9,7 @@ The integrated jitter of Shelq (10 kHz to 40 MHz at the VCO output, typical corn
 | Source | Budget line | Measured as | Enters the loop |
 |---|---|---|---|
 | reference | reference | L(f) of the architecture's 150 MHz source: -130 dBc/Hz at 10 kHz, -150 dBc/Hz floor | low-pass, times N |
-| pump | pump and detector | .noise of cp with UP and DN both on, current into vctrl, times the reset overlap's share of the reference period | low-pass, times 2 pi N / Icp |
+| pump | pump and detector | .noise of cp with UP and DN both on, current into vctrl, white level times the reset overlap's share d of the reference period, excess below the reference times d squared | low-pass, times 2 pi N / Icp |
 | bias | pump and detector | the bias leaf's share of the same run | as the pump |
 | filter | filter resistor | res_high_po, TG and preset switch of lpf, as a current into vctrl, not weighted | as the pump |
 | vco | vco | impulse sensitivity from charge kicks, device noise at frozen points of the cycle, coil loss at the carrier | high-pass |
@@ -20,7 +20,7 @@ The loop is the one of model::open_loop: the pump's slope gain, the VCO gain at 
 
 ### Pump, bias and filter
 
-One deck holds bias, cp and lpf at lock with UP and DN asserted. A 1 MH choke to a source at the lock vctrl sets the operating point and is open above 1 kHz. The noise is taken at vctrl with a test current into vctrl as the input, so the input-referred density is the Norton current of every device. Each device's density is grouped by its top-level instance (xcp, xbias, xlpf), and the groups must add up to the total within 1 %. The control lines' 1 kOhm resistors stand in for the detector's drive of the switches and are counted with the pump. The pump and bias currents reach vctrl only while both switches conduct, so their densities are multiplied by the reset overlap over the reference period (0.03 for 200 ps at 150 MHz).
+One deck holds bias, cp and lpf at lock with UP and DN asserted. A 1 MH choke to a source at the lock vctrl sets the operating point and is open above 1 kHz. The noise is taken at vctrl with a test current into vctrl as the input, so the input-referred density is the Norton current of every device. Each device's density is grouped by its top-level instance (xcp, xbias, xlpf), and the groups must add up to the total within 1 %. The control lines' 1 kOhm resistors stand in for the detector's drive of the switches and are counted with the pump. The pump and bias currents reach vctrl only while both switches conduct, for the share d of the reference period (0.0525 at tt). Each density is split into a white level, the mean at the reference harmonics weighted by the overlap's sinc^2, which folds in as d times itself, and the excess below the reference, which reaches vctrl as d squared times itself (note on the pump and bias weighting). The sweep runs to 10 GHz so that it passes the overlap's first null.
 
 ### VCO
 
@@ -46,11 +46,12 @@ Two runs of noise::budget at tt on the schematic give the figures below, each wi
 | output | 100 | 47 | 47 |
 | root sum square | 450 | 1009 | 883 |
 
-Both runs meet the specification's 1.5 ps and the 1.2 ps stretch, but not the architecture's 450 fs. The pump's flicker noise sets the total. Most of it comes from the small mirror (xmnb2, 4/0.5 um) that copies the bias current into the UP reference branch, whose noise the UP output mirror multiplies by its ratio. A larger gate area there would lower it in proportion. The reference exceeds its line because the loop's peaking, and in run B its 6.3 MHz bandwidth, pass more of the source's floor than the budget allowed for.
+Both runs weighted the pump's whole density by d, so they overstate its flicker noise 1/d times in power. The note on the pump and bias weighting gives the corrected figures (0.549 ps at tt, model estimate on the schematic blocks). Both meet the specification's 1.5 ps and the 1.2 ps stretch, but not the architecture's 450 fs. The pump's flicker noise set the total in those runs. Most of it comes from the small mirror (xmnb2, 4/0.5 um) that copies the bias current into the UP reference branch, whose noise the UP output mirror multiplies by its ratio. A larger gate area there would lower it in proportion. The reference exceeds its line because the loop's peaking, and in run B its 6.3 MHz bandwidth, pass more of the source's floor than the budget allowed for.
 
 ## Limits of the estimate
 
 - The ILFD tracks its injection inside the loop bandwidth and its own noise is left out.
+- The reset overlap is taken as a rectangle of the fitted overlap time when the pump's and the bias's white noise is folded over the reference harmonics.
 - The detector's own gate noise is not simulated; its switches are driven through the control lines' resistance.
 - The CML divider and vco_buf_div are not estimated in the output path.
 - The VCO's common-mode (tail) noise enters only through the differential current of the frozen points, so flicker conversion through the varactors' amplitude sensitivity is left out.
