@@ -112,6 +112,46 @@ test logic-band-9 {a garbled count fails} -body {
     logic::choose_band {1040 10x2 1024} 1024 1024
 } -returnCodes error -match glob -result {*not a number*}
 
+# bank placed for a last locked band short of the target
+
+test logic-short-1 {at the low window edge the band above the gap is the one inside} -body {
+    set placed [logic::short_scale {4.90e9 4.84e9 4.78e9 4.72e9 4.66e9} 4.72e9 4.697e9 low]
+    list [format %.6f [dict get $placed scale]] [dict get $placed band] [format %.2f [expr {[dict get $placed margin] / 1e6}]] \
+        [format %.6f [dict get $placed low]] [format %.6f [dict get $placed high]]
+} -result {1.003945 3 18.62 1.000000 1.007940}
+
+test logic-short-2 {at the high window edge the band below the gap is the one inside} -body {
+    set placed [logic::short_scale {5.02e9 4.96e9 4.90e9 4.84e9 4.78e9} 4.88e9 4.918e9 high]
+    list [format %.6f [dict get $placed scale]] [dict get $placed band] [format %.2f [expr {[dict get $placed margin] / 1e6}]] \
+        [format %.6f [dict get $placed low]] [format %.6f [dict get $placed high]]
+} -result {1.005955 3 11.18 1.003673 1.008264}
+
+test logic-short-3 {bands out of order fail} -body {
+    logic::short_scale {4.66e9 4.72e9 4.78e9} 4.72e9 4.697e9 low
+} -returnCodes error -match glob -result {*band 1 does not lie below band 0}
+
+test logic-short-4 {the pair that moves the bank least wins, first, inside or last} -body {
+    list [dict get [logic::short_scale {4.79e9 4.73e9 4.67e9 4.61e9} 4.72e9 4.697e9 low] band] \
+        [dict get [logic::short_scale {4.73e9 4.67e9 4.61e9 4.55e9 4.49e9} 4.72e9 4.697e9 low] band] \
+        [dict get [logic::short_scale {4.96e9 4.90e9 4.84e9 4.78e9} 4.72e9 4.697e9 low] band]
+} -result {1 0 2}
+
+test logic-short-5 {the target beyond the window edge, as at ss} -body {
+    # every band inside the window lies above the target, the gap runs from 4.72 to 4.775 GHz
+    set placed [logic::short_scale {4.90e9 4.84e9 4.78e9 4.72e9} 4.72e9 4.775e9 low]
+    list [format %.6f [dict get $placed scale]] [dict get $placed band]
+} -result {0.999474 2}
+
+test logic-short-6 {band steps smaller than the gap fail} -body {
+    logic::short_scale {4.74e9 4.72e9 4.70e9} 4.72e9 4.697e9 low
+} -returnCodes error -match glob -result {*no pair of bands spans*}
+
+test logic-short-7 {a garbled band, one band or an unknown side fails} -body {
+    list [catch {logic::short_scale {4.8e9 4.7x9} 4.72e9 4.697e9 low} message] $message \
+        [catch {logic::short_scale {4.8e9} 4.72e9 4.697e9 low} message] $message \
+        [catch {logic::short_scale {4.8e9 4.7e9} 4.72e9 4.697e9 middle} message] $message
+} -match glob -result {1 {*not a number*} 1 {*at least 2*} 1 {*neither low nor high}}
+
 # VCO and ILFD seen by the band search
 
 test logic-vco-1 {a band at its own fit point} -body {
@@ -206,6 +246,38 @@ test logic-log-10 {a garbled control word fails} -body {
     logic::lock_time $records
 } -returnCodes error -match glob -result {*no control*}
 
+# loss at the lock timeout
+
+set logic_test::never {reset_released 100.000
+controls 7 5 1 0100111 1 3000.000
+controls 7 5 1 0101011 1 3013.333
+status 00010 0 3013.333
+status 10010 0 23026.667
+controls 7 5 1 0110101 0 23040.000
+done 30000.000
+}
+
+test logic-loss-1 {lost_lock 20 us after the pump enable} -body {
+    format %.3f [logic::loss_time [logic::read_log [logic_test::write never.log $logic_test::never]]]
+} -result 20013.334
+
+test logic-loss-2 {a lock ahead of the loss fails} -body {
+    logic::loss_time [logic::read_log [logic_test::write never.log \
+        [string map {"status 00010 0 3013.333" "status 00011 1 9000.000"} $logic_test::never]]]
+} -returnCodes error -match glob -result {*locked at 9000.000 ns, before lost_lock*}
+
+test logic-loss-3 {no loss fails} -body {
+    logic::loss_time [logic::read_log [logic_test::write never.log \
+        [string map {"status 10010 0" "status 00010 0"} $logic_test::never]]]
+} -returnCodes error -match glob -result {*no lost_lock*}
+
+test logic-loss-4 {a loss before the pump enable is not counted, nor is a garbled status} -body {
+    list [catch {logic::loss_time [logic::read_log [logic_test::write never.log \
+            [string map {"23026.667" "2026.667"} $logic_test::never]]]} message] $message \
+        [catch {logic::loss_time [logic::read_log [logic_test::write never.log \
+            [string map {"status 10010 0" "status 1010 0"} $logic_test::never]]]} message] $message
+} -match glob -result {1 {*no lost_lock*} 1 {*garbled status*}}
+
 # phase error at lock entry
 
 test logic-entry-1 {feedback lagging at one entry, leading at the next} -body {
@@ -243,6 +315,24 @@ test logic-entry-5 {a garbled edge name or time fails} -body {
     list [catch {logic::entry_errors [logic::read_log [logic_test::write entry.log "entry refrence 1.0\nentry feedback 2.0\n"]]} message] $message \
         [catch {logic::entry_errors [logic::read_log [logic_test::write entry.log "entry reference 1.x\nentry feedback 2.0\n"]]} message] $message
 } -match glob -result {1 {*neither reference nor feedback} 1 {*not a number*}}
+
+test logic-entry-6 {rising edges from the event table of the log} -body {
+    set log "Total analysis time (seconds) = 54.6\nTime or Step\nentry_ref\nentry_fb\n
+0.0000000000e+00    0s    0s
+6.0966327237e-05    1s    0s
+6.0966752444e-05    1s    1s
+7.0000000000e-05    0s    0s
+8.0000000000e-05    0s    1s
+8.0000030000e-05    1s    1s
+"
+    set records [logic::entry_records $log]
+    list $records [lmap error [logic::entry_errors $records] {format %.3f $error}]
+} -result {{{entry reference 60966.327} {entry feedback 60966.752} {entry feedback 80000.000} {entry reference 80000.030}} {0.425 -0.030}}
+
+test logic-entry-7 {a log without the table, or with a garbled time, fails} -body {
+    list [catch {logic::entry_records "Total analysis time (seconds) = 54.6\n"} message] $message \
+        [catch {logic::entry_records "0.0 0s 0s\n1.2.3e-05 1s 0s\n"} message] $message
+} -match glob -result {1 {*no event table*} 1 {*not a number*}}
 
 # case selection
 
@@ -298,5 +388,38 @@ test logic-counts-5 {a missing count or a garbled one fails} -body {
     list [catch {logic::count_misses {515} {514 497}} message] $message \
         [catch {logic::count_misses {515 4x8} {514 497}} message] $message
 } -match glob -result {1 {logic: 1 counts against 2 from the model} 1 {*not a number*}}
+
+# fitted values with the divider's release
+
+set logic_test::values [dict create corner ss vdd 1.71 vco_band_hz [lrepeat 16 4.8e9] kvco_hz_v [lrepeat 16 1.9e8] \
+    kvco2_hz_v2 [lrepeat 16 -1e8] ilfd_code_hz [lrepeat 8 1.2e9] ilfd_target_hz 1.208e9 ilfd_lock_hz 3.6e7 \
+    icp_code_a {1.5e-4 2e-4 2.5e-4 3e-4} r_ohm 21e3 c1_f 13.5e-12 c2_f 0.89e-12 vpreset_v 0.807 \
+    pfd_reset_s 450e-12 pfd_delay_s 360e-12 div_delay_s 760e-12 wake_s 153e-9 droop_v 0.0586]
+
+test logic-fit-1 {the release and first count read back beside the fitted values} -body {
+    set path [logic_test::write fit.tcl ""]
+    logic::write_fit $path $logic_test::values {delay_s 7.6e-10 first_count 3 release_s 6.44e-10}
+    set fit [logic::read_fit $path]
+    list [dict get $fit corner] [dict get $fit div_first_count] [expr {[dict get $fit div_release_s] == 6.44e-10}] \
+        [dict get $fit ilfd_lock_hz]
+} -result {ss 3 1 3.6e7}
+
+test logic-fit-2 {a divider fit without its first count fails} -body {
+    logic::write_fit [logic_test::write fit.tcl ""] $logic_test::values {delay_s 7.6e-10 release_s 6.44e-10}
+} -returnCodes error -result {logic: the divider fit has no first_count}
+
+test logic-fit-3 {a file without the release, or with a count that is no count, fails} -body {
+    set path [logic_test::write fit.tcl ""]
+    fit::write_values $path $logic_test::values
+    set first [list [catch {logic::read_fit $path} message] $message]
+    logic::write_fit $path $logic_test::values {first_count 2.5 release_s 6.44e-10}
+    set second [list [catch {logic::read_fit $path} message] $message]
+    logic::write_fit $path $logic_test::values {first_count 3 release_s -6.44e-10}
+    concat $first $second [list [catch {logic::read_fit $path} message] $message]
+} -match glob -result {1 {*has no div_release_s} 1 {*not a positive count: 2.5} 1 {*not positive}}
+
+test logic-fit-4 {a missing file fails} -body {
+    logic::read_fit [file join [tcltest::temporaryDirectory] none_fit.tcl]
+} -returnCodes error -match glob -result {*no fitted values file*}
 
 cleanupTests

@@ -11,6 +11,39 @@ proc logic::number {value what} {
     return $value
 }
 
+# The fitted values file with the divider deck's release delay and first feedback count added,
+# which fit::write_values leaves out.
+proc logic::write_fit {path values divider} {
+    fit::write_values $path $values
+    set out [open $path a]
+    foreach {key name} {div_release_s release_s div_first_count first_count} {
+        if {![dict exists $divider $name]} {
+            close $out
+            error "logic: the divider fit has no $name"
+        }
+        puts $out [list $key [dict get $divider $name]]
+    }
+    close $out
+}
+
+proc logic::read_fit {path} {
+    set fit [fit::read_values $path]
+    foreach key {div_release_s div_first_count} {
+        if {![dict exists $fit $key]} {
+            error "logic: $path has no $key"
+        }
+        logic::number [dict get $fit $key] $key
+    }
+    set count [dict get $fit div_first_count]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "logic: div_first_count in $path is not a positive count: $count"
+    }
+    if {[dict get $fit div_release_s] <= 0} {
+        error "logic: div_release_s in $path is not positive"
+    }
+    return $fit
+}
+
 # count of a clock at freq over window cycles of the reference /2
 proc logic::expected_count {window freq fref} {
     logic::number $window window
@@ -94,6 +127,50 @@ proc logic::choose_band {counts target window} {
     error "logic: no locked run of bands brackets the target"
 }
 
+# Scale of the VCO bank that leaves the band nearest the target inside the ILFD window on the
+# near side of the target, with the next band outside the window. bands are the VCO frequencies
+# at the preset from the highest, edge is the window's edge on the target's side in VCO terms,
+# and side is low or high. The two bands around the gap between the target and the edge are
+# moved so that each clears it by the same margin, at the pair that moves the bank least; the
+# scales at which either of them just reaches the gap bound the pair's range.
+proc logic::short_scale {bands target edge side} {
+    logic::number $target target
+    logic::number $edge "window edge"
+    if {$side ni {low high}} {
+        error "logic: side '$side' is neither low nor high"
+    }
+    if {[llength $bands] < 2} {
+        error "logic: [llength $bands] bands, at least 2 are needed"
+    }
+    set band 0
+    foreach frequency $bands {
+        logic::number $frequency "frequency of band $band"
+        if {$band && $frequency >= $previous} {
+            error "logic: band $band does not lie below band [expr {$band - 1}]"
+        }
+        set previous $frequency
+        incr band
+    }
+    set gap [expr {abs($target - $edge)}]
+    set best {}
+    for {set band 0} {$band + 1 < [llength $bands]} {incr band} {
+        set upper [lindex $bands $band]
+        set lower [lindex $bands $band+1]
+        set scale [expr {($target + $edge) / ($upper + $lower)}]
+        set margin [expr {(($upper - $lower) * $scale - $gap) / 2}]
+        if {$margin <= 0} continue
+        if {$best eq "" || abs($scale - 1) < abs([dict get $best scale] - 1)} {
+            set near [expr {$side eq "low" ? $band : $band + 1}]
+            set best [dict create scale $scale band $near margin $margin \
+                low [expr {max($target, $edge) / $upper}] high [expr {min($target, $edge) / $lower}]]
+        }
+    }
+    if {$best eq ""} {
+        error "logic: no pair of bands spans the [format %.3g $gap] Hz between the target and the window edge"
+    }
+    return $best
+}
+
 # VCO frequency of a band at a control voltage, from its fit at v0
 proc logic::vco_frequency {band_hz kvco kvco2 vctrl {v0 0.85}} {
     foreach {value what} [list $band_hz "band frequency" $kvco Kvco $kvco2 "Kvco slope" $vctrl vctrl $v0 v0] {
@@ -120,6 +197,23 @@ proc logic::ilfd_output {input free lock_hz {reach 8}} {
     }
     set beat [expr {sqrt($offset * $offset - $lock_hz * $lock_hz)}]
     return [expr {$offset > 0 ? $input - $beat : $input + $beat}]
+}
+
+# time in ns from the pump enable to lost_lock, for a loop that never locked in between
+proc logic::loss_time {records {after 0}} {
+    set enabled [logic::control_time $records cp_en 1 $after]
+    if {$enabled eq ""} {
+        error "logic: the pump was never enabled after $after ns"
+    }
+    set lost [logic::status_time $records lost_lock $enabled]
+    if {$lost eq ""} {
+        error "logic: no lost_lock after the pump was enabled at $enabled ns"
+    }
+    set locked [logic::status_time $records locked $enabled]
+    if {$locked ne "" && $locked <= $lost} {
+        error "logic: locked at $locked ns, before lost_lock at $lost ns"
+    }
+    return [expr {$lost - $enabled}]
 }
 
 # the host's event log: one record a line, a known kind and the fields that kind needs
@@ -278,6 +372,29 @@ proc logic::held_time {records name {after 0}} {
         set total [expr {$total + $end - $since}]
     }
     return $total
+}
+
+# entry records in ns from the event table that eprint entry_ref entry_fb leaves in an ngspice log,
+# one for each rising edge
+proc logic::entry_records {log} {
+    set records {}
+    set previous {}
+    set rows 0
+    foreach line [split $log \n] {
+        if {![regexp {^\s*([-+0-9.eE]+)\s+([01U])[srzu]\s+([01U])[srzu]\s*$} $line -> time reference feedback]} continue
+        logic::number $time "event time"
+        incr rows
+        foreach which {reference feedback} now [list $reference $feedback] before [list [lindex $previous 0] [lindex $previous 1]] {
+            if {$now eq "1" && $before ne "" && $before ne "1"} {
+                lappend records [list entry $which [format %.3f [expr {$time * 1e9}]]]
+            }
+        }
+        set previous [list $reference $feedback]
+    }
+    if {!$rows} {
+        error "logic: no event table of entry_ref and entry_fb in the log"
+    }
+    return $records
 }
 
 # feedback edge minus reference edge in ns at each pump enable, positive when the feedback lags
