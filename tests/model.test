@@ -451,11 +451,11 @@ test model-file-5 {writing without every key fails} -setup {
     removeFile model_fit_partial.tcl
 } -returnCodes error -match glob -result {*no value for vco_band_hz*}
 
-foreach path [glob -nocomplain -directory $model_test::cases model_fit_tt.tcl model_fit_ss.tcl model_fit_ff.tcl] {
-    test model-file-[file rootname [file tail $path]] "the committed [file tail $path] holds every key" -body {
-        dict get [fit::read_values $path] corner
-    } -result [string range [file rootname [file tail $path]] end-1 end]
-}
+test model-file-6 {a whole file reads back, past a comment and a blank line} -body {
+    set values [fit::read_values [file join $model_test::cases model_fit_whole.tcl]]
+    list [dict get $values corner] [llength [dict get $values vco_band_hz]] [lindex [dict get $values ilfd_code_hz] 7] \
+        [dict get $values r_ohm] [dict get $values droop_v]
+} -result {ff 16 1.15e9 15000 4e-6}
 
 # the logic's wake count
 
