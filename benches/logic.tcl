@@ -3,53 +3,16 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root scripts lib]
 package require shelq::bench
 package require shelq::model
+package require shelq::fit
 package require shelq::logic
 
-# a run outside signoff, such as a fault's own command, works in the build folder
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    set ::env(SIGNOFF_DIR) [file join $root build logic]
-}
 set bench_dir [bench::dir]
 set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
 set host [file join $root tests cases logic_host.sv]
 
-# corner fits
-proc read_fit {corner} {
-    set path [file join $::root tests cases model_fit_$corner.tcl]
-    set in [open $path]
-    set lines {}
-    foreach line [split [read $in] \n] {
-        if {![string match #* [string trim $line]]} {
-            lappend lines $line
-        }
-    }
-    close $in
-    set fit [join $lines \n]
-    if {[catch {dict size $fit}]} {
-        error "logic: $path is not a key-value list"
-    }
-    foreach {key length} {vco_band_hz 16 kvco_hz_v 16 kvco2_hz_v2 16 ilfd_code_hz 8 icp_code_a 4} {
-        if {![dict exists $fit $key] || [llength [dict get $fit $key]] != $length} {
-            error "logic: $path needs $length values of $key"
-        }
-    }
-    foreach key {vdd ilfd_lock_hz r_ohm c1_f c2_f vpreset_v pfd_reset_s div_delay_s droop_v} {
-        if {![dict exists $fit $key]} {
-            error "logic: $path has no $key"
-        }
-        logic::number [dict get $fit $key] $key
-    }
-
-    # The fit does not yet carry the /2's own delay or the ILFD edge that makes the first feedback
-    # edge, so the transistor figures of the divider deck at tt stand in (129 ps, third edge).
-    foreach {key value} {refdiv_delay_s 129e-12 div_first_count 3} {
-        if {![dict exists $fit $key]} {
-            dict set fit $key $value
-        }
-        logic::number [dict get $fit $key] $key
-    }
-    return $fit
-}
+# every output of the host, the reference among them, leaves this long after its event, and no
+# time step may exceed it
+set host_delay 1e-9
 
 proc pump_table {} {
     set in [open [file join $::root rtl shelq_pump_table.svh]]
@@ -95,6 +58,10 @@ proc expectation {case} {
     }
     dict set result ilfd_offsets $offsets
     dict set result band_counts $band_counts
+    if {$band_override >= 0} {
+        dict set result band $band_override
+        return [dict set result outcome lock]
+    }
     if {[catch {logic::choose_band $band_counts $band_target $window} band]} {
         return [dict set result outcome band_fail]
     }
@@ -121,25 +88,20 @@ proc deck {case dir} {
     # a step longer than the host's 1 ns output delay miscounts the ILFD
     append text "tran 1n [expr {$tstop_us * 1e-6}] 0 1n uic\n"
     append text "rusage all\n"
+    append text "eprint entry_ref entry_fb\n"
     append text ".endc\n\n"
 
-    append text "* reference /2 on the falling edge, which div_rst never stops\n"
+    append text "* shelq_ctrl and the reference /2 in their host\n"
     append text "aone one pullup\n"
     append text ".model pullup d_pullup(load=1f)\n"
-    append text "arefdiv ~ref_d clk_d refdiv\n"
-    append text ".model refdiv d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=$refdiv_delay_s fall_delay=$refdiv_delay_s)\n\n"
-
-    append text "* shelq_ctrl in its host\n"
-    set outputs {ref_d rst_n b3 b2 b1 b0 c2 c1 c0 i1 i0 standby tg_en preset_en cp_en div_rst vco_en inj_bias_en disturb done}
-    append text "ahost \[clk_d cnt_d phase_ok cap_ok vctrl_ok entry_ref entry_fb\] \[$outputs\] host\n"
-    # every output of the host leaves 1 ns after its event, which stands for the logic's clk to
-    # output delay at ss (flop, clock and output buffers) and sets the phase error at release
-    append text ".model host d_cosim simulation=\"ivlng\" delay=1n sim_args=\[\"[file join $dir host.vvp]\"\]\n"
+    set levels {b3 b2 b1 b0 c2 c1 c0 i1 i0 standby tg_en preset_en cp_en div_rst vco_en inj_bias_en disturb done}
+    append text "ahost \[cnt_d phase_ok cap_ok vctrl_ok\] \[ref_d rst_n $levels\] host\n"
+    append text ".model host d_cosim simulation=\"ivlng\" delay=$::host_delay sim_args=\[\"[file join $dir host.vvp]\"\]\n"
     set analog {}
-    foreach output $outputs {
+    foreach output $levels {
         lappend analog ${output}_a
     }
-    append text "acontrols \[[lrange $outputs 2 end]\] \[[lrange $analog 2 end]\] level\n"
+    append text "acontrols \[$levels\] \[$analog\] level\n"
     append text ".model level dac_bridge(out_low=0 out_high=$vdd t_rise=20p t_fall=20p)\n\n"
 
     append text "* oscillators, the /8 in the ILFD's phase\n"
@@ -190,7 +152,7 @@ proc deck {case dir} {
     set b1 "(v(i1_a)/$vdd)"
     # the pump's compliance stops either current within 0.15 V of its rail
     set top [expr {$vdd - 0.15}]
-    append text "bpump 0 vctrl i=(v(up_a)*(v(vctrl)<$top?1:0)-v(dn_a)*(v(vctrl)>0.15?1:0))\n"
+    append text "bpump 0 vctrl i=$pump_sign*(v(up_a)*(v(vctrl)<$top?1:0)-v(dn_a)*(v(vctrl)>0.15?1:0))\n"
     append text "+ *($i0+($i1-$i0)*$b0+($i2-$i0)*$b1+($i3-$i2-$i1+$i0)*$b0*$b1)\n\n"
 
     append text "* filter, TG, preset and the disturbance\n"
@@ -262,8 +224,8 @@ proc compile_host {case dir} {
     dict with case {}
     set args [list iverilog -g2012 -I [file join $::root rtl] -o [file join $dir host.vvp]]
     foreach {parameter value} [list REFERENCE_HALF_NS [expr {0.5e9 / $fref}] SCENARIO $scenario WINDOW $window ILFD_TARGET $ilfd_target \
-            BAND_TARGET $band_target ILFD_OVERRIDE $ilfd_override STANDBY_US $standby_us \
-            LIMIT_US $limit_us] {
+            BAND_TARGET $band_target ILFD_OVERRIDE $ilfd_override BAND_OVERRIDE $band_override STANDBY_US $standby_us \
+            LIMIT_US $limit_us REFDIV_DELAY_NS [expr {$div_release_s * 1e9}]] {
         lappend args -P logic_host.$parameter=$value
     }
     lappend args $::host {*}$::rtl
@@ -333,8 +295,8 @@ proc judge {case expected records} {
         }
     }
 
-    # a locking case
-    if {!$locked || $cal_fail || $band_fail} {
+    # a locking case, or one whose loop never pulls in and ends in recalibration
+    if {$scenario != 4 && (!$locked || $cal_fail || $band_fail)} {
         lappend misses "status $status at the end, locked expected"
     }
     set code [logic::register $records end 3]
@@ -363,7 +325,7 @@ proc judge {case expected records} {
             - abs([lindex $model_counts $model_band] - $band_target) > 2} {
         lappend misses "band $band, the rule on the model gives $model_band"
     }
-    if {!$locked} {
+    if {!$locked && $scenario != 4} {
         lappend misses [format "band %d puts the ILFD input %.1f MHz from its free frequency at the preset, half range %.1f MHz" \
             $band [expr {[lindex [dict get $expected ilfd_offsets] $band] / 1e6}] [expr {$ilfd_lock_hz / 1e6}]]
     }
@@ -453,7 +415,7 @@ proc judge {case expected records} {
                 if {$relock eq "" || $relock - $woken > 20000} {
                     lappend misses "no relock within 20 us of the wake write"
                 } else {
-                    dict set ::timings $name [expr {($relock - $woken) / 1000.0}]
+                    dict set ::timings $name [list relock [expr {($relock - $woken) / 1000.0}]]
                 }
                 set clocks [lindex [logic::records $records clk_in_standby] 0 0]
                 set expected_clocks [expr {$standby_us * 1e-6 * $fref / 2}]
@@ -462,6 +424,27 @@ proc judge {case expected records} {
                 }
                 if {$lost} {
                     lappend misses "lost_lock set over standby"
+                }
+            }
+        }
+        4 {
+            # loss at the lock timeout, counted from the pump enable that follows LOCKING by a cycle
+            set period [expr {2e9 / $fref}]
+            if {[catch {logic::loss_time $records $released} lost]} {
+                lappend misses $lost
+            } else {
+                dict set ::timings $name [list loss [expr {$lost / 1000.0}]]
+                if {abs($lost - $::lock_timeout_cycles * $period) > 3 * $period} {
+                    lappend misses [format "lost_lock %.3f us after the pump enable, the timeout is %.3f us" \
+                        [expr {$lost / 1000.0}] [expr {$::lock_timeout_cycles * $period / 1000.0}]]
+                }
+                set loss [logic::status_time $records lost_lock $released]
+                set again [llength [logic::counts $records ilfd $loss]]
+                if {$again != 8} {
+                    lappend misses "$again ILFD counts after the loss, a full recalibration has 8"
+                }
+                if {[logic::control_time $records cp_en 0 $loss] eq ""} {
+                    lappend misses "the pump stayed on after the loss"
                 }
             }
         }
@@ -480,18 +463,42 @@ proc judge {case expected records} {
     return $misses
 }
 
-# cases
-set corners {}
-foreach corner {tt ss ff} {
-    dict set corners $corner [read_fit $corner]
+# cases of this corner, every case at tt
+set corner [bench::env corner]
+set everywhere {cold_147 cold_152 band_short_147 band_short_152}
+set typical {no_ilfd_code ilfd_best_1p5 codes_1p3 nearest_1p1 count_stopped_one count_stopped_all no_band
+    never_pulls_in loss_relock standby_1ms reset_in_calibration c1_at_0v refdiv_in_div_rst}
+set names [expr {$corner eq "tt" ? [concat $everywhere $typical] : $everywhere}]
+
+# the lock timeout of the sequencer in clk cycles, 20 us at 150 MHz
+set lock_timeout_cycles 1500
+
+# cases named on the command line or in LOGIC_CASES; named cases end the run non-zero on a miss
+set named $argv
+if {![llength $named] && [info exists ::env(LOGIC_CASES)]} {
+    set named $::env(LOGIC_CASES)
+}
+if {[catch {logic::select $names $named} chosen]} {
+    puts stderr $chosen
+    exit 1
 }
 
-proc case {name corner fref window args} {
-    set fit [dict get $::corners $corner]
-    set case [dict merge $fit [dict create name $name fref $fref window $window \
-        ilfd_target [expr {round($window * [dict get $fit ilfd_target_hz] / 16 / ($fref / 2))}] band_target $window \
-        ilfd_override -1 dead 0 vco_scale 1.0 scenario 0 standby_us 0 droop_us 0 limit_us 600 tstop_us 800 \
-        wall_limit_s 1200 want ""]]
+# every block fitted at this corner in this run, the ILFD from its extracted core
+set started [clock milliseconds]
+set fitted [fit::corner]
+set fit_path [file join $bench_dir model_fit.tcl]
+logic::write_fit $fit_path [dict get $fitted values] [dict get $fitted divider]
+set fit [logic::read_fit $fit_path]
+set fit_s [expr {([clock milliseconds] - $started) / 1000.0}]
+puts [format "fit at %s in %.0f s: release %.0f ps, first feedback edge on ILFD edge %d, ILFD half range %.1f MHz" \
+    $corner $fit_s [expr {[dict get $fit div_release_s] * 1e12}] [dict get $fit div_first_count] \
+    [expr {[dict get $fit ilfd_lock_hz] / 1e6}]]
+
+proc case {name fref window args} {
+    set case [dict merge $::fit [dict create name $name fref $fref window $window \
+        ilfd_target [expr {round($window * [dict get $::fit ilfd_target_hz] / 16 / ($fref / 2))}] band_target $window \
+        ilfd_override -1 band_override -1 dead 0 vco_scale 1.0 pump_sign 1 scenario 0 standby_us 0 droop_us 0 \
+        limit_us 600 tstop_us 800 wall_limit_s 1200 want ""]]
     set case [dict merge $case $args]
     if {[dict get $case droop_us] == 0} {
         dict set case droop_us [dict get $case standby_us]
@@ -499,58 +506,147 @@ proc case {name corner fref window args} {
     return $case
 }
 
+# The ILFD window of these cases reaches no further than the ILFD rows (4.70 and 4.90 GHz) on the
+# target's side, because the fitted window at tt reaches a whole band step past either target,
+# where no band can be short of it. The ILFD target is set to the count of the code that keeps the
+# widest window after that cut with the reference's target inside, so that the locked run still
+# holds several bands. The bank is then scaled so that the band nearest the target inside the
+# window lies short of the target and the next band outside the window.
+set ilfd_row {4.70e9 4.90e9}
+
+proc short_case {name fref window side} {
+    set case [case $name $fref $window want lock limit_us 900 tstop_us 1100]
+    set target [expr {32 * $fref}]
+    set chosen {}
+    foreach free [dict get $case ilfd_code_hz] {
+        if {$side eq "low"} {
+            set reach [expr {$free - [lindex $::ilfd_row 0] / 4}]
+        } else {
+            set reach [expr {[lindex $::ilfd_row 1] / 4 - $free}]
+        }
+        set lock [expr {min([dict get $case ilfd_lock_hz], $reach)}]
+        set edge [expr {4 * ($side eq "low" ? $free - $lock : $free + $lock)}]
+        set inside [expr {$side eq "low" ? $target - $edge : $edge - $target}]
+        if {$lock > 0 && $inside > 0 && ($chosen eq "" || $lock > [lindex $chosen 1])} {
+            set chosen [list $free $lock $edge]
+        }
+    }
+    if {$chosen eq ""} {
+        error "logic: no ILFD code holds the target inside a window cut at the ILFD rows"
+    }
+    lassign $chosen free lock edge
+    dict set case ilfd_lock_hz $lock
+    dict set case ilfd_target [expr {round([logic::expected_count $window [expr {$free / 16.0}] $fref])}]
+    set bands [lmap frequency [dict get $case vco_band_hz] kvco [dict get $case kvco_hz_v] kvco2 [dict get $case kvco2_hz_v2] {
+        logic::vco_frequency $frequency $kvco $kvco2 [dict get $case vpreset_v]
+    }]
+    set placed [logic::short_scale $bands $target $edge $side]
+
+    # Within the scales that keep that order, the one chosen leaves the most counts between the
+    # short band and the target, between the target and the largest step of the short band's run,
+    # and between the step to the pulled band beside it and the steps of a locked run.
+    set band [dict get $placed band]
+    set toward [expr {$side eq "low" ? 1 : -1}]
+    set step_min [expr {$window >> 8}]
+    set step_max [expr {$window >> 6}]
+    set best {}
+    for {set point 1} {$point < 64} {incr point} {
+        set scale [expr {[dict get $placed low] + ([dict get $placed high] - [dict get $placed low]) * $point / 64.0}]
+        set counts [dict get [expectation [dict replace $case vco_scale $scale]] band_counts]
+        set short [expr {$toward * ([lindex $counts $band] - [dict get $case band_target])}]
+        set step [expr {$toward * ([lindex $counts $band] - [lindex $counts [expr {$band + $toward}]])}]
+        set apart [expr {max($step_min - $step, $step - $step_max)}]
+        set largest 0
+        for {set other [expr {$band - $toward}]} {$other >= 0 && $other < 16} {incr other [expr {-$toward}]} {
+            set inner [expr {$toward * ([lindex $counts $other] - [lindex $counts [expr {$other + $toward}]])}]
+            if {$inner < $step_min || $inner > $step_max} break
+            set largest [expr {max($largest, $inner)}]
+        }
+        set score [expr {min($short, $largest - $short, $apart)}]
+        if {$best eq "" || $score > [lindex $best 0]} {
+            set best [list $score $scale $short $largest $step]
+        }
+    }
+    lassign $best score scale short largest step
+    puts [format "case %s: ILFD code at %.4f GHz, window edge %.4f GHz, bank scaled by %.5f, band %d %d counts short of the target, run step %d, %d counts to the pulled band" \
+        $name [expr {$free / 1e9}] [expr {$edge / 1e9}] $scale $band $short $largest $step]
+    if {$score < 2} {
+        error "logic: no scale leaves band $band two counts clear of the target, of its run's step and of a locked run"
+    }
+    return [dict replace $case vco_scale $scale]
+}
+
 # codes placed around the fitted target, so that a refit keeps what the case tests
-set target_hz [dict get $corners tt ilfd_target_hz]
+set target_hz [dict get $fit ilfd_target_hz]
 set straddle_codes {}
 set best_1p5_codes {}
+set above_1p3_codes {}
+set nearest_1p1_codes {}
 for {set k 0} {$k < 8} {incr k} {
     lappend straddle_codes [expr {$target_hz * (1 + 0.05 * (3.5 - $k))}]
     lappend best_1p5_codes [expr {$target_hz * 1.015 * pow(1.018, 7 - $k)}]
+    lappend above_1p3_codes [expr {$target_hz * 1.013 * pow(1.02, 7 - $k)}]
+    lappend nearest_1p1_codes [expr {$target_hz * (1.011 + 0.025 * (3 - $k))}]
 }
-set tt_codes [dict get $corners tt ilfd_code_hz]
-set near_codes [lreplace $tt_codes 6 6 1.190e9]
+set near_codes [lreplace [dict get $fit ilfd_code_hz] 6 6 1.190e9]
 
-# The choice of code and band is judged at 512 or 1024 cycles. Cases that test a sequence
-# rather than a choice count over 256 cycles, the shortest window at which a locked run of
-# bands still steps by at least one count. standby_1ms sleeps 100 us with C1 leaking the
-# fitted droop of 1 ms, because the sequencer clock is stopped in standby and only C1 sees time.
-set cases [list \
-    [case cold_tt_147 tt 147.5e6 1024 want lock] \
-    [case cold_tt_152 tt 152.5e6 1024 want lock] \
-    [case cold_ss_147 ss 147.5e6 512 want lock] \
-    [case cold_ss_152 ss 152.5e6 512 want lock] \
-    [case cold_ff_147 ff 147.5e6 512 want lock] \
-    [case cold_ff_152 ff 152.5e6 512 want lock] \
-    [case no_ilfd_code tt 150e6 512 ilfd_code_hz $straddle_codes want cal_fail] \
-    [case ilfd_best_1p5 tt 150e6 1024 ilfd_code_hz $best_1p5_codes want cal_fail] \
-    [case count_stopped_one tt 150e6 256 ilfd_code_hz $near_codes dead 32] \
-    [case count_stopped_all tt 150e6 256 dead 255] \
-    [case no_band tt 147.5e6 512 vco_scale 1.08] \
-    [case loss_relock tt 150e6 256 scenario 1] \
-    [case standby_1ms tt 150e6 256 scenario 2 standby_us 100 droop_us 1000] \
-    [case reset_in_calibration tt 150e6 256 scenario 3] \
-    [case c1_at_0v tt 150e6 256 ilfd_override 5] \
-    [case refdiv_in_div_rst tt 150e6 256 scenario 2 standby_us 20] \
-]
-
-# cases named on the command line or in LOGIC_CASES; named cases end the run non-zero on a miss
-set named $argv
-if {![llength $named] && [info exists ::env(LOGIC_CASES)]} {
-    set named $::env(LOGIC_CASES)
+# The choice of code and band is judged at 512 or 1024 cycles, and the acceptance bound at 2048,
+# where 0.1 % of the target is two counts. The short bands are judged at 2048 too, because the
+# narrowed window leaves the pulled band beside them within a few counts at 1024. Cases that test a sequence rather than a choice count
+# over 256 cycles, the shortest window at which a locked run of bands still steps by at least one
+# count. standby_1ms sleeps 100 us with C1 leaking the fitted droop of 1 ms, because the sequencer
+# clock is stopped in standby and only C1 sees time. never_pulls_in reverses the bench's pump.
+set cold_window [expr {$corner eq "tt" ? 1024 : 512}]
+proc case_setting {name} {
+    global cold_window straddle_codes best_1p5_codes above_1p3_codes nearest_1p1_codes near_codes
+    switch $name {
+        cold_147 {set case [case $name 147.5e6 $cold_window want lock]}
+        cold_152 {set case [case $name 152.5e6 $cold_window want lock]}
+        band_short_147 {set case [short_case $name 147.5e6 2048 low]}
+        band_short_152 {set case [short_case $name 152.5e6 2048 high]}
+        no_ilfd_code {set case [case $name 150e6 512 ilfd_code_hz $straddle_codes want cal_fail]}
+        ilfd_best_1p5 {set case [case $name 150e6 1024 ilfd_code_hz $best_1p5_codes want cal_fail]}
+        codes_1p3 {set case [case $name 150e6 2048 ilfd_code_hz $above_1p3_codes want cal_fail]}
+        nearest_1p1 {
+            set case [case $name 150e6 2048 ilfd_code_hz $nearest_1p1_codes want lock limit_us 900 tstop_us 1100]
+        }
+        count_stopped_one {set case [case $name 150e6 256 ilfd_code_hz $near_codes dead 32]}
+        count_stopped_all {set case [case $name 150e6 256 dead 255]}
+        no_band {set case [case $name 147.5e6 512 vco_scale 1.08]}
+        never_pulls_in {set case [case $name 150e6 256 scenario 4 pump_sign -1 want lock]}
+        loss_relock {set case [case $name 150e6 256 scenario 1]}
+        standby_1ms {set case [case $name 150e6 256 scenario 2 standby_us 100 droop_us 1000]}
+        reset_in_calibration {set case [case $name 150e6 256 scenario 3]}
+        c1_at_0v {set case [case $name 150e6 256 ilfd_override 5]}
+        refdiv_in_div_rst {set case [case $name 150e6 256 scenario 2 standby_us 20]}
+        default {error "logic: case $name has no setting"}
+    }
+    return $case
 }
-if {[catch {logic::select [lmap case $cases {dict get $case name}] $named} chosen]} {
-    puts stderr $chosen
-    exit 1
+
+set cases {}
+set unbuilt {}
+foreach name $chosen {
+    if {[catch {case_setting $name} case]} {
+        lappend unbuilt $name $case
+        continue
+    }
+    lappend cases $case
 }
 
 set failures 0
 set count 0
 set broken 0
+foreach {name message} $unbuilt {
+    puts "case $name: not built: $message"
+    incr count
+    incr failures
+    incr broken
+}
 set timings {}
-set total_cpu 0.0
+set total_cpu $fit_s
 foreach case $cases {
     set name [dict get $case name]
-    if {[lsearch -exact $chosen $name] < 0} continue
     incr count
     set dir [file join $bench_dir $name]
     file delete -force $dir
@@ -568,7 +664,7 @@ foreach case $cases {
     }
     set cpu [expr {[catch {bench::cpu $log} seconds] ? 0.0 : $seconds}]
     set total_cpu [expr {$total_cpu + $cpu}]
-    if {[catch {logic::read_log [file join $dir host.log]} records]} {
+    if {[catch {concat [logic::read_log [file join $dir host.log]] [logic::entry_records $log]} records]} {
         set misses [list $records]
     } elseif {[catch {judge $case $expected $records} misses]} {
         set misses [list "check failed: $misses"]
@@ -584,7 +680,10 @@ foreach case $cases {
     if {![catch {logic::entry_errors $records} errors]} {
         append detail ", entry [join [lmap error $errors {format %+.2f $error}] /] ns"
     }
-    if {[dict exists $timings $name]} {append detail ", relock [format %.2f [dict get $timings $name]] us"}
+    if {[dict exists $timings $name]} {
+        lassign [dict get $timings $name] what value
+        append detail ", $what [format %.2f $value] us"
+    }
     if {[llength $misses]} {
         incr failures
         puts [format "case %-22s miss  %s, cpu %.0f s, wall %.0f s" $name $detail $cpu $wall]

@@ -9,15 +9,13 @@ module logic_host #(
     parameter int ILFD_OVERRIDE = -1,
     parameter int BAND_OVERRIDE = -1,
     parameter int STANDBY_US = 1000,
-    parameter int LIMIT_US = 2000
+    parameter int LIMIT_US = 2000,
+    parameter real REFDIV_DELAY_NS = 0.466
 ) (
-    input  logic       clk,
     input  logic       cnt_clk,
     input  logic       phase_ok,
     input  logic       cap_ok,
     input  logic       vctrl_ok,
-    input  logic       entry_reference,
-    input  logic       entry_feedback,
     output logic       reference,
     output logic       rst_n,
     output logic [3:0] vco_band,
@@ -38,6 +36,7 @@ module logic_host #(
     localparam int LOSS = 1;
     localparam int STANDBY = 2;
     localparam int RESET_IN_CAL = 3;
+    localparam int NEVER_LOCKS = 4;
 
     logic [3:0] addr;
     logic [7:0] wdata;
@@ -47,6 +46,10 @@ module logic_host #(
     integer     clk_in_div_rst;
     integer     clk_in_standby;
     integer     counts_seen;
+    integer     seen;
+    real        entered;
+    logic       refdiv;
+    logic       clk;
 
     shelq_ctrl dut (
         .clk(clk), .rst_n(rst_n), .cnt_clk(cnt_clk), .phase_ok(phase_ok),
@@ -72,8 +75,10 @@ module logic_host #(
         $fflush(log);
     endtask
 
+    // the reference /2 stops in reset, so a read in reset waits a fixed time instead of a clk edge
     task automatic read_register(input logic [3:0] a, output logic [7:0] d);
-        @(negedge clk);
+        if (rst_n) @(negedge clk);
+        else       #5;
         addr = a;
         #1 d = rdata;
     endtask
@@ -105,6 +110,13 @@ module logic_host #(
             @(posedge clk);
     endtask
 
+    task automatic wait_entry_or_fail(input real limit_ns);
+        real start;
+        start = now_ns();
+        while (!(cp_en || dut.cal_fail || dut.band_fail) && now_ns() - start < limit_ns)
+            @(posedge clk);
+    endtask
+
     task automatic finish();
         dump_registers("end");
         $fdisplay(log, "clk_in_div_rst %0d", clk_in_div_rst);
@@ -129,10 +141,6 @@ module logic_host #(
             $fdisplay(log, "status %b%b%b%b%b %b %.3f", dut.lost_lock, dut.band_fail, dut.cal_fail,
                       dut.cal_done, dut.locked, vctrl_ok, now_ns());
     end
-
-    // first reference and feedback edges after each pump enable
-    always @(posedge entry_reference) if (log != 0) $fdisplay(log, "entry reference %.3f", now_ns());
-    always @(posedge entry_feedback) if (log != 0) $fdisplay(log, "entry feedback %.3f", now_ns());
 
     always @(dut.state_code) begin
         if (log != 0) $fdisplay(log, "state %0d %.3f", dut.state_code, now_ns());
@@ -161,6 +169,17 @@ module logic_host #(
         forever #(REFERENCE_HALF_NS) reference = ~reference;
     end
 
+    // The reference /2 is a toggle flop on the reference falling edge, reset by rst_n alone. It
+    // sits in the host because d_cosim hands an input edge to Icarus at the time of its previous
+    // call, up to one time step early, and the release of the dividers must follow clk exactly.
+    // Its delay is the fitted delay from the reference falling edge to the release.
+    always @(negedge reference or negedge rst_n) begin
+        if (!rst_n) refdiv <= 1'b0;
+        else        refdiv <= ~refdiv;
+    end
+
+    assign #(REFDIV_DELAY_NS) clk = refdiv;
+
     initial begin
         log = 0;
         clk_in_div_rst = 0;
@@ -179,7 +198,7 @@ module logic_host #(
         #100 rst_n = 1'b1;
         $fdisplay(log, "reset_released %.3f", now_ns());
         setup();
-        if (SCENARIO != RESET_IN_CAL) wait_lock_or_fail(LIMIT_US * 1000.0);
+        if (SCENARIO != RESET_IN_CAL && SCENARIO != NEVER_LOCKS) wait_lock_or_fail(LIMIT_US * 1000.0);
 
         case (SCENARIO)
             LOSS: if (dut.locked) begin
@@ -216,6 +235,19 @@ module logic_host #(
                 $fdisplay(log, "reset_released %.3f", now_ns());
                 setup();
                 wait_lock_or_fail(LIMIT_US * 1000.0);
+            end
+
+            // the loss ends in a full recalibration, eight ILFD counts
+            NEVER_LOCKS: begin
+                wait_entry_or_fail(LIMIT_US * 1000.0);
+                if (cp_en) begin
+                    entered = now_ns();
+                    while (!(dut.lost_lock || dut.locked) && now_ns() - entered < LIMIT_US * 1000.0)
+                        @(posedge clk);
+                    seen = counts_seen;
+                    while (dut.lost_lock && counts_seen < seen + 8 && now_ns() - entered < 2 * LIMIT_US * 1000.0)
+                        @(posedge clk);
+                end
             end
 
             default: ;
