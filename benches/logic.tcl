@@ -58,10 +58,6 @@ proc expectation {case} {
     }
     dict set result ilfd_offsets $offsets
     dict set result band_counts $band_counts
-    if {$band_override >= 0} {
-        dict set result band $band_override
-        return [dict set result outcome lock]
-    }
     if {[catch {logic::choose_band $band_counts $band_target $window} band]} {
         return [dict set result outcome band_fail]
     }
@@ -224,7 +220,7 @@ proc compile_host {case dir} {
     dict with case {}
     set args [list iverilog -g2012 -I [file join $::root rtl] -o [file join $dir host.vvp]]
     foreach {parameter value} [list REFERENCE_HALF_NS [expr {0.5e9 / $fref}] SCENARIO $scenario WINDOW $window ILFD_TARGET $ilfd_target \
-            BAND_TARGET $band_target ILFD_OVERRIDE $ilfd_override BAND_OVERRIDE $band_override STANDBY_US $standby_us \
+            BAND_TARGET $band_target ILFD_OVERRIDE $ilfd_override STANDBY_US $standby_us \
             LIMIT_US $limit_us REFDIV_DELAY_NS [expr {$div_release_s * 1e9}]] {
         lappend args -P logic_host.$parameter=$value
     }
@@ -497,7 +493,7 @@ puts [format "fit at %s in %.0f s: release %.0f ps, first feedback edge on ILFD 
 proc case {name fref window args} {
     set case [dict merge $::fit [dict create name $name fref $fref window $window \
         ilfd_target [expr {round($window * [dict get $::fit ilfd_target_hz] / 16 / ($fref / 2))}] band_target $window \
-        ilfd_override -1 band_override -1 dead 0 vco_scale 1.0 pump_sign 1 scenario 0 standby_us 0 droop_us 0 \
+        ilfd_override -1 dead 0 vco_scale 1.0 pump_sign 1 scenario 0 standby_us 0 droop_us 0 \
         limit_us 600 tstop_us 800 wall_limit_s 1200 want ""]]
     set case [dict merge $case $args]
     if {[dict get $case droop_us] == 0} {
@@ -613,7 +609,7 @@ proc case_setting {name} {
         count_stopped_one {set case [case $name 150e6 256 ilfd_code_hz $near_codes dead 32]}
         count_stopped_all {set case [case $name 150e6 256 dead 255]}
         no_band {set case [case $name 147.5e6 512 vco_scale 1.08]}
-        never_pulls_in {set case [case $name 150e6 256 scenario 4 pump_sign -1 want lock]}
+        never_pulls_in {set case [case $name 150e6 256 scenario 4 pump_sign -1 want lock limit_us 150]}
         loss_relock {set case [case $name 150e6 256 scenario 1]}
         standby_1ms {set case [case $name 150e6 256 scenario 2 standby_us 100 droop_us 1000]}
         reset_in_calibration {set case [case $name 150e6 256 scenario 3]}
@@ -695,6 +691,7 @@ foreach case $cases {
     }
 }
 
+puts [format "fit_s = %.1f" $fit_s]
 puts [format "cpu_s = %.1f" $total_cpu]
 puts "failures = $failures"
 puts "cases = $count"
