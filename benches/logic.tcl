@@ -504,10 +504,11 @@ proc case {name fref window args} {
 
 # The ILFD window of these cases reaches no further than the ILFD rows (4.70 and 4.90 GHz) on the
 # target's side, because the fitted window at tt reaches a whole band step past either target,
-# where no band can be short of it. The ILFD target is set to the count of the code that keeps the
-# widest window after that cut with the reference's target inside, so that the locked run still
-# holds several bands. The bank is then scaled so that the band nearest the target inside the
-# window lies short of the target and the next band outside the window.
+# where no band can be short of it. The ILFD target is set to the count of one code, so that the
+# calibration chooses it: among the codes whose window after that cut is at least 150 MHz wide (two
+# and a half band steps), the one that holds the reference's target furthest inside, up to the
+# rows' own 20 MHz, and then the widest. The bank is then scaled so that the band nearest the
+# target inside the window lies short of the target and the next band outside the window.
 set ilfd_row {4.70e9 4.90e9}
 
 proc short_case {name fref window side} {
@@ -522,13 +523,15 @@ proc short_case {name fref window side} {
         }
         set lock [expr {min([dict get $case ilfd_lock_hz], $reach)}]
         set edge [expr {4 * ($side eq "low" ? $free - $lock : $free + $lock)}]
-        set inside [expr {$side eq "low" ? $target - $edge : $edge - $target}]
-        if {$lock > 0 && $inside > 0 && ($chosen eq "" || $lock > [lindex $chosen 1])} {
-            set chosen [list $free $lock $edge]
+        set inside [expr {min(20e6, $side eq "low" ? $target - $edge : $edge - $target)}]
+        if {8 * $lock < 150e6 || $inside <= 0} continue
+        if {$chosen eq "" || $inside > [lindex $chosen 3]
+                || ($inside == [lindex $chosen 3] && $lock > [lindex $chosen 1])} {
+            set chosen [list $free $lock $edge $inside]
         }
     }
     if {$chosen eq ""} {
-        error "logic: no ILFD code holds the target inside a window cut at the ILFD rows"
+        error "logic: no ILFD code holds the target inside a window 150 MHz wide cut at the ILFD rows"
     }
     lassign $chosen free lock edge
     dict set case ilfd_lock_hz $lock
