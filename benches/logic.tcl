@@ -611,7 +611,7 @@ proc case_setting {name} {
         }
         count_stopped_one {set case [case $name 150e6 256 ilfd_code_hz $near_codes dead 32]}
         count_stopped_all {set case [case $name 150e6 256 dead 255]}
-        no_band {set case [case $name 147.5e6 512 vco_scale 1.08]}
+        no_band {set case [case $name 147.5e6 512 vco_scale 1.10 want band_fail]}
         never_pulls_in {set case [case $name 150e6 256 scenario 4 pump_sign -1 want lock limit_us 150]}
         loss_relock {set case [case $name 150e6 256 scenario 1]}
         standby_1ms {set case [case $name 150e6 256 scenario 2 standby_us 100 droop_us 1000]}
