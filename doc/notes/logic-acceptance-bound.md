@@ -17,8 +17,8 @@ Two cases at tt count over 2048 cycles, where the target is 2062 counts at 150 M
 | codes_1p3 | all above the target, 2 % apart | 1.3 % above (code 7) | 26.8 | cal_fail |
 | nearest_1p1 | 2.5 % apart, the target between codes 3 and 4 | 1.1 % above (code 3) | 22.3 | lock |
 
-Both codes lie at least 1.7 counts from the bound, beyond the one count that the count window can add or lose, so the two cases hold the bound between 1.1 and 1.3 %. Both passed on the present logic at tt, and nearest_1p1 chose code 3 and band 7 and locked 0.88 us after the pump was enabled. With accepted() returning 1 in a scratch copy of rtl/shelq_seq.sv, codes_1p3 missed with status 2 (calibration accepted, no lock) and "the VCO was started after a failed calibration".
+Both codes lie at least 1.7 counts from the bound, beyond the one count that the count window can add or lose, so the two cases hold the bound between 1.1 and 1.3 %. Both passed on the present logic at tt, and nearest_1p1 chose code 3 and band 7 and locked 0.88 us after the pump was enabled. With accepted() returning 1 in a scratch copy of rtl/shelq_seq.sv, codes_1p3 missed with status 2 (calibration accepted, no lock) and "the VCO was started after a failed calibration". With the bound cut to 1.0 % (target times 10 instead of 12), nearest_1p1 missed with status 4 (cal_fail) where it needs lock.
 
 ## Run
 
-Model fitted at tt by fit::corner in this bench's own run; `tclsh benches/logic.tcl codes_1p3 nearest_1p1` on a scratch copy of the repository whose bench reads that fit, then codes_1p3, no_ilfd_code and ilfd_best_1p5 on a scratch copy with the changed accepted().
+Model fitted at tt by fit::corner in this bench's own run; `tclsh benches/logic.tcl codes_1p3 nearest_1p1` on a scratch copy of the repository whose bench reads that fit, then codes_1p3, no_ilfd_code and ilfd_best_1p5 on a scratch copy with accepted() returning 1, and nearest_1p1 on one with the 1.0 % bound.
