@@ -30,8 +30,8 @@ At ss the fitted window of code 2 ends at 4.7038 GHz, 16 MHz inside the target a
 
 ## Fix
 
-The end-band rule of the logic: a run's end band is accepted when the target lies beyond it by at most the largest step within the run.
+The end-band rule of the logic: a run's end band is accepted when the target lies beyond it by at most the largest step within the run. With it, band_short_147 locked at tt, ss and ff (0.91, 0.89 and 0.89 us after the pump was enabled) on the band that the rule on the model gives, and band_short_152 locked at ss (0.87 us). At tt and ff band_short_152 chose the right band and then lost the ILFD at lock entry (note on the lock entry kick).
 
 ## Run
 
-`signoff sim signoff/shelq.toml logic --corner tt` (and ss, ff, each in its own output folder), model fitted in the same run, before the end-band rule; the placements above are those of the final bench.
+`signoff sim signoff/shelq.toml logic --corner tt` (and ss, ff, each in its own output folder), model fitted in the same run, before the end-band rule; then the two cases on scratch copies with the end-band rule in the logic and in logic::choose_band.
