@@ -274,7 +274,7 @@ These faults were found in the project's own benches and runs after the second r
 Findings of the review of the corners
 -------------------------------------
 
-The review of the corners read the logic, the fitted model, the noise budget, the static detector and the drawn ILFD with one whole sign-off run. The findings below are fixed, each with the run that covers it; DR-35 is fixed in its first part (the three offsets reconciled), and the cut of the offset at 125 C is not made yet. DR-24 to DR-28, DR-31, DR-32 and DR-34 are not fixed yet.
+The review of the corners read the logic, the fitted model, the noise budget, the static detector and the drawn ILFD with one whole sign-off run. The findings below are fixed, each with the run that covers it. DR-35 is fixed in its first part (the three offsets reconciled), and the cut of the offset at 125 C is not made yet. DR-34 is not fixed yet. The case that covers DR-24 at 152.5 MHz found a hazard at lock entry, which stays open (see the last paragraph of this section).
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +285,41 @@ The review of the corners read the logic, the fitted model, the noise budget, th
      - Severity
      - Fix
      - Covered by
+   * - DR-24
+     - The band search chose a band only when a run of locked bands bracketed the target count, so with the ILFD window exactly at its rows (4.70 to 4.90 GHz) the logic ended in band_fail in about two bank positions of three, although the loop could pull the nearest locked band onto the target.
+     - blocker
+     - Without a bracket, the end band of a run is accepted when the target lies beyond it by at most the largest step within that run, judged once the run has ended; a bracket anywhere in the sweep still wins, and the nearest end wins among ends. logic::choose_band restates the rule for the benches.
+     - Bench logic_directed (own row): band_end_low, band_end_high, band_end_largest_step, band_end_last_band, band_beyond, band_bracket and band_rule_mirror (the RTL against choose_band on 160 sets of counts), each shown to miss on an RTL without its part; tests/logic_rules.test. Bench logic at tt, ss and ff on this run's fits: band_short_147 and band_short_152 (window cut at the rows, the last locked band 7 to 13 counts short of the target at 2048 cycles) choose the end band at every corner; band_short_147 locks at every corner and band_short_152 at ss.
+   * - DR-25
+     - No logic case reached cal_fail through the acceptance test, so an accepted() that always returned 1 passed every case.
+     - major
+     - Case codes_1p3 puts every code 1.3 % or more above the target (cal_fail) and case nearest_1p1 puts the nearest code 1.1 % off (lock), both counted over 2048 cycles, where 0.1 % is two counts.
+     - Bench logic at tt; each case shown to miss with accepted() returning 1 and with a 1.0 % bound (note on the acceptance bound).
+   * - DR-26
+     - Deleting the lock timeout passed every case, and the bench's reference /2 had no reset, so the check of clk edges while div_rst is asserted held for any wiring.
+     - major
+     - Case never_pulls_in reverses the bench's pump and needs lost_lock 1500 clk cycles after the pump enable, the pump off and a full recalibration. The bench's reference /2 is a toggle flop reset by rst_n alone, with the fitted release delay.
+     - Bench logic at tt: lost_lock 20.00 us after the pump enable and eight ILFD counts after it; refdiv_in_div_rst met. The first misses with the timeout deleted, the second with the /2 also reset by div_rst (notes on the lock timeout case and on the reference /2).
+   * - DR-27
+     - A 64th clean sample on the cycle of the lock timeout set locked while the state returned to PRESET.
+     - minor
+     - The timeout branch clears locked.
+     - Bench logic_directed: lock_at_timeout sweeps the start of clean samples across that cycle, and every directed test checks on each clk cycle that locked is 0 outside LOCKED.
+   * - DR-28
+     - The noise budget weighted the pump's and the bias's whole current density by the reset-overlap share d, although noise slower than the reference reaches vctrl as d squared, so the flicker part was 12.8 dB too large.
+     - major
+     - Each density is split into a white level (the mean over the reference harmonics through the overlap's sinc squared) and an excess below the reference; the budget weights the white part by d and the excess by d squared.
+     - tests/test_noise_budget.py and tests/noise.test with known answers for each weighting; bench model at tt: jitter_ps JITTER_TT (estimate), the pump line PUMP_FS fs (note on the pump's overlap weighting).
+   * - DR-31
+     - The count clear, an asynchronous reset of the count domain, was a combinational decode of state and phase that could glitch when both phase bits flip.
+     - minor
+     - count_clear is a flop in the clk domain, set and cleared with the moves into and out of the CLEAR phase.
+     - Bench logic_directed: count_clear_span and count_clear_glitch; tests/logic_rules.test synthesises the RTL with Yosys and asserts one flop drives the net; logic_reset 0 unknown of 52 and bench logic on the changed RTL.
+   * - DR-32
+     - The logic bench closed the logic around fit files committed from an earlier run on the schematic ILFD, so no block change reached its cases.
+     - major
+     - Bench logic runs fit::corner at its own corner in the same run (the ILFD from its extraction), writes the values into its folder and closes the logic around them; the committed fit files are gone. An own row, logic_bench_corners, runs it at tt, ss and ff.
+     - Bench logic at tt, ss and ff: FIT_S s of fitting, 17, 4 and 4 cases.
    * - DR-29
      - The settling run's divider edges came through an adc_bridge onto the 4.17 ps step grid, so lock_pp_ps (0.0001, 4.18, 4.17 ps) measured the grid, and one grid crossing in the last 30 cycles could trip the settling test.
      - major
@@ -305,3 +340,5 @@ The review of the corners read the logic, the fitted model, the noise budget, th
      - major
      - The pump bench holds vctrl with a source and drives ideal edges, which about doubles the offset at ss. The model's pump is now fitted from a loaded run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), linear near lock. Cutting the offset at 125 C is not done yet.
      - Bench loop at tt, ss and ff, offsets side by side: settling run 25.6, 29.8, 17.8 ps; model 23.4, 28.6, 15.3 ps; pump bench 43.7, 62.6, 27.5 ps. Bench model: relock 1.26, 1.33, 1.20 us.
+
+The case band_short_152 found a hazard at lock entry that no earlier case reached. With the ILFD window cut at its row's 4.90 GHz, 20 MHz above the 4.88 GHz target, the logic chooses the end band and enters locking, but the first feedback edge lags the first compared reference edge by the release delay plus the divider delay (1.22 ns at tt and 0.75 ns at ff on the extracted core, where the first feedback edge comes on the fourth ILFD edge after the release). The loop's pull-in then swings the VCO past the window's edge, the ILFD's phase lag grows faster than the loop can follow, and vctrl runs to the pump's limit until the lock timeout recalibrates onto the same band. At ss the feedback leads by 0.17 ns and the case locks. The rows logic_bench and logic_bench_corners stay open on this case (note on the lock entry kick). A first feedback edge that does not lag at release (the /8 reaching its first edge one or two ILFD edges sooner) is the fix that the note proposes.
