@@ -22,6 +22,16 @@ The fit of this run, from the schematic blocks and the extracted ILFD core:
 
 The extracted core makes the first feedback edge from the fourth ILFD edge after the release at tt and ff, not the third of the stand-in. The behavioural ILFD centres its window on the code's free-running frequency, which lies 18, -8 and 49 MHz (at the VCO) above the centre of the fitted window at tt, ss and ff. The bench's window at ff therefore runs from 4.660 to 5.063 GHz, 49 MHz above the fitted one.
 
+The bench's cpu_s adds the fit's wall time to the analysis time of its cases. In the last runs of the bench (logic without the end-band rule) it printed:
+
+| Corner | Cases | Fit (s) | cpu_s | Failures |
+|---|---|---|---|---|
+| tt | 17 | 422 | 858 | 2 (band_short_147, band_short_152) |
+| ss | 4 | 412 | 610 | 2 (the same) |
+| ff | 4 | 487 | 686 | 2 (the same) |
+
+That is about 36 CPU-minutes for the three corners, against about 4.6 for the bench and its fault before, and about 14 minutes of wall time at tt.
+
 ## Run
 
-fit::corner under `signoff sim signoff/shelq.toml logic --corner tt` (and ss, ff), each corner in its own output folder, about 9 minutes of one ngspice process each.
+`signoff sim signoff/shelq.toml logic --corner tt` (and ss, ff), each corner in its own output folder, schematic blocks with the extracted ILFD core.
