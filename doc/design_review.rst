@@ -291,7 +291,7 @@ The review of the corners read the logic, the fitted model, the noise budget, th
      - Without a bracket, the end band of a run is accepted when the target lies beyond it by at most the largest step within that run, judged once the run has ended; a bracket anywhere in the sweep still wins, and the nearest end wins among ends. logic::choose_band restates the rule for the benches.
      - Bench logic_directed (own row): band_end_low, band_end_high, band_end_largest_step, band_end_last_band, band_beyond, band_bracket and band_rule_mirror (the RTL against choose_band on 160 sets of counts), each shown to miss on an RTL without its part; tests/logic_rules.test. Bench logic at tt, ss and ff on this run's fits: band_short_147 and band_short_152 (window cut at the rows, the last locked band 7 to 13 counts short of the target at 2048 cycles) choose the end band at every corner; band_short_147 locks at every corner and band_short_152 at ss.
    * - DR-25
-     - No logic case reached cal_fail through the acceptance test, so an accepted() that always returned 1 passed every case.
+     - No logic case reached cal_fail through the acceptance test when the review ran, so an accepted() that always returned 1 passed every case. Moving no_ilfd_code and ilfd_best_1p5 around the fitted target later made both end in cal_fail, but no case sat near the 1.2 % bound, so any bound from about 0.8 to 1.5 % passed.
      - major
      - Case codes_1p3 puts every code 1.3 % or more above the target (cal_fail) and case nearest_1p1 puts the nearest code 1.1 % off (lock), both counted over 2048 cycles, where 0.1 % is two counts.
      - Bench logic at tt; each case shown to miss with accepted() returning 1 and with a 1.0 % bound (note on the acceptance bound).

@@ -41,8 +41,10 @@ Every figure below comes from one whole `.ci/run` on a clean clone (`make signof
 | loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
 | phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
 | relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
-| jitter | at most 1.5 ps at tt | 1.49 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures of 16 cases | logic, shelq_ctrl around the model | met |
+| jitter | at most 1.5 ps at tt | JITTER ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, the pump's and the bias's white noise weighted by the reset overlap's share d and their excess by d squared | met (stretch 1.2 ps met) |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | LOGIC_TT | logic, shelq_ctrl around the model fitted at tt in the same run, the ILFD from its extraction | cases met, failures missed |
+| logic_bench_corners (own row) | 0 failures at every corner | LOGIC_CORNERS | logic, model fitted at each corner in the same run | missed at tt and ff |
+| logic_directed (own row) | 0 failures | DIRECTED | logic_directed, shelq_ctrl in Icarus with a directed testbench | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
 | vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |
@@ -54,6 +56,8 @@ Bench loop uses the split that the specification allows: the whole transistor de
 The settled static offset is printed three ways beside each other (bench loop): the settling run settles 25.6, 29.8 and 17.8 ps late at tt, ss and ff; the model, whose pump is fitted from a loaded charge-slope run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), settles 23.4, 28.6 and 15.3 ps late; the pump bench with vctrl held by a source and ideal input edges reads 43.7, 62.6 and 27.5 ps. The held bench is the one that is off, because the held vctrl and the unloaded inputs change the pulse widths at the detector; its static_phase_error row therefore stays on the safe side (note on the model's static offset). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
 
 Bench model fits every block at its corner and runs the logic's band search, the loop at both reference ends, the noise budget and the relock after 1 ms of standby. The bandwidth row is missed at its high end at every corner because Kvco at the chosen bands is about twice the planned gain (note on the bandwidth attempts in doc/notes). Bench cycles also runs the model from the transistor run's own vctrl and initial error and compares the ten errors and the vctrl move (row model_agreement_cycles), so the model is held to a run that shares none of its parts.
+
+Bench logic closes shelq_ctrl (Icarus through d_cosim) around the behavioural loop fitted at its own corner in the same run, with the ILFD from its extraction, and runs the cold starts at both reference ends and the two cases whose last locked band lies just short of the target at tt, ss and ff, and the sequence and acceptance cases at tt. Case band_short_152, with the ILFD window cut at its row's 4.90 GHz, chooses the end band at every corner but loses the ILFD at lock entry at tt and ff, where the first feedback edge lags by 1.22 and 0.75 ns; this hazard of the lock entry stays open (note on the lock entry kick). Bench logic_directed holds the directed tests of the band rule, the lock timeout, the stopped count clock and the count clear, each shown to miss on an RTL without its part (note on the directed tests' variants).
 
 Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wake and standby runs inside bench model give a wake time of 126, 144 and 103 ns and a C1 change over 1 ms of standby of -0.0003, -3.2 and 0.000004 mV at tt, ss and ff.
 
@@ -72,14 +76,15 @@ Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wa
 | `make plots` | Redraws doc/plots from the bench folders of the last whole run (gnuplot, which .ci/run installs; CI draws no plot). |
 | `make noise_plot` | Draws doc/plots/phase_noise.png from the model bench's table at tt (gnuplot). |
 | `signoff sim signoff/shelq.toml BENCH --corner tt` | One bench at one corner while designing. |
-| `tclsh benches/logic.tcl CASE ...` | Runs the named logic cases alone and exits non-zero when one misses; the logic fault's own command runs count_stopped_one and count_stopped_all this way. |
+| `tclsh benches/logic_directed.tcl TEST ...` | Runs the named directed tests of shelq_ctrl in Icarus (seconds) and exits non-zero when one misses; the logic fault's own command runs count_stopped_one and count_stopped_all this way. |
+| `signoff sim signoff/shelq.toml logic --corner tt` | Runs bench logic at one corner: the model is fitted first (about 7 minutes at tt), then every case of that corner runs on it. |
 | `signoff sim signoff/shelq.toml inj_drive --corner tt` | Measures vco_buf_inj's smallest swing at inj and its output resistance, the drive typed into bench ilfd_core (by hand, not in CI). |
 
 CI (.ci/run) installs the Debian packages it needs, prints signoff/pending, builds the netlists, the model and the layout, runs `make test` and then `make signoff`, the test command of the project.
 
 ## Required tools
 
-signoff (the project's sign-off), ngspice 45 with d_cosim and the Icarus bridge (ivlng), Icarus Verilog 13, xschem, OpenVAF, Magic and netgen (the ILFD layout, its DRC, LVS and extraction), KLayout's Python module in $PYTHON_EXE (the layout plot, outside CI), Python 3 with numpy (the noise budget), Tcl 8.6 with tcllib, GNU make, and the sky130A PDK under $PDK_ROOT. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), and it is not a sign-off.
+signoff (the project's sign-off), ngspice 45 with d_cosim and the Icarus bridge (ivlng), Icarus Verilog 13, Yosys (the test of the count clear's flop), xschem, OpenVAF, Magic and netgen (the ILFD layout, its DRC, LVS and extraction), KLayout's Python module in $PYTHON_EXE (the layout plot, outside CI), Python 3 with numpy (the noise budget), Tcl 8.6 with tcllib, GNU make, gnuplot (the plots, outside CI), and the sky130A PDK under $PDK_ROOT. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), and it is not a sign-off.
 
 ## Layout of the repository
 

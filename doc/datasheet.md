@@ -53,13 +53,19 @@ Every figure comes from one whole `.ci/run` on a clean clone at tt, ss and ff. T
 | loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
 | phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
 | relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
-| jitter | at most 1.5 ps at tt | 1.49 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity | met (stretch 1.2 ps missed) |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures of 16 cases | logic, shelq_ctrl around the model | met |
+| jitter | at most 1.5 ps at tt | JITTER ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, white noise of the pump and bias weighted by d and their excess by d squared | met (stretch 1.2 ps met) |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | LOGIC_TT | logic, shelq_ctrl around the model fitted at tt in the same run | cases met, failures missed |
+| logic_bench_corners (own row) | 0 failures at every corner | LOGIC_CORNERS | logic, model fitted at each corner in the same run | missed at tt and ff |
+| logic_directed (own row) | 0 failures | DIRECTED | logic_directed, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
 | vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
 | pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
+
+The jitter estimate integrates the phase noise of each source from 10 kHz to 40 MHz at tt (bench model, band 7). The pump and the bias reach vctrl only while both pump currents are on in the reset overlap, a share d of the reference period (0.052 at tt), so their white noise enters weighted by d and their noise slower than the reference by d squared. The pump leads the budget, then the dividers and the reference. PHASE_NOISE_TABLE
+
+![Phase noise by source at tt, model estimate](plots/phase_noise.png)
 
 
 ## Blocks
@@ -133,5 +139,5 @@ Standby turns the pump off with the dividers in reset, then asserts standby with
 - The pump bench's static offset (vctrl held by a source) reads about twice the loop's own at ss (62.6 against 29.8 ps); the loop, the model and the loaded pump fit agree within 2.5 ps at every corner.
 - The band steps at the preset reach 14.9 counts at ss, against the band search's limit of 16 counts a band (W/64), so the run detection has about one count of margin there.
 - The quadrature spacing error has an estimated sigma of 1.29 deg a gap before trim (sensitivity run at tt), above the 1 deg budget; the worst of the 20 fixed-seed samples is 3.61 deg.
-- The logic bench takes the reference /2's own delay (129 ps) and the feedback /8's first edge (the third ILFD edge) from the transistor decks at tt, because the fit files do not carry them yet.
+- At lock entry the first feedback edge lags the first compared reference edge by the release delay plus the divider delay (1.22 ns at tt and 0.75 ns at ff on the extracted core, whose first feedback edge comes on the fourth ILFD edge after the release). With an ILFD window that only just meets its 4.90 GHz row, the pull-in at 152.5 MHz swings the VCO past the window's edge and the loop does not lock (logic case band_short_152 at tt and ff). The windows fitted at the calibrated code reach 4.96 GHz at tt and 5.06 GHz at ff, so the cold starts lock.
 - The pump's DC solution has a second state (320 uA with vcn at 1.10 V instead of 260 uA) reached from a dummy-steering start (doc/notes/cp-dc-states.md). Transient runs settle on the 260 uA state.
