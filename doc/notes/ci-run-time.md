@@ -33,3 +33,15 @@ One whole `.ci/run` on a clean clone with an empty HOME and CI=true, 8 cores: 17
 | logic fault (two cases) | 23 | | |
 
 The benches add up to about 127 minutes by these figures, against the 240-minute budget.
+
+## Run with the logic bench fitted at each corner
+
+The logic bench now fits every block at its own corner before its cases (note on the logic bench's corner fit), so it runs three times instead of once, and its fault moved to the directed RTL bench. One whole `.ci/run` on a clean clone with an empty HOME and CI=true, 8 cores: 25 min 19 s of wall time, of which `make signoff` took 25 min 6 s, with 140.9 CPU-minutes of user and 6.4 of system time. The other benches printed the same figures and within a few percent the same cpu_s as in the table above.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| logic (fit, then 17, 4 and 4 cases) | 870 (fit 429) | 575 (fit 400) | 652 (fit 463) |
+| logic_directed (no corner, 12 tests) | about 10 | | |
+| logic fault (two directed tests) | 1 | | |
+
+The benches add up to about 156 minutes by their printed figures, against the 240-minute budget. The logic bench at tt starts once the first of the longest benches has ended and is the last to finish, so it sets the wall time.
