@@ -44,4 +44,4 @@ The logic bench now fits every block at its own corner before its cases (note on
 | logic_directed (no corner, 12 tests) | about 10 | | |
 | logic fault (two directed tests) | 1 | | |
 
-The benches add up to about 156 minutes by their printed figures, against the 240-minute budget. The logic bench at tt starts once the first of the longest benches has ended and is the last to finish, so it sets the wall time.
+The benches add up to about 156 minutes by their printed figures, against the 240-minute budget. The logic rows come late in the table, so the logic bench starts only as slots free up (7, 14 and 14 minutes into the run at tt, ss and ff), and its run at ff is the last to end and sets the wall time.
