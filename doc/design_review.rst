@@ -104,7 +104,7 @@ The second review worked five cases through the plan by reading. Each case below
      - Calibration waits forever if the ILFD does not oscillate at one code, because the counter and its handshake run on cnt_clk from that ILFD.
      - high
      - Each count times out in the clk domain, the code scores as a failure, the handshake is reset and calibration goes on.
-     - Bench logic, cases count_stopped_one and count_stopped_all (model), and the planted logic fault logic_count_timeout.
+     - Bench logic, cases count_stopped_one and count_stopped_all (model); bench logic_directed, tests count_stopped_one and count_stopped_all, on which the planted logic fault logic_count_timeout runs.
    * - R2-4
      - The 8-cycle wake wait leaves out the settling of the gated mirrors, pump V-to-I, AC-coupled biases and the ILFD's lock, so the model's relock can pass while the circuit misses it.
      - high
@@ -309,7 +309,7 @@ The review of the corners read the logic, the fitted model, the noise budget, th
      - The noise budget weighted the pump's and the bias's whole current density by the reset-overlap share d, although noise slower than the reference reaches vctrl as d squared, so the flicker part was 12.8 dB too large.
      - major
      - Each density is split into a white level (the mean over the reference harmonics through the overlap's sinc squared) and an excess below the reference; the budget weights the white part by d and the excess by d squared.
-     - tests/test_noise_budget.py and tests/noise.test with known answers for each weighting; bench model at tt: jitter_ps JITTER_TT (estimate), the pump line PUMP_FS fs (note on the pump's overlap weighting).
+     - tests/test_noise_budget.py and tests/noise.test with known answers for each weighting; bench model at tt: jitter_ps 0.549 ps (estimate, 1.491 ps before), the pump line 466 fs (white 332, excess 327) against 1468 fs before (note on the pump's overlap weighting).
    * - DR-31
      - The count clear, an asynchronous reset of the count domain, was a combinational decode of state and phase that could glitch when both phase bits flip.
      - minor
@@ -319,7 +319,7 @@ The review of the corners read the logic, the fitted model, the noise budget, th
      - The logic bench closed the logic around fit files committed from an earlier run on the schematic ILFD, so no block change reached its cases.
      - major
      - Bench logic runs fit::corner at its own corner in the same run (the ILFD from its extraction), writes the values into its folder and closes the logic around them; the committed fit files are gone. An own row, logic_bench_corners, runs it at tt, ss and ff.
-     - Bench logic at tt, ss and ff: FIT_S s of fitting, 17, 4 and 4 cases.
+     - Bench logic at tt, ss and ff: 429, 400 and 463 s of fitting, then 17, 4 and 4 cases; every case met except band_short_152 at tt and ff.
    * - DR-29
      - The settling run's divider edges came through an adc_bridge onto the 4.17 ps step grid, so lock_pp_ps (0.0001, 4.18, 4.17 ps) measured the grid, and one grid crossing in the last 30 cycles could trip the settling test.
      - major

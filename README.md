@@ -16,7 +16,7 @@ Shelq is a 4.8 GHz integer-N clock IP on SKY130 (sky130A, 1.8 V within 5 %, -40 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (`make signoff`: signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff, eight jobs on eight cores for the IP and two for the drawn core, 17 minutes of wall time and about 118 CPU-minutes). The blocks are simulated from their schematics (xschem netlists with junction areas and estimated wire loads) except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout; the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. That run is not a sign-off, and every row marked missed or not built stands in signoff/pending.
+Every figure below comes from one whole `.ci/run` on a clean clone (`make signoff`: signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff, eight jobs on eight cores for the IP and two for the drawn core, 25 minutes of wall time and about 147 CPU-minutes). The blocks are simulated from their schematics (xschem netlists with junction areas and estimated wire loads) except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout; the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. That run is not a sign-off, and every row marked missed or not built stands in signoff/pending.
 
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
@@ -41,10 +41,10 @@ Every figure below comes from one whole `.ci/run` on a clean clone (`make signof
 | loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
 | phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
 | relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
-| jitter | at most 1.5 ps at tt | JITTER ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, the pump's and the bias's white noise weighted by the reset overlap's share d and their excess by d squared | met (stretch 1.2 ps met) |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | LOGIC_TT | logic, shelq_ctrl around the model fitted at tt in the same run, the ILFD from its extraction | cases met, failures missed |
-| logic_bench_corners (own row) | 0 failures at every corner | LOGIC_CORNERS | logic, model fitted at each corner in the same run | missed at tt and ff |
-| logic_directed (own row) | 0 failures | DIRECTED | logic_directed, shelq_ctrl in Icarus with a directed testbench | met |
+| jitter | at most 1.5 ps at tt | 0.549 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, the pump's and the bias's white noise weighted by the reset overlap's share d and their excess by d squared | met (stretch 1.2 ps met) |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 1 failure of 17 cases at tt (band_short_152) | logic, shelq_ctrl around the model fitted at tt in the same run, the ILFD from its extraction | cases met, failures missed |
+| logic_bench_corners (own row) | 0 failures at every corner | 1, 0 and 1 failures (17, 4 and 4 cases) | logic, model fitted at each corner in the same run | missed at tt and ff |
+| logic_directed (own row) | 0 failures | 0 failures of 12 tests | logic_directed, shelq_ctrl in Icarus with a directed testbench | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
 | vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |

@@ -53,17 +53,29 @@ Every figure comes from one whole `.ci/run` on a clean clone at tt, ss and ff. T
 | loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
 | phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
 | relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
-| jitter | at most 1.5 ps at tt | JITTER ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, white noise of the pump and bias weighted by d and their excess by d squared | met (stretch 1.2 ps met) |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | LOGIC_TT | logic, shelq_ctrl around the model fitted at tt in the same run | cases met, failures missed |
-| logic_bench_corners (own row) | 0 failures at every corner | LOGIC_CORNERS | logic, model fitted at each corner in the same run | missed at tt and ff |
-| logic_directed (own row) | 0 failures | DIRECTED | logic_directed, Icarus | met |
+| jitter | at most 1.5 ps at tt | 0.549 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, white noise of the pump and bias weighted by d and their excess by d squared | met (stretch 1.2 ps met) |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 1 failure of 17 cases at tt (band_short_152) | logic, shelq_ctrl around the model fitted at tt in the same run | cases met, failures missed |
+| logic_bench_corners (own row) | 0 failures at every corner | 1, 0 and 1 failures (17, 4 and 4 cases) | logic, model fitted at each corner in the same run | missed at tt and ff |
+| logic_directed (own row) | 0 failures | 0 failures of 12 tests | logic_directed, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
 | logic flow rows | | none | | not built |
 | vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
 | pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
 
-The jitter estimate integrates the phase noise of each source from 10 kHz to 40 MHz at tt (bench model, band 7). The pump and the bias reach vctrl only while both pump currents are on in the reset overlap, a share d of the reference period (0.052 at tt), so their white noise enters weighted by d and their noise slower than the reference by d squared. The pump leads the budget, then the dividers and the reference. PHASE_NOISE_TABLE
+The jitter estimate integrates the phase noise of each source from 10 kHz to 40 MHz at tt (bench model, band 7). The pump and the bias reach vctrl only while both pump currents are on in the reset overlap, a share d of the reference period (0.052 at tt), so their white noise enters weighted by d and their noise slower than the reference by d squared. The pump leads the budget, then the dividers and the reference. 
+The figures below are the model's estimate at tt from the run above.
+
+| Source | Jitter 10 kHz to 40 MHz (fs) | Budget line |
+|---|---|---|
+| pump, white by d and excess by d squared | 466 (white 332, excess 327) | pump and detector, 480 fs with the bias against 250 fs |
+| dividers (ilfd_buf and the three TSPCs) | 183 | ILFD and TSPCs, within 250 fs |
+| reference | 167 | reference, against 150 fs |
+| bias, through the pump in the overlap | 115 | pump and detector |
+| filter resistor, TG and preset switch | 71 | within 100 fs |
+| VCO | 44 | within 150 fs |
+| output path | 44 | within 100 fs |
+| root sum square | 549 | against 450 fs |
 
 ![Phase noise by source at tt, model estimate](plots/phase_noise.png)
 

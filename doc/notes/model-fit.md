@@ -40,7 +40,7 @@ The relock run starts from the settled lock at 150 MHz after 1 ms of standby. C1
 
 ## Results
 
-The figures below come from the fitted model at tt. They were made by benches/model.tcl run by hand on the schematic leaves, with the wake delay held at 150 ns because top::wake rejected its own record (see the note on the wake record), so no signed-off run stands behind them yet. The file tests/cases/model_fit_tt.tcl holds every fitted value of that run.
+The figures below come from the fitted model at tt. They were made by benches/model.tcl run by hand on the schematic leaves, with the wake delay held at 150 ns because top::wake rejected its own record (see the note on the wake record), so no signed-off run stands behind them yet. That run's fitted values were kept as a committed fit file until the logic bench began to fit its own model in each run; the file has since been removed.
 
 | Figure | 147.5 MHz | 152.5 MHz |
 |---|---|---|
@@ -69,4 +69,4 @@ The figures below come from the fitted model at tt. They were made by benches/mo
 | relock | none within 2.5 us of the release (see the relock attempts note) |
 | time of the bench, one thread | 22 minutes, plus about 13 minutes for the wake transient of top::wake, which the run by hand left out |
 
-At ss the same run by hand (wake delay held at the 150 ns of tt, tests/cases/model_fit_ss.tcl) selected bands 4 and 1 at code 0 with Kvco 167.6 and 154.6 MHz/V and a slope gain of 154.6 uA, and gave a bandwidth of 4.11 and 3.78 MHz and a phase margin of 58.3 and 59.1 deg at 147.5 and 152.5 MHz. The ILFD took code 2 (-0.33 %) with a window of 4.745 to 4.961 GHz, the reset overlap was 454 ps, the /8 delay 760 ps and the droop over 1 ms +163 mV. The loop did not relock within 2.5 us of the release. The bench was not run at ff.
+At ss the same run by hand (wake delay held at the 150 ns of tt) selected bands 4 and 1 at code 0 with Kvco 167.6 and 154.6 MHz/V and a slope gain of 154.6 uA, and gave a bandwidth of 4.11 and 3.78 MHz and a phase margin of 58.3 and 59.1 deg at 147.5 and 152.5 MHz. The ILFD took code 2 (-0.33 %) with a window of 4.745 to 4.961 GHz, the reset overlap was 454 ps, the /8 delay 760 ps and the droop over 1 ms +163 mV. The loop did not relock within 2.5 us of the release. The bench was not run at ff.
