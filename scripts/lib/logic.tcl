@@ -230,14 +230,7 @@ proc logic::ilfd_output {input free lock_hz {reach 8}} {
 
 # time in ns from the pump enable to lost_lock, for a loop that never locked in between
 proc logic::loss_time {records {after 0}} {
-    set enabled [logic::control_time $records cp_en 1 $after]
-    if {$enabled eq ""} {
-        error "logic: the pump was never enabled after $after ns"
-    }
-    set lost [logic::status_time $records lost_lock $enabled]
-    if {$lost eq ""} {
-        error "logic: no lost_lock after the pump was enabled at $enabled ns"
-    }
+    lassign [logic::enable_and_status $records lost_lock lost_lock $after] enabled lost
     set locked [logic::status_time $records locked $enabled]
     if {$locked ne "" && $locked <= $lost} {
         error "logic: locked at $locked ns, before lost_lock at $lost ns"
@@ -340,16 +333,22 @@ proc logic::status_time {records bit {after 0}} {
     return ""
 }
 
-# time from the pump being enabled to lock, for the first lock after a time
-proc logic::lock_time {records {after 0}} {
+# the first pump enable after a time and the first status bit set after it, both in ns
+proc logic::enable_and_status {records bit what {after 0}} {
     set enabled [logic::control_time $records cp_en 1 $after]
     if {$enabled eq ""} {
         error "logic: the pump was never enabled after $after ns"
     }
-    set locked [logic::status_time $records locked $enabled]
-    if {$locked eq ""} {
-        error "logic: no lock after the pump was enabled at $enabled ns"
+    set time [logic::status_time $records $bit $enabled]
+    if {$time eq ""} {
+        error "logic: no $what after the pump was enabled at $enabled ns"
     }
+    return [list $enabled $time]
+}
+
+# time from the pump being enabled to lock, for the first lock after a time
+proc logic::lock_time {records {after 0}} {
+    lassign [logic::enable_and_status $records locked lock $after] enabled locked
     return [expr {$locked - $enabled}]
 }
 
