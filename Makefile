@@ -34,6 +34,12 @@ signoff: netlist model layout
 clean:
 	tclsh scripts/clean.tcl
 
+# doc/datasheet_rows.md from the last whole run; the report holds no commit, so give it:
+# make datasheet COMMIT=<hash> DATE="<date of the run>"
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/datasheet_rows.tcl -commit "$(COMMIT)" -date "$(DATE)" build/signoff
+
 plots:
 	tclsh scripts/plots.tcl build/signoff/shelq/spec
 
