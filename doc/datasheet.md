@@ -1,155 +1,269 @@
 # Shelq datasheet
 
-Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A that supplies quadrature 2.4 GHz CMOS clocks to four SerDes lanes. The reference is 147.5 to 152.5 MHz and the loop divides by 32: a single-stage LC divide-by-4 injection-locked divider (ILFD) followed by three TSPC divide-by-2 stages. A CML divide-by-2 makes the four phases, and four CML-to-CMOS converters drive 200 fF each.
+Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A (1.8 V within 5 %, -40 to 125 C) that supplies quadrature 2.4 GHz CMOS clocks to four SerDes lanes. It multiplies a 147.5 to 152.5 MHz reference by 32. The feedback divider is a single-stage LC divide-by-4 injection-locked divider (ILFD) followed by three TSPC divide-by-2 stages. The two injection MOSFETs of the ILFD share one single-ended injection, and their common drain node is AC-coupled to the second-harmonic load of the pair's common source, so the injection is mixed in two linear steps (S.-L. Jang and W.-C. Liu, "Injection-locked frequency divider using single-injected dual-injection MOSFETs", Microelectronics Journal, 2015, section 2). A CML divide-by-2 makes the four phases, and four CML-to-CMOS converters drive 200 fF each. The start-up and standby logic (shelq_ctrl) is synthesisable SystemVerilog clocked at half the reference. It calibrates the ILFD code and the VCO band by counting, then closes the loop and watches lock.
 
-## Ports
+Figures in this manual come from the whole sign-off run of commit 6c25b78 (2026-12-21 23:49 to 2026-12-22 00:15 UTC, signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff), called run 6c25b78 below, unless another run is named. Every row of that run, with its figure at each corner, its source and its bench, is in doc/datasheet_rows.md, which `make datasheet` writes from a run. The blocks are simulated from their schematics, with junction areas and estimated wire loads, except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout.
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.8 V supply, 1.71 to 1.89 V |
-| ref_clk | in | reference, CMOS, 147.5 to 152.5 MHz |
-| rst | in | reset of the reference /2, active high (the inverse of the logic's rst_n) |
-| clk_i_p, clk_q_p, clk_i_n, clk_q_n | out | 2.4 GHz phases 0, 90, 180 and 270 deg, 200 fF each |
-| b0 to b3 (vco_band) | in | VCO band code, a set bit adds bank capacitance |
-| c0 to c2 (ilfd_code) | in | ILFD tune code, a set bit adds bank capacitance |
-| icp0, icp1 (icp_code) | in | pump current code: 00 0.75, 01 1.0, 10 1.25, 11 1.5 times 260 uA |
-| standby | in | gates the VCO, ILFD, pump and output path and opens the filter TG (with tg_en low) |
-| tg_en | in | closes the TG in series with R and C1 |
-| preset_en | in | connects vctrl to the preset (0.85 V) |
-| cp_en | in | enables the detector and pump |
-| div_rst | in | holds the feedback /8 and the count /2 in reset |
-| vco_en | in | enables the VCO and vco_buf_div |
-| inj_bias_en | in | biases vco_buf_inj, also during ILFD calibration with the VCO off |
-| clk | out | reference /2 for the logic |
-| fb_clk | out | ILFD /8, the detector's feedback input |
-| cnt_clk | out | ILFD /16, counted during calibration and band search |
-| phase_ok | out | high when neither UP nor DN is still high 1 ns after its edge |
-| vctrl | inout | control voltage, for test and model access |
+## Key figures
 
-## Results
+Corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
-Every figure comes from one whole `.ci/run` on a clean clone at tt, ss and ff. The blocks are schematics except the ILFD core, which is simulated from the extraction of its layout; model rows come from the behavioural loop fitted to block simulations at the same corner, and random jitter is an estimate from simulated sensitivities and device noise. Rows marked missed or not measured stand in signoff/pending.
-
-| Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
+| Quantity | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 0.156 ps at tt | loop, settling run (transistor detector, pump, filter, bias, clock buffers and last /2; the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block on a continuous phase), edges interpolated | met |
-| lock_corners | at most 20 ps pp | 0.156, 0.230, 0.177 ps | loop, settling run, settled at cycle 175, 214 and 148 of 250 | met |
-| lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 5.97, 6.32, 2.58 % | loop, model against the settling run | met |
-| model_agreement_cycles (own row) | at most 20 % | 12.46, 13.75, 10.80 % | cycles, model against the ten transistor cycles from the same vctrl, worse of the lagging and leading start | met |
-| active_power | at most 36 mW | 30.50 mW at tt (27.90, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD, two reference cycles in lock | met (stretch 24 mW missed) |
-| standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
-| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.336, 4.103, 4.596 and 5.251, 5.022, 5.507 GHz | vco_bank, schematic, settled tank | met |
-| vco_band_overlap | at least 30 % | 51.9, 50.6, 54.9 % | vco_bank, schematic | met |
-| ilfd_lock_low | at most 4.70 GHz | 4.6972, 4.7752, 4.6337 GHz | ilfd_lock, extracted core driven by the real vco_buf_inj, each edge placed from slip beats and confirmed by a locked run 0.094 % inside it, shifted to the worst accepted code offset | missed at ss |
-| ilfd_lock_high | at least 4.90 GHz | 4.9183, 4.8975, 4.9187 GHz | ilfd_lock, extracted core | missed at ss by 2.5 MHz |
-| ilfd_core_low | at most 4.70 GHz | 4.6933, 4.7669, 4.6257 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges as for ilfd_lock | missed at ss |
-| ilfd_core_high | at least 4.90 GHz | 4.9238, 4.9095, 4.9288 GHz | ilfd_core, extraction | met |
-| ilfd_area (stretch) | at most 20000 um2 | 8651.5 um2 (65 by 133.1 um), 455.8 fF of wiring | drc, lvs and pex of signoff/ilfd.toml, drawn layout | met |
-| static_phase_error | at most 100 ps | 32.5, 52.6, 24.8 ps | pfd_cp, schematic, vctrl held by a source, worst over the window and the four pump codes | met |
-| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -88.5 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
-| quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
-| quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
-| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
-| phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
-| relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
-| jitter | at most 1.5 ps at tt | 0.549 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, white noise of the pump and bias weighted by d and their excess by d squared | met (stretch 1.2 ps met) |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 1 failure of 17 cases at tt (band_short_152) | logic, shelq_ctrl around the model fitted at tt in the same run | cases met, failures missed |
-| logic_bench_corners (own row) | 0 failures at every corner | 1, 0 and 1 failures (17, 4 and 4 cases) | logic, model fitted at each corner in the same run | missed at tt and ff |
-| logic_directed (own row) | 0 failures | 0 failures of 12 tests | logic_directed, Icarus | met |
-| logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
-| logic flow rows | | none | | not built |
-| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |
-| lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
-| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
+| Output | 4 phases at 2.4 GHz, 200 fF each | | | |
+| VCO, locked | 4.72 to 4.88 GHz, 16 bands, vctrl 0.45 to 1.25 V | | | |
+| Bank span over 0.45 to 1.25 V | 4.336 to 5.251 GHz | 4.103 to 5.022 GHz | 4.596 to 5.507 GHz | vco_bank, schematic with the extracted ILFD as load |
+| ILFD locking range at the calibrated code | 7.03 % (code 4) | 4.96 % (code 2) | 8.40 % (code 5) | ilfd_lock, extracted core |
+| Peak-to-peak phase error in lock | 0.156 ps | 0.230 ps | 0.177 ps | loop, settling run (schematic with a behavioural VCO, ILFD /4 and first two /2) |
+| Static phase error, worst over the window | 32.5 ps | 52.6 ps | 24.8 ps | pfd_cp, schematic |
+| Loop bandwidth, both reference ends | 4.15 to 4.34 MHz | 3.78 to 4.50 MHz | 3.62 to 4.07 MHz | model |
+| Phase margin, worst | 57.0 deg | 56.9 deg | 53.9 deg | model |
+| Integrated jitter, 10 kHz to 40 MHz | 0.549 ps | | | model estimate |
+| Reference spur | | -56.1 dBc | | spur, schematic with the extracted ILFD |
+| Quadrature spacing error | 0.235 deg nominal, 3.61 deg worst of 20 mismatch samples | 0.351 deg nominal | 0.097 deg nominal | quad, schematic |
+| Relock after 1 ms of standby | 1.26 us | 1.33 us | 1.20 us | model |
+| Active power in lock | 30.5 mW | 27.9 mW | 34.25 mW | loop, schematic with the extracted ILFD |
+| Standby power | 0.066 mW | 0.066 mW | 0.070 mW | standby, schematic with the extracted ILFD |
+| ILFD core area without coils | 8651.5 um2 (65 by 133.1 um) | | | drawn layout |
 
-The jitter estimate integrates the phase noise of each source from 10 kHz to 40 MHz at tt (bench model, band 7). The pump and the bias reach vctrl only while both pump currents are on in the reset overlap, a share d of the reference period (0.052 at tt), so their white noise enters weighted by d and their noise slower than the reference by d squared. The pump leads the budget, then the dividers and the reference. 
-The figures below are the model's estimate at tt from the run above.
-
-| Source | Jitter 10 kHz to 40 MHz (fs) | Budget line |
-|---|---|---|
-| pump, white by d and excess by d squared | 466 (white 332, excess 327) | pump and detector, 480 fs with the bias against 250 fs |
-| dividers (ilfd_buf and the three TSPCs) | 183 | ILFD and TSPCs, within 250 fs |
-| reference | 167 | reference, against 150 fs |
-| bias, through the pump in the overlap | 115 | pump and detector |
-| filter resistor, TG and preset switch | 71 | within 100 fs |
-| VCO | 44 | within 150 fs |
-| output path | 44 | within 100 fs |
-| root sum square | 549 | against 450 fs |
-
-![Phase noise by source at tt, model estimate](plots/phase_noise.png)
-
+Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The active power excludes the logic, whose routed power is not yet estimated.
 
 ## Blocks
 
-| Block | Design | Figures (tt, ss, ff) |
+| Block | Design | Figures (tt, ss, ff), run 6c25b78 |
 |---|---|---|
-| Coils | octagonal met5 spirals with met4 underpasses, inductance from the current-sheet expression (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), substrate and winding capacitance from the metal area, Q from the corner's coil_q | VCO 3 turns, 164 um, 1.99 nH; ILFD 8 turns, 560 um, 49.9 nH, 920 fF to the substrate; LB 5 turns, 260 um, 6.1 nH |
-| VCO | NMOS pair fed from a top PMOS tail through 120 Ohm, 4-bit MIM bank (1.2 % step at tt) with its off nodes held at 0.75 of the tap through res_high_po, bank switches sized for a bank Q near 24 | bank at the preset 4.39 to 5.19, 4.17 to 4.97, 4.66 to 5.45 GHz, at least one band beyond each target; local slope at the chosen bands 178 to 184, 212 to 214, 159 to 168 MHz/V (bench vco_bank, settled tank); 10.5 mW with its buffers at tt |
-| ILFD | drawn core (8651.5 um2), calibration target 1.208 GHz (1048 counts at 147.5 MHz, 1014 at 152.5 MHz), injection gate bias from a replica of the tank common mode, injectors 16 um, 2f feedback capacitor 1.5 pF, fixed tank capacitors 5.6 um for the extracted wiring | extracted: codes 4, 2, 5 at both reference ends; locking range 7.03, 4.96, 8.40 % with the 2f feedback and 3.58, 2.57, 4.47 % without it (bench ilfd_lock, edges from slip beats); schematic before the layout: 7.92, 6.00, 9.10 % |
-| Detector | static tristate NAND detector | reset overlap 350, 453, 272 ps; delay 272, 364, 216 ps |
-| Pump | codes 0 to 3 at 0.75, 1.0, 1.25 and 1.5 units; in standby a switched diode stack (0.6 uA) holds the dummy line near mid-supply so that the off steering switches cannot leak into vctrl | charge-slope gain 0.94 to 1.04 of the DC current; code 0 charge slope in the loaded run 187, 142, 227 uA (bench model) |
-| Filter | res_high_po and cap_mim_m3_1 with a TG | fitted R 17.3, 20.8, 14.4 kOhm and C1 12.0, 13.5, 10.6 pF; TG off-state leakage 44.5 pA at 125 C |
+| Coils | octagonal met5 spirals with met4 underpasses as pi models outside the drawn cells, inductance from the current-sheet expression (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), Q from the corner's coil_q (11, 10, 12) | VCO 3 turns, 164 um, 1.99 nH. ILFD 8 turns, 560 um, 49.9 nH, 920 fF to the substrate. LB 5 turns, 260 um, 6.1 nH. Written to spice/coils.spice from the stated geometry, no run. |
+| VCO | NMOS pair fed from a top PMOS tail, 4-bit MIM bank, pfet_01v8 varactors on vctrl | Bank at the 0.85 V preset 4.394 to 5.192, 4.171 to 4.967 and 4.657 to 5.445 GHz. Local Kvco at the bands chosen for 4.72 and 4.88 GHz 178.5 and 183.8, 214.2 and 211.8, 159.3 and 168.3 MHz/V (vco_bank, schematic). |
+| ILFD | top-fed cross-coupled pair, 3-bit MIM bank, injectors M3 and M4 (16 um) biased near 1.5 V, 2f feedback capacitor C1 of 1.5 pF, calibration target 1.208 GHz | Codes 4, 2 and 5 at both reference ends. Locking range 7.03, 4.96 and 8.40 % with the 2f feedback and 3.58, 2.57 and 4.47 % without it (ilfd_lock, extracted core). |
+| Detector | static tristate NAND detector with phase_ok | Reset overlap 349.7, 453.6 and 272.7 ps, delay 272.4, 364.0 and 215.5 ps (pfd_cp, schematic). |
+| Pump | cascoded current steering with a replica-held dummy branch, four codes | DC current at codes 0 to 3 196.8, 260.6, 323.4 and 385.3 uA at tt (pfd_cp, schematic). Code 0 charge slope in the loaded run 187.4, 141.8 and 226.5 uA (model fit). |
+| Filter | res_high_po and cap_mim_m3_1, TG in series with R and C1, preset switch | Fitted R 17.3, 20.8 and 14.4 kOhm, C1 12.0, 13.5 and 10.6 pF (model fit). TG series resistance at most 409, 564 and 272 Ohm (lpf, schematic). |
+| Output path | vco_buf_div, CML divide-by-2, four CML-to-CMOS converters | Four converters 7.115, 6.669 and 8.313 mA (quad, schematic). |
+
+## Ports
+
+### IP top (shelq_top)
+
+The IP top contains shelq_pll and one 200 fF lane load on each phase. The codes and controls are driven by shelq_ctrl, and clk, fb_clk, cnt_clk and phase_ok go back to it.
+
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| vdd, vss | supply | | 1.8 V supply (1.71 to 1.89 V) and ground, shared by the analog blocks and the logic |
+| ref_clk | in | reference | CMOS reference, 147.5 to 152.5 MHz |
+| rst | in | asynchronous | reset of the reference /2, active high, the inverse of the logic's rst_n |
+| clk_i_p, clk_q_p, clk_i_n, clk_q_n | out | 2.4 GHz | phases at 0, 90, 180 and 270 deg, CMOS, 200 fF each |
+| b0 to b3 | in | clk | VCO band (vco_band[0] to [3]), a set bit adds bank capacitance |
+| c0 to c2 | in | clk | ILFD code (ilfd_code[0] to [2]), a set bit adds bank capacitance |
+| icp0, icp1 | in | clk | pump code (icp_code), 0.75, 1.0, 1.25 and 1.5 times 260 uA for codes 0 to 3 |
+| standby | in | clk | gates the ILFD, ilfd_buf, the CML divider, the output converters and the bias down to its core |
+| tg_en | in | clk | closes the TG in series with R and C1 |
+| preset_en | in | clk | connects vctrl to the preset (0.85 V) |
+| cp_en | in | clk | enables the detector and the pump |
+| div_rst | in | clk | holds the feedback /8 and the count /2 in reset |
+| vco_en | in | clk | enables the VCO and vco_buf_div |
+| inj_bias_en | in | clk | biases vco_buf_inj, also during ILFD calibration with the VCO off |
+| clk | out | reference | reference /2 on the reference's falling edge, the logic's clock |
+| fb_clk | out | feedback | ILFD /8 (VCO /32), the detector's feedback input |
+| cnt_clk | out | feedback | ILFD /16, counted during calibration and band search |
+| phase_ok | out | asynchronous | high when neither UP nor DN is still high 1 ns after its edge |
+| vctrl | inout | analog | control voltage for test and model access, at most 50 fF of load |
+
+### shelq_ctrl
+
+The register port and the wake path run on the free-running clk. The sequencer runs on a gated copy of clk that stops in idle and in standby once the outputs have settled. The counter runs on cnt_clk and returns its count through a synchroniser and a handshake.
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| clk | in | clk | reference /2 from the IP |
+| rst_n | in | asynchronous | reset, active low |
+| cnt_clk | in | cnt_clk | ILFD /16 from the IP |
+| phase_ok | in | asynchronous | the detector's lock sample, taken through two flops on clk |
+| addr[3:0] | in | clk | register address |
+| wdata[7:0] | in | clk | write data, taken on the rising clk edge while we is high |
+| we | in | clk | write enable |
+| rdata[7:0] | out | combinational | read data of the register at addr |
+| vco_band[3:0], ilfd_code[2:0], icp_code[1:0] | out | clk | codes to the IP, registered |
+| standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en | out | clk | controls to the IP, registered, with standby and div_rst high and every other output low after reset |
+
+## Registers
+
+Unused bits read 0 and writes to them are ignored. Address 0xF reads 0.
+
+| Address | Name | Bits | Field | Reset | Access | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | enable | 0 | RW | starts the cold start when set, and clearing it returns the sequencer to idle and clears locked |
+| | | 1 | standby_request | 0 | RW | enters standby when set and wakes when cleared |
+| | | 2 | band_override | 0 | RW | uses the written VCO band and skips the band search |
+| | | 3 | ilfd_override | 0 | RW | uses the written ILFD code and skips the calibration |
+| | | 4 | icp_override | 0 | RW | uses the written pump code instead of the pump table |
+| 0x1 | STATUS | 0 | locked | 0 | RO | lock held |
+| | | 1 | cal_done | 0 | RO | ILFD code accepted or written |
+| | | 2 | cal_fail | 0 | RO | no ILFD code within 1.2 % of its target, the sequence has stopped |
+| | | 3 | band_fail | 0 | RO | no VCO band accepted, the sequence has stopped |
+| | | 4 | lost_lock | 0 | RW1C | set on every loss of lock or lock timeout, cleared by writing 1 |
+| 0x2 | VCO_BAND | 3:0 | band | 0 | RW | reads the band in use, a write is used while band_override is set |
+| 0x3 | ILFD_CODE | 2:0 | code | 0 | RW | reads the code in use, a write is used while ilfd_override is set |
+| 0x4 | ICP_CODE | 1:0 | code | 0 | RW | reads the pump code in use, a write is used while icp_override is set |
+| 0x5, 0x6 | WINDOW | 11:0 | window | 1024 | RW | count window W in clk cycles, bits 7:0 at 0x5 and 11:8 at 0x6 |
+| 0x7, 0x8 | ILFD_TARGET | 12:0 | target | 1048 | RW | ILFD target count, bits 7:0 at 0x7 and 12:8 at 0x8 |
+| 0x9, 0xA | BAND_TARGET | 12:0 | target | 1024 | RW | band target count, bits 7:0 at 0x9 and 12:8 at 0xA |
+| 0xB, 0xC | COUNT | 12:0 | count | 0 | RO | last count, bits 7:0 at 0xB and 12:8 at 0xC |
+| | | 0xC bit 7 | valid | 0 | RO | the last count returned before its timeout |
+| 0xD | WAKE | 7:0 | wake | 48 | RW | wait in clk cycles after wake and after the VCO start |
+| 0xE | STATE | 3:0 | state | 0 | RO | sequencer state, in the table below |
+
+The ILFD target is set for a free-running ILFD at 1.208 GHz, which centres its locking window on the loop's range at every corner. That is 1048 counts at 147.5 MHz and 1014 at 152.5 MHz with the 1024-cycle window, so the reset value suits 147.5 MHz and another reference needs its own target written. The band target equals the window. The band search needs a window of at least 512 cycles, because below that its smallest accepted step (W/256) is a single count, which the count's own resolution can give a pulled band. The pump table (rtl/shelq_pump_table.svh) gives code 0 to every band, and the model and loop benches read the same table. A write that clears lost_lock in the same clk cycle as a new loss wins over the loss, so the loss is not recorded.
+
+| State | Code | Controls asserted |
+|---|---|---|
+| IDLE | 0 | standby, div_rst |
+| PRESET | 1 | tg_en, preset_en, div_rst, inj_bias_en |
+| CALIBRATE | 2 | tg_en, preset_en, inj_bias_en |
+| VCO_START, BAND | 3, 4 | tg_en, preset_en, vco_en, inj_bias_en |
+| LOCK_ENTRY, SLEEP, WAKE_TG | 5, 8, 11 | tg_en, div_rst, vco_en, inj_bias_en |
+| LOCKING, LOCKED | 6, 7 | tg_en, cp_en, vco_en, inj_bias_en |
+| STANDBY, FAILED | 9, 12 | standby, div_rst |
+| WAKE | 10 | div_rst, vco_en, inj_bias_en |
+
+The controls are registered, so they follow the state by one clk cycle.
+
+## Sequences
+
+clk is the reference divided by 2, so a clk cycle is 13.56 ns at 147.5 MHz and 13.11 ns at 152.5 MHz. The durations below are counted from the RTL with the reset values (W = 1024, WAKE = 48), and the measured times name their run.
+
+### Power-up and cold start
+
+After rst_n is released the logic idles with standby and div_rst high. Writing enable starts the cold start. The pump is off, the preset is on and the TG is closed, so both filter capacitors charge to the preset before the VCO starts.
+
+| Step | State | clk cycles | At 147.5 MHz | At 152.5 MHz |
+|---|---|---|---|---|
+| Preset | PRESET | 128 | 1.74 us | 1.68 us |
+| ILFD calibration, 8 counts | CALIBRATE | at most 8 x 1068 | at most 115.9 us | at most 112.1 us |
+| VCO start | VCO_START | WAKE + 1 = 49 | 0.66 us | 0.64 us |
+| Band search, 16 counts | BAND | at most 16 x 1068 | at most 231.7 us | at most 224.1 us |
+| Lock entry | LOCK_ENTRY | 1 | 13.6 ns | 13.1 ns |
+| Cold start to the pump enable | | at most 25811 | at most 350 us | at most 339 us |
+
+Each count takes 4 cycles of clear, 8 of settling and W of gate, and then waits for the count to return through the synchroniser, which takes a few cycles. A count that has not returned W + 32 cycles after its gate opened scores that code or band as failed, so a stopped cnt_clk cannot hang the sequence. With 256-cycle windows the same arithmetic gives about 90 us to lock entry, which bench logic shows (case never_pulls_in, tt, 150 MHz, model with the RTL).
+
+### Calibration of the ILFD code
+
+The VCO is off and vco_buf_inj is biased, so the ILFD free-runs at its operating injection bias. cnt_clk is counted over the window at each of the eight codes. The code whose count lies nearest ILFD_TARGET is accepted when 1000 times its error is at most 12 times the target (1.2 %). Otherwise cal_fail is set and the sequence stops in FAILED until enable is cleared and set again. In run 6c25b78 the calibration chose codes 4, 2 and 5 at tt, ss and ff at both reference ends, with the free-running ILFD 0.73 to 0.76 %, 0.30 to 0.33 % and 0.61 to 0.65 % from the target (ilfd_lock, extracted core).
+
+### Calibration of the VCO band
+
+The VCO starts at the preset, the WAKE count passes, and all 16 bands are counted through the same path. A set bank bit adds capacitance, so a locked ILFD counts less on every higher band. A run of bands whose counts fall by between W/256 and W/64 a band is a run in which the ILFD follows the VCO. The band of the first run that brackets BAND_TARGET nearest to it is chosen. Without a bracket, the end band of a run is chosen when the target lies beyond it by at most the largest step within that run, because the loop pulls the rest and the ILFD row covers the target, and the nearest such end wins. Otherwise band_fail is set and the sequence stops. In run 6c25b78 the model's band search chose bands 8 and 5 at tt, 4 and 1 at ss, and 14 and 10 at ff for 147.5 and 152.5 MHz (model).
+
+### Lock entry and lock detection
+
+At lock entry the preset is switched off and div_rst is asserted for one clk cycle. The dividers are then released with cp_en on the same clk edge. phase_ok is taken through two flops, and lock is 64 clean samples in a row (0.87 us at 147.5 MHz). In bench logic at tt the cold starts locked 0.89 to 0.91 us after the pump enable (model with the RTL, run 6c25b78). Lock that has not come 1500 clk cycles after LOCKING began (20.3 us at 147.5 MHz, 19.7 us at 152.5 MHz) counts as a loss. Case never_pulls_in measured that timeout as 20.00 us at 150 MHz.
+
+### Loss of lock and recalibration
+
+In LOCKED the last 16 samples are kept, and 4 failed samples among them are a loss. A loss or a lock timeout clears locked, sets lost_lock and returns the sequencer to PRESET, so the whole cold start runs again with a new calibration and band search. Case loss_relock of bench logic covers this at tt (model with the RTL, run 6c25b78).
+
+### Standby and wake
+
+Setting standby_request while the sequencer is active moves it through SLEEP, where the pump is switched off and the dividers are held in reset, to STANDBY. There standby is asserted, the TG is opened so that C1 keeps the loop's integral state, and the VCO, its buffers, the ILFD and the output path are off. The feedback dividers stay in reset, the bias runs only its core, and the reference /2 and the register port keep running. Every code is kept. Clearing standby_request starts the wake. WAKE enables the oscillators with the TG still open for WAKE + 1 clk cycles (0.66 us at 147.5 MHz). WAKE_TG then closes the TG for one cycle, and LOCKING releases the dividers with the pump on. A standby requested during a cold start, before its lock entry, wakes into a new cold start.
+
+The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The release comes 0.806, 0.824 and 0.783 us after the wake, and relock to within 50 ps 1.256, 1.333 and 1.199 us after it, with the droop of 1 ms of standby applied (model, run 6c25b78). In bench logic, case standby_1ms locked again 1.58 us after the wake write at tt (model with the RTL). The pump's V-to-I in the bias leaf slews for about 364 ns after cp_en rises (`signoff sim signoff/shelq.toml cp --corner tt`, schematic, note on the pump dead after cp_en rises), so the first reference cycles after a release see a reduced pump current. Bench cp has no row and does not run in sign-off.
+
+## Results
+
+Run 6c25b78 ended with the verdict OPEN for both configurations, so it is not a sign-off. In signoff/shelq.toml 25 of 37 items were met, and every missed item stands on the pending list. In signoff/ilfd.toml the core's DRC, LVS and extraction passed and ilfd_core_high was met, while ilfd_core_low was missed at ss. The rows missed or not measured in that run are the following.
+
+| Row | Figure | Bench, source |
+|---|---|---|
+| ilfd_lock_low, ilfd_lock_high | 4.7752 and 4.8975 GHz at ss, against 4.70 and 4.90 GHz | ilfd_lock, extracted core |
+| ilfd_core_low | 4.7669 GHz at ss, against 4.70 GHz | ilfd_core, extracted core |
+| loop_bandwidth_high | 4.34, 4.50 and 4.07 MHz, against 3.9 MHz | model |
+| vco_drift_high (own row) | no vctrl within 1.25 V at ff | vco_drift, schematic with the extracted ILFD |
+| logic_bench, logic_bench_corners | 1 failure at tt and at ff (case band_short_152) | logic, model with the RTL |
+| active_power_stretch | 30.5 mW, against 24 mW (stretch) | loop, schematic with the extracted ILFD |
+| logic flow rows and the logic's power | not measured | the flow is not built |
+
+The settling run of bench loop holds the detector, pump, filter, bias, clock buffers and last /2 as transistors, and the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block. Bench cycles runs ten reference cycles on transistors alone, with 32 VCO and 8 ILFD cycles in every feedback cycle at every corner. The model agrees with the settling run within 6.3 % and with the ten transistor cycles within 13.75 % (rows model_agreement and model_agreement_cycles).
+
+### Jitter by source
+
+The jitter estimate integrates the phase noise of each source from 10 kHz to 40 MHz at tt, band 7, vctrl 0.970 V. The pump and the bias reach vctrl only while both pump currents are on in the reset overlap, a share d of the reference period (0.0525 at tt), so their white noise is weighted by d and their noise below the reference by d squared. The split below comes from `signoff sim signoff/shelq.toml model --corner tt` on the same noise budget (note on the pump and bias weighting), a model estimate on the schematic blocks, whose total equals the 0.549 ps of run 6c25b78.
+
+| Source | Jitter (fs) |
+|---|---|
+| pump, white 332 and excess 327 | 466 |
+| dividers (ilfd_buf and the three TSPCs) | 183 |
+| reference | 167 |
+| bias, through the pump in the overlap | 115 |
+| filter resistor, TG and preset switch | 71 |
+| VCO | 44 |
+| output path | 44 |
+| root sum square | 549 |
+
+## Power by block
+
+The loop bench prints only the whole deck's active power. The currents of the VCO, its buffers, the ILFD core, ilfd_buf and the output converters are printed by their own benches at tt, each at its own operating point, and the rest is derived from the total.
+
+| Block | Current (mA) | Power at 1.8 V (mW) | Bench, operating point, source |
+|---|---|---|---|
+| VCO | 3.318 | 5.97 | vco_bank, band 7 at mid window, schematic |
+| vco_buf_div | 1.166 | 2.10 | vco_bank, as above |
+| vco_buf_inj | 1.420 | 2.56 | vco_bank, as above |
+| ILFD core | 1.170 | 2.11 | ilfd_lock, free-running at code 4, extracted |
+| ilfd_buf | 0.102 | 0.18 | ilfd_lock, as above, schematic |
+| four cml2cmos with 200 fF | 7.115 | 12.81 | quad, schematic |
+| bias, detector, pump, filter, five TSPCs, two clk_buf and the CML divider | 2.65 | 4.78 | derived below, not printed by any bench |
+| whole IP without logic | 16.94 | 30.5 | loop, two reference cycles in lock, schematic with the extracted ILFD |
+
+The printed blocks add up to 14.29 mA, which is 25.72 mW at 1.8 V. The whole deck draws 30.5 / 1.8 = 16.94 mA, so the remaining blocks draw about 16.94 - 14.29 = 2.65 mA (4.78 mW). This remainder also absorbs the differences between the benches' operating points and the locked loop, so it is an estimate. The current of each remaining block is not printed by any bench.
+
+Standby currents are printed leaf by leaf by bench standby (schematic with the extracted ILFD, run 6c25b78). The reference /2 and its buffer keep running in standby.
+
+| Leaf | tt (uA) | ss (uA) | ff (uA) |
+|---|---|---|---|
+| bias core | 20.21 | 21.53 | 20.09 |
+| detector (pfd) | 6.39 | 6.40 | 6.56 |
+| reference buffer (clk_buf) | 6.13 | 6.00 | 6.33 |
+| reference /2 (tspc_div2) | 3.57 | 3.60 | 3.56 |
+| pump (cp) | 0.53 | 0.63 | 0.55 |
+| four cml2cmos | 0.013 | 0.367 | 0.003 |
+| every other leaf | under 0.001 each | under 0.012 each | under 0.001 each |
+| total power | 0.066 mW | 0.066 mW | 0.070 mW |
+
+## ILFD against its alternative
+
+The specification chooses the ILFD to replace a CML divide-by-4 chain and save power and area. No run of a CML divide-by-4 chain exists in the project, so the saving is not shown by a run. Two comparisons are shown by existing runs. The ILFD core and ilfd_buf draw 1.27 mA (2.29 mW) at tt, and the core measures 8651.5 um2 without its coils (run 6c25b78). The second-harmonic feedback through C1, which is the technique of the specification, about doubles the locking range at the calibrated code from 3.58, 2.57 and 4.47 % without it to 7.03, 4.96 and 8.40 % with it at tt, ss and ff (ilfd_lock, extracted core, run 6c25b78).
 
 ## ILFD layout
 
-The ILFD core is the one drawn block. layout/ilfd.tcl draws it in Magic with the kit's device generators (`make layout` writes build/layout/ilfd.gds in a few seconds), and its coils stay pi models outside the cell. The cell measures 65 by 133.1 um (8651.5 um2) without its coils.
+The ILFD core is the one drawn block. layout/ilfd.tcl draws it in Magic with the kit's device generators, and its coils stay pi models outside the cell. The cell measures 65 by 133.1 um. The cross-coupled pair is a cross-quad of four 10-finger halves about the vertical axis, with the injectors M3 and M4 beside its top row. tp and tn run on two metal4 trunks, mirror images of each other about the axis, and the fixed tank capacitors and the three bank bits hang on them symmetrically. Every nfet has its own p+ ring on vss and every pfet its own n-tap ring on vdd.
 
-The cross-coupled pair is a cross-quad of four 10-finger halves about the vertical axis (M1 top left and bottom right, M2 top right and bottom left), with the injectors M3 and M4 beside its top row. tp and tn run on two metal4 trunks, mirror images of each other about the axis, and C2, C4 and the three bank bits hang on them symmetrically, each bit with its switch and pull-downs on the axis and its two res_high_po snakes below it. C1 and C13 lie below the bank; node a reaches C1 on metal4, and cs runs on metal5 down the axis to the cs port at the bottom edge. The top row holds M6 with its mirror M5 and the standby switch M7/M8 in one n-well, with M9 below M8. tp, ct and tn leave on metal4 at the top edge, where coil_ilfd attaches, and every nfet has its own p+ ring on vss and every pfet its own n-tap ring on vdd.
+signoff/ilfd.toml checks the cell with the kit's KLayout DRC deck and Magic's full rules, matches it to the leaf with Magic and netgen (36 devices and 13 ports), and extracts its capacitance (455.8 fF of wiring), which every bench that holds the ILFD simulates. The extraction adds about 53 fF of wiring to each tank side (note on the ILFD layout's tank load), so the fixed tank capacitors C2 and C4 were cut from 7.6 to 5.6 um to bring the calibration target back to the middle of the bank. The layout fault leaves out the via that joins C13 and the bottom plate of C1 to cs, and LVS catches it (run 6c25b78).
 
-signoff/ilfd.toml (kind analog) checks the cell with the kit's KLayout DRC deck and Magic's full rules, matches it to the leaf with Magic and netgen, and extracts its capacitance, which every bench that holds the ILFD simulates. The extraction adds about 53 fF to each tank side, so the fixed tank capacitors C2 and C4 were cut from 7.6 to 5.6 um to bring the calibration target back to the middle of the bank. The layout fault (tests/faults/ilfd_layout_c13_via.patch) leaves out the via that joins C13 and the bottom plate of C1 to cs, and LVS fails on it. doc/plots/ilfd_layout.png is drawn from the built GDS by `make layout_plot` (scripts/layout_png.py, KLayout's Python module).
+## Plots
+
+| Plot | Run, source |
+|---|---|
+| doc/plots/vco_tuning.png, tuning curves of the 16 bands at tt | vco_bank at tt in the closing run of 2026-12-21, which ended before 21:00 UTC (the first run in the note on the sign-off run time), schematic with the extracted ILFD as load. Run 6c25b78 printed the same vco_bank figures. |
+| doc/plots/loop_lock.png, settling from the preset with a 1 ns initial error at tt | loop at tt in the same run, settling run with the fitted VCO, ILFD /4 and first two /2 as one behavioural block. Run 6c25b78 printed the same loop figures. |
+| doc/plots/phase_noise.png, phase noise by source at tt | `signoff sim signoff/shelq.toml model --corner tt` (note on the pump and bias weighting), model estimate from device noise and simulated sensitivities, schematic noise decks |
+| doc/plots/ilfd_layout.png, the drawn ILFD core | `make layout_plot` from the GDS of layout/ilfd.tcl as it stands since the core was drawn |
+
+![VCO tuning curves at tt](plots/vco_tuning.png)
+
+![Settling run at tt](plots/loop_lock.png)
+
+![Phase noise by source at tt, model estimate](plots/phase_noise.png)
 
 ![ILFD layout](plots/ilfd_layout.png)
 
-## Operation
+## Known weaknesses
 
-Cold start runs with the pump off, the preset on and the TG closed, so both filter capacitors charge to the preset before the VCO starts. The ILFD is calibrated with the VCO off and vco_buf_inj biased: cnt_clk (the ILFD divided by 16) is counted over the count window at each of the eight codes, and the code whose count lies nearest the ILFD target wins if it is within 1.2 % of it. The band search then starts the VCO at the preset and counts all 16 bands through the same path. Lock follows with the preset off, the dividers released on a clk edge and the pump on. In standby the pump is off, the TG is open so that C1 keeps the loop's integral state, the oscillators and the output path are gated, the feedback dividers are held in reset, and the bias runs only its core. Every code is kept through standby.
+Every entry below stands on the pending list, with its attempts in doc/notes.
 
-### Start-up and standby logic
-
-shelq_ctrl (rtl/) is synthesisable SystemVerilog clocked at clk, the reference divided by 2. The counter runs in the cnt_clk domain and crosses to clk through a synchroniser and a handshake. The logic gates its own sequencer clock in standby and keeps the register port and the wake path clocked.
-
-| Port | Direction | Description |
-|---|---|---|
-| clk, rst_n | in | reference /2, reset active low |
-| cnt_clk | in | ILFD /16, counted during calibration and band search |
-| phase_ok | in | the detector's lock sample |
-| addr[3:0], wdata[7:0], we | in | register write port |
-| rdata[7:0] | out | register read data |
-| vco_band[3:0], ilfd_code[2:0], icp_code[1:0] | out | codes to the analog blocks |
-| standby, tg_en, preset_en, cp_en, div_rst, vco_en, inj_bias_en | out | controls to the analog blocks; after reset standby and div_rst are high and every other output is low |
-
-| Address | Register | Bits | Reset |
-|---|---|---|---|
-| 0x0 | CONTROL | 0 enable, 1 standby request, 2 band override, 3 ILFD override, 4 pump override | 0x00 |
-| 0x1 | STATUS, read only | 0 locked, 1 cal_done, 2 cal_fail, 3 band_fail, 4 lost_lock (sticky, written 1 to clear) | 0x00 |
-| 0x2, 0x3, 0x4 | VCO_BAND, ILFD_CODE, ICP_CODE | the code in use; a written value is used while its override bit is set | 0 |
-| 0x5, 0x6 | WINDOW | [11:0] count window in clk cycles, at least 512 for the band search | 1024 |
-| 0x7, 0x8 | ILFD_TARGET | [12:0] ILFD target count | 1048 |
-| 0x9, 0xA | BAND_TARGET | [12:0] band target count | 1024 |
-| 0xB, 0xC | COUNT, read only | [12:0] last count, bit 7 of 0xC set when it is valid | 0 |
-| 0xD | WAKE | [7:0] wake wait in clk cycles | 48 |
-| 0xE | STATE, read only | [3:0] sequencer state | 0 |
-
-The ILFD target is set for a free-running ILFD at 1.208 GHz, which centres its locking window on the loop's range at every corner: 1048 counts at 147.5 MHz and 1014 at 152.5 MHz with the 1024-cycle window. The band target equals the window. The pump code for each band comes from a table (rtl/shelq_pump_table.svh) that the model and loop benches read too.
-
-The sequence after enable is:
-
-1. Preset on with the TG closed for 128 clk cycles.
-2. Calibration: each of the eight codes is counted (clear, settle, window). A count that has not finished window plus 32 cycles after it started scores that code as failed, so a stopped cnt_clk cannot hang the sequence. The best code is accepted if 1000 times its error is at most 12 times the target. Otherwise cal_fail is set and the sequence stops.
-3. Band search: the VCO starts, the wake wait passes, and all 16 bands are counted. A run of bands whose counts fall by between W/256 and W/64 a band (W the window) is a run where the ILFD follows the VCO. The band of the first run that brackets the target nearest to it is chosen. Without a bracket, the end band of a run is chosen when the target lies beyond it by at most the largest step within that run, because the loop pulls the rest and the ILFD row covers the target; the nearest such end wins. Otherwise band_fail is set.
-4. Lock entry: preset off, div_rst asserted for one clk cycle and released with cp_en on.
-5. Lock is 64 clean phase_ok samples in a row. Loss is 4 failed samples in the last 16, or 1500 clk cycles (20 us) without lock. Any loss clears locked, sets lost_lock and reruns the cold start.
-
-Standby turns the pump off with the dividers in reset, then asserts standby with the TG open and the VCO off. Wake waits the WAKE count, closes the TG, and releases div_rst with cp_en on. The wake count must exceed the wake time that bench wake measures at the corner (126 ns at tt and 144 ns at ss in bench model, the CML bias being slowest). The reset value of 48 cycles (about 0.65 us) leaves four times that, and keeps most of the 2 us relock time for the loop. The pump's V-to-I in the bias leaf slews for about 0.36 us after cp_en rises (bench cp, wake_ns), so the first reference cycles after lock entry see a reduced pump current.
-
-### Known weaknesses
-
-- The extracted ILFD core has about 1 % less locking range than its schematic at tt and ss (7.03 and 4.96 % at the calibrated code), so ilfd_lock_low and ilfd_core_low miss at ss and ilfd_lock_high misses at ss by 2.5 MHz. A larger injection coupling capacitor (C12 at 10 um) raised the upper edge at ss by about 10 MHz in a scratch run; the low edge needs a wider range of the core itself at ss.
-- Kvco at the operating point is 159 to 214 MHz/V at the chosen bands (local slope, bench vco_bank), about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner.
-- At ff, bands 11 to 13 chosen at -40 C reach the top of their share of the reference range at 125 C only above 1.25 V (1.2 to 3.2 MHz short at 1.25 V), so vco_drift_high misses at ff.
-- The pump bench's static offset (vctrl held by a source) reads about twice the loop's own at ss (62.6 against 29.8 ps); the loop, the model and the loaded pump fit agree within 2.5 ps at every corner.
-- The band steps at the preset reach 14.9 counts at ss, against the band search's limit of 16 counts a band (W/64), so the run detection has about one count of margin there.
-- The quadrature spacing error has an estimated sigma of 1.29 deg a gap before trim (sensitivity run at tt), above the 1 deg budget; the worst of the 20 fixed-seed samples is 3.61 deg.
-- At lock entry the first feedback edge lags the first compared reference edge by the release delay plus the divider delay (1.22 ns at tt and 0.75 ns at ff on the extracted core, whose first feedback edge comes on the fourth ILFD edge after the release). With an ILFD window that only just meets its 4.90 GHz row, the pull-in at 152.5 MHz swings the VCO past the window's edge and the loop does not lock (logic case band_short_152 at tt and ff). The windows fitted at the calibrated code reach 4.96 GHz at tt and 5.06 GHz at ff, so the cold starts lock.
-- The pump's DC solution has a second state (320 uA with vcn at 1.10 V instead of 260 uA) reached from a dummy-steering start (doc/notes/cp-dc-states.md). Transient runs settle on the 260 uA state.
+- The extracted ILFD core's window at ss is 4.96 % wide at code 2 against about 6.6 % that the edges shifted to the worst accepted code offset need, so ilfd_lock_low and ilfd_core_low miss at ss. The upper edge at ss lies 2.5 MHz short, so ilfd_lock_high misses there too. A scratch run with C12 at 10 um moved that edge up by about 10 MHz.
+- Kvco at the chosen bands is about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner (loop_bandwidth_high).
+- At ff, bands 11, 12 and 13 chosen at -40 C reach 4.8597, 4.8119 and 4.7677 GHz at 125 C and 1.25 V, 1.2 to 3.2 MHz short of the top of their share, so vco_drift_high misses at ff.
+- Case band_short_152 of bench logic cuts the ILFD window at its row's 4.90 GHz. It chooses the end band that the rule gives and then loses the ILFD at lock entry at tt and ff, because the first feedback edge lags by 1.22 and 0.75 ns (the fourth ILFD edge after the release) and the loop's pull-in swings the VCO past the window's edge. The windows fitted at the calibrated code reach 4.9445, 4.937 and 5.0147 GHz at tt, ss and ff (model), so the cold starts lock (logic_bench, logic_bench_corners).
+- The logic's OpenROAD flow script is not built, so the flow rows and the logic's routed power are not measured, and the IP power goals cannot be summed.
+- Two of the four planted faults, the two in circuits, are not built.
+- The crossing runs (ss at -40 C, ff at 125 C and 1.71 V, passives against transistors both ways) have not been run.
