@@ -226,9 +226,6 @@ proc datasheet::configuration {path root} {
                 dict lappend config goals $entries
             }
             " " {
-                if {[dict exists $entries name] && !$own} {
-                    error "$file: a locked table sets the name"
-                }
                 if {[dict exists $entries name]} {
                     dict set config name [dict get $entries name]
                 }
