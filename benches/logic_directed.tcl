@@ -19,7 +19,7 @@ set rule_vectors 160
 set tests {
     count_stopped_one count_stopped_all lock_at_timeout
     band_end_low band_end_high band_beyond band_bracket band_end_largest_step band_end_last_band
-    count_clear_span count_clear_glitch band_rule_mirror
+    count_clear_span count_clear_glitch lost_lock_clear_race band_rule_mirror
 }
 
 # band counts at a 256-cycle window: ties that random counts seldom give, then falling runs,

@@ -95,7 +95,6 @@ module shelq_ctrl (
             loss_seen <= 1'b0;
         end else begin
             loss_seen <= loss_toggle;
-            if (loss_toggle != loss_seen) lost_lock <= 1'b1;
             if (we) begin
                 case (addr)
                     ADDR_CONTROL: begin
@@ -119,6 +118,8 @@ module shelq_ctrl (
                     default: ;
                 endcase
             end
+            // a new loss wins over a clear written in its cycle
+            if (loss_toggle != loss_seen) lost_lock <= 1'b1;
         end
     end
 

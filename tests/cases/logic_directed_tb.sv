@@ -443,6 +443,33 @@ module logic_directed_tb;
         if (moved || dut.count_clear) miss("count_clear followed the phase between clk edges");
     endtask
 
+    // a loss in the clk cycle of a clear must stay in STATUS; a clear on its own must clear
+    task automatic lost_lock_clear_race();
+        logic [7:0] status;
+        rst_n = 1'b0;
+        repeat (4) @(negedge clk);
+        rst_n = 1'b1;
+        @(negedge clk);
+        force dut.sequencer.loss_toggle = ~dut.sequencer.loss_toggle;
+        repeat (2) @(negedge clk);
+        read(ADDR_STATUS, status);
+        if (!status[4]) miss("a loss left lost_lock clear");
+        write(ADDR_STATUS, 8'h10);
+        read(ADDR_STATUS, status);
+        if (status[4]) miss("a clear on its own left lost_lock set");
+        @(negedge clk);
+        addr = ADDR_STATUS;
+        wdata = 8'h10;
+        we = 1'b1;
+        force dut.sequencer.loss_toggle = ~dut.sequencer.loss_toggle;
+        @(negedge clk);
+        we = 1'b0;
+        addr = 4'h0;
+        read(ADDR_STATUS, status);
+        if (!status[4]) miss("a clear in the cycle of a loss hid the loss");
+        release dut.sequencer.loss_toggle;
+    endtask
+
     initial begin
         if (!$value$plusargs("test=%s", test_name)) begin
             $display("miss none: no +test given");
@@ -460,6 +487,7 @@ module logic_directed_tb;
         else if (test_name == "band_end_last_band") band_end_last_band();
         else if (test_name == "count_clear_span") count_clear_span();
         else if (test_name == "count_clear_glitch") count_clear_glitch();
+        else if (test_name == "lost_lock_clear_race") lost_lock_clear_race();
         else miss("no such test");
         if (reason == "") $display("pass %s", test_name);
         else $display("miss %s: %s", test_name, reason);

@@ -112,7 +112,7 @@ Unused bits read 0 and writes to them are ignored. Address 0xF reads 0.
 | 0xD | WAKE | 7:0 | wake | 48 | RW | wait in clk cycles after wake and after the VCO start |
 | 0xE | STATE | 3:0 | state | 0 | RO | sequencer state, in the table below |
 
-The ILFD target is set for a free-running ILFD at 1.208 GHz, which centres its locking window on the loop's range at every corner. That is 1048 counts at 147.5 MHz and 1014 at 152.5 MHz with the 1024-cycle window, so the reset value suits 147.5 MHz and another reference needs its own target written. The band target equals the window. The band search needs a window of at least 512 cycles, because below that its smallest accepted step (W/256) is a single count, which the count's own resolution can give a pulled band. The pump table (rtl/shelq_pump_table.svh) gives code 0 to every band, and the model and loop benches read the same table. A write that clears lost_lock in the same clk cycle as a new loss wins over the loss, so the loss is not recorded.
+The ILFD target is set for a free-running ILFD at 1.208 GHz, which centres its locking window on the loop's range at every corner. That is 1048 counts at 147.5 MHz and 1014 at 152.5 MHz with the 1024-cycle window, so the reset value suits 147.5 MHz and another reference needs its own target written. The band target equals the window. The band search needs a window of at least 512 cycles, because below that its smallest accepted step (W/256) is a single count, which the count's own resolution can give a pulled band. The pump table (rtl/shelq_pump_table.svh) gives code 0 to every band, and the model and loop benches read the same table. A loss in the clk cycle of a write that clears lost_lock wins over the clear, so no loss goes unrecorded (directed test lost_lock_clear_race).
 
 | State | Code | Controls asserted |
 |---|---|---|

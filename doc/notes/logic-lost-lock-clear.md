@@ -10,4 +10,4 @@ The write is given priority over the event, which suits a control bit but not a 
 
 ## Fix
 
-None yet. Giving the set priority over the clear (or clearing only the bit that was read) would keep the loss. The datasheet's register section states the present behaviour. No bench case writes the clear in the cycle of a loss, so no run covers it.
+The set now follows the register writes in the clocked block, so a loss wins over a clear written in its cycle. The directed test lost_lock_clear_race forces a loss in the cycle of a clear and reads STATUS after it; it missed on the RTL before the fix ("a clear in the cycle of a loss hid the loss") and passes after it, together with a loss alone and a clear alone. `tclsh benches/logic_directed.tcl` gives 0 failures of 13 tests and `benches/logic_reset.tcl` 0 unknown outputs of 52.
