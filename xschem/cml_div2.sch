@@ -4,26 +4,22 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=standby}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=ibn}
-C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=clk_p}
-C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=clk_n}
-C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=i_p}
-C {devices/opin.sym} -400 -260 0 0 {name=p8 lab=i_n}
-C {devices/opin.sym} -400 -240 0 0 {name=p9 lab=q_p}
-C {devices/opin.sym} -400 -220 0 0 {name=p10 lab=q_n}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -300 0 0 {name=R1
+C {devices/iopin.sym} 100 -720 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 100 -690 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 100 420 0 0 {name=p3 lab=standby}
+C {devices/iopin.sym} 100 150 0 1 {name=p4 lab=ibn}
+C {devices/ipin.sym} 100 -450 0 0 {name=p5 lab=clk_p}
+C {devices/ipin.sym} 100 -200 0 0 {name=p6 lab=clk_n}
+C {devices/opin.sym} 2100 -450 0 0 {name=p7 lab=i_p}
+C {devices/opin.sym} 2300 -500 0 0 {name=p8 lab=i_n}
+C {devices/opin.sym} 2100 250 0 0 {name=p9 lab=q_p}
+C {devices/opin.sym} 2300 200 0 0 {name=p10 lab=q_n}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 180 0 0 {name=R1
 L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 lab=ibn}
-C {devices/lab_pin.sym} 0 -270 0 1 {name=l2 lab=tailg}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 lab=vss}
-T {8 kohm lifts the clock bias 0.17 V over the tail gate} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=M1
 L=0.5
 W=2
 nf=1
@@ -34,12 +30,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l4 lab=tailg}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=tailg}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l7 lab=vss}
-T {20 uA diode, 1:50 to each tail} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M2
 L=0.15
 W=0.5
 nf=1
@@ -50,61 +41,31 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 270 0 1 {name=l8 lab=tailg}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l9 lab=standby}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l10 lab=vss}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l11 lab=vss}
-T {holds the tails off in standby} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -330 0 1 {name=l12 lab=clk_p}
-C {devices/lab_pin.sym} 300 -270 0 1 {name=l13 lab=ckp}
-T {510 fF against about 100 fF of clock gates} 340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -330 0 1 {name=l14 lab=clk_n}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l15 lab=ckn}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 0 0 0 {name=R2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -420 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -170 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -380 0 0 {name=R2
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 -30 0 1 {name=l16 lab=ibn}
-C {devices/lab_pin.sym} 300 30 0 1 {name=l17 lab=ckp}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l18 lab=vss}
-T {21 kohm, corner far below 4.8 GHz} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R3
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -130 0 0 {name=R3
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 -30 0 1 {name=l19 lab=ibn}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l20 lab=ckn}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=vss}
-C {devices/capa.sym} 300 300 0 0 {name=Cw1 value=3f}
-C {devices/lab_pin.sym} 300 270 0 1 {name=l22 lab=ckp}
-C {devices/lab_pin.sym} 300 330 0 1 {name=l23 lab=vss}
-T {wire load estimate} 340 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 300 0 0 {name=Cw2 value=3f}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l24 lab=ckn}
-C {devices/lab_pin.sym} 600 330 0 1 {name=l25 lab=vss}
-T {wire load estimate} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1000 -600 0 0 {name=RAp
+C {devices/capa.sym} 700 -320 0 0 {name=Cw1 value=3f}
+C {devices/capa.sym} 700 -70 0 0 {name=Cw2 value=3f}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1750 -600 0 0 {name=RAp
 L=2.7
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 -630 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 1000 -570 0 1 {name=l27 lab=i_p}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l28 lab=vss}
-T {450 ohm, 0.45 V swing at 1 mA} 1040 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1300 -600 0 0 {name=RAn
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 -600 0 0 {name=RAn
 L=2.7
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1300 -630 0 1 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 1300 -570 0 1 {name=l30 lab=i_n}
-C {devices/lab_pin.sym} 1280 -600 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=MA1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -350 0 0 {name=MA1
 L=0.15
 W=12
 nf=4
@@ -115,12 +76,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=l32 lab=i_n}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l33 lab=q_n}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l34 lab=sA}
-C {devices/lab_pin.sym} 1020 -300 0 1 {name=l35 lab=vss}
-T {lvt keeps the three-high stack in saturation} 1040 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -300 0 0 {name=MA2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1230 -350 0 0 {name=MA2
 L=0.15
 W=12
 nf=4
@@ -131,11 +87,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l36 lab=i_p}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l37 lab=q_p}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l38 lab=sA}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=l39 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -300 0 0 {name=MA3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 -350 0 0 {name=MA3
 L=0.15
 W=12
 nf=4
@@ -146,12 +98,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -330 0 1 {name=l40 lab=i_n}
-C {devices/lab_pin.sym} 1580 -300 0 0 {name=l41 lab=i_p}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l42 lab=hA}
-C {devices/lab_pin.sym} 1620 -300 0 1 {name=l43 lab=vss}
-T {hold pair as strong as the sense pair} 1640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=MA4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1730 -350 0 0 {name=MA4
 L=0.15
 W=12
 nf=4
@@ -162,11 +109,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -330 0 1 {name=l44 lab=i_p}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=l45 lab=i_n}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=l46 lab=hA}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=l47 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MA5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1110 -180 0 0 {name=MA5
 L=0.15
 W=32
 nf=8
@@ -177,12 +120,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l48 lab=sA}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l49 lab=ckp}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l50 lab=tA}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l51 lab=vss}
-T {wide for low overdrive, divides with 0.15 V of clock at ss} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MA6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1610 -180 0 0 {name=MA6
 L=0.15
 W=32
 nf=8
@@ -193,11 +131,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l52 lab=hA}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l53 lab=ckn}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l54 lab=tA}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l55 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MA7
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -20 0 0 {name=MA7
 L=0.5
 W=100
 nf=20
@@ -208,37 +142,19 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 270 0 1 {name=l56 lab=tA}
-C {devices/lab_pin.sym} 1280 300 0 0 {name=l57 lab=tailg}
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 1320 300 0 1 {name=l59 lab=vss}
-T {1 mA tail, 50x the diode} 1340 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 -600 0 0 {name=CwAp value=5f}
-C {devices/lab_pin.sym} 2200 -630 0 1 {name=l60 lab=i_p}
-C {devices/lab_pin.sym} 2200 -570 0 1 {name=l61 lab=vss}
-T {wire load estimate} 2240 -560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -600 0 0 {name=CwAn value=5f}
-C {devices/lab_pin.sym} 2400 -630 0 1 {name=l62 lab=i_n}
-C {devices/lab_pin.sym} 2400 -570 0 1 {name=l63 lab=vss}
-T {wire load estimate} 2440 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2800 -600 0 0 {name=RBp
+C {devices/capa.sym} 1950 -420 0 0 {name=CwAp value=5f}
+C {devices/capa.sym} 2200 -470 0 0 {name=CwAn value=5f}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1750 100 0 0 {name=RBp
 L=2.7
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2800 -630 0 1 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 2800 -570 0 1 {name=l65 lab=q_p}
-C {devices/lab_pin.sym} 2780 -600 0 0 {name=l66 lab=vss}
-T {450 ohm, 0.45 V swing at 1 mA} 2840 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3100 -600 0 0 {name=RBn
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 100 0 0 {name=RBn
 L=2.7
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3100 -630 0 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 3100 -570 0 1 {name=l68 lab=q_n}
-C {devices/lab_pin.sym} 3080 -600 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -300 0 0 {name=MB1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 350 0 0 {name=MB1
 L=0.15
 W=12
 nf=4
@@ -249,12 +165,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -330 0 1 {name=l70 lab=q_n}
-C {devices/lab_pin.sym} 2780 -300 0 0 {name=l71 lab=i_p}
-C {devices/lab_pin.sym} 2820 -270 0 1 {name=l72 lab=sB}
-C {devices/lab_pin.sym} 2820 -300 0 1 {name=l73 lab=vss}
-T {lvt keeps the three-high stack in saturation} 2840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 -300 0 0 {name=MB2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1230 350 0 0 {name=MB2
 L=0.15
 W=12
 nf=4
@@ -265,11 +176,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3120 -330 0 1 {name=l74 lab=q_p}
-C {devices/lab_pin.sym} 3080 -300 0 0 {name=l75 lab=i_n}
-C {devices/lab_pin.sym} 3120 -270 0 1 {name=l76 lab=sB}
-C {devices/lab_pin.sym} 3120 -300 0 1 {name=l77 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -300 0 0 {name=MB3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 350 0 0 {name=MB3
 L=0.15
 W=12
 nf=4
@@ -280,12 +187,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3420 -330 0 1 {name=l78 lab=q_n}
-C {devices/lab_pin.sym} 3380 -300 0 0 {name=l79 lab=q_p}
-C {devices/lab_pin.sym} 3420 -270 0 1 {name=l80 lab=hB}
-C {devices/lab_pin.sym} 3420 -300 0 1 {name=l81 lab=vss}
-T {hold pair as strong as the sense pair} 3440 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 -300 0 0 {name=MB4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1730 350 0 0 {name=MB4
 L=0.15
 W=12
 nf=4
@@ -296,11 +198,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 -330 0 1 {name=l82 lab=q_p}
-C {devices/lab_pin.sym} 3680 -300 0 0 {name=l83 lab=q_n}
-C {devices/lab_pin.sym} 3720 -270 0 1 {name=l84 lab=hB}
-C {devices/lab_pin.sym} 3720 -300 0 1 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MB5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1110 520 0 0 {name=MB5
 L=0.15
 W=32
 nf=8
@@ -311,12 +209,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -30 0 1 {name=l86 lab=sB}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l87 lab=ckn}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l88 lab=tB}
-C {devices/lab_pin.sym} 2820 0 0 1 {name=l89 lab=vss}
-T {wide for low overdrive, divides with 0.15 V of clock at ss} 2840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 0 0 0 {name=MB6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1610 520 0 0 {name=MB6
 L=0.15
 W=32
 nf=8
@@ -327,11 +220,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3420 -30 0 1 {name=l90 lab=hB}
-C {devices/lab_pin.sym} 3380 0 0 0 {name=l91 lab=ckp}
-C {devices/lab_pin.sym} 3420 30 0 1 {name=l92 lab=tB}
-C {devices/lab_pin.sym} 3420 0 0 1 {name=l93 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 300 0 0 {name=MB7
+C {sky130_fd_pr/nfet_01v8.sym} 1360 680 0 0 {name=MB7
 L=0.5
 W=100
 nf=20
@@ -342,16 +231,200 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3120 270 0 1 {name=l94 lab=tB}
-C {devices/lab_pin.sym} 3080 300 0 0 {name=l95 lab=tailg}
-C {devices/lab_pin.sym} 3120 330 0 1 {name=l96 lab=vss}
-C {devices/lab_pin.sym} 3120 300 0 1 {name=l97 lab=vss}
-T {1 mA tail, 50x the diode} 3140 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4000 -600 0 0 {name=CwBp value=5f}
-C {devices/lab_pin.sym} 4000 -630 0 1 {name=l98 lab=q_p}
-C {devices/lab_pin.sym} 4000 -570 0 1 {name=l99 lab=vss}
-T {wire load estimate} 4040 -560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4200 -600 0 0 {name=CwBn value=5f}
-C {devices/lab_pin.sym} 4200 -630 0 1 {name=l100 lab=q_n}
-C {devices/lab_pin.sym} 4200 -570 0 1 {name=l101 lab=vss}
-T {wire load estimate} 4240 -560 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1950 280 0 0 {name=CwBp value=5f}
+C {devices/capa.sym} 2200 230 0 0 {name=CwBn value=5f}
+N 100 -450 300 -450 {lab=clk_p}
+N 300 -390 300 -350 {lab=ckp}
+N 300 -350 500 -350 {lab=ckp}
+N 500 -350 700 -350 {lab=ckp}
+N 700 -350 800 -350 {lab=ckp}
+C {devices/lab_pin.sym} 800 -350 0 1 {name=l1 lab=ckp}
+N 500 -410 500 -430 {lab=ibn}
+C {devices/lab_pin.sym} 500 -430 0 1 {name=l2 lab=ibn}
+C {devices/lab_pin.sym} 480 -380 0 0 {name=l3 lab=vss}
+N 700 -290 700 -270 {lab=vss}
+C {devices/lab_pin.sym} 700 -270 0 1 {name=l4 lab=vss}
+N 100 -200 300 -200 {lab=clk_n}
+N 300 -140 300 -100 {lab=ckn}
+N 300 -100 500 -100 {lab=ckn}
+N 500 -100 700 -100 {lab=ckn}
+N 700 -100 800 -100 {lab=ckn}
+C {devices/lab_pin.sym} 800 -100 0 1 {name=l5 lab=ckn}
+N 500 -160 500 -180 {lab=ibn}
+C {devices/lab_pin.sym} 500 -180 0 1 {name=l6 lab=ibn}
+C {devices/lab_pin.sym} 480 -130 0 0 {name=l7 lab=vss}
+N 700 -40 700 -20 {lab=vss}
+C {devices/lab_pin.sym} 700 -20 0 1 {name=l8 lab=vss}
+N 100 150 300 150 {lab=ibn}
+C {devices/lab_pin.sym} 280 180 0 0 {name=l9 lab=vss}
+N 300 210 300 240 {lab=tailg}
+N 300 240 300 270 {lab=tailg}
+N 300 240 240 240 {lab=tailg}
+N 240 240 240 300 {lab=tailg}
+N 240 300 260 300 {lab=tailg}
+N 300 240 500 240 {lab=tailg}
+N 500 240 500 270 {lab=tailg}
+N 500 240 600 240 {lab=tailg}
+C {devices/lab_pin.sym} 600 240 0 1 {name=l10 lab=tailg}
+N 300 300 300 330 {lab=vss}
+N 300 330 300 350 {lab=vss}
+C {devices/lab_pin.sym} 300 350 0 0 {name=l11 lab=vss}
+N 500 300 500 330 {lab=vss}
+N 500 330 500 350 {lab=vss}
+C {devices/lab_pin.sym} 500 350 0 0 {name=l12 lab=vss}
+N 100 420 440 420 {lab=standby}
+N 440 420 440 300 {lab=standby}
+N 440 300 460 300 {lab=standby}
+N 1000 -630 1000 -650 {lab=vdd}
+C {devices/lab_pin.sym} 1000 -650 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l14 lab=vss}
+N 1750 -630 1750 -650 {lab=vdd}
+C {devices/lab_pin.sym} 1750 -650 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 1730 -600 0 0 {name=l16 lab=vss}
+N 1000 -570 1000 -500 {lab=i_n}
+N 1000 -500 1000 -380 {lab=i_n}
+N 1000 -500 1500 -500 {lab=i_n}
+N 1500 -500 1690 -500 {lab=i_n}
+N 1690 -500 2200 -500 {lab=i_n}
+N 2200 -500 2300 -500 {lab=i_n}
+N 1500 -500 1500 -380 {lab=i_n}
+N 1250 -380 1250 -450 {lab=i_p}
+N 1250 -450 1440 -450 {lab=i_p}
+N 1440 -450 1750 -450 {lab=i_p}
+N 1750 -450 1950 -450 {lab=i_p}
+N 1950 -450 2100 -450 {lab=i_p}
+N 1750 -570 1750 -450 {lab=i_p}
+N 1750 -450 1750 -380 {lab=i_p}
+N 1460 -350 1440 -350 {lab=i_p}
+N 1440 -350 1440 -450 {lab=i_p}
+N 1710 -350 1690 -350 {lab=i_n}
+N 1690 -350 1690 -500 {lab=i_n}
+N 1000 -350 1110 -350 {lab=vss}
+C {devices/lab_pin.sym} 1110 -350 0 1 {name=l17 lab=vss}
+N 1250 -350 1360 -350 {lab=vss}
+C {devices/lab_pin.sym} 1360 -350 0 1 {name=l18 lab=vss}
+N 1500 -350 1610 -350 {lab=vss}
+C {devices/lab_pin.sym} 1610 -350 0 1 {name=l19 lab=vss}
+N 1750 -350 1860 -350 {lab=vss}
+C {devices/lab_pin.sym} 1860 -350 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 960 -350 0 0 {name=l21 lab=q_n}
+C {devices/lab_pin.sym} 1210 -350 0 0 {name=l22 lab=q_p}
+N 1000 -320 1000 -270 {lab=sA}
+N 1000 -270 1130 -270 {lab=sA}
+N 1130 -270 1250 -270 {lab=sA}
+N 1250 -320 1250 -270 {lab=sA}
+N 1130 -270 1130 -210 {lab=sA}
+C {devices/lab_wire.sym} 1060 -270 0 0 {name=l23 lab=sA}
+N 1500 -320 1500 -270 {lab=hA}
+N 1500 -270 1630 -270 {lab=hA}
+N 1630 -270 1750 -270 {lab=hA}
+N 1750 -320 1750 -270 {lab=hA}
+N 1630 -270 1630 -210 {lab=hA}
+C {devices/lab_wire.sym} 1560 -270 0 0 {name=l24 lab=hA}
+C {devices/lab_pin.sym} 1090 -180 0 0 {name=l25 lab=ckp}
+C {devices/lab_pin.sym} 1590 -180 0 0 {name=l26 lab=ckn}
+N 1130 -180 1240 -180 {lab=vss}
+C {devices/lab_pin.sym} 1240 -180 0 1 {name=l27 lab=vss}
+N 1630 -180 1740 -180 {lab=vss}
+C {devices/lab_pin.sym} 1740 -180 0 1 {name=l28 lab=vss}
+N 1130 -150 1130 -100 {lab=tA}
+N 1130 -100 1380 -100 {lab=tA}
+N 1380 -100 1630 -100 {lab=tA}
+N 1630 -150 1630 -100 {lab=tA}
+N 1380 -100 1380 -50 {lab=tA}
+C {devices/lab_wire.sym} 1300 -100 0 0 {name=l29 lab=tA}
+C {devices/lab_pin.sym} 1340 -20 0 0 {name=l30 lab=tailg}
+N 1380 -20 1380 10 {lab=vss}
+N 1380 10 1380 30 {lab=vss}
+C {devices/lab_pin.sym} 1380 30 0 0 {name=l31 lab=vss}
+N 1950 -390 1950 -370 {lab=vss}
+C {devices/lab_pin.sym} 1950 -370 0 1 {name=l32 lab=vss}
+N 2200 -440 2200 -420 {lab=vss}
+C {devices/lab_pin.sym} 2200 -420 0 1 {name=l33 lab=vss}
+N 1000 70 1000 50 {lab=vdd}
+C {devices/lab_pin.sym} 1000 50 0 1 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l35 lab=vss}
+N 1750 70 1750 50 {lab=vdd}
+C {devices/lab_pin.sym} 1750 50 0 1 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 1730 100 0 0 {name=l37 lab=vss}
+N 1000 130 1000 200 {lab=q_n}
+N 1000 200 1000 320 {lab=q_n}
+N 1000 200 1500 200 {lab=q_n}
+N 1500 200 1690 200 {lab=q_n}
+N 1690 200 2200 200 {lab=q_n}
+N 2200 200 2300 200 {lab=q_n}
+N 1500 200 1500 320 {lab=q_n}
+N 1250 320 1250 250 {lab=q_p}
+N 1250 250 1440 250 {lab=q_p}
+N 1440 250 1750 250 {lab=q_p}
+N 1750 250 1950 250 {lab=q_p}
+N 1950 250 2100 250 {lab=q_p}
+N 1750 130 1750 250 {lab=q_p}
+N 1750 250 1750 320 {lab=q_p}
+N 1460 350 1440 350 {lab=q_p}
+N 1440 350 1440 250 {lab=q_p}
+N 1710 350 1690 350 {lab=q_n}
+N 1690 350 1690 200 {lab=q_n}
+N 1000 350 1110 350 {lab=vss}
+C {devices/lab_pin.sym} 1110 350 0 1 {name=l38 lab=vss}
+N 1250 350 1360 350 {lab=vss}
+C {devices/lab_pin.sym} 1360 350 0 1 {name=l39 lab=vss}
+N 1500 350 1610 350 {lab=vss}
+C {devices/lab_pin.sym} 1610 350 0 1 {name=l40 lab=vss}
+N 1750 350 1860 350 {lab=vss}
+C {devices/lab_pin.sym} 1860 350 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 960 350 0 0 {name=l42 lab=i_p}
+C {devices/lab_pin.sym} 1210 350 0 0 {name=l43 lab=i_n}
+N 1000 380 1000 430 {lab=sB}
+N 1000 430 1130 430 {lab=sB}
+N 1130 430 1250 430 {lab=sB}
+N 1250 380 1250 430 {lab=sB}
+N 1130 430 1130 490 {lab=sB}
+C {devices/lab_wire.sym} 1060 430 0 0 {name=l44 lab=sB}
+N 1500 380 1500 430 {lab=hB}
+N 1500 430 1630 430 {lab=hB}
+N 1630 430 1750 430 {lab=hB}
+N 1750 380 1750 430 {lab=hB}
+N 1630 430 1630 490 {lab=hB}
+C {devices/lab_wire.sym} 1560 430 0 0 {name=l45 lab=hB}
+C {devices/lab_pin.sym} 1090 520 0 0 {name=l46 lab=ckn}
+C {devices/lab_pin.sym} 1590 520 0 0 {name=l47 lab=ckp}
+N 1130 520 1240 520 {lab=vss}
+C {devices/lab_pin.sym} 1240 520 0 1 {name=l48 lab=vss}
+N 1630 520 1740 520 {lab=vss}
+C {devices/lab_pin.sym} 1740 520 0 1 {name=l49 lab=vss}
+N 1130 550 1130 600 {lab=tB}
+N 1130 600 1380 600 {lab=tB}
+N 1380 600 1630 600 {lab=tB}
+N 1630 550 1630 600 {lab=tB}
+N 1380 600 1380 650 {lab=tB}
+C {devices/lab_wire.sym} 1300 600 0 0 {name=l50 lab=tB}
+C {devices/lab_pin.sym} 1340 680 0 0 {name=l51 lab=tailg}
+N 1380 680 1380 710 {lab=vss}
+N 1380 710 1380 730 {lab=vss}
+C {devices/lab_pin.sym} 1380 730 0 0 {name=l52 lab=vss}
+N 1950 310 1950 330 {lab=vss}
+C {devices/lab_pin.sym} 1950 330 0 1 {name=l53 lab=vss}
+N 2200 260 2200 280 {lab=vss}
+C {devices/lab_pin.sym} 2200 280 0 1 {name=l54 lab=vss}
+T {8 kohm lifts the clock bias 0.17 V over the tail gate} 320 110 0 0 0.2 0.2 {}
+T {20 uA diode, 1:50 to each tail} 310 370 0 0 0.2 0.2 {}
+T {holds the tails off in standby} 530 370 0 0 0.2 0.2 {}
+T {510 fF against about 100 fF of clock gates} 320 -330 0 0 0.2 0.2 {}
+T {21 kohm, corner far below 4.8 GHz} 515 -310 0 0 0.2 0.2 {}
+T {wire load estimate} 725 -302 0 0 0.2 0.2 {}
+T {wire load estimate} 725 -52 0 0 0.2 0.2 {}
+T {450 ohm, 0.45 V swing at 1 mA} 1015 -560 0 0 0.2 0.2 {}
+T {lvt keeps the three-high stack in saturation} 1020 -305 0 0 0.2 0.2 {}
+T {hold pair as strong as the sense pair} 1520 -305 0 0 0.2 0.2 {}
+T {wide for low overdrive, divides with 0.15 V of clock at ss} 1150 -135 0 0 0.2 0.2 {}
+T {1 mA tail, 50x the diode} 1400 25 0 0 0.2 0.2 {}
+T {wire load estimate} 1975 -402 0 0 0.2 0.2 {}
+T {wire load estimate} 2225 -452 0 0 0.2 0.2 {}
+T {450 ohm, 0.45 V swing at 1 mA} 1015 140 0 0 0.2 0.2 {}
+T {lvt keeps the three-high stack in saturation} 1020 395 0 0 0.2 0.2 {}
+T {hold pair as strong as the sense pair} 1520 395 0 0 0.2 0.2 {}
+T {wide for low overdrive, divides with 0.15 V of clock at ss} 1150 565 0 0 0.2 0.2 {}
+T {1 mA tail, 50x the diode} 1400 725 0 0 0.2 0.2 {}
+T {wire load estimate} 1975 298 0 0 0.2 0.2 {}
+T {wire load estimate} 2225 248 0 0 0.2 0.2 {}
