@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -360 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 0 -340 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 0 -320 0 0 {name=p3 lab=standby}
-C {devices/iopin.sym} 0 -300 0 0 {name=p4 lab=ibp}
-C {devices/ipin.sym} 0 -280 0 0 {name=p5 lab=vinj}
-C {devices/ipin.sym} 0 -260 0 0 {name=p6 lab=c0}
-C {devices/ipin.sym} 0 -240 0 0 {name=p7 lab=c1}
-C {devices/ipin.sym} 0 -220 0 0 {name=p8 lab=c2}
-C {devices/ipin.sym} 0 -200 0 0 {name=p9 lab=inj}
-C {devices/iopin.sym} 0 -180 0 0 {name=p10 lab=tp}
-C {devices/iopin.sym} 0 -160 0 0 {name=p11 lab=tn}
-C {devices/iopin.sym} 0 -140 0 0 {name=p12 lab=ct}
-C {devices/iopin.sym} 0 -120 0 0 {name=p13 lab=cs}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M5
+C {devices/iopin.sym} 100 -400 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 100 -370 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 100 -200 0 0 {name=p3 lab=standby}
+C {devices/iopin.sym} 100 -60 0 1 {name=p4 lab=ibp}
+C {devices/ipin.sym} 100 40 0 0 {name=p5 lab=vinj}
+C {devices/ipin.sym} 300 -400 0 0 {name=p6 lab=c0}
+C {devices/ipin.sym} 300 -370 0 0 {name=p7 lab=c1}
+C {devices/ipin.sym} 300 -340 0 0 {name=p8 lab=c2}
+C {devices/ipin.sym} 100 80 0 0 {name=p9 lab=inj}
+C {devices/iopin.sym} 100 300 0 1 {name=p10 lab=tp}
+C {devices/iopin.sym} 100 350 0 1 {name=p11 lab=tn}
+C {devices/iopin.sym} 1000 -100 0 0 {name=p12 lab=ct}
+C {devices/iopin.sym} 1900 620 0 0 {name=p13 lab=cs}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 1 {name=M5
 L=0.5
 W=2
 nf=1
@@ -28,12 +28,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {mirror diode for the 20 uA of ibp} 240 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l1 lab=ibp}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=ibp}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=M6
 L=0.5
 W=120
 nf=60
@@ -44,12 +39,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {60 fingers of M5, 1.2 mA into ct} 500 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l5 lab=ct}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=ibp}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=M7
 L=0.15
 W=1
 nf=1
@@ -60,12 +50,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {parks the mirror at vdd in standby} 760 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 740 30 0 1 {name=l9 lab=ibp}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=standby_b}
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 280 -250 0 0 {name=M8
 L=0.15
 W=1
 nf=1
@@ -76,12 +61,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {standby inverter} 1020 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l13 lab=standby_b}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l14 lab=standby}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 1000 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=M9
 L=0.15
 W=0.5
 nf=1
@@ -92,12 +72,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {standby inverter} 1280 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1260 -30 0 1 {name=l17 lab=standby_b}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=standby}
-C {devices/lab_pin.sym} 1260 30 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1260 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 1240 560 0 1 {name=M1
 L=0.15
 W=40
 nf=20
@@ -108,12 +83,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.6 mA each, tank near one vgs} 1540 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=tp}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=tn}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=cs}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 1600 560 0 0 {name=M2
 L=0.15
 W=40
 nf=20
@@ -124,12 +94,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.6 mA each, tank near one vgs} 240 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l25 lab=tn}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l26 lab=tp}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l27 lab=cs}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M3
 L=0.15
 W=16
 nf=8
@@ -140,12 +105,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {injection, 16 um for range at 125 C, about 60 fF on g} 500 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 480 170 0 1 {name=l29 lab=a}
-C {devices/lab_pin.sym} 440 200 0 0 {name=l30 lab=g}
-C {devices/lab_pin.sym} 480 230 0 1 {name=l31 lab=tp}
-C {devices/lab_pin.sym} 480 200 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M4
 L=0.15
 W=16
 nf=8
@@ -156,28 +116,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {injection, 16 um for range at 125 C, about 60 fF on g} 760 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 740 170 0 1 {name=l33 lab=a}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l34 lab=g}
-C {devices/lab_pin.sym} 740 230 0 1 {name=l35 lab=tn}
-C {devices/lab_pin.sym} 740 200 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C2 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
-T {fixed tank C, 67 fF, code 3.5 at the calibration target at tt with the extracted wiring} 1020 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 170 0 1 {name=l37 lab=tp}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C4 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
-T {fixed tank C, 67 fF, code 3.5 at the calibration target at tt with the extracted wiring} 1280 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1240 170 0 1 {name=l39 lab=tn}
-C {devices/lab_pin.sym} 1240 230 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-T {bank lsb 35 fF, about 1.9 % step beside the coil capacitance} 1540 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 170 0 1 {name=l41 lab=tp}
-C {devices/lab_pin.sym} 1500 230 0 1 {name=l42 lab=x0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C7 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-T {bank lsb 35 fF, about 1.9 % step beside the coil capacitance} 240 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 370 0 1 {name=l43 lab=tn}
-C {devices/lab_pin.sym} 200 430 0 1 {name=l44 lab=y0}
-C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=M10
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 420 0 0 {name=C2 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 420 0 0 {name=C4 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 420 0 0 {name=C6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 420 0 0 {name=C7 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2230 540 0 0 {name=M10
 L=0.15
 W=14
 nf=2
@@ -188,12 +131,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {lsb switch, 32 Ohm, branch q over 40} 500 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 480 370 0 1 {name=l45 lab=x0}
-C {devices/lab_pin.sym} 440 400 0 0 {name=l46 lab=c0}
-C {devices/lab_pin.sym} 480 430 0 1 {name=l47 lab=y0}
-C {devices/lab_pin.sym} 480 400 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 2080 570 0 0 {name=M11
 L=0.15
 W=0.5
 nf=1
@@ -204,12 +142,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds x0 at vss when on} 760 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 740 370 0 1 {name=l49 lab=x0}
-C {devices/lab_pin.sym} 700 400 0 0 {name=l50 lab=c0}
-C {devices/lab_pin.sym} 740 430 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 740 400 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 2580 670 0 0 {name=M12
 L=0.15
 W=0.5
 nf=1
@@ -220,20 +153,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds y0 at vss when on} 1020 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 370 0 1 {name=l53 lab=y0}
-C {devices/lab_pin.sym} 960 400 0 0 {name=l54 lab=c0}
-C {devices/lab_pin.sym} 1000 430 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 1000 400 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 400 0 0 {name=C8 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
-T {bank bit 1, 2 lsb} 1280 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1240 370 0 1 {name=l57 lab=tp}
-C {devices/lab_pin.sym} 1240 430 0 1 {name=l58 lab=x1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C9 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
-T {bank bit 1, 2 lsb} 1540 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 370 0 1 {name=l59 lab=tn}
-C {devices/lab_pin.sym} 1500 430 0 1 {name=l60 lab=y1}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 420 0 0 {name=C8 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 420 0 0 {name=C9 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2930 540 0 0 {name=M13
 L=0.15
 W=28
 nf=4
@@ -244,12 +166,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {twice the lsb switch} 240 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l61 lab=x1}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l62 lab=c1}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l63 lab=y1}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 600 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 2780 570 0 0 {name=M14
 L=0.15
 W=0.5
 nf=1
@@ -260,12 +177,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds x1 at vss when on} 500 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 480 570 0 1 {name=l65 lab=x1}
-C {devices/lab_pin.sym} 440 600 0 0 {name=l66 lab=c1}
-C {devices/lab_pin.sym} 480 630 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 480 600 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M15
+C {sky130_fd_pr/nfet_01v8.sym} 3280 670 0 0 {name=M15
 L=0.15
 W=0.5
 nf=1
@@ -276,20 +188,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds y1 at vss when on} 760 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 740 570 0 1 {name=l69 lab=y1}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l70 lab=c1}
-C {devices/lab_pin.sym} 740 630 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 740 600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 600 0 0 {name=C10 model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
-T {bank bit 2, 4 lsb} 1020 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l73 lab=tp}
-C {devices/lab_pin.sym} 980 630 0 1 {name=l74 lab=x2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 600 0 0 {name=C11 model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
-T {bank bit 2, 4 lsb} 1280 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1240 570 0 1 {name=l75 lab=tn}
-C {devices/lab_pin.sym} 1240 630 0 1 {name=l76 lab=y2}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M16
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 420 0 0 {name=C10 model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 420 0 0 {name=C11 model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3630 540 0 0 {name=M16
 L=0.15
 W=56
 nf=8
@@ -300,12 +201,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {four times the lsb switch} 1540 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l77 lab=x2}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l78 lab=c2}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l79 lab=y2}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M17
+C {sky130_fd_pr/nfet_01v8.sym} 3480 570 0 0 {name=M17
 L=0.15
 W=0.5
 nf=1
@@ -316,12 +212,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds x2 at vss when on} 240 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l81 lab=x2}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l82 lab=c2}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 800 0 0 {name=M18
+C {sky130_fd_pr/nfet_01v8.sym} 3980 670 0 0 {name=M18
 L=0.15
 W=0.5
 nf=1
@@ -332,90 +223,274 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds y2 at vss when on} 500 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 480 770 0 1 {name=l85 lab=y2}
-C {devices/lab_pin.sym} 440 800 0 0 {name=l86 lab=c2}
-C {devices/lab_pin.sym} 480 830 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 480 800 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 800 0 0 {name=C12 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-T {128 fF, 90 % of inj reaches g} 760 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 720 770 0 1 {name=l89 lab=inj}
-C {devices/lab_pin.sym} 720 830 0 1 {name=l90 lab=g}
-C {sky130_fd_pr/res_high_po_0p35.sym} 980 800 0 0 {name=R1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 110 0 0 {name=C12 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 110 0 0 {name=R1
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {18 kOhm, corner 70 MHz with C12} 1020 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 770 0 1 {name=l91 lab=vinj}
-C {devices/lab_pin.sym} 980 830 0 1 {name=l92 lab=g}
-C {devices/lab_pin.sym} 960 800 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 800 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-T {1.5 pF, 2f feedback from cs to a, widens the range at ss} 1280 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1240 770 0 1 {name=l94 lab=a}
-C {devices/lab_pin.sym} 1240 830 0 1 {name=l95 lab=cs}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C13 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-T {450 fF, tunes lb near 2.4 GHz} 1540 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 770 0 1 {name=l96 lab=cs}
-C {devices/lab_pin.sym} 1500 830 0 1 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 1200 0 0 {name=R2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 450 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 680 0 0 {name=C13 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2250 420 0 0 {name=R2
 L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {91 kOhm, holds the off node at the tank common mode} 240 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 1170 0 1 {name=l108 lab=ct}
-C {devices/lab_pin.sym} 200 1230 0 1 {name=l109 lab=x0}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 460 1200 0 0 {name=R3
+C {sky130_fd_pr/res_high_po_0p35.sym} 2480 540 0 0 {name=R3
 L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {as R2} 500 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 460 1170 0 1 {name=l111 lab=ct}
-C {devices/lab_pin.sym} 460 1230 0 1 {name=l112 lab=y0}
-C {devices/lab_pin.sym} 440 1200 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1200 0 0 {name=R4
+C {sky130_fd_pr/res_high_po_0p35.sym} 2950 420 0 0 {name=R4
 L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {as R2} 760 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l114 lab=ct}
-C {devices/lab_pin.sym} 720 1230 0 1 {name=l115 lab=x1}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 980 1200 0 0 {name=R5
+C {sky130_fd_pr/res_high_po_0p35.sym} 3180 540 0 0 {name=R5
 L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {as R2} 1020 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l117 lab=ct}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l118 lab=y1}
-C {devices/lab_pin.sym} 960 1200 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1240 1200 0 0 {name=R6
+C {sky130_fd_pr/res_high_po_0p35.sym} 3650 420 0 0 {name=R6
 L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {as R2} 1280 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1240 1170 0 1 {name=l120 lab=ct}
-C {devices/lab_pin.sym} 1240 1230 0 1 {name=l121 lab=x2}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1200 0 0 {name=R7
+C {sky130_fd_pr/res_high_po_0p35.sym} 3880 540 0 0 {name=R7
 L=100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {as R2} 1540 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 1170 0 1 {name=l123 lab=ct}
-C {devices/lab_pin.sym} 1500 1230 0 1 {name=l124 lab=y2}
-C {devices/lab_pin.sym} 1480 1200 0 0 {name=l125 lab=vss}
+N 100 -200 240 -200 {lab=standby}
+N 260 -250 240 -250 {lab=standby}
+N 240 -250 240 -200 {lab=standby}
+N 240 -200 240 -150 {lab=standby}
+N 240 -150 260 -150 {lab=standby}
+N 300 -250 300 -280 {lab=vdd}
+N 300 -280 300 -300 {lab=vdd}
+C {devices/lab_pin.sym} 300 -300 0 1 {name=l1 lab=vdd}
+N 300 -150 300 -120 {lab=vss}
+N 300 -120 300 -100 {lab=vss}
+C {devices/lab_pin.sym} 300 -100 0 0 {name=l2 lab=vss}
+N 300 -220 300 -200 {lab=standby_b}
+N 300 -200 300 -180 {lab=standby_b}
+N 300 -200 420 -200 {lab=standby_b}
+C {devices/lab_wire.sym} 380 -200 0 0 {name=l3 lab=standby_b}
+N 460 -200 460 -230 {lab=vdd}
+N 460 -230 460 -250 {lab=vdd}
+C {devices/lab_pin.sym} 460 -250 0 1 {name=l4 lab=vdd}
+N 680 -200 680 -230 {lab=vdd}
+N 680 -230 680 -250 {lab=vdd}
+C {devices/lab_pin.sym} 680 -250 0 1 {name=l5 lab=vdd}
+N 900 -200 900 -230 {lab=vdd}
+N 900 -230 900 -250 {lab=vdd}
+C {devices/lab_pin.sym} 900 -250 0 1 {name=l6 lab=vdd}
+N 720 -200 790 -200 {lab=ibp}
+N 790 -200 860 -200 {lab=ibp}
+N 680 -170 680 -140 {lab=ibp}
+N 680 -140 790 -140 {lab=ibp}
+N 790 -140 790 -200 {lab=ibp}
+N 460 -170 460 -140 {lab=ibp}
+N 460 -140 680 -140 {lab=ibp}
+N 460 -140 460 -60 {lab=ibp}
+N 100 -60 460 -60 {lab=ibp}
+N 900 -170 900 -100 {lab=ct}
+N 900 -100 1000 -100 {lab=ct}
+N 100 80 700 80 {lab=inj}
+N 100 40 900 40 {lab=vinj}
+N 900 40 900 80 {lab=vinj}
+C {devices/lab_pin.sym} 880 110 0 0 {name=l7 lab=vss}
+N 700 140 700 200 {lab=g}
+N 700 200 900 200 {lab=g}
+N 900 140 900 200 {lab=g}
+N 900 200 1160 200 {lab=g}
+N 1160 200 1180 200 {lab=g}
+N 1160 200 1160 100 {lab=g}
+N 1160 100 1540 100 {lab=g}
+N 1540 100 1540 200 {lab=g}
+N 1540 200 1580 200 {lab=g}
+C {devices/lab_wire.sym} 1060 200 0 0 {name=l8 lab=g}
+N 1220 170 1220 140 {lab=a}
+N 1220 140 1620 140 {lab=a}
+N 1620 140 1620 170 {lab=a}
+N 1620 140 1800 140 {lab=a}
+N 1800 140 1800 420 {lab=a}
+C {devices/lab_wire.sym} 1720 140 0 0 {name=l9 lab=a}
+N 1220 200 1330 200 {lab=vss}
+C {devices/lab_pin.sym} 1330 200 0 1 {name=l10 lab=vss}
+N 1620 200 1730 200 {lab=vss}
+C {devices/lab_pin.sym} 1730 200 0 1 {name=l11 lab=vss}
+N 1220 230 1220 300 {lab=tp}
+N 1620 230 1620 350 {lab=tn}
+N 100 300 500 300 {lab=tp}
+N 500 300 1220 300 {lab=tp}
+N 1220 300 2100 300 {lab=tp}
+N 2100 300 2800 300 {lab=tp}
+N 2800 300 3500 300 {lab=tp}
+N 100 350 800 350 {lab=tn}
+N 800 350 1620 350 {lab=tn}
+N 1620 350 2600 350 {lab=tn}
+N 2600 350 3300 350 {lab=tn}
+N 3300 350 4000 350 {lab=tn}
+N 500 390 500 300 {lab=tp}
+N 500 450 500 470 {lab=vss}
+C {devices/lab_pin.sym} 500 470 0 1 {name=l12 lab=vss}
+N 800 390 800 350 {lab=tn}
+N 800 450 800 470 {lab=vss}
+C {devices/lab_pin.sym} 800 470 0 1 {name=l13 lab=vss}
+N 1220 300 1220 500 {lab=tp}
+N 1220 500 1220 530 {lab=tp}
+N 1620 350 1620 480 {lab=tn}
+N 1620 480 1620 530 {lab=tn}
+N 1580 560 1540 560 {lab=tp}
+N 1540 560 1540 500 {lab=tp}
+N 1540 500 1220 500 {lab=tp}
+N 1260 560 1300 560 {lab=tn}
+N 1300 560 1300 480 {lab=tn}
+N 1300 480 1620 480 {lab=tn}
+N 1220 560 1110 560 {lab=vss}
+C {devices/lab_pin.sym} 1110 560 0 0 {name=l14 lab=vss}
+N 1620 560 1730 560 {lab=vss}
+C {devices/lab_pin.sym} 1730 560 0 1 {name=l15 lab=vss}
+N 1220 590 1220 620 {lab=cs}
+N 1220 620 1420 620 {lab=cs}
+N 1420 620 1620 620 {lab=cs}
+N 1620 590 1620 620 {lab=cs}
+N 1620 620 1800 620 {lab=cs}
+N 1800 620 1900 620 {lab=cs}
+N 1800 480 1800 620 {lab=cs}
+N 1420 650 1420 620 {lab=cs}
+N 1420 710 1420 730 {lab=vss}
+C {devices/lab_pin.sym} 1420 730 0 0 {name=l16 lab=vss}
+N 2100 300 2100 390 {lab=tp}
+N 2600 350 2600 390 {lab=tn}
+N 2100 450 2100 480 {lab=x0}
+N 2100 480 2250 480 {lab=x0}
+N 2250 480 2250 510 {lab=x0}
+N 2100 480 2100 540 {lab=x0}
+N 2250 450 2250 480 {lab=x0}
+C {devices/lab_wire.sym} 2180 480 0 0 {name=l17 lab=x0}
+N 2250 390 2250 370 {lab=ct}
+C {devices/lab_pin.sym} 2250 370 0 1 {name=l18 lab=ct}
+C {devices/lab_pin.sym} 2230 420 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 2210 540 0 0 {name=l20 lab=c0}
+N 2250 540 2360 540 {lab=vss}
+C {devices/lab_pin.sym} 2360 540 0 1 {name=l21 lab=vss}
+N 2250 570 2250 600 {lab=y0}
+N 2250 600 2480 600 {lab=y0}
+N 2480 600 2600 600 {lab=y0}
+N 2480 570 2480 600 {lab=y0}
+N 2600 450 2600 600 {lab=y0}
+N 2600 600 2600 640 {lab=y0}
+C {devices/lab_wire.sym} 2380 600 0 0 {name=l22 lab=y0}
+N 2480 510 2480 490 {lab=ct}
+C {devices/lab_pin.sym} 2480 490 0 1 {name=l23 lab=ct}
+C {devices/lab_pin.sym} 2460 540 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 2060 570 0 0 {name=l25 lab=c0}
+N 2100 570 2100 600 {lab=vss}
+N 2100 600 2100 620 {lab=vss}
+C {devices/lab_pin.sym} 2100 620 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 2560 670 0 0 {name=l27 lab=c0}
+N 2600 670 2600 700 {lab=vss}
+N 2600 700 2600 720 {lab=vss}
+C {devices/lab_pin.sym} 2600 720 0 0 {name=l28 lab=vss}
+N 2800 300 2800 390 {lab=tp}
+N 3300 350 3300 390 {lab=tn}
+N 2800 450 2800 480 {lab=x1}
+N 2800 480 2950 480 {lab=x1}
+N 2950 480 2950 510 {lab=x1}
+N 2800 480 2800 540 {lab=x1}
+N 2950 450 2950 480 {lab=x1}
+C {devices/lab_wire.sym} 2880 480 0 0 {name=l29 lab=x1}
+N 2950 390 2950 370 {lab=ct}
+C {devices/lab_pin.sym} 2950 370 0 1 {name=l30 lab=ct}
+C {devices/lab_pin.sym} 2930 420 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 2910 540 0 0 {name=l32 lab=c1}
+N 2950 540 3060 540 {lab=vss}
+C {devices/lab_pin.sym} 3060 540 0 1 {name=l33 lab=vss}
+N 2950 570 2950 600 {lab=y1}
+N 2950 600 3180 600 {lab=y1}
+N 3180 600 3300 600 {lab=y1}
+N 3180 570 3180 600 {lab=y1}
+N 3300 450 3300 600 {lab=y1}
+N 3300 600 3300 640 {lab=y1}
+C {devices/lab_wire.sym} 3080 600 0 0 {name=l34 lab=y1}
+N 3180 510 3180 490 {lab=ct}
+C {devices/lab_pin.sym} 3180 490 0 1 {name=l35 lab=ct}
+C {devices/lab_pin.sym} 3160 540 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 2760 570 0 0 {name=l37 lab=c1}
+N 2800 570 2800 600 {lab=vss}
+N 2800 600 2800 620 {lab=vss}
+C {devices/lab_pin.sym} 2800 620 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 3260 670 0 0 {name=l39 lab=c1}
+N 3300 670 3300 700 {lab=vss}
+N 3300 700 3300 720 {lab=vss}
+C {devices/lab_pin.sym} 3300 720 0 0 {name=l40 lab=vss}
+N 3500 300 3500 390 {lab=tp}
+N 4000 350 4000 390 {lab=tn}
+N 3500 450 3500 480 {lab=x2}
+N 3500 480 3650 480 {lab=x2}
+N 3650 480 3650 510 {lab=x2}
+N 3500 480 3500 540 {lab=x2}
+N 3650 450 3650 480 {lab=x2}
+C {devices/lab_wire.sym} 3580 480 0 0 {name=l41 lab=x2}
+N 3650 390 3650 370 {lab=ct}
+C {devices/lab_pin.sym} 3650 370 0 1 {name=l42 lab=ct}
+C {devices/lab_pin.sym} 3630 420 0 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 3610 540 0 0 {name=l44 lab=c2}
+N 3650 540 3760 540 {lab=vss}
+C {devices/lab_pin.sym} 3760 540 0 1 {name=l45 lab=vss}
+N 3650 570 3650 600 {lab=y2}
+N 3650 600 3880 600 {lab=y2}
+N 3880 600 4000 600 {lab=y2}
+N 3880 570 3880 600 {lab=y2}
+N 4000 450 4000 600 {lab=y2}
+N 4000 600 4000 640 {lab=y2}
+C {devices/lab_wire.sym} 3780 600 0 0 {name=l46 lab=y2}
+N 3880 510 3880 490 {lab=ct}
+C {devices/lab_pin.sym} 3880 490 0 1 {name=l47 lab=ct}
+C {devices/lab_pin.sym} 3860 540 0 0 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 3460 570 0 0 {name=l49 lab=c2}
+N 3500 570 3500 600 {lab=vss}
+N 3500 600 3500 620 {lab=vss}
+C {devices/lab_pin.sym} 3500 620 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 3960 670 0 0 {name=l51 lab=c2}
+N 4000 670 4000 700 {lab=vss}
+N 4000 700 4000 720 {lab=vss}
+C {devices/lab_pin.sym} 4000 720 0 0 {name=l52 lab=vss}
+T {mirror diode for the 20 uA of ibp} 560 -110 0 0 0.2 0.2 {}
+T {60 fingers of M5, 1.2 mA into ct} 930 -150 0 0 0.2 0.2 {}
+T {parks the mirror at vdd in standby} 480 -290 0 0 0.2 0.2 {}
+T {standby inverter} 330 -110 0 0 0.2 0.2 {}
+T {0.6 mA each, tank near one vgs} 1640 640 0 0 0.2 0.2 {}
+T {injection, 16 um for range at 125 C, about 60 fF on g} 1240 255 0 0 0.2 0.2 {}
+T {fixed tank C, 67 fF, code 3.5 at the calibration target at tt with the extracted wiring} 420 500 0 0 0.2 0.2 {}
+T {128 fF, 90 % of inj reaches g} 715 160 0 0 0.2 0.2 {}
+T {18 kOhm, corner 70 MHz with C12} 920 150 0 0 0.2 0.2 {}
+T {1.5 pF, 2f feedback from cs to a, widens the range at ss} 1820 490 0 0 0.2 0.2 {}
+T {450 fF, tunes lb near 2.4 GHz} 1440 740 0 0 0.2 0.2 {}
+T {bank lsb 35 fF, about 1.9 % step beside the coil capacitance} 2120 760 0 0 0.2 0.2 {}
+T {lsb switch, 32 Ohm, branch q over 40} 2270 610 0 0 0.2 0.2 {}
+T {holds x0 at vss when on} 2110 630 0 0 0.2 0.2 {}
+T {holds y0 at vss when on} 2630 705 0 0 0.2 0.2 {}
+T {91 kOhm, holds the off node at the tank common mode} 2270 455 0 0 0.2 0.2 {}
+T {as R2} 2500 570 0 0 0.2 0.2 {}
+T {bank bit 1, 2 lsb} 2820 760 0 0 0.2 0.2 {}
+T {twice the lsb switch} 2970 610 0 0 0.2 0.2 {}
+T {holds x1 at vss when on} 2810 630 0 0 0.2 0.2 {}
+T {holds y1 at vss when on} 3330 705 0 0 0.2 0.2 {}
+T {as R2} 2970 455 0 0 0.2 0.2 {}
+T {as R2} 3200 570 0 0 0.2 0.2 {}
+T {bank bit 2, 4 lsb} 3520 760 0 0 0.2 0.2 {}
+T {four times the lsb switch} 3670 610 0 0 0.2 0.2 {}
+T {holds x2 at vss when on} 3510 630 0 0 0.2 0.2 {}
+T {holds y2 at vss when on} 4030 705 0 0 0.2 0.2 {}
+T {as R2} 3670 455 0 0 0.2 0.2 {}
+T {as R2} 3900 570 0 0 0.2 0.2 {}
