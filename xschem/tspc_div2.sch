@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=rst}
-C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=clk}
-C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=q}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
+C {devices/iopin.sym} 0 -400 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 160 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 -300 0 0 {name=p3 lab=rst}
+C {devices/ipin.sym} 0 -180 0 0 {name=p4 lab=clk}
+C {devices/opin.sym} 2200 0 0 0 {name=p5 lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -180 0 0 {name=M1
 L=0.15
 W=3
 nf=1
@@ -20,12 +20,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 lab=n1}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=x}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {series pair charges q and 15 fF in 150 ps at ss} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -60 0 0 {name=M2
 L=0.15
 W=3
 nf=1
@@ -36,11 +31,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l5 lab=q}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=clk}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 lab=n1}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M3
 L=0.15
 W=1
 nf=1
@@ -51,11 +42,6 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=q}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=x}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-T {discharges q once x has risen} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M4
 L=0.15
 W=3
@@ -67,12 +53,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l13 lab=n4}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l14 lab=rst}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l16 lab=vdd}
-T {reset cut-off in the precharge, wide to keep its drop small} 440 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8.sym} 400 -180 0 0 {name=M5
 L=0.15
 W=3
 nf=1
@@ -83,12 +64,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l17 lab=b}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l18 lab=clk}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l19 lab=n4}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l20 lab=vdd}
-T {precharges b in half a 1.2 GHz period} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=M6
 L=0.15
 W=1.5
 nf=1
@@ -99,12 +75,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 70 0 1 {name=l21 lab=b}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l22 lab=q}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=n2}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l24 lab=vss}
-T {stacked evaluate, 2x a single nfet} 440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M7
 L=0.15
 W=1.5
 nf=1
@@ -115,11 +86,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 270 0 1 {name=l25 lab=n2}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l26 lab=clk}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M8
 L=0.15
 W=0.5
 nf=1
@@ -130,12 +97,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 70 0 1 {name=l29 lab=b}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l30 lab=rst}
-C {devices/lab_pin.sym} 720 130 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 720 100 0 1 {name=l32 lab=vss}
-T {static reset of b, speed not needed} 740 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M9
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -180 0 0 {name=M9
 L=0.15
 W=1.5
 nf=1
@@ -146,12 +108,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l33 lab=x}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l34 lab=b}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l36 lab=vdd}
-T {holds x high in reset, so q stays low; drives only M1 and M3} 1040 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=M10
 L=0.15
 W=1
 nf=1
@@ -162,12 +119,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l37 lab=x}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l38 lab=clk}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=n3}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l40 lab=vss}
-T {stacked pull-down, x holds while clk is low} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 1100 60 0 0 {name=M11
 L=0.15
 W=1
 nf=1
@@ -178,11 +130,82 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l41 lab=n3}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l42 lab=b}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l44 lab=vss}
-C {devices/capa.sym} 1700 0 0 0 {name=Cw1 value=1f}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l53 lab=x}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l54 lab=vss}
-T {wire load estimate} 1740 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1520 -60 0 0 {name=Cw1 value=1f}
+C {devices/lab_pin.sym} 360 60 0 0 {name=l1 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1060 -60 0 0 {name=l2 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1760 -60 0 0 {name=l3 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 600 0 0 0 {name=l4 sig_type=std_logic lab=rst}
+C {devices/lab_wire.sym} 560 -120 0 0 {name=w5 sig_type=std_logic lab=b}
+C {devices/lab_wire.sym} 1300 -120 0 0 {name=w6 sig_type=std_logic lab=x}
+N 0 -400 1820 -400 {lab=vdd}
+N 0 160 1820 160 {lab=vss}
+N 420 -330 420 -400 {lab=vdd}
+N 420 -270 420 -210 {lab=}
+N 420 -150 420 -90 {lab=}
+N 420 -30 420 30 {lab=}
+N 420 90 420 160 {lab=vss}
+N 1120 -210 1120 -400 {lab=vdd}
+N 1120 -150 1120 -90 {lab=}
+N 1120 -30 1120 30 {lab=}
+N 1120 90 1120 160 {lab=vss}
+N 1820 -210 1820 -400 {lab=vdd}
+N 1820 -150 1820 -90 {lab=}
+N 1820 -30 1820 30 {lab=}
+N 1820 90 1820 160 {lab=vss}
+N 420 -350 500 -350 {lab=}
+N 500 -350 500 -180 {lab=}
+N 420 -300 500 -300 {lab=}
+N 420 -180 500 -180 {lab=}
+N 420 110 500 110 {lab=}
+N 500 110 500 -60 {lab=}
+N 420 60 500 60 {lab=}
+N 420 -60 500 -60 {lab=}
+N 1120 -180 1200 -180 {lab=}
+N 1200 -180 1200 -230 {lab=}
+N 1200 -230 1120 -230 {lab=}
+N 1120 110 1200 110 {lab=}
+N 1200 110 1200 -60 {lab=}
+N 1120 60 1200 60 {lab=}
+N 1120 -60 1200 -60 {lab=}
+N 1820 -230 1900 -230 {lab=}
+N 1900 -230 1900 -60 {lab=}
+N 1820 -180 1900 -180 {lab=}
+N 1820 -60 1900 -60 {lab=}
+N 1820 60 1900 60 {lab=}
+N 1900 60 1900 110 {lab=}
+N 1900 110 1820 110 {lab=}
+N 660 0 740 0 {lab=}
+N 740 0 740 50 {lab=}
+N 740 50 660 50 {lab=}
+N 0 -300 380 -300 {lab=rst}
+N 0 -180 380 -180 {lab=clk}
+N 380 60 360 60 {lab=clk}
+N 1080 -60 1060 -60 {lab=clk}
+N 1780 -60 1760 -60 {lab=clk}
+N 620 0 600 0 {lab=rst}
+N 420 -120 1000 -120 {lab=b}
+N 660 -120 660 -30 {lab=b}
+N 660 30 660 160 {lab=vss}
+N 1080 -180 1000 -180 {lab=b}
+N 1000 -180 1000 60 {lab=b}
+N 1000 60 1080 60 {lab=b}
+N 1120 -120 1700 -120 {lab=x}
+N 1520 -120 1520 -90 {lab=x}
+N 1520 -30 1520 160 {lab=vss}
+N 1780 -180 1700 -180 {lab=x}
+N 1700 -180 1700 60 {lab=x}
+N 1700 60 1780 60 {lab=x}
+N 1820 0 2200 0 {lab=q}
+N 1960 0 1960 220 {lab=q}
+N 1960 220 300 220 {lab=q}
+N 300 220 300 -60 {lab=q}
+N 300 -60 380 -60 {lab=q}
+T {reset cut-off in the precharge, wide to keep its drop small} 520 -310 0 0 0.2 0.2 {}
+T {precharges b in half a 1.2 GHz period} 520 -190 0 0 0.2 0.2 {}
+T {stacked evaluate, 2x a single nfet} 380 185 0 0 0.2 0.2 {}
+T {static reset of b, speed not needed} 760 10 0 0 0.2 0.2 {}
+T {holds x high in reset, so q stays low; drives only M1 and M3} 1220 -190 0 0 0.2 0.2 {}
+T {stacked pull-down, x holds while clk is low} 1220 -70 0 0 0.2 0.2 {}
+T {wire load estimate} 1560 -70 0 0 0.2 0.2 {}
+T {series pair charges q and 15 fF in 150 ps at ss} 1920 -190 0 0 0.2 0.2 {}
+T {discharges q once x has risen} 1780 185 0 0 0.2 0.2 {}
