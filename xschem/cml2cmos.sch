@@ -4,26 +4,19 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=standby}
-C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=in_p}
-C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=in_n}
-C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 lab=in_p}
-C {devices/lab_pin.sym} 0 -270 0 1 {name=l2 lab=gin}
-T {100 fF, about twice the inverter input} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RA
+C {devices/iopin.sym} 100 -560 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 100 60 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 100 -480 0 0 {name=p3 lab=standby}
+C {devices/ipin.sym} 100 120 0 0 {name=p4 lab=in_p}
+C {devices/ipin.sym} 100 -170 0 0 {name=p5 lab=in_n}
+C {devices/opin.sym} 2820 -170 0 0 {name=p6 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -140 0 0 {name=CA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1170 -60 0 0 {name=RA
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 -330 0 1 {name=l3 lab=ain}
-C {devices/lab_pin.sym} 200 -270 0 1 {name=l4 lab=gin}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l5 lab=vss}
-T {40 kohm feedback holds the gate at the trip point} 240 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MH
+C {sky130_fd_pr/pfet_01v8.sym} 700 -480 0 0 {name=MH
 L=0.15
 W=40
 nf=8
@@ -34,12 +27,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -630 0 1 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 380 -600 0 0 {name=l7 lab=standby}
-C {devices/lab_pin.sym} 420 -570 0 1 {name=l8 lab=hdr}
-C {devices/lab_pin.sym} 420 -600 0 1 {name=l9 lab=vdd}
-T {one header cuts the trip-point current of all three self-biased inverters} 440 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MA1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=MA1
 L=0.15
 W=20
 nf=4
@@ -50,12 +38,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l10 lab=hdr}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l11 lab=gin}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l12 lab=ain}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l13 lab=vdd}
-T {area sets the delay mismatch} 440 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MA2
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MA2
 L=0.15
 W=8
 nf=2
@@ -66,22 +49,13 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l14 lab=ain}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l15 lab=gin}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l17 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -330 0 1 {name=l18 lab=in_n}
-C {devices/lab_pin.sym} 800 -270 0 1 {name=l19 lab=gdum}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -300 0 0 {name=RD
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -140 0 0 {name=CD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 570 -60 0 0 {name=RD
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 -330 0 1 {name=l20 lab=adum}
-C {devices/lab_pin.sym} 1000 -270 0 1 {name=l21 lab=gdum}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MD1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=MD1
 L=0.15
 W=20
 nf=4
@@ -92,12 +66,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l23 lab=hdr}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l24 lab=gdum}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l25 lab=adum}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l26 lab=vdd}
-T {dummy, same load on in_n as on in_p} 1240 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MD2
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MD2
 L=0.15
 W=8
 nf=2
@@ -108,23 +77,13 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l27 lab=adum}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l28 lab=gdum}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -330 0 1 {name=l31 lab=ain}
-C {devices/lab_pin.sym} 1600 -270 0 1 {name=l32 lab=g2}
-T {50 fF, second coupling removes the trip offset between stages} 1640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -300 0 0 {name=R2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -140 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1770 -60 0 0 {name=R2
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 -330 0 1 {name=l33 lab=b}
-C {devices/lab_pin.sym} 1800 -270 0 1 {name=l34 lab=g2}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M2P
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -240 0 0 {name=M2P
 L=0.15
 W=8
 nf=2
@@ -135,12 +94,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -330 0 1 {name=l36 lab=hdr}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l37 lab=g2}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l38 lab=b}
-C {devices/lab_pin.sym} 2020 -300 0 1 {name=l39 lab=vdd}
-T {small, so the input inverter sees a light load} 2040 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M2N
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M2N
 L=0.15
 W=3.2
 nf=1
@@ -151,11 +105,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l40 lab=b}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l41 lab=g2}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l43 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MPARK
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MPARK
 L=0.15
 W=0.42
 nf=1
@@ -166,12 +116,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 -30 0 1 {name=l44 lab=b}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l45 lab=standby}
-C {devices/lab_pin.sym} 2320 30 0 1 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 2320 0 0 1 {name=l47 lab=vss}
-T {holds b low in standby, which parks out low} 2340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=M3P
+C {sky130_fd_pr/pfet_01v8.sym} 2250 -240 0 0 {name=M3P
 L=0.15
 W=18
 nf=4
@@ -182,12 +127,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -330 0 1 {name=l48 lab=vdd}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l49 lab=b}
-C {devices/lab_pin.sym} 2620 -270 0 1 {name=l50 lab=c}
-C {devices/lab_pin.sym} 2620 -300 0 1 {name=l51 lab=vdd}
-T {wider than the taper needs, for matching} 2640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M3N
+C {sky130_fd_pr/nfet_01v8.sym} 2250 -100 0 0 {name=M3N
 L=0.15
 W=7.2
 nf=2
@@ -198,11 +138,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -30 0 1 {name=l52 lab=c}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l53 lab=b}
-C {devices/lab_pin.sym} 2620 30 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 2620 0 0 1 {name=l55 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -300 0 0 {name=M4P
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -240 0 0 {name=M4P
 L=0.15
 W=26
 nf=6
@@ -213,12 +149,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 -330 0 1 {name=l56 lab=vdd}
-C {devices/lab_pin.sym} 2880 -300 0 0 {name=l57 lab=c}
-C {devices/lab_pin.sym} 2920 -270 0 1 {name=l58 lab=out}
-C {devices/lab_pin.sym} 2920 -300 0 1 {name=l59 lab=vdd}
-T {60 ps edges into 200 fF, 20 to 80 %} 2940 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=M4N
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 0 {name=M4N
 L=0.15
 W=10.4
 nf=4
@@ -229,11 +160,121 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 -30 0 1 {name=l60 lab=out}
-C {devices/lab_pin.sym} 2880 0 0 0 {name=l61 lab=c}
-C {devices/lab_pin.sym} 2920 30 0 1 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 2920 0 0 1 {name=l63 lab=vss}
-C {devices/capa.sym} 3200 -300 0 0 {name=Cw1 value=2f}
-C {devices/lab_pin.sym} 3200 -330 0 1 {name=l64 lab=c}
-C {devices/lab_pin.sym} 3200 -270 0 1 {name=l65 lab=vss}
-T {wire load estimate} 3240 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2420 -110 0 0 {name=Cw1 value=2f}
+C {devices/lab_pin.sym} 550 -60 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 -240 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 500 -170 0 0 {name=w3 sig_type=std_logic lab=adum}
+C {devices/lab_wire.sym} 900 -420 0 0 {name=w4 sig_type=std_logic lab=hdr}
+C {devices/lab_pin.sym} 1150 -60 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 -240 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1750 -60 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -240 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 1300 -170 0 0 {name=w9 sig_type=std_logic lab=ain}
+C {devices/lab_pin.sym} 1960 -100 0 0 {name=l10 sig_type=std_logic lab=standby}
+C {devices/lab_wire.sym} 1860 -170 0 0 {name=w11 sig_type=std_logic lab=b}
+C {devices/lab_wire.sym} 2510 -170 0 0 {name=w12 sig_type=std_logic lab=c}
+N 240 -110 360 -110 {lab=}
+N 380 -240 360 -240 {lab=}
+N 360 -240 360 0 {lab=}
+N 360 0 570 0 {lab=}
+N 570 0 570 -30 {lab=}
+N 380 -100 360 -100 {lab=}
+N 420 -270 420 -420 {lab=hdr}
+N 420 -70 420 60 {lab=vss}
+N 420 -210 420 -130 {lab=}
+N 420 -170 570 -170 {lab=adum}
+N 570 -170 570 -90 {lab=adum}
+N 420 -240 480 -240 {lab=vdd}
+N 420 -100 500 -100 {lab=}
+N 500 -100 500 -50 {lab=}
+N 500 -50 420 -50 {lab=}
+N 100 -170 240 -170 {lab=in_n}
+N 720 -510 720 -560 {lab=vdd}
+N 720 -450 720 -420 {lab=hdr}
+N 100 -480 680 -480 {lab=standby}
+N 720 -480 800 -480 {lab=}
+N 800 -480 800 -530 {lab=}
+N 800 -530 720 -530 {lab=}
+N 420 -420 1620 -420 {lab=hdr}
+N 840 -110 960 -110 {lab=}
+N 980 -240 960 -240 {lab=}
+N 960 -240 960 0 {lab=}
+N 960 0 1170 0 {lab=}
+N 1170 0 1170 -30 {lab=}
+N 980 -100 960 -100 {lab=}
+N 1020 -270 1020 -420 {lab=hdr}
+N 1020 -70 1020 60 {lab=vss}
+N 1020 -210 1020 -130 {lab=}
+N 1020 -170 1170 -170 {lab=ain}
+N 1170 -170 1170 -90 {lab=ain}
+N 1020 -240 1080 -240 {lab=vdd}
+N 1020 -100 1100 -100 {lab=}
+N 1100 -100 1100 -50 {lab=}
+N 1100 -50 1020 -50 {lab=}
+N 100 120 740 120 {lab=in_p}
+N 740 120 740 -170 {lab=in_p}
+N 740 -170 840 -170 {lab=in_p}
+N 1440 -110 1560 -110 {lab=}
+N 1580 -240 1560 -240 {lab=}
+N 1560 -240 1560 0 {lab=}
+N 1560 0 1770 0 {lab=}
+N 1770 0 1770 -30 {lab=}
+N 1580 -100 1560 -100 {lab=}
+N 1620 -270 1620 -420 {lab=hdr}
+N 1620 -70 1620 60 {lab=vss}
+N 1620 -210 1620 -130 {lab=}
+N 1620 -170 1770 -170 {lab=b}
+N 1770 -170 1770 -90 {lab=b}
+N 1620 -240 1680 -240 {lab=vdd}
+N 1620 -100 1700 -100 {lab=}
+N 1700 -100 1700 -50 {lab=}
+N 1700 -50 1620 -50 {lab=}
+N 1170 -170 1440 -170 {lab=ain}
+N 2020 -130 2020 -170 {lab=b}
+N 2020 -70 2020 60 {lab=vss}
+N 1980 -100 1960 -100 {lab=standby}
+N 2020 -100 2100 -100 {lab=}
+N 2100 -100 2100 -50 {lab=}
+N 2100 -50 2020 -50 {lab=}
+N 2270 -270 2270 -560 {lab=vdd}
+N 2270 -70 2270 60 {lab=vss}
+N 2270 -210 2270 -130 {lab=c}
+N 2230 -240 2210 -240 {lab=b}
+N 2210 -240 2210 -100 {lab=b}
+N 2210 -100 2230 -100 {lab=b}
+N 2270 -240 2350 -240 {lab=}
+N 2350 -240 2350 -290 {lab=}
+N 2350 -290 2270 -290 {lab=}
+N 2270 -100 2350 -100 {lab=}
+N 2350 -100 2350 -50 {lab=}
+N 2350 -50 2270 -50 {lab=}
+N 1770 -170 2210 -170 {lab=b}
+N 2270 -170 2560 -170 {lab=c}
+N 2420 -170 2420 -140 {lab=c}
+N 2420 -80 2420 60 {lab=vss}
+N 2620 -270 2620 -560 {lab=vdd}
+N 2620 -70 2620 60 {lab=vss}
+N 2620 -210 2620 -130 {lab=out}
+N 2580 -240 2560 -240 {lab=c}
+N 2560 -240 2560 -100 {lab=c}
+N 2560 -100 2580 -100 {lab=c}
+N 2620 -240 2700 -240 {lab=}
+N 2700 -240 2700 -290 {lab=}
+N 2700 -290 2620 -290 {lab=}
+N 2620 -100 2700 -100 {lab=}
+N 2700 -100 2700 -50 {lab=}
+N 2700 -50 2620 -50 {lab=}
+N 2620 -170 2820 -170 {lab=out}
+N 100 -560 2620 -560 {lab=vdd}
+N 100 60 2620 60 {lab=vss}
+T {100 fF, about twice the inverter input} 740 20 0 0 0.2 0.2 {}
+T {50 fF, second coupling removes the trip offset between stages} 1340 20 0 0 0.2 0.2 {}
+T {40 kohm feedback holds the gate at the trip point} 1190 -20 0 0 0.2 0.2 {}
+T {area sets the delay mismatch} 1040 -320 0 0 0.2 0.2 {}
+T {dummy, same load on in_n as on in_p} 440 -320 0 0 0.2 0.2 {}
+T {small, so the input inverter sees a light load} 1640 -320 0 0 0.2 0.2 {}
+T {wider than the taper needs, for matching} 2290 -320 0 0 0.2 0.2 {}
+T {60 ps edges into 200 fF, 20 to 80 %} 2640 -320 0 0 0.2 0.2 {}
+T {one header cuts the trip-point current of all three self-biased inverters} 820 -490 0 0 0.2 0.2 {}
+T {holds b low in standby, which parks out low} 1960 20 0 0 0.2 0.2 {}
+T {wire load estimate} 2460 -120 0 0 0.2 0.2 {}
