@@ -4,21 +4,21 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -380 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 0 -360 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 0 -340 0 0 {name=p3 lab=standby}
-C {devices/ipin.sym} 0 -320 0 0 {name=p4 lab=vco_en}
-C {devices/ipin.sym} 0 -300 0 0 {name=p5 lab=inj_bias_en}
-C {devices/ipin.sym} 0 -280 0 0 {name=p6 lab=cp_en}
-C {devices/opin.sym} 0 -260 0 0 {name=p7 lab=ibp_vco}
-C {devices/opin.sym} 0 -240 0 0 {name=p8 lab=ibp_ilfd}
-C {devices/opin.sym} 0 -220 0 0 {name=p9 lab=ibn_bufd}
-C {devices/opin.sym} 0 -200 0 0 {name=p10 lab=ibn_bufi}
-C {devices/opin.sym} 0 -180 0 0 {name=p11 lab=ibn_cml}
-C {devices/opin.sym} 0 -160 0 0 {name=p12 lab=ibn_cp}
-C {devices/opin.sym} 0 -140 0 0 {name=p13 lab=vpreset}
-C {devices/opin.sym} 0 -120 0 0 {name=p14 lab=vinj}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
+C {devices/iopin.sym} 0 -700 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 300 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 1640 -230 0 0 {name=p3 lab=standby}
+C {devices/ipin.sym} 2080 60 0 0 {name=p4 lab=vco_en}
+C {devices/ipin.sym} 3510 -440 0 0 {name=p5 lab=inj_bias_en}
+C {devices/ipin.sym} 6710 -120 0 0 {name=p6 lab=cp_en}
+C {devices/opin.sym} 2420 -100 0 0 {name=p7 lab=ibp_vco}
+C {devices/opin.sym} 2870 -100 0 0 {name=p8 lab=ibp_ilfd}
+C {devices/opin.sym} 3370 -340 0 0 {name=p9 lab=ibn_bufd}
+C {devices/opin.sym} 3870 -340 0 0 {name=p10 lab=ibn_bufi}
+C {devices/opin.sym} 4370 -340 0 0 {name=p11 lab=ibn_cml}
+C {devices/opin.sym} 8070 -340 0 0 {name=p12 lab=ibn_cp}
+C {devices/opin.sym} 6230 -390 0 0 {name=p13 lab=vpreset}
+C {devices/opin.sym} 5750 -280 0 0 {name=p14 lab=vinj}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -560 0 1 {name=MP1
 L=2
 W=8
 nf=4
@@ -29,12 +29,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {10 uA core branch, long for output resistance} 240 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l1 lab=vnb}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=vpb}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 700 -560 0 0 {name=MP2
 L=2
 W=8
 nf=4
@@ -45,12 +40,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {core pmos diode, 10 uA} 640 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l5 lab=vpb}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=vpb}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 1 {name=MN1
 L=4
 W=4
 nf=1
@@ -61,12 +51,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {unit nmos, 10 uA} 1040 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 lab=vnb}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=vnb}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MN2
 L=4
 W=16
 nf=4
@@ -77,29 +62,14 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {k = 4 against MN1} 1440 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l13 lab=vpb}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 lab=vnb}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l15 lab=vrs}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1800 0 0 0 {name=RS
+C {sky130_fd_pr/res_high_po_0p69.sym} 720 200 0 0 {name=RS
 L=24.2
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-T {12 kOhm sets the 10 uA unit} 1840 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l17 lab=vrs}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l19 lab=vss}
-C {devices/capa.sym} 2200 0 0 0 {name=Cw1 value=5f}
-T {wire load estimate} 2220 0 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 -30 0 1 {name=l20 lab=vnb}
-C {devices/lab_pin.sym} 2200 30 0 1 {name=l21 lab=vss}
-C {devices/capa.sym} 2600 0 0 0 {name=Cw2 value=5f}
-T {wire load estimate} 2620 0 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2600 -30 0 1 {name=l22 lab=vpb}
-C {devices/lab_pin.sym} 2600 30 0 1 {name=l23 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MSU1
+C {devices/capa.sym} 360 180 0 0 {name=Cw1 value=5f}
+C {devices/capa.sym} 860 -440 0 0 {name=Cw2 value=5f}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -560 0 0 {name=MSU1
 L=20
 W=0.42
 nf=1
@@ -110,12 +80,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {weak pull-up, under 1 uA} 3040 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l24 lab=su}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l27 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MSU2
+C {sky130_fd_pr/nfet_01v8.sym} 1100 180 0 0 {name=MSU2
 L=1
 W=1
 nf=1
@@ -126,12 +91,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds su low once the core runs} 240 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l28 lab=su}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l29 lab=vnb}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MSU3
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MSU3
 L=1
 W=0.42
 nf=1
@@ -142,12 +102,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {kicks vpb low from zero current} 640 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l32 lab=vpb}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l33 lab=su}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPIACT
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPIACT
 L=0.15
 W=1
 nf=1
@@ -158,12 +113,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {logic inverter} 1040 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l36 lab=act}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l37 lab=standby}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l38 lab=vdd}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l39 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MNIACT
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -160 0 0 {name=MNIACT
 L=0.15
 W=0.5
 nf=1
@@ -174,11 +124,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l40 lab=act}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l41 lab=standby}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l43 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MNOVCO
+C {sky130_fd_pr/nfet_01v8.sym} 2200 180 0 0 {name=MNOVCO
 L=4
 W=16
 nf=4
@@ -189,12 +135,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {40 uA, 4 units} 1840 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l44 lab=vco_d}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l45 lab=vnb}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l47 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MSVCO
+C {sky130_fd_pr/nfet_01v8.sym} 2200 60 0 0 {name=MSVCO
 L=0.15
 W=2
 nf=1
@@ -205,12 +146,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {series switch, 5 mV at 40 uA} 2240 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l48 lab=ibp_vco}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l49 lab=vco_en}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l50 lab=vco_d}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l51 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MNOILFD
+C {sky130_fd_pr/nfet_01v8.sym} 2650 180 0 0 {name=MNOILFD
 L=4
 W=8
 nf=2
@@ -221,12 +157,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {20 uA, 2 units} 2640 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 170 0 1 {name=l52 lab=ilfd_d}
-C {devices/lab_pin.sym} 2580 200 0 0 {name=l53 lab=vnb}
-C {devices/lab_pin.sym} 2620 230 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 2620 200 0 1 {name=l55 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=MSILFD
+C {sky130_fd_pr/nfet_01v8.sym} 2650 60 0 0 {name=MSILFD
 L=0.15
 W=1
 nf=1
@@ -237,12 +168,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {nmos switch because ibp_ilfd sits near 0.4 V} 3040 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 170 0 1 {name=l56 lab=ibp_ilfd}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l57 lab=act}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l58 lab=ilfd_d}
-C {devices/lab_pin.sym} 3020 200 0 1 {name=l59 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPOBUFD
+C {sky130_fd_pr/pfet_01v8.sym} 3150 -560 0 0 {name=MPOBUFD
 L=2
 W=16
 nf=8
@@ -253,12 +179,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {20 uA, 2 units} 240 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l60 lab=bufd_d}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l61 lab=vpb}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l62 lab=vdd}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l63 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MSBUFD
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 -440 0 0 {name=MSBUFD
 L=0.15
 W=4
 nf=1
@@ -269,12 +190,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt and wide, source near 0.9 V at ss} 640 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l64 lab=bufd_d}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l65 lab=vco_en}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l66 lab=ibn_bufd}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l67 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPOBUFI
+C {sky130_fd_pr/pfet_01v8.sym} 3650 -560 0 0 {name=MPOBUFI
 L=2
 W=20
 nf=10
@@ -285,12 +201,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {25 uA, 2.5 units} 1040 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l68 lab=bufi_d}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l69 lab=vpb}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l70 lab=vdd}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l71 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=MSBUFI
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3650 -440 0 0 {name=MSBUFI
 L=0.15
 W=4
 nf=1
@@ -301,12 +212,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt and wide, source near 0.9 V at ss} 1440 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 370 0 1 {name=l72 lab=bufi_d}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l73 lab=inj_bias_en}
-C {devices/lab_pin.sym} 1420 430 0 1 {name=l74 lab=ibn_bufi}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MPOCML
+C {sky130_fd_pr/pfet_01v8.sym} 4150 -560 0 0 {name=MPOCML
 L=2
 W=16
 nf=8
@@ -317,12 +223,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {20 uA, 2 units} 1840 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l76 lab=cml_d}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l77 lab=vpb}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l78 lab=vdd}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l79 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MSCML
+C {sky130_fd_pr/pfet_01v8.sym} 4150 -440 0 0 {name=MSCML
 L=0.15
 W=2
 nf=1
@@ -333,12 +234,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {series switch, off in standby} 2240 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 430 0 1 {name=l80 lab=ibn_cml}
-C {devices/lab_pin.sym} 2180 400 0 0 {name=l81 lab=standby}
-C {devices/lab_pin.sym} 2220 370 0 1 {name=l82 lab=cml_d}
-C {devices/lab_pin.sym} 2220 400 0 1 {name=l83 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 400 0 0 {name=MPSPRE
+C {sky130_fd_pr/pfet_01v8.sym} 5950 -560 0 0 {name=MPSPRE
 L=0.15
 W=1
 nf=1
@@ -349,29 +245,17 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {off in standby} 2640 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 430 0 1 {name=l84 lab=pre_top}
-C {devices/lab_pin.sym} 2580 400 0 0 {name=l85 lab=standby}
-C {devices/lab_pin.sym} 2620 370 0 1 {name=l86 lab=vdd}
-C {devices/lab_pin.sym} 2620 400 0 1 {name=l87 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 400 0 0 {name=RPRE1
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5970 -440 0 0 {name=RPRE1
 L=33.05
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-T {0.85 V at 1.8 V, 5 uA} 3040 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 370 0 1 {name=l88 lab=pre_top}
-C {devices/lab_pin.sym} 3000 430 0 1 {name=l89 lab=vpreset}
-C {devices/lab_pin.sym} 2980 400 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 600 0 0 {name=RPRE2
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5970 -340 0 0 {name=RPRE2
 L=29.95
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l91 lab=vpreset}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPSINJ
+C {sky130_fd_pr/pfet_01v8.sym} 4850 -560 0 0 {name=MPSINJ
 L=0.15
 W=1
 nf=1
@@ -382,50 +266,28 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {off in standby} 640 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l94 lab=inj_top}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l95 lab=standby}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l96 lab=vdd}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l97 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 600 0 0 {name=RINJ1
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5070 -320 0 0 {name=RINJ1
 L=10.2
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-T {vinj at 0.84 of the replica vgs above the tank} 1040 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 570 0 1 {name=l98 lab=inj_rep}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l99 lab=vinj}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 600 0 0 {name=RINJ2
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5070 -230 0 0 {name=RINJ2
 L=52.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1400 570 0 1 {name=l101 lab=vinj}
-C {devices/lab_pin.sym} 1400 630 0 1 {name=l102 lab=inj_tank}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=CINJ model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {holds vinj against injection kick-back} 1840 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 570 0 1 {name=l104 lab=vinj}
-C {devices/lab_pin.sym} 1800 630 0 1 {name=l105 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2200 600 0 0 {name=RREF1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5350 -250 0 0 {name=CINJ model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7110 -390 0 0 {name=RREF1
 L=31.75
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-T {vref = 0.491 vdd, 5 uA} 2240 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 570 0 1 {name=l106 lab=vdd}
-C {devices/lab_pin.sym} 2200 630 0 1 {name=l107 lab=vref}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2600 600 0 0 {name=RREF2
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7110 -300 0 0 {name=RREF2
 L=31.25
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2600 570 0 1 {name=l109 lab=vref}
-C {devices/lab_pin.sym} 2600 630 0 1 {name=l110 lab=ref_bot}
-C {devices/lab_pin.sym} 2580 600 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MSREF
+C {sky130_fd_pr/nfet_01v8.sym} 7090 -190 0 0 {name=MSREF
 L=0.15
 W=1
 nf=1
@@ -436,12 +298,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {off with cp_en} 3040 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 570 0 1 {name=l112 lab=ref_bot}
-C {devices/lab_pin.sym} 2980 600 0 0 {name=l113 lab=cp_en}
-C {devices/lab_pin.sym} 3020 630 0 1 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 3020 600 0 1 {name=l115 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=MA1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6710 -380 0 0 {name=MA1
 L=1
 W=4
 nf=1
@@ -452,12 +309,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt pair keeps the tail out of triode} 240 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l116 lab=oa_d}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l117 lab=vfb}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l118 lab=oa_tail}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MA2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6990 -380 0 1 {name=MA2
 L=1
 W=4
 nf=1
@@ -468,11 +320,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 770 0 1 {name=l120 lab=oa_out}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l121 lab=vref}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l122 lab=oa_tail}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l123 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MA3
+C {sky130_fd_pr/pfet_01v8.sym} 6750 -560 0 1 {name=MA3
 L=1
 W=2
 nf=1
@@ -483,12 +331,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {ota load} 1040 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l124 lab=oa_d}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l125 lab=oa_d}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l126 lab=vdd}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l127 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MA4
+C {sky130_fd_pr/pfet_01v8.sym} 6950 -560 0 0 {name=MA4
 L=1
 W=2
 nf=1
@@ -499,11 +342,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 830 0 1 {name=l128 lab=oa_out}
-C {devices/lab_pin.sym} 1380 800 0 0 {name=l129 lab=oa_d}
-C {devices/lab_pin.sym} 1420 770 0 1 {name=l130 lab=vdd}
-C {devices/lab_pin.sym} 1420 800 0 1 {name=l131 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MA5
+C {sky130_fd_pr/nfet_01v8.sym} 6830 -240 0 0 {name=MA5
 L=4
 W=2
 nf=1
@@ -514,12 +353,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {5 uA tail, half unit} 1840 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l132 lab=oa_tail}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l133 lab=vnb}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l134 lab=tail_s}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MSOA
+C {sky130_fd_pr/nfet_01v8.sym} 6830 -120 0 0 {name=MSOA
 L=0.15
 W=1
 nf=1
@@ -530,16 +364,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {off with cp_en} 2240 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 770 0 1 {name=l136 lab=tail_s}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l137 lab=cp_en}
-C {devices/lab_pin.sym} 2220 830 0 1 {name=l138 lab=vss}
-C {devices/lab_pin.sym} 2220 800 0 1 {name=l139 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 800 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {dominant pole, about 1 pF} 2640 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2600 770 0 1 {name=l140 lab=oa_out}
-C {devices/lab_pin.sym} 2600 830 0 1 {name=l141 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 800 0 0 {name=MPC_OA
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7450 -400 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7210 -560 0 0 {name=MPC_OA
 L=0.15
 W=0.5
 nf=1
@@ -550,12 +376,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {clamps the gate off} 3040 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 830 0 1 {name=l142 lab=oa_out}
-C {devices/lab_pin.sym} 2980 800 0 0 {name=l143 lab=cp_en}
-C {devices/lab_pin.sym} 3020 770 0 1 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 3020 800 0 1 {name=l145 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MVI
+C {sky130_fd_pr/pfet_01v8.sym} 7650 -560 0 1 {name=MVI
 L=2
 W=16
 nf=8
@@ -566,12 +387,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {26 uA into rcp} 240 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l146 lab=vfb}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l147 lab=oa_out}
-C {devices/lab_pin.sym} 220 970 0 1 {name=l148 lab=vdd}
-C {devices/lab_pin.sym} 220 1000 0 1 {name=l149 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MCP
+C {sky130_fd_pr/pfet_01v8.sym} 7850 -560 0 0 {name=MCP
 L=2
 W=16
 nf=8
@@ -582,62 +398,25 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {1:1 copy of MVI, 26 uA} 640 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l150 lab=ibn_cp}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l151 lab=oa_out}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l153 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 1000 0 0 {name=RCP1
+C {sky130_fd_pr/res_high_po_1p41.sym} 7630 40 0 0 {name=RCP1
 L=72.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {same segment as the filter R} 1040 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 970 0 1 {name=l154 lab=vfb}
-C {devices/lab_pin.sym} 1000 1030 0 1 {name=l155 lab=vcp_mid}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 1000 0 0 {name=RCP2
+C {sky130_fd_pr/res_high_po_1p41.sym} 7630 130 0 0 {name=RCP2
 L=72.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-T {rcp = 2 R} 1440 1040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 970 0 1 {name=l157 lab=vcp_mid}
-C {devices/lab_pin.sym} 1400 1030 0 1 {name=l158 lab=vss}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l159 lab=vss}
-C {devices/capa.sym} 1800 1000 0 0 {name=Cw3 value=10f}
-T {wire load estimate} 1820 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 970 0 1 {name=l160 lab=ibp_vco}
-C {devices/lab_pin.sym} 1800 1030 0 1 {name=l161 lab=vss}
-C {devices/capa.sym} 2200 1000 0 0 {name=Cw4 value=10f}
-T {wire load estimate} 2220 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 970 0 1 {name=l162 lab=ibp_ilfd}
-C {devices/lab_pin.sym} 2200 1030 0 1 {name=l163 lab=vss}
-C {devices/capa.sym} 2600 1000 0 0 {name=Cw5 value=10f}
-T {wire load estimate} 2620 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2600 970 0 1 {name=l164 lab=ibn_bufd}
-C {devices/lab_pin.sym} 2600 1030 0 1 {name=l165 lab=vss}
-C {devices/capa.sym} 3000 1000 0 0 {name=Cw6 value=10f}
-T {wire load estimate} 3020 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 970 0 1 {name=l166 lab=ibn_bufi}
-C {devices/lab_pin.sym} 3000 1030 0 1 {name=l167 lab=vss}
-C {devices/capa.sym} 200 1200 0 0 {name=Cw7 value=10f}
-T {wire load estimate} 220 1200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 1170 0 1 {name=l168 lab=ibn_cml}
-C {devices/lab_pin.sym} 200 1230 0 1 {name=l169 lab=vss}
-C {devices/capa.sym} 600 1200 0 0 {name=Cw8 value=10f}
-T {wire load estimate} 620 1200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 1170 0 1 {name=l170 lab=ibn_cp}
-C {devices/lab_pin.sym} 600 1230 0 1 {name=l171 lab=vss}
-C {devices/capa.sym} 1000 1200 0 0 {name=Cw9 value=10f}
-T {wire load estimate} 1020 1200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 1170 0 1 {name=l172 lab=vpreset}
-C {devices/lab_pin.sym} 1000 1230 0 1 {name=l173 lab=vss}
-C {devices/capa.sym} 1400 1200 0 0 {name=Cw10 value=10f}
-T {wire load estimate} 1420 1200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 1170 0 1 {name=l174 lab=vinj}
-C {devices/lab_pin.sym} 1400 1230 0 1 {name=l175 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MPRINJ
+C {devices/capa.sym} 2340 -40 0 0 {name=Cw3 value=10f}
+C {devices/capa.sym} 2790 -40 0 0 {name=Cw4 value=10f}
+C {devices/capa.sym} 3290 -280 0 0 {name=Cw5 value=10f}
+C {devices/capa.sym} 3790 -280 0 0 {name=Cw6 value=10f}
+C {devices/capa.sym} 4290 -280 0 0 {name=Cw7 value=10f}
+C {devices/capa.sym} 7990 -280 0 0 {name=Cw8 value=10f}
+C {devices/capa.sym} 6130 -330 0 0 {name=Cw9 value=10f}
+C {devices/capa.sym} 5650 -220 0 0 {name=Cw10 value=10f}
+C {sky130_fd_pr/pfet_01v8.sym} 4850 -440 0 0 {name=MPRINJ
 L=2
 W=16
 nf=8
@@ -648,12 +427,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {20 uA, 2 units} 240 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 1430 0 1 {name=l200 lab=inj_rep}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l201 lab=vpb}
-C {devices/lab_pin.sym} 220 1370 0 1 {name=l202 lab=inj_top}
-C {devices/lab_pin.sym} 220 1400 0 1 {name=l203 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MNRINJ1
+C {sky130_fd_pr/nfet_01v8.sym} 4850 -280 0 0 {name=MNRINJ1
 L=0.15
 W=8
 nf=4
@@ -664,12 +438,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {replica of the ilfd injection device, source at the tank level} 640 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1370 0 1 {name=l204 lab=inj_rep}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l205 lab=inj_rep}
-C {devices/lab_pin.sym} 620 1430 0 1 {name=l206 lab=inj_tank}
-C {devices/lab_pin.sym} 620 1400 0 1 {name=l207 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MNRINJ2
+C {sky130_fd_pr/nfet_01v8.sym} 4850 -120 0 0 {name=MNRINJ2
 L=0.15
 W=1.35
 nf=1
@@ -680,8 +449,357 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {replica of the ilfd pair at its 15 uA/um, sits at the tank common mode} 1040 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 1370 0 1 {name=l208 lab=inj_tank}
-C {devices/lab_pin.sym} 980 1400 0 0 {name=l209 lab=inj_tank}
-C {devices/lab_pin.sym} 1020 1430 0 1 {name=l210 lab=vss}
-C {devices/lab_pin.sym} 1020 1400 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 780 100 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 -410 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 600 -560 0 0 {name=w4 sig_type=std_logic lab=vpb}
+C {devices/lab_wire.sym} 600 100 0 0 {name=w5 sig_type=std_logic lab=vnb}
+C {devices/lab_pin.sym} 1060 -560 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 180 0 0 {name=l7 sig_type=std_logic lab=vnb}
+C {devices/lab_wire.sym} 1120 -300 0 0 {name=w8 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 1320 -80 0 1 {name=l9 sig_type=std_logic lab=vpb}
+C {devices/lab_wire.sym} 2000 -230 0 0 {name=w10 sig_type=std_logic lab=act}
+C {devices/lab_pin.sym} 2160 180 0 0 {name=l11 sig_type=std_logic lab=vnb}
+C {devices/lab_pin.sym} 2280 60 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2340 -10 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2610 180 0 0 {name=l14 sig_type=std_logic lab=vnb}
+C {devices/lab_pin.sym} 2730 60 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2790 -10 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3110 -560 0 0 {name=l17 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 3230 -440 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3110 -440 0 0 {name=l19 sig_type=std_logic lab=vco_en}
+C {devices/lab_pin.sym} 3290 -250 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3610 -560 0 0 {name=l21 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 3730 -440 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3790 -250 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4110 -560 0 0 {name=l24 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 4230 -440 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4110 -440 0 0 {name=l26 sig_type=std_logic lab=standby}
+C {devices/lab_pin.sym} 4290 -250 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4810 -560 0 0 {name=l28 sig_type=std_logic lab=standby}
+C {devices/lab_pin.sym} 4810 -440 0 0 {name=l29 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 4930 -440 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4930 -280 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5050 -320 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5050 -230 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5910 -560 0 0 {name=l34 sig_type=std_logic lab=standby}
+C {devices/lab_pin.sym} 5950 -440 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5950 -340 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6790 -380 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6910 -380 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6790 -240 0 0 {name=l39 sig_type=std_logic lab=vnb}
+C {devices/lab_pin.sym} 6910 -240 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6850 -70 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7110 -440 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7090 -390 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7090 -300 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7110 -130 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7050 -190 0 0 {name=l46 sig_type=std_logic lab=cp_en}
+C {devices/lab_wire.sym} 7090 -350 0 0 {name=w47 sig_type=std_logic lab=vref}
+C {devices/lab_wire.sym} 7030 -470 0 0 {name=w48 sig_type=std_logic lab=oa_out}
+C {devices/lab_pin.sym} 7450 -340 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7170 -560 0 0 {name=l50 sig_type=std_logic lab=cp_en}
+C {devices/lab_pin.sym} 7610 40 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7610 130 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 7450 -40 0 0 {name=w53 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 7990 -250 0 1 {name=l54 sig_type=std_logic lab=vss}
+N 480 -590 480 -700 {lab=vdd}
+N 720 -590 720 -700 {lab=vdd}
+N 480 -560 400 -560 {lab=}
+N 400 -560 400 -610 {lab=}
+N 400 -610 480 -610 {lab=}
+N 720 -560 800 -560 {lab=}
+N 800 -560 800 -610 {lab=}
+N 800 -610 720 -610 {lab=}
+N 520 -560 680 -560 {lab=vpb}
+N 640 -560 640 -500 {lab=vpb}
+N 640 -500 720 -500 {lab=vpb}
+N 480 -530 480 70 {lab=vnb}
+N 720 -530 720 70 {lab=vpb}
+N 520 100 680 100 {lab=vnb}
+N 560 100 560 40 {lab=vnb}
+N 560 40 480 40 {lab=vnb}
+N 480 130 480 300 {lab=vss}
+N 480 100 400 100 {lab=}
+N 400 100 400 150 {lab=}
+N 400 150 480 150 {lab=}
+N 720 100 780 100 {lab=vss}
+N 720 130 720 170 {lab=vrs}
+N 720 230 720 300 {lab=vss}
+N 480 0 360 0 {lab=vnb}
+N 360 0 360 150 {lab=vnb}
+N 360 210 360 300 {lab=vss}
+N 720 -470 860 -470 {lab=vpb}
+N 1120 -590 1120 -700 {lab=vdd}
+N 1120 -560 1200 -560 {lab=}
+N 1200 -560 1200 -610 {lab=}
+N 1200 -610 1120 -610 {lab=}
+N 1080 -560 1060 -560 {lab=vss}
+N 1120 210 1120 300 {lab=vss}
+N 1080 180 1060 180 {lab=vnb}
+N 1120 180 1200 180 {lab=}
+N 1200 180 1200 230 {lab=}
+N 1200 230 1120 230 {lab=}
+N 1120 -530 1120 150 {lab=su}
+N 1120 0 1280 0 {lab=su}
+N 1320 -30 1320 -80 {lab=vpb}
+N 1320 30 1320 300 {lab=vss}
+N 1320 0 1400 0 {lab=}
+N 1400 0 1400 50 {lab=}
+N 1400 50 1320 50 {lab=}
+N 1820 -330 1820 -700 {lab=vdd}
+N 1820 -130 1820 300 {lab=vss}
+N 1820 -270 1820 -190 {lab=act}
+N 1780 -300 1760 -300 {lab=standby}
+N 1760 -300 1760 -160 {lab=standby}
+N 1760 -160 1780 -160 {lab=standby}
+N 1820 -300 1900 -300 {lab=}
+N 1900 -300 1900 -350 {lab=}
+N 1900 -350 1820 -350 {lab=}
+N 1820 -160 1900 -160 {lab=}
+N 1900 -160 1900 -110 {lab=}
+N 1900 -110 1820 -110 {lab=}
+N 1640 -230 1760 -230 {lab=standby}
+N 1820 -230 2590 -230 {lab=act}
+N 2590 -230 2590 60 {lab=act}
+N 2220 210 2220 300 {lab=vss}
+N 2180 180 2160 180 {lab=vnb}
+N 2220 180 2300 180 {lab=}
+N 2300 180 2300 230 {lab=}
+N 2300 230 2220 230 {lab=}
+N 2220 90 2220 150 {lab=vco_d}
+N 2220 60 2280 60 {lab=vss}
+N 2080 60 2180 60 {lab=vco_en}
+N 2220 30 2220 -100 {lab=ibp_vco}
+N 2220 -100 2420 -100 {lab=ibp_vco}
+N 2340 -100 2340 -70 {lab=}
+N 2670 210 2670 300 {lab=vss}
+N 2630 180 2610 180 {lab=vnb}
+N 2670 180 2750 180 {lab=}
+N 2750 180 2750 230 {lab=}
+N 2750 230 2670 230 {lab=}
+N 2670 90 2670 150 {lab=ilfd_d}
+N 2670 60 2730 60 {lab=vss}
+N 2590 60 2630 60 {lab=act}
+N 2670 30 2670 -100 {lab=ibp_ilfd}
+N 2670 -100 2870 -100 {lab=ibp_ilfd}
+N 2790 -100 2790 -70 {lab=}
+N 3170 -590 3170 -700 {lab=vdd}
+N 3130 -560 3110 -560 {lab=vpb}
+N 3170 -560 3250 -560 {lab=}
+N 3250 -560 3250 -610 {lab=}
+N 3250 -610 3170 -610 {lab=}
+N 3170 -530 3170 -470 {lab=}
+N 3170 -440 3230 -440 {lab=vss}
+N 3130 -440 3110 -440 {lab=vco_en}
+N 3170 -410 3170 -340 {lab=}
+N 3170 -340 3370 -340 {lab=ibn_bufd}
+N 3290 -340 3290 -310 {lab=}
+N 3670 -590 3670 -700 {lab=vdd}
+N 3630 -560 3610 -560 {lab=vpb}
+N 3670 -560 3750 -560 {lab=}
+N 3750 -560 3750 -610 {lab=}
+N 3750 -610 3670 -610 {lab=}
+N 3670 -530 3670 -470 {lab=}
+N 3670 -440 3730 -440 {lab=vss}
+N 3510 -440 3630 -440 {lab=inj_bias_en}
+N 3670 -410 3670 -340 {lab=}
+N 3670 -340 3870 -340 {lab=ibn_bufi}
+N 3790 -340 3790 -310 {lab=}
+N 4170 -590 4170 -700 {lab=vdd}
+N 4130 -560 4110 -560 {lab=vpb}
+N 4170 -560 4250 -560 {lab=}
+N 4250 -560 4250 -610 {lab=}
+N 4250 -610 4170 -610 {lab=}
+N 4170 -530 4170 -470 {lab=}
+N 4170 -440 4230 -440 {lab=vdd}
+N 4130 -440 4110 -440 {lab=standby}
+N 4170 -410 4170 -340 {lab=}
+N 4170 -340 4370 -340 {lab=ibn_cml}
+N 4290 -340 4290 -310 {lab=}
+N 4870 -590 4870 -700 {lab=vdd}
+N 4870 -560 4950 -560 {lab=}
+N 4950 -560 4950 -610 {lab=}
+N 4950 -610 4870 -610 {lab=}
+N 4830 -560 4810 -560 {lab=standby}
+N 4870 -530 4870 -470 {lab=inj_top}
+N 4830 -440 4810 -440 {lab=vpb}
+N 4870 -440 4930 -440 {lab=vdd}
+N 4870 -410 4870 -310 {lab=inj_rep}
+N 4830 -280 4810 -280 {lab=inj_rep}
+N 4810 -280 4810 -340 {lab=inj_rep}
+N 4810 -340 4870 -340 {lab=inj_rep}
+N 4870 -250 4870 -150 {lab=inj_tank}
+N 4830 -120 4810 -120 {lab=inj_tank}
+N 4810 -120 4810 -180 {lab=inj_tank}
+N 4810 -180 4870 -180 {lab=inj_tank}
+N 4870 -90 4870 300 {lab=vss}
+N 4870 -280 4930 -280 {lab=vss}
+N 4870 -120 4950 -120 {lab=}
+N 4950 -120 4950 -70 {lab=}
+N 4950 -70 4870 -70 {lab=}
+N 4870 -380 5070 -380 {lab=inj_rep}
+N 5070 -380 5070 -350 {lab=inj_rep}
+N 5070 -290 5070 -260 {lab=vinj}
+N 5070 -200 4870 -200 {lab=inj_tank}
+N 5070 -280 5350 -280 {lab=vinj}
+N 5350 -220 5350 300 {lab=vss}
+N 5350 -280 5650 -280 {lab=vinj}
+N 5650 -280 5650 -250 {lab=}
+N 5650 -190 5650 300 {lab=vss}
+N 5650 -280 5750 -280 {lab=vinj}
+N 5970 -590 5970 -700 {lab=vdd}
+N 5970 -560 6050 -560 {lab=}
+N 6050 -560 6050 -610 {lab=}
+N 6050 -610 5970 -610 {lab=}
+N 5930 -560 5910 -560 {lab=standby}
+N 5970 -530 5970 -470 {lab=pre_top}
+N 5970 -410 5970 -370 {lab=vpreset}
+N 5970 -310 5970 300 {lab=vss}
+N 5970 -390 6130 -390 {lab=vpreset}
+N 6130 -390 6130 -360 {lab=}
+N 6130 -300 6130 300 {lab=vss}
+N 6130 -390 6230 -390 {lab=vpreset}
+N 6730 -590 6730 -700 {lab=vdd}
+N 6970 -590 6970 -700 {lab=vdd}
+N 6730 -560 6650 -560 {lab=}
+N 6650 -560 6650 -610 {lab=}
+N 6650 -610 6730 -610 {lab=}
+N 6970 -560 7050 -560 {lab=}
+N 7050 -560 7050 -610 {lab=}
+N 7050 -610 6970 -610 {lab=}
+N 6770 -560 6930 -560 {lab=oa_d}
+N 6810 -560 6810 -500 {lab=oa_d}
+N 6810 -500 6730 -500 {lab=oa_d}
+N 6730 -530 6730 -410 {lab=oa_d}
+N 6970 -530 6970 -410 {lab=oa_out}
+N 6730 -350 6730 -320 {lab=oa_tail}
+N 6730 -320 6970 -320 {lab=oa_tail}
+N 6970 -320 6970 -350 {lab=oa_tail}
+N 6730 -380 6790 -380 {lab=vss}
+N 6970 -380 6910 -380 {lab=vss}
+N 6850 -320 6850 -270 {lab=oa_tail}
+N 6850 -210 6850 -150 {lab=tail_s}
+N 6810 -240 6790 -240 {lab=vnb}
+N 6850 -240 6910 -240 {lab=vss}
+N 6850 -90 6850 -70 {lab=vss}
+N 6850 -120 6930 -120 {lab=}
+N 6930 -120 6930 -70 {lab=}
+N 6930 -70 6850 -70 {lab=}
+N 6710 -120 6810 -120 {lab=cp_en}
+N 7110 -420 7110 -440 {lab=vdd}
+N 7110 -360 7110 -330 {lab=vref}
+N 7110 -270 7110 -220 {lab=ref_bot}
+N 7110 -160 7110 -130 {lab=vss}
+N 7110 -190 7190 -190 {lab=}
+N 7190 -190 7190 -140 {lab=}
+N 7190 -140 7110 -140 {lab=}
+N 7070 -190 7050 -190 {lab=cp_en}
+N 7110 -350 7050 -350 {lab=vref}
+N 7050 -350 7050 -380 {lab=vref}
+N 7050 -380 7010 -380 {lab=vref}
+N 6970 -470 7750 -470 {lab=oa_out}
+N 7450 -470 7450 -430 {lab=oa_out}
+N 7450 -370 7450 -340 {lab=vdd}
+N 7230 -590 7230 -700 {lab=vdd}
+N 7230 -560 7310 -560 {lab=}
+N 7310 -560 7310 -610 {lab=}
+N 7310 -610 7230 -610 {lab=}
+N 7190 -560 7170 -560 {lab=cp_en}
+N 7230 -530 7230 -470 {lab=oa_out}
+N 7630 -590 7630 -700 {lab=vdd}
+N 7870 -590 7870 -700 {lab=vdd}
+N 7630 -560 7550 -560 {lab=}
+N 7550 -560 7550 -610 {lab=}
+N 7550 -610 7630 -610 {lab=}
+N 7870 -560 7950 -560 {lab=}
+N 7950 -560 7950 -610 {lab=}
+N 7950 -610 7870 -610 {lab=}
+N 7670 -560 7830 -560 {lab=oa_out}
+N 7750 -470 7750 -560 {lab=oa_out}
+N 7630 -530 7630 10 {lab=vfb}
+N 7630 70 7630 100 {lab=vcp_mid}
+N 7630 160 7630 300 {lab=vss}
+N 7630 -40 6610 -40 {lab=vfb}
+N 6610 -40 6610 -380 {lab=vfb}
+N 6610 -380 6690 -380 {lab=vfb}
+N 7870 -530 7870 -340 {lab=ibn_cp}
+N 7870 -340 8070 -340 {lab=ibn_cp}
+N 7990 -340 7990 -310 {lab=}
+N 0 -700 480 -700 {lab=vdd}
+N 480 -700 720 -700 {lab=vdd}
+N 720 -700 1120 -700 {lab=vdd}
+N 1120 -700 1820 -700 {lab=vdd}
+N 1820 -700 3170 -700 {lab=vdd}
+N 3170 -700 3670 -700 {lab=vdd}
+N 3670 -700 4170 -700 {lab=vdd}
+N 4170 -700 4870 -700 {lab=vdd}
+N 4870 -700 5970 -700 {lab=vdd}
+N 5970 -700 6730 -700 {lab=vdd}
+N 6730 -700 6970 -700 {lab=vdd}
+N 6970 -700 7230 -700 {lab=vdd}
+N 7230 -700 7630 -700 {lab=vdd}
+N 7630 -700 7870 -700 {lab=vdd}
+N 0 300 360 300 {lab=vss}
+N 360 300 480 300 {lab=vss}
+N 480 300 720 300 {lab=vss}
+N 720 300 1120 300 {lab=vss}
+N 1120 300 1320 300 {lab=vss}
+N 1320 300 1820 300 {lab=vss}
+N 1820 300 2220 300 {lab=vss}
+N 2220 300 2670 300 {lab=vss}
+N 2670 300 4870 300 {lab=vss}
+N 4870 300 5350 300 {lab=vss}
+N 5350 300 5650 300 {lab=vss}
+N 5650 300 5970 300 {lab=vss}
+N 5970 300 6130 300 {lab=vss}
+N 6130 300 7630 300 {lab=vss}
+T {10 uA core branch, long for output resistance} 60 -570 0 0 0.2 0.2 {}
+T {core pmos diode, 10 uA} 820 -570 0 0 0.2 0.2 {}
+T {unit nmos, 10 uA} 160 50 0 0 0.2 0.2 {}
+T {k = 4 against MN1} 820 110 0 0 0.2 0.2 {}
+T {12 kOhm sets the 10 uA unit} 840 210 0 0 0.2 0.2 {}
+T {wire load estimate} 240 250 0 0 0.2 0.2 {}
+T {wire load estimate} 900 -450 0 0 0.2 0.2 {}
+T {weak pull-up, under 1 uA} 1220 -570 0 0 0.2 0.2 {}
+T {holds su low once the core runs} 1220 190 0 0 0.2 0.2 {}
+T {kicks vpb low from zero current} 1420 -10 0 0 0.2 0.2 {}
+T {logic inverter} 1780 -380 0 0 0.2 0.2 {}
+T {40 uA, 4 units} 2320 190 0 0 0.2 0.2 {}
+T {series switch, 5 mV at 40 uA} 2330 80 0 0 0.2 0.2 {}
+T {20 uA, 2 units} 2770 190 0 0 0.2 0.2 {}
+T {nmos switch because ibp_ilfd sits near 0.4 V} 2780 80 0 0 0.2 0.2 {}
+T {20 uA, 2 units} 3270 -570 0 0 0.2 0.2 {}
+T {lvt and wide, source near 0.9 V at ss} 3050 -300 0 0 0.2 0.2 {}
+T {25 uA, 2.5 units} 3770 -570 0 0 0.2 0.2 {}
+T {lvt and wide, source near 0.9 V at ss} 3550 -300 0 0 0.2 0.2 {}
+T {20 uA, 2 units} 4270 -570 0 0 0.2 0.2 {}
+T {series switch, off in standby} 4050 -300 0 0 0.2 0.2 {}
+T {off in standby} 4970 -570 0 0 0.2 0.2 {}
+T {20 uA, 2 units} 4970 -450 0 0 0.2 0.2 {}
+T {vinj at 0.84 of the replica vgs above the tank} 5190 -360 0 0 0.2 0.2 {}
+T {holds vinj against injection kick-back} 5390 -210 0 0 0.2 0.2 {}
+T {wire load estimate} 5690 -180 0 0 0.2 0.2 {}
+T {off in standby} 6070 -570 0 0 0.2 0.2 {}
+T {0.85 V at 1.8 V, 5 uA} 6090 -450 0 0 0.2 0.2 {}
+T {wire load estimate} 6170 -290 0 0 0.2 0.2 {}
+T {vref = 0.491 vdd, 5 uA} 7230 -400 0 0 0.2 0.2 {}
+T {off with cp_en} 7070 -100 0 0 0.2 0.2 {}
+T {5 uA tail, half unit} 6960 -250 0 0 0.2 0.2 {}
+T {off with cp_en} 6950 -80 0 0 0.2 0.2 {}
+T {dominant pole, about 1 pF} 7410 -320 0 0 0.2 0.2 {}
+T {clamps the gate off} 7330 -570 0 0 0.2 0.2 {}
+T {1:1 copy of MVI, 26 uA} 7970 -570 0 0 0.2 0.2 {}
+T {same segment as the filter R} 7750 70 0 0 0.2 0.2 {}
+T {rcp = 2 R} 7750 160 0 0 0.2 0.2 {}
+T {wire load estimate} 2380 -50 0 0 0.2 0.2 {}
+T {wire load estimate} 2830 -50 0 0 0.2 0.2 {}
+T {wire load estimate} 3330 -290 0 0 0.2 0.2 {}
+T {wire load estimate} 3830 -290 0 0 0.2 0.2 {}
+T {wire load estimate} 4330 -290 0 0 0.2 0.2 {}
+T {wire load estimate} 8030 -290 0 0 0.2 0.2 {}
+T {replica of the ilfd injection device, source at the tank level} 4790 -250 0 1 0.2 0.2 {}
+T {replica of the ilfd pair at its 15 uA/um, sits at the tank common mode} 4790 -130 0 1 0.2 0.2 {}
+T {lvt pair keeps the tail out of triode} 6590 -290 0 1 0.2 0.2 {}
+T {ota load} 6640 -560 0 1 0.2 0.2 {}
+T {26 uA into rcp} 7610 -440 0 1 0.2 0.2 {}
