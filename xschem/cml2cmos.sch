@@ -1,9 +1,114 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {100 fF, about twice the inverter input} 740 20 0 0 0.2 0.2 {}
+T {50 fF, second coupling removes the trip offset between stages} 1340 20 0 0 0.2 0.2 {}
+T {40 kohm feedback holds the gate at the trip point} 1190 -20 0 0 0.2 0.2 {}
+T {area sets the delay mismatch} 1040 -320 0 0 0.2 0.2 {}
+T {dummy, same load on in_n as on in_p} 440 -320 0 0 0.2 0.2 {}
+T {small, so the input inverter sees a light load} 1640 -320 0 0 0.2 0.2 {}
+T {wider than the taper needs, for matching} 2290 -320 0 0 0.2 0.2 {}
+T {60 ps edges into 200 fF, 20 to 80 %} 2640 -320 0 0 0.2 0.2 {}
+T {one header cuts the trip-point current of all three self-biased inverters} 820 -490 0 0 0.2 0.2 {}
+T {holds b low in standby, which parks out low} 1960 20 0 0 0.2 0.2 {}
+T {wire load estimate} 2460 -120 0 0 0.2 0.2 {}
+N 240 -110 360 -110 {lab=#net1}
+N 360 -240 380 -240 {lab=#net1}
+N 360 -240 360 0 {lab=#net1}
+N 360 0 570 0 {lab=#net1}
+N 570 -30 570 0 {lab=#net1}
+N 360 -100 380 -100 {lab=#net1}
+N 420 -420 420 -270 {lab=hdr}
+N 420 -70 420 60 {lab=vss}
+N 420 -210 420 -130 {lab=adum}
+N 420 -170 570 -170 {lab=adum}
+N 570 -170 570 -90 {lab=adum}
+N 420 -240 480 -240 {lab=vdd}
+N 420 -100 500 -100 {lab=vss}
+N 500 -100 500 -50 {lab=vss}
+N 420 -50 500 -50 {lab=vss}
+N 100 -170 240 -170 {lab=in_n}
+N 720 -560 720 -510 {lab=vdd}
+N 720 -450 720 -420 {lab=hdr}
+N 100 -480 680 -480 {lab=standby}
+N 720 -480 800 -480 {lab=vdd}
+N 800 -530 800 -480 {lab=vdd}
+N 720 -530 800 -530 {lab=vdd}
+N 420 -420 1620 -420 {lab=hdr}
+N 840 -110 960 -110 {lab=#net2}
+N 960 -240 980 -240 {lab=#net2}
+N 960 -240 960 0 {lab=#net2}
+N 960 0 1170 0 {lab=#net2}
+N 1170 -30 1170 0 {lab=#net2}
+N 960 -100 980 -100 {lab=#net2}
+N 1020 -420 1020 -270 {lab=hdr}
+N 1020 -70 1020 60 {lab=vss}
+N 1020 -210 1020 -130 {lab=ain}
+N 1020 -170 1170 -170 {lab=ain}
+N 1170 -170 1170 -90 {lab=ain}
+N 1020 -240 1080 -240 {lab=vdd}
+N 1020 -100 1100 -100 {lab=vss}
+N 1100 -100 1100 -50 {lab=vss}
+N 1020 -50 1100 -50 {lab=vss}
+N 100 120 740 120 {lab=in_p}
+N 740 -170 740 120 {lab=in_p}
+N 740 -170 840 -170 {lab=in_p}
+N 1440 -110 1560 -110 {lab=#net3}
+N 1560 -240 1580 -240 {lab=#net3}
+N 1560 -240 1560 0 {lab=#net3}
+N 1560 0 1770 0 {lab=#net3}
+N 1770 -30 1770 0 {lab=#net3}
+N 1560 -100 1580 -100 {lab=#net3}
+N 1620 -420 1620 -270 {lab=hdr}
+N 1620 -70 1620 60 {lab=vss}
+N 1620 -210 1620 -130 {lab=b}
+N 1620 -170 1770 -170 {lab=b}
+N 1770 -170 1770 -90 {lab=b}
+N 1620 -240 1680 -240 {lab=vdd}
+N 1620 -100 1700 -100 {lab=vss}
+N 1700 -100 1700 -50 {lab=vss}
+N 1620 -50 1700 -50 {lab=vss}
+N 1170 -170 1440 -170 {lab=ain}
+N 2020 -170 2020 -130 {lab=b}
+N 2020 -70 2020 60 {lab=vss}
+N 1960 -100 1980 -100 {lab=standby}
+N 2020 -100 2100 -100 {lab=vss}
+N 2100 -100 2100 -50 {lab=vss}
+N 2020 -50 2100 -50 {lab=vss}
+N 2270 -560 2270 -270 {lab=vdd}
+N 2270 -70 2270 60 {lab=vss}
+N 2270 -210 2270 -130 {lab=c}
+N 2210 -240 2230 -240 {lab=b}
+N 2210 -240 2210 -100 {lab=b}
+N 2210 -100 2230 -100 {lab=b}
+N 2270 -240 2350 -240 {lab=vdd}
+N 2350 -290 2350 -240 {lab=vdd}
+N 2270 -290 2350 -290 {lab=vdd}
+N 2270 -100 2350 -100 {lab=vss}
+N 2350 -100 2350 -50 {lab=vss}
+N 2270 -50 2350 -50 {lab=vss}
+N 1770 -170 2210 -170 {lab=b}
+N 2270 -170 2560 -170 {lab=c}
+N 2420 -170 2420 -140 {lab=c}
+N 2420 -80 2420 60 {lab=vss}
+N 2620 -560 2620 -270 {lab=vdd}
+N 2620 -70 2620 60 {lab=vss}
+N 2620 -210 2620 -130 {lab=out}
+N 2560 -240 2580 -240 {lab=c}
+N 2560 -240 2560 -100 {lab=c}
+N 2560 -100 2580 -100 {lab=c}
+N 2620 -240 2700 -240 {lab=vdd}
+N 2700 -290 2700 -240 {lab=vdd}
+N 2620 -290 2700 -290 {lab=vdd}
+N 2620 -100 2700 -100 {lab=vss}
+N 2700 -100 2700 -50 {lab=vss}
+N 2620 -50 2700 -50 {lab=vss}
+N 2620 -170 2820 -170 {lab=out}
+N 100 -560 2620 -560 {lab=vdd}
+N 100 60 2620 60 {lab=vss}
 C {devices/iopin.sym} 100 -560 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 100 60 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 100 -480 0 0 {name=p3 lab=standby}
@@ -173,108 +278,3 @@ C {devices/lab_wire.sym} 1300 -170 0 0 {name=w9 sig_type=std_logic lab=ain}
 C {devices/lab_pin.sym} 1960 -100 0 0 {name=l10 sig_type=std_logic lab=standby}
 C {devices/lab_wire.sym} 1860 -170 0 0 {name=w11 sig_type=std_logic lab=b}
 C {devices/lab_wire.sym} 2510 -170 0 0 {name=w12 sig_type=std_logic lab=c}
-N 240 -110 360 -110 {lab=}
-N 380 -240 360 -240 {lab=}
-N 360 -240 360 0 {lab=}
-N 360 0 570 0 {lab=}
-N 570 0 570 -30 {lab=}
-N 380 -100 360 -100 {lab=}
-N 420 -270 420 -420 {lab=hdr}
-N 420 -70 420 60 {lab=vss}
-N 420 -210 420 -130 {lab=}
-N 420 -170 570 -170 {lab=adum}
-N 570 -170 570 -90 {lab=adum}
-N 420 -240 480 -240 {lab=vdd}
-N 420 -100 500 -100 {lab=}
-N 500 -100 500 -50 {lab=}
-N 500 -50 420 -50 {lab=}
-N 100 -170 240 -170 {lab=in_n}
-N 720 -510 720 -560 {lab=vdd}
-N 720 -450 720 -420 {lab=hdr}
-N 100 -480 680 -480 {lab=standby}
-N 720 -480 800 -480 {lab=}
-N 800 -480 800 -530 {lab=}
-N 800 -530 720 -530 {lab=}
-N 420 -420 1620 -420 {lab=hdr}
-N 840 -110 960 -110 {lab=}
-N 980 -240 960 -240 {lab=}
-N 960 -240 960 0 {lab=}
-N 960 0 1170 0 {lab=}
-N 1170 0 1170 -30 {lab=}
-N 980 -100 960 -100 {lab=}
-N 1020 -270 1020 -420 {lab=hdr}
-N 1020 -70 1020 60 {lab=vss}
-N 1020 -210 1020 -130 {lab=}
-N 1020 -170 1170 -170 {lab=ain}
-N 1170 -170 1170 -90 {lab=ain}
-N 1020 -240 1080 -240 {lab=vdd}
-N 1020 -100 1100 -100 {lab=}
-N 1100 -100 1100 -50 {lab=}
-N 1100 -50 1020 -50 {lab=}
-N 100 120 740 120 {lab=in_p}
-N 740 120 740 -170 {lab=in_p}
-N 740 -170 840 -170 {lab=in_p}
-N 1440 -110 1560 -110 {lab=}
-N 1580 -240 1560 -240 {lab=}
-N 1560 -240 1560 0 {lab=}
-N 1560 0 1770 0 {lab=}
-N 1770 0 1770 -30 {lab=}
-N 1580 -100 1560 -100 {lab=}
-N 1620 -270 1620 -420 {lab=hdr}
-N 1620 -70 1620 60 {lab=vss}
-N 1620 -210 1620 -130 {lab=}
-N 1620 -170 1770 -170 {lab=b}
-N 1770 -170 1770 -90 {lab=b}
-N 1620 -240 1680 -240 {lab=vdd}
-N 1620 -100 1700 -100 {lab=}
-N 1700 -100 1700 -50 {lab=}
-N 1700 -50 1620 -50 {lab=}
-N 1170 -170 1440 -170 {lab=ain}
-N 2020 -130 2020 -170 {lab=b}
-N 2020 -70 2020 60 {lab=vss}
-N 1980 -100 1960 -100 {lab=standby}
-N 2020 -100 2100 -100 {lab=}
-N 2100 -100 2100 -50 {lab=}
-N 2100 -50 2020 -50 {lab=}
-N 2270 -270 2270 -560 {lab=vdd}
-N 2270 -70 2270 60 {lab=vss}
-N 2270 -210 2270 -130 {lab=c}
-N 2230 -240 2210 -240 {lab=b}
-N 2210 -240 2210 -100 {lab=b}
-N 2210 -100 2230 -100 {lab=b}
-N 2270 -240 2350 -240 {lab=}
-N 2350 -240 2350 -290 {lab=}
-N 2350 -290 2270 -290 {lab=}
-N 2270 -100 2350 -100 {lab=}
-N 2350 -100 2350 -50 {lab=}
-N 2350 -50 2270 -50 {lab=}
-N 1770 -170 2210 -170 {lab=b}
-N 2270 -170 2560 -170 {lab=c}
-N 2420 -170 2420 -140 {lab=c}
-N 2420 -80 2420 60 {lab=vss}
-N 2620 -270 2620 -560 {lab=vdd}
-N 2620 -70 2620 60 {lab=vss}
-N 2620 -210 2620 -130 {lab=out}
-N 2580 -240 2560 -240 {lab=c}
-N 2560 -240 2560 -100 {lab=c}
-N 2560 -100 2580 -100 {lab=c}
-N 2620 -240 2700 -240 {lab=}
-N 2700 -240 2700 -290 {lab=}
-N 2700 -290 2620 -290 {lab=}
-N 2620 -100 2700 -100 {lab=}
-N 2700 -100 2700 -50 {lab=}
-N 2700 -50 2620 -50 {lab=}
-N 2620 -170 2820 -170 {lab=out}
-N 100 -560 2620 -560 {lab=vdd}
-N 100 60 2620 60 {lab=vss}
-T {100 fF, about twice the inverter input} 740 20 0 0 0.2 0.2 {}
-T {50 fF, second coupling removes the trip offset between stages} 1340 20 0 0 0.2 0.2 {}
-T {40 kohm feedback holds the gate at the trip point} 1190 -20 0 0 0.2 0.2 {}
-T {area sets the delay mismatch} 1040 -320 0 0 0.2 0.2 {}
-T {dummy, same load on in_n as on in_p} 440 -320 0 0 0.2 0.2 {}
-T {small, so the input inverter sees a light load} 1640 -320 0 0 0.2 0.2 {}
-T {wider than the taper needs, for matching} 2290 -320 0 0 0.2 0.2 {}
-T {60 ps edges into 200 fF, 20 to 80 %} 2640 -320 0 0 0.2 0.2 {}
-T {one header cuts the trip-point current of all three self-biased inverters} 820 -490 0 0 0.2 0.2 {}
-T {holds b low in standby, which parks out low} 1960 20 0 0 0.2 0.2 {}
-T {wire load estimate} 2460 -120 0 0 0.2 0.2 {}

@@ -1,9 +1,105 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {logic inverter} 380 -20 0 0 0.2 0.2 {}
+T {logic inverter} 1080 -20 0 0 0.2 0.2 {}
+T {preset, settles C1 through R in microseconds} 400 310 0 0 0.2 0.2 {}
+T {under 850 Ohm with MPTG, 0.45 to 1.25 V, every corner} 1560 160 0 0 0.2 0.2 {}
+T {lvt keeps the mid window on at ff, -40 C} 1560 180 0 0 0.2 0.2 {}
+T {17 kOhm, 1.41 um wide, matched to the pump rcp} 1290 368 0 0 0.2 0.2 {}
+T {12 pF in eight 1.5 pF plates} 1420 570 0 0 0.2 0.2 {}
+T {0.45 pF, with the varactors and pump about 0.8 pF} 2860 570 0 0 0.2 0.2 {}
+T {wire load estimate} 3100 150 0 0 0.2 0.2 {}
+T {wire load estimate} 1680 340 0 0 0.2 0.2 {}
+T {wire load estimate} 2820 500 0 0 0.2 0.2 {}
+N 100 -300 1120 -300 {lab=vdd}
+N 300 -20 1120 -20 {lab=vss}
+N 100 540 3060 540 {lab=vss}
+N 420 -300 420 -250 {lab=vdd}
+N 420 -50 420 -20 {lab=vss}
+N 420 -190 420 -110 {lab=preset_en_b}
+N 360 -220 380 -220 {lab=preset_en}
+N 360 -220 360 -80 {lab=preset_en}
+N 360 -80 380 -80 {lab=preset_en}
+N 420 -220 500 -220 {lab=vdd}
+N 500 -270 500 -220 {lab=vdd}
+N 420 -270 500 -270 {lab=vdd}
+N 420 -80 500 -80 {lab=vss}
+N 500 -80 500 -40 {lab=vss}
+N 420 -40 500 -40 {lab=vss}
+N 1120 -300 1120 -250 {lab=vdd}
+N 1120 -50 1120 -20 {lab=vss}
+N 1120 -190 1120 -110 {lab=tg_en_b}
+N 1060 -220 1080 -220 {lab=tg_en}
+N 1060 -220 1060 -80 {lab=tg_en}
+N 1060 -80 1080 -80 {lab=tg_en}
+N 1120 -220 1200 -220 {lab=vdd}
+N 1200 -270 1200 -220 {lab=vdd}
+N 1120 -270 1200 -270 {lab=vdd}
+N 1120 -80 1200 -80 {lab=vss}
+N 1200 -80 1200 -40 {lab=vss}
+N 1120 -40 1200 -40 {lab=vss}
+N 100 -150 360 -150 {lab=preset_en}
+N 360 -80 360 200 {lab=preset_en}
+N 360 200 380 200 {lab=preset_en}
+N 420 -150 640 -150 {lab=preset_en_b}
+N 640 -150 640 200 {lab=preset_en_b}
+N 640 200 680 200 {lab=preset_en_b}
+N 420 100 420 170 {lab=vctrl}
+N 720 100 720 170 {lab=vctrl}
+N 100 260 420 260 {lab=vpreset}
+N 420 230 420 260 {lab=vpreset}
+N 420 260 720 260 {lab=vpreset}
+N 720 230 720 260 {lab=vpreset}
+N 420 200 500 200 {lab=vss}
+N 720 200 800 200 {lab=vdd}
+N 100 -360 1060 -360 {lab=tg_en}
+N 1060 -360 1060 -220 {lab=tg_en}
+N 1060 -80 1060 200 {lab=tg_en}
+N 1060 200 1080 200 {lab=tg_en}
+N 1120 -150 1340 -150 {lab=tg_en_b}
+N 1340 -150 1340 200 {lab=tg_en_b}
+N 1340 200 1380 200 {lab=tg_en_b}
+N 1120 100 1120 170 {lab=vctrl}
+N 1420 100 1420 170 {lab=vctrl}
+N 1120 230 1120 260 {lab=nr}
+N 1120 260 1420 260 {lab=nr}
+N 1420 230 1420 260 {lab=nr}
+N 1120 200 1220 200 {lab=vss}
+N 1420 200 1500 200 {lab=vdd}
+N 1270 260 1270 300 {lab=nr}
+N 1420 260 1640 260 {lab=nr}
+N 1640 260 1640 300 {lab=nr}
+N 1200 330 1250 330 {lab=vss}
+N 1200 330 1200 540 {lab=vss}
+N 1270 360 1270 400 {lab=nc}
+N 1270 400 2780 400 {lab=nc}
+N 1420 400 1420 430 {lab=nc}
+N 1420 490 1420 540 {lab=vss}
+N 1590 400 1590 430 {lab=nc}
+N 1590 490 1590 540 {lab=vss}
+N 1760 400 1760 430 {lab=nc}
+N 1760 490 1760 540 {lab=vss}
+N 1930 400 1930 430 {lab=nc}
+N 1930 490 1930 540 {lab=vss}
+N 2100 400 2100 430 {lab=nc}
+N 2100 490 2100 540 {lab=vss}
+N 2270 400 2270 430 {lab=nc}
+N 2270 490 2270 540 {lab=vss}
+N 2440 400 2440 430 {lab=nc}
+N 2440 490 2440 540 {lab=vss}
+N 2610 400 2610 430 {lab=nc}
+N 2610 490 2610 540 {lab=vss}
+N 2780 400 2780 430 {lab=nc}
+N 2780 490 2780 540 {lab=vss}
+N 420 100 3160 100 {lab=vctrl}
+N 2940 100 2940 130 {lab=vctrl}
+N 2940 190 2940 540 {lab=vss}
+N 3060 100 3060 130 {lab=vctrl}
+N 3060 190 3060 540 {lab=vss}
 C {devices/iopin.sym} 100 -300 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 100 540 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 100 -360 0 0 {name=p3 lab=tg_en}
@@ -125,99 +221,3 @@ C {devices/lab_pin.sym} 1500 200 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_wire.sym} 1270 280 0 0 {name=w8 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 1640 360 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1320 400 0 0 {name=w10 sig_type=std_logic lab=nc}
-N 100 -300 1120 -300 {lab=vdd}
-N 300 -20 1120 -20 {lab=vss}
-N 100 540 3060 540 {lab=vss}
-N 420 -250 420 -300 {lab=}
-N 420 -50 420 -20 {lab=}
-N 420 -190 420 -110 {lab=preset_en_b}
-N 380 -220 360 -220 {lab=preset_en}
-N 360 -220 360 -80 {lab=preset_en}
-N 360 -80 380 -80 {lab=preset_en}
-N 420 -220 500 -220 {lab=vdd}
-N 500 -220 500 -270 {lab=vdd}
-N 500 -270 420 -270 {lab=vdd}
-N 420 -80 500 -80 {lab=vss}
-N 500 -80 500 -40 {lab=vss}
-N 500 -40 420 -40 {lab=vss}
-N 1120 -250 1120 -300 {lab=}
-N 1120 -50 1120 -20 {lab=}
-N 1120 -190 1120 -110 {lab=tg_en_b}
-N 1080 -220 1060 -220 {lab=tg_en}
-N 1060 -220 1060 -80 {lab=tg_en}
-N 1060 -80 1080 -80 {lab=tg_en}
-N 1120 -220 1200 -220 {lab=vdd}
-N 1200 -220 1200 -270 {lab=vdd}
-N 1200 -270 1120 -270 {lab=vdd}
-N 1120 -80 1200 -80 {lab=vss}
-N 1200 -80 1200 -40 {lab=vss}
-N 1200 -40 1120 -40 {lab=vss}
-N 100 -150 360 -150 {lab=preset_en}
-N 360 -80 360 200 {lab=preset_en}
-N 360 200 380 200 {lab=preset_en}
-N 420 -150 640 -150 {lab=preset_en_b}
-N 640 -150 640 200 {lab=preset_en_b}
-N 640 200 680 200 {lab=preset_en_b}
-N 420 170 420 100 {lab=vctrl}
-N 720 170 720 100 {lab=vctrl}
-N 100 260 420 260 {lab=vpreset}
-N 420 230 420 260 {lab=vpreset}
-N 420 260 720 260 {lab=vpreset}
-N 720 260 720 230 {lab=vpreset}
-N 420 200 500 200 {lab=vss}
-N 720 200 800 200 {lab=vdd}
-N 100 -360 1060 -360 {lab=tg_en}
-N 1060 -360 1060 -220 {lab=tg_en}
-N 1060 -80 1060 200 {lab=tg_en}
-N 1060 200 1080 200 {lab=tg_en}
-N 1120 -150 1340 -150 {lab=tg_en_b}
-N 1340 -150 1340 200 {lab=tg_en_b}
-N 1340 200 1380 200 {lab=tg_en_b}
-N 1120 170 1120 100 {lab=vctrl}
-N 1420 170 1420 100 {lab=vctrl}
-N 1120 230 1120 260 {lab=nr}
-N 1120 260 1420 260 {lab=nr}
-N 1420 260 1420 230 {lab=nr}
-N 1120 200 1220 200 {lab=vss}
-N 1420 200 1500 200 {lab=vdd}
-N 1270 260 1270 300 {lab=nr}
-N 1420 260 1640 260 {lab=nr}
-N 1640 260 1640 300 {lab=nr}
-N 1250 330 1200 330 {lab=vss}
-N 1200 330 1200 540 {lab=vss}
-N 1270 360 1270 400 {lab=nc}
-N 1270 400 2780 400 {lab=nc}
-N 1420 400 1420 430 {lab=nc}
-N 1420 490 1420 540 {lab=vss}
-N 1590 400 1590 430 {lab=nc}
-N 1590 490 1590 540 {lab=vss}
-N 1760 400 1760 430 {lab=nc}
-N 1760 490 1760 540 {lab=vss}
-N 1930 400 1930 430 {lab=nc}
-N 1930 490 1930 540 {lab=vss}
-N 2100 400 2100 430 {lab=nc}
-N 2100 490 2100 540 {lab=vss}
-N 2270 400 2270 430 {lab=nc}
-N 2270 490 2270 540 {lab=vss}
-N 2440 400 2440 430 {lab=nc}
-N 2440 490 2440 540 {lab=vss}
-N 2610 400 2610 430 {lab=nc}
-N 2610 490 2610 540 {lab=vss}
-N 2780 400 2780 430 {lab=nc}
-N 2780 490 2780 540 {lab=vss}
-N 420 100 3160 100 {lab=vctrl}
-N 2940 100 2940 130 {lab=vctrl}
-N 2940 190 2940 540 {lab=vss}
-N 3060 100 3060 130 {lab=vctrl}
-N 3060 190 3060 540 {lab=vss}
-T {logic inverter} 380 -20 0 0 0.2 0.2 {}
-T {logic inverter} 1080 -20 0 0 0.2 0.2 {}
-T {preset, settles C1 through R in microseconds} 400 310 0 0 0.2 0.2 {}
-T {under 850 Ohm with MPTG, 0.45 to 1.25 V, every corner} 1560 160 0 0 0.2 0.2 {}
-T {lvt keeps the mid window on at ff, -40 C} 1560 180 0 0 0.2 0.2 {}
-T {17 kOhm, 1.41 um wide, matched to the pump rcp} 1290 368 0 0 0.2 0.2 {}
-T {12 pF in eight 1.5 pF plates} 1420 570 0 0 0.2 0.2 {}
-T {0.45 pF, with the varactors and pump about 0.8 pF} 2860 570 0 0 0.2 0.2 {}
-T {wire load estimate} 3100 150 0 0 0.2 0.2 {}
-T {wire load estimate} 1680 340 0 0 0.2 0.2 {}
-T {wire load estimate} 2820 500 0 0 0.2 0.2 {}
