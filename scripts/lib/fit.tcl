@@ -152,7 +152,6 @@ proc fit::curve_from_points {points} {
 proc fit::band_sweep {band voltages code} {
     variable sweep
     lassign $sweep start settle span
-    top::require_cells {cml_div2 ilfd ilfd_buf}
     set points "0 [lindex $voltages 0]"
     set windows {}
     set time 0.0
@@ -170,20 +169,7 @@ proc fit::band_sweep {band voltages code} {
         incr index
     }
     set tag sweep_band${band}_[string map {. _} [lindex $voltages 0]]
-    set body [top::sources 1e-6]
-    append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] \
-        [top::code_controls $band $code 0]]]
-    append body "vctl vctrl 0 pwl($points)\n"
-    append body [top::bias_line]
-    append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
-    append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
-    append body "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
-    append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
-    append body "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
-    append body "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
-    append body "xli ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
-    append body "xibuf vdd 0 standby ilfd_p ilfd_n ilfd_clk ilfd_buf\n"
-    append body ".ic v(vco_p)=0.9 v(vco_n)=0.7 v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
+    set body [top::loaded_vco $band $code "pwl($points)"]
     append body ".options method=trap\n.tran $::top::step [format %.6g $time] 0 $::top::step\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
     append body "let vdiff = v(vco_p) - v(vco_n)\n"

@@ -90,26 +90,43 @@ proc top::pump_code {band {path {}}} {
 
 # oscillator
 
-# vco at one band and vctrl with its buffers loaded by the cml /2 and the ilfd at code
-proc top::vco_frequency {tag band vctrl {code {}}} {
-    if {$code eq ""} {
-        set code $::top::code_default
-    }
-    top::require_cells {cml_div2 ilfd ilfd_buf}
+# the vco on its coil with both buffers
+proc top::vco_cells {} {
+    set text "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
+    append text "xl vco_p vco_n vco_ct 0 coil_vco\n"
+    append text "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
+    append text "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
+    return $text
+}
+
+# vco at a band with its bias and the ilfd code's bits, vctrl from the given source value
+proc top::vco_circuit {band code vctrl} {
     set body [top::sources 1e-6]
     append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] \
         [top::code_controls $band $code 0]]]
     append body "vctl vctrl 0 $vctrl\n"
     append body [top::bias_line]
-    append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
-    append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
-    append body "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
-    append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
+    append body [top::vco_cells]
+    return $body
+}
+
+# the same with its buffers loaded by the cml /2 and the ilfd at the code
+proc top::loaded_vco {band code vctrl} {
+    top::require_cells {cml_div2 ilfd ilfd_buf}
+    set body [top::vco_circuit $band $code $vctrl]
     append body "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
     append body "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
     append body "xli ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
     append body "xibuf vdd 0 standby ilfd_p ilfd_n ilfd_clk ilfd_buf\n"
     append body ".ic v(vco_p)=0.9 v(vco_n)=0.7 v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
+    return $body
+}
+
+proc top::vco_frequency {tag band vctrl {code {}}} {
+    if {$code eq ""} {
+        set code $::top::code_default
+    }
+    set body [top::loaded_vco $band $code $vctrl]
     append body ".options method=trap\n.tran $::top::step 6n 0 $::top::step\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
     append body "wrdata [file join [bench::dir] $tag.dat] v(vco_p) v(vco_n)\nquit\n.endc\n"
@@ -630,15 +647,7 @@ proc top::settling_edges {data vector} {
 # crossings of the running tank a whole number of cycles apart
 proc top::varactor_load {band code vctrl} {
     set dv 0.05
-    set body [top::sources 1e-6]
-    append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] \
-        [top::code_controls $band $code 0]]]
-    append body "vctl vctrl 0 pwl(0 $vctrl 3n $vctrl 3.5n [expr {$vctrl + $dv}])\n"
-    append body [top::bias_line]
-    append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
-    append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
-    append body "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
-    append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
+    set body [top::vco_circuit $band $code "pwl(0 $vctrl 3n $vctrl 3.5n [expr {$vctrl + $dv}])"]
     append body ".ic v(vco_p)=0.9 v(vco_n)=0.7\n"
     append body ".options method=trap\n.tran $::top::step 6n 0 $::top::step\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
