@@ -46,8 +46,13 @@ proc noise::kelvin {} {
     return [expr {[bench::env temp] + 273.15}]
 }
 
-proc noise::bias_line {} {
-    return "xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
+# supply, enables and band bits of the vco, and vctrl held at its lock value
+proc noise::vco_supply {params} {
+    set body "vsup vdd 0 {vdd}\n"
+    append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] [noise::band_bits $params]]]
+    append body "vctl vctrl 0 [dict get $params vctrl]\n"
+    append body [top::bias_line]
+    return $body
 }
 
 proc noise::band_bits {params} {
@@ -199,7 +204,7 @@ proc noise::pump_noise {params} {
     set body "vsup vdd 0 {vdd}\n"
     append body [top::controls [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 1 tg_en 1 preset_en 0 \
         icp0 $icp0 icp1 $icp1 up 1 upb 0 dn 1 dnb 0]]
-    append body [noise::bias_line]
+    append body [top::bias_line]
     append body "xcp vdd 0 cp_en icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"
     append body "xlpf vdd 0 tg_en preset_en vpreset vctrl lpf\n"
     append body "vhold hold 0 [dict get $params vctrl]\nlhold hold vctrl 1e6\n"
@@ -265,14 +270,8 @@ proc noise::isf_run {params} {
     }
     set stop [expr {$first + ($kicks * $kick_spacing_cycles + 4) * $period}]
 
-    set body "vsup vdd 0 {vdd}\n"
-    append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] [noise::band_bits $params]]]
-    append body "vctl vctrl 0 [dict get $params vctrl]\n"
-    append body [noise::bias_line]
-    append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
-    append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
-    append body "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
-    append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
+    set body [noise::vco_supply $params]
+    append body [top::vco_cells]
     append body "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
     append body [noise::injection_load $params]
     append body "ikick vco_n vco_p pwl($pwl)\n"
@@ -351,10 +350,7 @@ proc noise::sample {data vector at} {
 # carrier by noise::tank_loss instead.
 proc noise::frozen_noise {params points} {
     set params [noise::settings $params]
-    set body "vsup vdd 0 {vdd}\n"
-    append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] [noise::band_bits $params]]]
-    append body "vctl vctrl 0 [dict get $params vctrl]\n"
-    append body [noise::bias_line]
+    set body [noise::vco_supply $params]
     append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
     append body "rtap_p vco_ct vco_p 1 noisy=0\nrtap_n vco_ct vco_n 1 noisy=0\n"
     lassign [lindex $points 0] phase vp vn
@@ -477,7 +473,7 @@ proc noise::divider_run {params} {
     lassign [top::bits [dict get $params ilfd_code] 3] c0 c1 c2
     set body "vsup vdd 0 {vdd}\n"
     append body [top::controls [dict create standby 0 vco_en 0 inj_bias_en 1 cp_en 1 div_rst 0 c0 $c0 c1 $c1 c2 $c2]]
-    append body [noise::bias_line]
+    append body [top::bias_line]
     append body "vtank vtank 0 0.8\nrtp vtank vco_p 1k\nrtn vtank vco_n 1k\n"
     append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
     append body "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
@@ -619,14 +615,8 @@ proc noise::output_circuit {} {
 
 proc noise::output_run {params} {
     set params [noise::settings $params]
-    set body "vsup vdd 0 {vdd}\n"
-    append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] [noise::band_bits $params]]]
-    append body "vctl vctrl 0 [dict get $params vctrl]\n"
-    append body [noise::bias_line]
-    append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
-    append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
-    append body "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
-    append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
+    set body [noise::vco_supply $params]
+    append body [top::vco_cells]
     append body [noise::injection_load $params]
     append body [noise::output_circuit]
     append body ".ic v(vco_p)=0.9 v(vco_n)=0.7 v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
