@@ -246,7 +246,7 @@ proc fit::filter {band vctrl code} {
     set body "vsup vdd 0 {vdd}\n"
     append body [top::controls [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 1 tg_en 1 preset_en 0 \
         icp0 $k0 icp1 $k1 up 0 upb 1 dn 0 dnb 1 b0 $b0 b1 $b1 b2 $b2 b3 $b3]]
-    append body "xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
+    append body [top::bias_line]
     append body "xcp vdd 0 cp_en icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"
     append body "xlpf vdd 0 tg_en preset_en vpreset vctrl lpf\n"
     append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
@@ -930,7 +930,7 @@ proc fit::corner {} {
 proc fit::preset_voltage {} {
     set body "vsup vdd 0 {vdd}\n"
     append body [top::controls [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 1]]
-    append body "xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
+    append body [top::bias_line]
     append body "xlpf vdd 0 vdd vdd vpreset vctrl lpf\n"
     append body ".op\n.control\nrun\nprint v(vctrl)\nquit\n.endc\n"
     set log [bench::ngspice [bench::deck preset $body {}]]
