@@ -4,18 +4,7 @@ package require shelq::measure
 package require shelq::pump
 
 # the pump's rcp segment in bias is drawn identical to the filter R
-proc filter_segment {netlist} {
-    set in [open $netlist]
-    set text [read $in]
-    close $in
-    if {![regexp {\.subckt bias .*?\n(.*?)\.ends} $text -> body] ||
-        ![regexp -line {^XRCP1 \S+ \S+ \S+ (sky130_fd_pr__res_high_po\S*) (.*)$} $body -> model params]} {
-        error "cp: no segment RCP1 in the bias netlist"
-    }
-    return "$model $params"
-}
-
-set segment [filter_segment [bench::env netlist]]
+set segment [bench::resistor [bench::env netlist] bias XRCP1]
 set levels {0.45 0.85 1.25}
 set vdd [bench::env vdd]
 

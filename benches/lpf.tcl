@@ -2,18 +2,7 @@ lappend auto_path [file join [file dirname [info script]] .. scripts lib]
 package require shelq::bench
 
 # the filter resistor as drawn, read from the lpf netlist
-proc filter_resistor {netlist} {
-    set in [open $netlist]
-    set text [read $in]
-    close $in
-    if {![regexp {\.subckt lpf .*?\n(.*?)\.ends} $text -> body] ||
-        ![regexp -line {^XR1 \S+ \S+ \S+ (sky130_fd_pr__res_high_po\S*) (.*)$} $body -> model params]} {
-        error "lpf: no filter resistor R1 in $netlist"
-    }
-    return "$model $params"
-}
-
-set resistor [filter_resistor [bench::env netlist]]
+set resistor [bench::resistor [bench::env netlist] lpf XR1]
 set cpu 0.0
 
 # tg series resistance, both ends held at each point of the window

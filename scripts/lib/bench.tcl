@@ -92,6 +92,18 @@ proc bench::meas {log name} {
     error "bench: measure $name missing or failed"
 }
 
+# model and parameters of a drawn resistor instance of a cell, as the netlist gives them
+proc bench::resistor {netlist cell instance} {
+    set in [open $netlist]
+    set text [read $in]
+    close $in
+    if {![regexp "\\.subckt $cell .*?\n(.*?)\\.ends" $text -> body] ||
+        ![regexp -line "^$instance \\S+ \\S+ \\S+ (sky130_fd_pr__res_high_po\\S*) (.*)\$" $body -> model params]} {
+        error "bench: no resistor $instance in cell $cell of $netlist"
+    }
+    return "$model $params"
+}
+
 # a figure for signoff
 proc bench::figure {name value {format %.4g}} {
     if {![string is double -strict $value]} {
