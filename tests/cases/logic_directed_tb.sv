@@ -23,16 +23,7 @@ module logic_directed_tb;
     localparam int CLEAR_CYCLES = 4;
     localparam int SETTLE_CYCLES = 8;
 
-    localparam logic [3:0] ADDR_CONTROL = 4'h0;
-    localparam logic [3:0] ADDR_STATUS = 4'h1;
-    localparam logic [3:0] ADDR_BAND = 4'h2;
-    localparam logic [3:0] ADDR_ILFD = 4'h3;
-    localparam logic [3:0] ADDR_WINDOW_LOW = 4'h5;
-    localparam logic [3:0] ADDR_WINDOW_HIGH = 4'h6;
-    localparam logic [3:0] ADDR_ILFD_TARGET_LOW = 4'h7;
-    localparam logic [3:0] ADDR_ILFD_TARGET_HIGH = 4'h8;
-    localparam logic [3:0] ADDR_BAND_TARGET_LOW = 4'h9;
-    localparam logic [3:0] ADDR_BAND_TARGET_HIGH = 4'hA;
+    `include "shelq_regs.svh"
 
     localparam logic [3:0] PRESET = 4'd1;
     localparam logic [3:0] CALIBRATE = 4'd2;
