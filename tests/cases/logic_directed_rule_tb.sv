@@ -25,8 +25,6 @@ module logic_directed_rule_tb;
 
     // the ILFD code is written, so only the band search runs
     shelq_seq sequencer (
-        .clk(clk),
-        .rst_n(rst_n),
         .enable(1'b1),
         .standby_request(1'b0),
         .band_override(1'b0),
@@ -37,33 +35,9 @@ module logic_directed_rule_tb;
         .icp_written(2'd0),
         .window(12'(WINDOW)),
         .ilfd_target(13'(WINDOW)),
-        .band_target(band_target),
         .wake_cycles(8'd8),
         .phase_ok(1'b0),
-        .count_clear(count_clear),
-        .count_gate(count_gate),
-        .count(count),
-        .count_busy(count_busy),
-        .vco_band(vco_band),
-        .ilfd_code(ilfd_code),
-        .icp_code(icp_code),
-        .standby(standby),
-        .tg_en(tg_en),
-        .preset_en(preset_en),
-        .cp_en(cp_en),
-        .div_rst(div_rst),
-        .vco_en(vco_en),
-        .inj_bias_en(inj_bias_en),
-        .locked(locked),
-        .cal_done(cal_done),
-        .cal_fail(cal_fail),
-        .band_fail(band_fail),
-        .loss_toggle(loss_toggle),
-        .chosen_band(chosen_band),
-        .chosen_ilfd(chosen_ilfd),
-        .last_count(last_count),
-        .last_valid(last_valid),
-        .state_code(state_code)
+        .*
     );
 
     always #6.667 clk = ~clk;
