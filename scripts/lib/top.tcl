@@ -272,16 +272,22 @@ proc top::sweep_preset {} {
 
 # the whole transistor deck
 
-# The pump is on from the start with no edge to answer before the first reference edge, and
-# the feedback dividers are released at release. With hold, vctrl is held by a source. C1
-# starts at vcap when the preset gives one, and on vctrl otherwise.
-proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_clk) v(vctrl) i(vsup)}} {hold {}}} {
+# supply, reference and the logic's outputs at the preset codes, with div_rst released at release
+proc top::loop_sources {preset release refdelay} {
     set body [top::sources $refdelay]
     append body [top::controls [dict merge [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 cp_en 1 \
         inj_bias_en 1 rst 0] [top::code_controls [dict get $preset band] [dict get $preset code] \
         [dict get $preset icp_code]]]]
     append body "vdivrst c_div_rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)\n"
     append body "rdivrst c_div_rst div_rst 1k\n"
+    return $body
+}
+
+# The pump is on from the start with no edge to answer before the first reference edge, and
+# the feedback dividers are released at release. With hold, vctrl is held by a source. C1
+# starts at vcap when the preset gives one, and on vctrl otherwise.
+proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_clk) v(vctrl) i(vsup)}} {hold {}}} {
+    set body [top::loop_sources $preset $release $refdelay]
     append body "xtop vdd 0 ref_clk rst clk_i_p clk_q_p clk_i_n clk_q_n b0 b1 b2 b3 c0 c1 c2 icp0 icp1\n"
     append body "+ standby tg_en preset_en cp_en div_rst vco_en inj_bias_en clk fb_clk cnt_clk phase_ok vctrl shelq_top\n"
     if {$hold ne ""} {
@@ -569,12 +575,7 @@ proc top::tail {errors} {
 # transistor TSPC, so fb_clk keeps its real driver and both detector inputs carry their
 # buffers and /2 stages.
 proc top::settling_circuit {preset release refdelay} {
-    set body [top::sources $refdelay]
-    append body [top::controls [dict merge [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 cp_en 1 \
-        inj_bias_en 1 rst 0] [top::code_controls [dict get $preset band] [dict get $preset code] \
-        [dict get $preset icp_code]]]]
-    append body "vdivrst c_div_rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)\n"
-    append body "rdivrst c_div_rst div_rst 1k\n"
+    set body [top::loop_sources $preset $release $refdelay]
     append body [top::bias_line]
     append body "xpfd vdd 0 cp_en ref_clk fb_clk up upb dn dnb phase_ok pfd\n"
     append body "xcp vdd 0 cp_en icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"
