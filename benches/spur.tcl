@@ -93,10 +93,7 @@ append body "xvco vdd 0 on ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
 append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
 append body "xbufd vdd 0 on ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
 append body "xbufi vdd 0 on ibn_bufi vco_p vco_n inj vco_buf_inj\n"
-append body "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
-append body "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
-append body "xli ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
-append body "xibuf vdd 0 standby ilfd_p ilfd_n ilfd_clk ilfd_buf\n"
+append body [top::vco_loads]
 append body ".ic v(vctrl)=$vctrl v(xlpf.nc)=$vctrl v(vco_p)=0.9 v(vco_n)=0.7 v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
 append body ".options method=trap\n"
 set stop [expr {[lindex $edges end] + $period / 2}]

@@ -99,6 +99,15 @@ proc top::vco_cells {} {
     return $text
 }
 
+# next stages of the vco buffers: the cml /2, and the ilfd at the code with its buffer
+proc top::vco_loads {} {
+    set text "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
+    append text "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
+    append text "xli ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
+    append text "xibuf vdd 0 standby ilfd_p ilfd_n ilfd_clk ilfd_buf\n"
+    return $text
+}
+
 # vco at a band with its bias and the ilfd code's bits, vctrl from the given source value
 proc top::vco_circuit {band code vctrl} {
     set body [top::sources 1e-6]
@@ -110,14 +119,11 @@ proc top::vco_circuit {band code vctrl} {
     return $body
 }
 
-# the same with its buffers loaded by the cml /2 and the ilfd at the code
+# the same with its buffers loaded
 proc top::loaded_vco {band code vctrl} {
     top::require_cells {cml_div2 ilfd ilfd_buf}
     set body [top::vco_circuit $band $code $vctrl]
-    append body "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
-    append body "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
-    append body "xli ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
-    append body "xibuf vdd 0 standby ilfd_p ilfd_n ilfd_clk ilfd_buf\n"
+    append body [top::vco_loads]
     append body ".ic v(vco_p)=0.9 v(vco_n)=0.7 v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
     return $body
 }
