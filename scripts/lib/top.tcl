@@ -128,6 +128,7 @@ proc top::loaded_vco {band code vctrl} {
     return $body
 }
 
+# frequency of the loaded vco at one band and vctrl
 proc top::vco_frequency {tag band vctrl {code {}}} {
     if {$code eq ""} {
         set code $::top::code_default
