@@ -90,26 +90,50 @@ proc top::pump_code {band {path {}}} {
 
 # oscillator
 
-# vco at one band and vctrl with its buffers loaded by the cml /2 and the ilfd at code
-proc top::vco_frequency {tag band vctrl {code {}}} {
-    if {$code eq ""} {
-        set code $::top::code_default
-    }
-    top::require_cells {cml_div2 ilfd ilfd_buf}
+# the vco on its coil with both buffers
+proc top::vco_cells {} {
+    set text "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
+    append text "xl vco_p vco_n vco_ct 0 coil_vco\n"
+    append text "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
+    append text "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
+    return $text
+}
+
+# next stages of the vco buffers: the cml /2, and the ilfd at the code with its buffer
+proc top::vco_loads {} {
+    set text "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
+    append text "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
+    append text "xli ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
+    append text "xibuf vdd 0 standby ilfd_p ilfd_n ilfd_clk ilfd_buf\n"
+    return $text
+}
+
+# vco at a band with its bias and the ilfd code's bits, vctrl from the given source value
+proc top::vco_circuit {band code vctrl} {
     set body [top::sources 1e-6]
     append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] \
         [top::code_controls $band $code 0]]]
     append body "vctl vctrl 0 $vctrl\n"
     append body [top::bias_line]
-    append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
-    append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
-    append body "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
-    append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
-    append body "xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2\n"
-    append body "xilfd vdd 0 standby ibp_ilfd vinj c0 c1 c2 inj ilfd_p ilfd_n ilfd_ct ilfd_cs ilfd\n"
-    append body "xli ilfd_p ilfd_n ilfd_ct 0 coil_ilfd\nxlb ilfd_cs 0 0 coil_lb\n"
-    append body "xibuf vdd 0 standby ilfd_p ilfd_n ilfd_clk ilfd_buf\n"
+    append body [top::vco_cells]
+    return $body
+}
+
+# the same with its buffers loaded
+proc top::loaded_vco {band code vctrl} {
+    top::require_cells {cml_div2 ilfd ilfd_buf}
+    set body [top::vco_circuit $band $code $vctrl]
+    append body [top::vco_loads]
     append body ".ic v(vco_p)=0.9 v(vco_n)=0.7 v(ilfd_p)=1.0 v(ilfd_n)=0.4\n"
+    return $body
+}
+
+# frequency of the loaded vco at one band and vctrl
+proc top::vco_frequency {tag band vctrl {code {}}} {
+    if {$code eq ""} {
+        set code $::top::code_default
+    }
+    set body [top::loaded_vco $band $code $vctrl]
     append body ".options method=trap\n.tran $::top::step 6n 0 $::top::step\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
     append body "wrdata [file join [bench::dir] $tag.dat] v(vco_p) v(vco_n)\nquit\n.endc\n"
@@ -255,16 +279,22 @@ proc top::sweep_preset {} {
 
 # the whole transistor deck
 
-# The pump is on from the start with no edge to answer before the first reference edge, and
-# the feedback dividers are released at release. With hold, vctrl is held by a source. C1
-# starts at vcap when the preset gives one, and on vctrl otherwise.
-proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_clk) v(vctrl) i(vsup)}} {hold {}}} {
+# supply, reference and the logic's outputs at the preset codes, with div_rst released at release
+proc top::loop_sources {preset release refdelay} {
     set body [top::sources $refdelay]
     append body [top::controls [dict merge [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 cp_en 1 \
         inj_bias_en 1 rst 0] [top::code_controls [dict get $preset band] [dict get $preset code] \
         [dict get $preset icp_code]]]]
     append body "vdivrst c_div_rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)\n"
     append body "rdivrst c_div_rst div_rst 1k\n"
+    return $body
+}
+
+# The pump is on from the start with no edge to answer before the first reference edge, and
+# the feedback dividers are released at release. With hold, vctrl is held by a source. C1
+# starts at vcap when the preset gives one, and on vctrl otherwise.
+proc top::loop_deck {tag preset release refdelay stop {vectors {v(ref_clk) v(fb_clk) v(vctrl) i(vsup)}} {hold {}}} {
+    set body [top::loop_sources $preset $release $refdelay]
     append body "xtop vdd 0 ref_clk rst clk_i_p clk_q_p clk_i_n clk_q_n b0 b1 b2 b3 c0 c1 c2 icp0 icp1\n"
     append body "+ standby tg_en preset_en cp_en div_rst vco_en inj_bias_en clk fb_clk cnt_clk phase_ok vctrl shelq_top\n"
     if {$hold ne ""} {
@@ -552,12 +582,7 @@ proc top::tail {errors} {
 # transistor TSPC, so fb_clk keeps its real driver and both detector inputs carry their
 # buffers and /2 stages.
 proc top::settling_circuit {preset release refdelay} {
-    set body [top::sources $refdelay]
-    append body [top::controls [dict merge [dict create standby 0 tg_en 1 preset_en 0 vco_en 1 cp_en 1 \
-        inj_bias_en 1 rst 0] [top::code_controls [dict get $preset band] [dict get $preset code] \
-        [dict get $preset icp_code]]]]
-    append body "vdivrst c_div_rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)\n"
-    append body "rdivrst c_div_rst div_rst 1k\n"
+    set body [top::loop_sources $preset $release $refdelay]
     append body [top::bias_line]
     append body "xpfd vdd 0 cp_en ref_clk fb_clk up upb dn dnb phase_ok pfd\n"
     append body "xcp vdd 0 cp_en icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"
@@ -630,15 +655,7 @@ proc top::settling_edges {data vector} {
 # crossings of the running tank a whole number of cycles apart
 proc top::varactor_load {band code vctrl} {
     set dv 0.05
-    set body [top::sources 1e-6]
-    append body [top::controls [dict merge [dict create standby 0 vco_en 1 inj_bias_en 1 cp_en 0] \
-        [top::code_controls $band $code 0]]]
-    append body "vctl vctrl 0 pwl(0 $vctrl 3n $vctrl 3.5n [expr {$vctrl + $dv}])\n"
-    append body [top::bias_line]
-    append body "xvco vdd 0 vco_en ibp_vco vctrl b0 b1 b2 b3 vco_p vco_n vco_ct vco\n"
-    append body "xl vco_p vco_n vco_ct 0 coil_vco\n"
-    append body "xbufd vdd 0 vco_en ibn_bufd vco_p vco_n div_p div_n vco_buf_div\n"
-    append body "xbufi vdd 0 inj_bias_en ibn_bufi vco_p vco_n inj vco_buf_inj\n"
+    set body [top::vco_circuit $band $code "pwl(0 $vctrl 3n $vctrl 3.5n [expr {$vctrl + $dv}])"]
     append body ".ic v(vco_p)=0.9 v(vco_n)=0.7\n"
     append body ".options method=trap\n.tran $::top::step 6n 0 $::top::step\n"
     append body ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
