@@ -2,7 +2,7 @@
 LEAVES := bias pfd cp lpf vco vco_buf_div vco_buf_inj ilfd ilfd_buf tspc_div2 cml_div2 cml2cmos clk_buf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist model coils test loop signoff plots clean layout layout_plot
+.PHONY: all netlist model coils test loop signoff plots clean layout layout_plot flow
 
 all: netlist model layout
 
@@ -27,6 +27,10 @@ test:
 
 loop: netlist model
 	tclsh scripts/loop_typical.tcl
+
+# shelq_ctrl through the stock OpenROAD flow into build/flow, two threads
+flow:
+	tclsh scripts/logic_flow.tcl
 
 signoff: netlist model layout
 	tclsh scripts/signoff.tcl
