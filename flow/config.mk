@@ -16,7 +16,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.4
+export SETUP_SLACK_MARGIN = 0.1
 
 # ripple adders from the platform map miss the slow corner by about 6 ns, so ABC builds them
 export ADDER_MAP_FILE :=

@@ -21,10 +21,18 @@ set_load 0.02 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Each crossing is synchronised in shelq_count: count_gate and the clear into cnt_clk, the
-# busy flag back to clk, and the count bus read only after busy has fallen. The bound keeps
-# every bit of a crossing within one period of the clock that samples it.
+# Each crossing is synchronised in shelq_count: count_gate and the clear into cnt_clk, and the
+# busy flag back to clk. The bound keeps every bit of a crossing within one period of the
+# clock that samples it.
 set_max_delay $cnt_period -ignore_clock_latency -from [get_clocks clk] -to [get_clocks cnt_clk]
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks cnt_clk]
 set_false_path -hold -from [get_clocks cnt_clk] -to [get_clocks clk]
+
+# The count bus is sampled once busy has fallen, which takes the two busy_sync stages after the
+# count's last step, so it gets two clk periods. The busy flag keeps one.
+set count_bus [get_cells counter.count*]
+if {[llength $count_bus] != 13} {
+    error "shelq_ctrl.sdc: [llength $count_bus] count registers, 13 expected"
+}
+set_max_delay [expr {2 * $clk_period}] -ignore_clock_latency -from $count_bus -to [get_clocks clk]
