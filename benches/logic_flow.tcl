@@ -30,6 +30,7 @@ if {[catch {
     set derates {}
     foreach corner {slow fast} {
         set text [flow::report [file join $reports timing_$corner.rpt]]
+        flow::setup_clean $text
         set paths [flow::paths $text]
         lappend derates [flow::derate_pct $text]
         foreach {check type} {setup max hold min} {

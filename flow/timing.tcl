@@ -24,5 +24,8 @@ puts "liberty [file tail $::env(SHELQ_LIB)]"
 foreach line [applied_derates] {
     puts "applied: $line"
 }
+puts "check_setup begin"
+check_setup -verbose
+puts "check_setup end"
 report_checks -path_delay max -group_path_count 1 -digits 4
 report_checks -path_delay min -group_path_count 1 -digits 4

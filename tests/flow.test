@@ -86,6 +86,18 @@ test flow-slack-9 {a negative slack marked as met fails} -body {
     flow::paths "Path Group: clk\nPath Type: max\n  -0.2000   slack (MET)\n"
 } -returnCodes error -match glob -result {*marked MET*}
 
+test flow-setup-1 {a silent check_setup passes} -body {
+    flow::setup_clean [flow_test::case flow_timing.rpt]
+} -result 1
+
+test flow-setup-2 {an unconstrained endpoint fails} -body {
+    flow::setup_clean [flow_test::case flow_timing_unconstrained.rpt]
+} -returnCodes error -match glob -result {*unconstrained endpoint*}
+
+test flow-setup-3 {a report without check_setup fails} -body {
+    flow::setup_clean [flow_test::case flow_power.rpt]
+} -returnCodes error -match glob -result {*no check_setup*}
+
 # derate
 
 test flow-derate-1 {5 % from the applied derates} -body {

@@ -48,6 +48,19 @@ proc flow::route_log {text} {
     return [list [lindex $drc end] [expr {[lindex $nets end] + [lindex $pins end]}]]
 }
 
+# check_setup between its markers must be silent: no unclocked register, unconstrained
+# endpoint, loop or clock without a period
+proc flow::setup_clean {text} {
+    if {![regexp {check_setup begin\n(.*?)check_setup end} $text -> body]} {
+        error "flow: the timing report has no check_setup"
+    }
+    set body [string trim $body]
+    if {$body ne ""} {
+        error "flow: check_setup reports: [lindex [split $body \n] 0]"
+    }
+    return 1
+}
+
 # OpenSTA report_checks in full format: {group type slack} for every path
 proc flow::paths {text} {
     if {[regexp {No paths found} $text]} {
