@@ -42,6 +42,8 @@ The tail resistor (R21 to R24) was raised from 120 to 140 ohm (L from 7.18 to 8.
 
 Both drift rows are met at every corner, with 0.059 V to spare at the top (ff) and 0.087 V at the bottom (ss). Bench vco_bank gives 4.336, 4.105 and 4.597 GHz for f_low, 5.252, 5.025 and 5.508 GHz for f_high and 52.1, 50.8 and 55.0 % overlap at tt, ss and ff. Kvco at the chosen bands rises by 1.1 and 0.8 % at tt, 1.5 and 2.5 % at ss and 0.4 % at ff. At ss and 125 C the VCO current falls from 2.88 to 2.71 mA, the tank amplitude from 0.92 to 0.86 V and inj_swing_v from 0.471 to 0.459 V.
 
+Bench model at tt, run before and after the change on the schematic netlists, fits Kvco of 166.4 and 174.2 MHz/V before and 168.1 and 176.0 MHz/V after at the bands chosen for the two reference ends (1.0 % more). The closed-loop bandwidth at pump code 0 moves from 4.152 to 4.337 MHz to 4.196 to 4.385 MHz, so loop_bandwidth_high stays missed by 0.05 MHz more. The phase margin (57.0 deg), the jitter (0.55 ps) and the relock (1.26 us) do not change.
+
 The start-up margin at ss is smaller. Band 15 at ss and 125 C, started by a 1 mA kick, grows as follows.
 
 | vctrl | Before, 1 to 15 ns | Attempt 3, 1 to 15 ns |
@@ -79,4 +81,4 @@ The tail resistor of attempt 3 (140 ohm) is kept. It meets vco_drift_low and vco
 
 ## Run
 
-`signoff sim signoff/shelq.toml vco_drift --corner ff`, schematic with the extracted ILFD as load, and single-level runs of the vco_bank circuit to 6 ns with the ff corner files of that run. Attempt 3 was run with `signoff sim signoff/shelq.toml vco_drift --corner CORNER` and `signoff sim signoff/shelq.toml vco_bank --corner CORNER` at tt, ss and ff on the schematic netlists. Attempt 2, the further points and the runs at the preset used the bench scripts on the changed netlists with the corner headers of signoff. The start-up runs are 16 ns transients of the vco_bank circuit with a 1 mA kick and the ss header, and the preset comes from the preset deck of the model fit on the bias and lpf leaves with each corner header.
+`signoff sim signoff/shelq.toml vco_drift --corner ff`, schematic with the extracted ILFD as load, and single-level runs of the vco_bank circuit to 6 ns with the ff corner files of that run. Attempt 3 was run with `signoff sim signoff/shelq.toml vco_drift --corner CORNER` and `signoff sim signoff/shelq.toml vco_bank --corner CORNER` at tt, ss and ff on the schematic netlists. Attempt 2, the further points and the runs at the preset used the bench scripts on the changed netlists with the corner headers of signoff. The model figures come from `signoff sim signoff/shelq.toml model --corner tt` after the change and from the bench script with the tt header of signoff on the netlist before it. The start-up runs are 16 ns transients of the vco_bank circuit with a 1 mA kick and the ss header, and the preset comes from the preset deck of the model fit on the bias and lpf leaves with each corner header.
