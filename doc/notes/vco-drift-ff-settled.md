@@ -52,7 +52,7 @@ The start-up margin at ss is smaller. Band 15 at ss and 125 C, started by a 1 mA
 | 1.25 V | 0.046 to 0.188 V | 0.044 to 0.121 V |
 | 0.45 V | 0.035 to 0.023 V, decays | 0.034 to 0.015 V, decays |
 
-Note that band 15 at ss, 125 C and vctrl 0.45 V does not start in the design before the change either. That level is not an operating point (the loop holds bands 1 to 4 at ss), but the f_low_ghz figure of vco_bank at ss is taken from a ringing tank there.
+Note that band 15 at ss, 125 C and vctrl 0.45 V does not start in the design before the change either. That level is not an operating point (the loop holds bands 1 to 4 at ss), but the f_low_ghz figure of vco_bank at ss is taken there from a tank that rings down after the kick.
 
 Three further points were run at ff before the value was chosen, with the bench script on the changed netlist and the ff header of signoff.
 
