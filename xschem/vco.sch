@@ -39,22 +39,22 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_5p73.sym} 900 -370 0 0 {name=R21
-L=8.60
+L=7.18
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1100 -370 0 0 {name=R22
-L=8.60
+L=7.18
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1300 -370 0 0 {name=R23
-L=8.60
+L=7.18
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1500 -370 0 0 {name=R24
-L=8.60
+L=7.18
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -479,7 +479,7 @@ N 2450 30 2450 50 {lab=vss}
 C {devices/lab_pin.sym} 2450 50 0 0 {name=l25 lab=vss}
 T {diode, wide for tail headroom} 580 -600 0 0 0.2 0.2 {}
 T {3.6 mA tail, 90 fingers of the diode} 930 -460 0 0 0.2 0.2 {}
-T {140 ohm in four, takes the tail out of saturation at high current (ff, hot) and so caps the swing} 920 -295 0 0 0.2 0.2 {}
+T {120 ohm in four, takes the tail out of saturation at high current (ff, hot) and so caps the swing} 920 -295 0 0 0.2 0.2 {}
 T {pulls the mirror off when en is low} 330 -600 0 0 0.2 0.2 {}
 T {1.8 mA a side, sized for start-up at ss and 125 C} 150 100 0 0 0.2 0.2 {}
 T {cross-coupled with M1} 850 95 0 0 0.2 0.2 {}
