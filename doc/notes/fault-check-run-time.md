@@ -1,6 +1,6 @@
 # Run time of the faults check
 
-`signoff run signoff/shelq.toml --only faults -j 2` plants each fault in its own copy of the project and judges it with a run of its own, `signoff run signoff/shelq.toml --only =spec --items=ROW -j 1`, on one core. Beside the faults it runs the whole table clean (`--only =spec` with no items, also on one core), so that it knows which items pass without the faults. In a whole sign-off run that clean table is the run itself.
+`signoff run signoff/shelq.toml --only faults -j 2` plants each fault in its own copy of the project and judges it with a run of its own, `signoff run signoff/shelq.toml --only =spec --items=ROW -j 1`, on one core. Beside the faults it runs the whole table clean (`--only =spec` with no items, also on one core), so that it knows which items pass without the faults.
 
 ## Seen
 
