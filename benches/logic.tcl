@@ -148,8 +148,25 @@ proc deck {case dir} {
     set b1 "(v(i1_a)/$vdd)"
     # the pump's compliance stops either current within 0.15 V of its rail
     set top [expr {$vdd - 0.15}]
-    append text "bpump 0 vctrl i=$pump_sign*(v(up_a)*(v(vctrl)<$top?1:0)-v(dn_a)*(v(vctrl)>0.15?1:0))\n"
+    append text "bpump 0 vctrl i=$pump_sign*(v(up_a)*v(up_gain)*(v(vctrl)<$top?1:0)-v(dn_a)*v(dn_gain)*(v(vctrl)>0.15?1:0))\n"
     append text "+ *($i0+($i1-$i0)*$b0+($i2-$i0)*$b1+($i3-$i2-$i1+$i0)*$b0*$b1)\n\n"
+
+    # The pump's currents follow the transistor pump's wake after cp_en, on the time since
+    # cp_en rose (1 V a microsecond on age), which a low cp_en clears within a nanosecond. The
+    # end points are repeated at 0 and 1000 us because pwl() extrapolates its outer lines.
+    append text "* pump wake\n"
+    append text "bage 0 age i=v(cp_en_a)>$half ? (v(age)<100 ? 1e-6 : 0) : -1e-3*v(age)\n"
+    append text "cage age 0 1e-12\n"
+    foreach side {up dn} {
+        set wake [dict get $case pump_wake_$side]
+        set points [list 0 [lindex $wake 1]]
+        foreach {time gain} $wake {
+            lappend points [expr {$time * 1e6}] $gain
+        }
+        lappend points 1000 [lindex $wake end]
+        append text "b${side}_gain ${side}_gain 0 v=pwl(v(age), [join $points ", "])\n"
+    }
+    append text "\n"
 
     append text "* filter, TG, preset and the disturbance\n"
     append text "c2 vctrl 0 $c2_f\n"
@@ -482,13 +499,16 @@ if {[catch {logic::select $names $named} chosen]} {
 # every block fitted at this corner in this run, the ILFD from its extracted core
 set started [clock milliseconds]
 set fitted [fit::corner]
+set pump_wake [fit::pump_wake [dict get $fitted values vpreset_v] [dict get $fitted ends 150e6 icp_code]]
 set fit_path [file join $bench_dir model_fit.tcl]
-logic::write_fit $fit_path [dict get $fitted values] [dict get $fitted divider]
+logic::write_fit $fit_path [dict get $fitted values] [dict get $fitted divider] $pump_wake
 set fit [logic::read_fit $fit_path]
 set fit_s [expr {([clock milliseconds] - $started) / 1000.0}]
-puts [format "fit at %s in %.0f s: release %.0f ps, first feedback edge on ILFD edge %d, ILFD half range %.1f MHz" \
+puts [format "fit at %s in %.0f s: release %.0f ps, first feedback edge on ILFD edge %d, ILFD half range %.1f MHz,\
+    pump at half current %.0f ns (up) and %.0f ns (down) after cp_en" \
     $corner $fit_s [expr {[dict get $fit div_release_s] * 1e12}] [dict get $fit div_first_count] \
-    [expr {[dict get $fit ilfd_lock_hz] / 1e6}]]
+    [expr {[dict get $fit ilfd_lock_hz] / 1e6}] [expr {[logic::wake_time [dict get $fit pump_wake_up] 0.5] * 1e9}] \
+    [expr {[logic::wake_time [dict get $fit pump_wake_dn] 0.5] * 1e9}]]
 
 proc case {name fref window args} {
     set case [dict merge $::fit [dict create name $name fref $fref window $window \

@@ -396,28 +396,51 @@ set logic_test::values [dict create corner ss vdd 1.71 vco_band_hz [lrepeat 16 4
     kvco2_hz_v2 [lrepeat 16 -1e8] ilfd_code_hz [lrepeat 8 1.2e9] ilfd_target_hz 1.208e9 ilfd_lock_hz 3.6e7 \
     icp_code_a {1.5e-4 2e-4 2.5e-4 3e-4} r_ohm 21e3 c1_f 13.5e-12 c2_f 0.89e-12 vpreset_v 0.807 \
     pfd_reset_s 450e-12 pfd_delay_s 360e-12 div_delay_s 760e-12 wake_s 153e-9 droop_v 0.0586]
+set logic_test::pump_wake {up {2.5e-9 0 3.3e-7 0.02 3.5e-7 0.8 3.7e-7 1.0} dn {2.5e-9 0 3.1e-7 0.2 3.5e-7 1.0}}
 
 test logic-fit-1 {the release and first count read back beside the fitted values} -body {
     set path [logic_test::write fit.tcl ""]
-    logic::write_fit $path $logic_test::values {delay_s 7.6e-10 first_count 3 release_s 6.44e-10}
+    logic::write_fit $path $logic_test::values {delay_s 7.6e-10 first_count 3 release_s 6.44e-10} $logic_test::pump_wake
     set fit [logic::read_fit $path]
     list [dict get $fit corner] [dict get $fit div_first_count] [expr {[dict get $fit div_release_s] == 6.44e-10}] \
-        [dict get $fit ilfd_lock_hz]
-} -result {ss 3 1 3.6e7}
+        [dict get $fit ilfd_lock_hz] [dict get $fit pump_wake_dn]
+} -result {ss 3 1 3.6e7 {2.5e-9 0 3.1e-7 0.2 3.5e-7 1.0}}
 
 test logic-fit-2 {a divider fit without its first count fails} -body {
-    logic::write_fit [logic_test::write fit.tcl ""] $logic_test::values {delay_s 7.6e-10 release_s 6.44e-10}
+    logic::write_fit [logic_test::write fit.tcl ""] $logic_test::values {delay_s 7.6e-10 release_s 6.44e-10} \
+        $logic_test::pump_wake
 } -returnCodes error -result {logic: the divider fit has no first_count}
 
 test logic-fit-3 {a file without the release, or with a count that is no count, fails} -body {
     set path [logic_test::write fit.tcl ""]
     fit::write_values $path $logic_test::values
     set first [list [catch {logic::read_fit $path} message] $message]
-    logic::write_fit $path $logic_test::values {first_count 2.5 release_s 6.44e-10}
+    logic::write_fit $path $logic_test::values {first_count 2.5 release_s 6.44e-10} $logic_test::pump_wake
     set second [list [catch {logic::read_fit $path} message] $message]
-    logic::write_fit $path $logic_test::values {first_count 3 release_s -6.44e-10}
+    logic::write_fit $path $logic_test::values {first_count 3 release_s -6.44e-10} $logic_test::pump_wake
     concat $first $second [list [catch {logic::read_fit $path} message] $message]
 } -match glob -result {1 {*has no div_release_s} 1 {*not a positive count: 2.5} 1 {*not positive}}
+
+test logic-fit-5 {a pump wake without its down gains, out of order or short of its settled gain fails} -body {
+    set path [logic_test::write fit.tcl ""]
+    set divider {first_count 3 release_s 6.44e-10}
+    set first [list [catch {logic::write_fit $path $logic_test::values $divider [dict remove $logic_test::pump_wake dn]} message] $message]
+    logic::write_fit $path $logic_test::values $divider [dict replace $logic_test::pump_wake up {3.5e-7 0.8 3.3e-7 1.0}]
+    set second [list [catch {logic::read_fit $path} message] $message]
+    logic::write_fit $path $logic_test::values $divider [dict replace $logic_test::pump_wake dn {2.5e-9 0 3.5e-7 0.5}]
+    set third [list [catch {logic::read_fit $path} message] $message]
+    logic::write_fit $path $logic_test::values $divider [dict replace $logic_test::pump_wake dn {2.5e-9 0 3.5e-7 1x}]
+    concat $first $second $third [list [catch {logic::read_fit $path} message] $message]
+} -match glob -result {1 {logic: the pump wake has no dn gains} 1 {*times that do not increase} 1 {*ends at a gain of 0.5*} 1 {*not a number*}}
+
+test logic-wake-1 {the time at half gain lies on the line that crosses it} -body {
+    list [expr {[logic::wake_time [dict get $logic_test::pump_wake up] 0.5] * 1e9}] \
+        [expr {[logic::wake_time [dict get $logic_test::pump_wake dn] 0.5] * 1e9}]
+} -match glob -result {342.3* 325.0*}
+
+test logic-wake-2 {a wake that never reaches the level fails} -body {
+    logic::wake_time {0 0 1e-7 0.3} 0.5
+} -returnCodes error -result {logic: the wake never reaches a gain of 0.5}
 
 test logic-fit-4 {a missing file fails} -body {
     logic::read_fit [file join [tcltest::temporaryDirectory] none_fit.tcl]

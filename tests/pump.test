@@ -275,4 +275,63 @@ test settle_time-2.2 {a garbled time fails} -body {
     pump::settle_time {0 x 2e-9} {0 1 1} 0.02
 } -returnCodes error -match glob -result {*times element 1 is not a finite number*}
 
+# pump wake after cp_en
+
+# a current that is off for 100 ns, rises on a straight line to 200 uA at 200 ns and then holds
+set pump_test::wake_times {-5e-9 0 100e-9 200e-9 400e-9}
+set pump_test::wake_currents {0 0 0 200e-6 200e-6}
+
+test wake_gains-1.1 {bin means over the settled current, at the bin centres} -body {
+    set gains [pump::wake_gains $pump_test::wake_times $pump_test::wake_currents 10e-9]
+    set picked {}
+    foreach {time gain} $gains {
+        if {[lsearch -exact {95 105 155 195 305} [expr {round($time * 1e9)}]] >= 0} {
+            lappend picked $time $gain
+        }
+    }
+    set picked
+} -match near -result {95e-9 0 105e-9 0.05 155e-9 0.55 195e-9 0.95 305e-9 1}
+
+test wake_gains-1.2 {a down current of the other sign gives the same gains} -body {
+    set up [pump::wake_gains $pump_test::wake_times $pump_test::wake_currents 10e-9]
+    set down [pump::wake_gains $pump_test::wake_times [lmap value $pump_test::wake_currents {expr {-$value}}] 10e-9]
+    pump_test::near $up $down
+} -result 1
+
+test wake_gains-2.1 {a current still rising at the end of the record fails} -body {
+    pump::wake_gains {0 400e-9} {0 200e-6} 10e-9
+} -returnCodes error -match glob -result {*has not woken*}
+
+test wake_gains-2.2 {a record too short for twenty bins fails} -body {
+    pump::wake_gains {0 100e-9} {1e-6 1e-6} 10e-9
+} -returnCodes error -match glob -result {*9 bins*}
+
+test wake_gains-2.3 {a record that starts after the enable fails} -body {
+    pump::wake_gains {1e-9 400e-9} {1e-6 1e-6} 10e-9
+} -returnCodes error -match glob -result {*starts after the enable*}
+
+test wake_gains-2.4 {a garbled current fails} -body {
+    pump::wake_gains {0 200e-9 400e-9} {0 2e-4 2x-4} 10e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test wake_points-1.1 {a dead time, a ramp and a plateau keep their corners} -body {
+    set samples {}
+    foreach time {0 1 2 3 4 5 6 7 8 9 10} {
+        lappend samples $time [expr {$time <= 3 ? 0.0 : ($time >= 5 ? 1.0 : ($time - 3) / 2.0)}]
+    }
+    pump::wake_points $samples 0.01
+} -match near -result {0 0 3 0 5 1 10 1}
+
+test wake_points-1.2 {a sample off a line by more than the tolerance keeps its own point} -body {
+    pump::wake_points {0 0 1 0 2 0.05 3 0 4 0} 0.01
+} -match near -result {0 0 1 0 2 0.05 3 0 4 0}
+
+test wake_points-2.1 {times that do not increase fail} -body {
+    pump::wake_points {0 0 2 0.5 1 1} 0.01
+} -returnCodes error -match glob -result {*}
+
+test wake_points-2.2 {a tolerance of zero fails} -body {
+    pump::wake_points {0 0 1 0.5 2 1} 0
+} -returnCodes error -match glob -result {*tolerance must be positive*}
+
 cleanupTests

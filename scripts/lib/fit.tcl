@@ -940,6 +940,19 @@ proc fit::corner {} {
         divider $divider]
 }
 
+# Pump currents after cp_en at the preset level, each as a gain over its settled value on
+# 5 ns means, reduced to the points of a line within 1 % of them
+proc fit::pump_wake {vctrl code} {
+    package require shelq::pump
+    set run [pump::wake_run pump_wake $vctrl $code 1.2e-6]
+    set result [dict create cpu_s [dict get $run cpu_s]]
+    foreach side {up dn} {
+        set gains [pump::wake_gains [dict get $run times] [dict get $run $side] 5e-9]
+        dict set result $side [pump::wake_points $gains 0.01]
+    }
+    return $result
+}
+
 # level that the preset leaves on vctrl with the TG closed
 proc fit::preset_voltage {} {
     set body "vsup vdd 0 {vdd}\n"

@@ -11,9 +11,9 @@ proc logic::number {value what} {
     return $value
 }
 
-# The fitted values file with the divider deck's release delay and first feedback count added,
-# which fit::write_values leaves out.
-proc logic::write_fit {path values divider} {
+# The fitted values file with the divider deck's release delay and first feedback count, and the
+# pump's wake after cp_en, added to what fit::write_values writes
+proc logic::write_fit {path values divider pump_wake} {
     fit::write_values $path $values
     set out [open $path a]
     foreach {key name} {div_release_s release_s div_first_count first_count} {
@@ -22,6 +22,13 @@ proc logic::write_fit {path values divider} {
             error "logic: the divider fit has no $name"
         }
         puts $out [list $key [dict get $divider $name]]
+    }
+    foreach side {up dn} {
+        if {![dict exists $pump_wake $side]} {
+            close $out
+            error "logic: the pump wake has no $side gains"
+        }
+        puts $out [list pump_wake_$side [dict get $pump_wake $side]]
     }
     close $out
 }
@@ -41,7 +48,47 @@ proc logic::read_fit {path} {
     if {[dict get $fit div_release_s] <= 0} {
         error "logic: div_release_s in $path is not positive"
     }
+    foreach side {up dn} {
+        set key pump_wake_$side
+        if {![dict exists $fit $key]} {
+            error "logic: $path has no $key"
+        }
+        set points [dict get $fit $key]
+        if {[llength $points] < 4 || [llength $points] % 2} {
+            error "logic: $key in $path is not two or more time and gain pairs"
+        }
+        set previous -Inf
+        foreach {time gain} $points {
+            logic::number $time "$key time"
+            logic::number $gain "$key gain"
+            if {$time <= $previous} {
+                error "logic: $key in $path has times that do not increase"
+            }
+            set previous $time
+        }
+        if {abs($gain - 1.0) > 0.01} {
+            error "logic: $key in $path ends at a gain of $gain, not within 1 % of 1"
+        }
+    }
     return $fit
+}
+
+# first time at which a wake's gain reaches a level, on its straight lines
+proc logic::wake_time {points level} {
+    set previous {}
+    foreach {time gain} $points {
+        logic::number $time "wake time"
+        logic::number $gain "wake gain"
+        if {$gain >= $level} {
+            if {$previous eq ""} {
+                return $time
+            }
+            lassign $previous t0 g0
+            return [expr {$t0 + ($time - $t0) * ($level - $g0) / ($gain - $g0)}]
+        }
+        set previous [list $time $gain]
+    }
+    error "logic: the wake never reaches a gain of $level"
 }
 
 # count of a clock at freq over window cycles of the reference /2
@@ -346,7 +393,7 @@ proc logic::enable_and_status {records bit what {after 0}} {
     return [list $enabled $time]
 }
 
-# time from the pump being enabled to lock, for the first lock after a time
+# time from the pump being enabled to lock, for the first lock after a time, for the first lock after a time
 proc logic::lock_time {records {after 0}} {
     lassign [logic::enable_and_status $records locked lock $after] enabled locked
     return [expr {$locked - $enabled}]

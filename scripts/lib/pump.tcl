@@ -485,3 +485,116 @@ proc pump::detector {} {
     dict set timing cpu_s [dict get $run cpu_s]
     return $timing
 }
+
+# pump wake after cp_en
+
+# Bias and pump woken by cp_en at 5 ns through 1 kOhm, one pump steered up and one down into
+# vctrl held at a level, each with its own bias leaf. Returns the record of both currents.
+proc pump::wake_run {tag vctrl code stop {step 1e-9}} {
+    set dir [bench::dir]
+    set enable 5e-9
+    set vdd [bench::env vdd]
+    set body "vsup vdd 0 {vdd}\nvstb standby 0 0\nvon on 0 {vdd}\nvoff off 0 0\n"
+    append body [pump::code_lines $code]
+    append body "ven en_src 0 pwl(0 0 $enable 0 [expr {$enable + 50e-12}] {vdd})\nren en_src cp_en 1k\n"
+    foreach side {up dn} up [list $vdd 0] dn [list 0 $vdd] {
+        append body "vup_$side up_$side 0 $up\nvupb_$side upb_$side 0 [expr {$vdd - $up}]\n"
+        append body "vdn_$side dn_$side 0 $dn\nvdnb_$side dnb_$side 0 [expr {$vdd - $dn}]\n"
+        append body "vhold_$side vctrl_$side 0 $vctrl\n"
+        append body "xbias_$side vdd 0 standby on on cp_en ibp_vco_$side ibp_ilfd_$side ibn_bufd_$side ibn_bufi_$side"
+        append body " ibn_cml_$side ibn_cp_$side vpreset_$side vinj_$side bias\n"
+        append body "xcp_$side vdd 0 cp_en icp0 icp1 ibn_cp_$side up_$side upb_$side dn_$side dnb_$side vctrl_$side cp\n"
+    }
+    append body ".options method=gear\n"
+    append body ".control\nset wr_vecnames\nset wr_singlescale\n"
+    append body "tran $step [format %.12e [expr {$enable + $stop}]] 0 $step\nrusage time\n"
+    append body "wrdata [file join $dir $tag.dat] i(vhold_up) i(vhold_dn)\nquit\n.endc\n"
+    set log [bench::ngspice [bench::deck $tag $body {}]]
+    set data [measure::read_wrdata [file join $dir $tag.dat]]
+    # current into the held vctrl charges it, so up is positive and down negative
+    return [dict create cpu_s [bench::cpu $log] times [lmap time [dict get $data time] {expr {$time - $enable}}] \
+        up [dict get $data i(vhold_up)] dn [lmap current [dict get $data i(vhold_dn)] {expr {-$current}}]]
+}
+
+# Mean of a current record over each bin of a width from zero, placed at the bin's centre and
+# divided by the mean of the last ten bins, which must agree within a percent. Means keep the
+# charge of a glitch that a point sample would miss or inflate.
+proc pump::wake_gains {times values width} {
+    set times [measure::increasing $times times]
+    set values [measure::numbers $values values]
+    set width [measure::number $width width]
+    if {[llength $times] != [llength $values]} {
+        error "pump: [llength $times] times against [llength $values] values"
+    }
+    if {$width <= 0} {
+        error "pump: bin width must be positive, not $width"
+    }
+    if {[lindex $times 0] > 0} {
+        error "pump: the record starts after the enable"
+    }
+    set bins [expr {int(([lindex $times end] - 1e-6 * $width) / $width)}]
+    if {$bins < 20} {
+        error "pump: $bins bins of the wake, at least 20 are needed"
+    }
+    set means {}
+    for {set k 0} {$k < $bins} {incr k} {
+        lappend means [expr {[pump::cycle_charges $times $values [expr {($k + 0.5) * $width}] $width] / $width}]
+    }
+    set tail [lrange $means end-9 end]
+    set final [expr {[tcl::mathop::+ {*}$tail] / 10.0}]
+    if {$final == 0} {
+        error "pump: no current at the end of the wake"
+    }
+    if {[measure::peak_to_peak $tail] > 0.01 * abs($final)} {
+        error "pump: the last ten bins spread over more than 1 % of their mean, so the pump has not woken"
+    }
+    set gains {}
+    set k 0
+    foreach mean $means {
+        lappend gains [expr {($k + 0.5) * $width}] [expr {$mean / $final}]
+        incr k
+    }
+    return $gains
+}
+
+# Fewest points, first and last among them, whose straight lines stay within a tolerance of
+# every gain, taken greedily from the start. Past the last point the gain is held.
+proc pump::wake_points {samples tolerance} {
+    set samples [measure::numbers $samples samples]
+    set times [measure::increasing [lmap {time gain} $samples {set time}] times]
+    set gains [lmap {time gain} $samples {set gain}]
+    set tolerance [measure::number $tolerance tolerance]
+    if {[llength $times] != [llength $gains] || [llength $times] < 2} {
+        error "pump: [llength $times] times against [llength $gains] gains"
+    }
+    if {$tolerance <= 0} {
+        error "pump: tolerance must be positive, not $tolerance"
+    }
+    set last [expr {[llength $times] - 1}]
+    set kept [list 0]
+    set start 0
+    while {$start < $last} {
+        set reach [expr {$start + 1}]
+        for {set end [expr {$start + 2}]} {$end <= $last} {incr end} {
+            set t0 [lindex $times $start]
+            set g0 [lindex $gains $start]
+            set slope [expr {([lindex $gains $end] - $g0) / ([lindex $times $end] - $t0)}]
+            set fits 1
+            for {set k [expr {$start + 1}]} {$k < $end} {incr k} {
+                if {abs($g0 + $slope * ([lindex $times $k] - $t0) - [lindex $gains $k]) > $tolerance} {
+                    set fits 0
+                    break
+                }
+            }
+            if {!$fits} break
+            set reach $end
+        }
+        lappend kept $reach
+        set start $reach
+    }
+    set points {}
+    foreach k $kept {
+        lappend points [lindex $times $k] [lindex $gains $k]
+    }
+    return $points
+}
