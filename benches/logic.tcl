@@ -128,9 +128,10 @@ proc deck {case dir} {
     append text ".model reset_delay d_and(rise_delay=$pfd_reset_s fall_delay=1p)\n"
     append text ".model gate_or d_or(rise_delay=1p fall_delay=1p)\n\n"
 
-    append text "* first edges compared after each pump enable\n"
-    append text "aentryref one ref_d NULL ~cp_en entry_ref NULL flop\n"
-    append text "aentryfb one fb_d NULL ~cp_en entry_fb NULL flop\n\n"
+    append text "* first edges compared after each release with the pump enabled\n"
+    append text "aentryhold \[~cp_en div_rst\] entry_hold gate_or\n"
+    append text "aentryref one ref_d NULL entry_hold entry_ref NULL flop\n"
+    append text "aentryfb one fb_d NULL entry_hold entry_fb NULL flop\n\n"
 
     append text "* phase_ok, UP or DN still high 1 ns after its edge\n"
     append text "areflate ref_d ref_late late\n"
@@ -353,10 +354,18 @@ proc judge {case expected records} {
         }
     }
 
-    # preset state at the band search and at lock entry
+    # Preset state at the band search, at the pump's enable and at lock entry, where the dividers
+    # are released after the pump has been enabled for the sequencer's entry cycles.
     set start [logic::control_time $records vco_en 1 $released]
-    set entry [logic::control_time $records cp_en 1 $released]
-    foreach {what time} [list "VCO start" $start "lock entry" $entry] {
+    set wake [logic::control_time $records cp_en 1 $released]
+    set entry [logic::close_time $records $released]
+    if {$wake ne "" && $entry ne ""} {
+        set cycles [expr {($entry - $wake) * $fref / 2e9}]
+        if {abs($cycles - $::entry_cycles) > 0.5} {
+            lappend misses [format "dividers released %.1f clk cycles after the pump enable, %d expected" $cycles $::entry_cycles]
+        }
+    }
+    foreach {what time} [list "VCO start" $start "pump enable" $wake "lock entry" $entry] {
         if {$time eq ""} {
             lappend misses "no $what"
             continue
@@ -368,6 +377,9 @@ proc judge {case expected records} {
                 }
                 if {$what eq "VCO start" && [lindex $record 3] ne "0110011"} {
                     lappend misses "controls [lindex $record 3] at VCO start"
+                }
+                if {$what eq "pump enable" && [lindex $record 3] ne "0101111"} {
+                    lappend misses "controls [lindex $record 3] at the pump enable"
                 }
                 if {$what eq "lock entry" && [lindex $record 3] ne "0101011"} {
                     lappend misses "controls [lindex $record 3] at lock entry"
@@ -483,8 +495,10 @@ set typical {no_ilfd_code ilfd_best_1p5 codes_1p3 nearest_1p1 count_stopped_one 
     never_pulls_in loss_relock standby_1ms reset_in_calibration c1_at_0v refdiv_in_div_rst}
 set names [expr {$corner eq "tt" ? [concat $everywhere $typical] : $everywhere}]
 
-# the lock timeout of the sequencer in clk cycles, 20 us at 150 MHz
+# the lock timeout of the sequencer in clk cycles, 20 us at 150 MHz, and its cycles from the
+# pump enable to the release of the dividers at lock entry
 set lock_timeout_cycles 1500
+set entry_cycles 20
 
 # cases named on the command line or in LOGIC_CASES; named cases end the run non-zero on a miss
 set named $argv

@@ -56,6 +56,7 @@ module shelq_seq #(
     localparam int SETTLE_CYCLES = 8;
     localparam int LOCK_SAMPLES = 64;
     localparam int LOCK_TIMEOUT = 1500;
+    localparam int ENTRY_CYCLES = 20;
     localparam int LOSS_FAILS = 4;
     localparam int TIMER_WIDTH = 13;
 
@@ -420,7 +421,10 @@ module shelq_seq #(
                         end
                     end
 
-                    LOCK_ENTRY: begin
+                    // The pump's bias wakes with cp_en while the dividers are held. Its currents
+                    // stay off for about 300 ns, so the dividers are released before they start and
+                    // the detector's first pulse sees little drift of the phase.
+                    LOCK_ENTRY: if (timer == ENTRY_CYCLES - 1) begin
                         codes_valid <= 1'b1;
                         state <= LOCKING;
                         timer <= '0;
@@ -509,18 +513,20 @@ module shelq_seq #(
     localparam controls_t CONTROLS_CALIBRATE = 7'b0_1_1_0_0_0_1;
     localparam controls_t CONTROLS_SEARCH    = 7'b0_1_1_0_0_1_1;
     localparam controls_t CONTROLS_HOLD      = 7'b0_1_0_0_1_1_1;
+    localparam controls_t CONTROLS_ENTRY     = 7'b0_1_0_1_1_1_1;
     localparam controls_t CONTROLS_WAKE      = 7'b0_0_0_0_1_1_1;
     localparam controls_t CONTROLS_LOOP      = 7'b0_1_0_1_0_1_1;
 
     controls_t controls_next;
 
-    // the dividers are held for a cycle and released with the pump on, on a clk edge
+    // the dividers are held with the pump enabled and released on a clk edge
     always_comb begin
         case (state)
             PRESET:                     controls_next = CONTROLS_PRESET;
             CALIBRATE:                  controls_next = CONTROLS_CALIBRATE;
             VCO_START, BAND:            controls_next = CONTROLS_SEARCH;
-            LOCK_ENTRY, SLEEP, WAKE_TG: controls_next = CONTROLS_HOLD;
+            LOCK_ENTRY:                 controls_next = CONTROLS_ENTRY;
+            SLEEP, WAKE_TG:             controls_next = CONTROLS_HOLD;
             WAKE:                       controls_next = CONTROLS_WAKE;
             LOCKING, LOCKED:            controls_next = CONTROLS_LOOP;
             default:                    controls_next = CONTROLS_OFF;

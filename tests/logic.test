@@ -210,6 +210,23 @@ test logic-log-2 {lock time from the pump enable} -body {
     format %.3f [logic::lock_time $records]
 } -result 886.667
 
+test logic-log-2.1 {lock time from the release when the pump was enabled ahead of it} -body {
+    set log [string map {"controls 7 5 1 0100111 1 3000.000" "controls 7 5 1 0101111 1 2750.000"} $logic_test::log]
+    set records [logic::read_log [logic_test::write early.log $log]]
+    format %.3f [logic::lock_time $records]
+} -result 886.667
+
+test logic-log-2.2 {a pump enabled with the dividers held throughout never closes the loop} -body {
+    set log [string map {0101011 0101111} $logic_test::log]
+    logic::lock_time [logic::read_log [logic_test::write held.log $log]]
+} -returnCodes error -match glob -result {*never closed*}
+
+test logic-log-2.3 {the loop closes at the release, not at the pump enable ahead of it} -body {
+    set log [string map {"controls 7 5 1 0100111 1 3000.000" "controls 7 5 1 0101111 1 2750.000"} $logic_test::log]
+    set records [logic::read_log [logic_test::write early.log $log]]
+    list [logic::close_time $records] [logic::close_time $records 3100] [logic::control_time $records cp_en 1]
+} -result {3013.333 {} 2750.000}
+
 test logic-log-3 {time with div_rst asserted} -body {
     set records [logic::read_log [logic_test::write good.log $logic_test::log]]
     # held from 200 to 300 ns and from 3000 to 3013.333 ns

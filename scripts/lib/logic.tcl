@@ -380,20 +380,32 @@ proc logic::status_time {records bit {after 0}} {
     return ""
 }
 
-# the first pump enable after a time and the first status bit set after it, both in ns
+# The first release of the dividers with the pump enabled after a time, where the loop closes,
+# in ns or empty. The pump may be enabled ahead of the release.
+proc logic::close_time {records {after 0}} {
+    foreach record [logic::records $records controls] {
+        set time [logic::number [lindex $record end] time]
+        if {$time >= $after && [logic::control $record cp_en] && ![logic::control $record div_rst]} {
+            return $time
+        }
+    }
+    return ""
+}
+
+# the loop closing after a time and the first status bit set after it, both in ns
 proc logic::enable_and_status {records bit what {after 0}} {
-    set enabled [logic::control_time $records cp_en 1 $after]
+    set enabled [logic::close_time $records $after]
     if {$enabled eq ""} {
-        error "logic: the pump was never enabled after $after ns"
+        error "logic: the loop was never closed after $after ns"
     }
     set time [logic::status_time $records $bit $enabled]
     if {$time eq ""} {
-        error "logic: no $what after the pump was enabled at $enabled ns"
+        error "logic: no $what after the loop closed at $enabled ns"
     }
     return [list $enabled $time]
 }
 
-# time from the pump being enabled to lock, for the first lock after a time, for the first lock after a time
+# time from the loop closing to lock, for the first lock after a time, for the first lock after a time
 proc logic::lock_time {records {after 0}} {
     lassign [logic::enable_and_status $records locked lock $after] enabled locked
     return [expr {$locked - $enabled}]
