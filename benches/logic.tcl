@@ -357,15 +357,15 @@ proc judge {case expected records} {
     # Preset state at the band search, at the pump's enable and at lock entry, where the dividers
     # are released after the pump has been enabled for the sequencer's entry cycles.
     set start [logic::control_time $records vco_en 1 $released]
-    set wake [logic::control_time $records cp_en 1 $released]
+    set enabled [logic::control_time $records cp_en 1 $released]
     set entry [logic::close_time $records $released]
-    if {$wake ne "" && $entry ne ""} {
-        set cycles [expr {($entry - $wake) * $fref / 2e9}]
+    if {$enabled ne "" && $entry ne ""} {
+        set cycles [expr {($entry - $enabled) * $fref / 2e9}]
         if {abs($cycles - $::entry_cycles) > 0.5} {
             lappend misses [format "dividers released %.1f clk cycles after the pump enable, %d expected" $cycles $::entry_cycles]
         }
     }
-    foreach {what time} [list "VCO start" $start "pump enable" $wake "lock entry" $entry] {
+    foreach {what time} [list "VCO start" $start "pump enable" $enabled "lock entry" $entry] {
         if {$time eq ""} {
             lappend misses "no $what"
             continue
