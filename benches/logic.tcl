@@ -160,11 +160,13 @@ proc deck {case dir} {
     append text "cage age 0 1e-12\n"
     foreach side {up dn} {
         set wake [dict get $case pump_wake_$side]
-        set points [list 0 [lindex $wake 1]]
+        set points [expr {[lindex $wake 0] > 0 ? [list 0 [lindex $wake 1]] : {}}]
         foreach {time gain} $wake {
             lappend points [expr {$time * 1e6}] $gain
         }
-        lappend points 1000 [lindex $wake end]
+        if {[lindex $points end-1] < 1000} {
+            lappend points 1000 [lindex $wake end]
+        }
         append text "b${side}_gain ${side}_gain 0 v=pwl(v(age), [join $points ", "])\n"
     }
     append text "\n"
