@@ -50,7 +50,7 @@ The wake makes the model agree with the transistors, but it fails band_short_147
 
 ## Attempt 3: the pump enabled ahead of the release
 
-The sequencer now holds the dividers for 20 clk cycles at lock entry with cp_en high (controls 0101111), then releases them with the loop closed (0101011). The VCO band is switched at the start of the hold, so the tank and the ILFD also settle for 20 cycles before the release. The detector sees no feedback edge while the dividers are held, and its UP stays set, but the pump has no current yet. The release comes 262 ns (152.5 MHz) and 271 ns (147.5 MHz) after cp_en, ahead of the earliest current of any corner (286 ns, down at ss), so only 20 to 70 ns of drift is left before the pump acts. A bias that woke faster would dump UP charge during the hold, so the wake must stay longer than the hold, with margin. The bench checks the hold's length and the controls at the pump enable and at the release, and the lock and loss times are now counted from the release.
+The sequencer now holds the dividers for 20 clk cycles at lock entry with cp_en high (controls 0101111), then releases them with the loop closed (0101011). The VCO band is switched at the start of the hold, so the tank and the ILFD also settle for 20 cycles before the release. The detector sees no feedback edge while the dividers are held, and its UP stays set, but the pump has no current yet. The release comes 262 ns (152.5 MHz) and 271 ns (147.5 MHz) after cp_en, ahead of the earliest current of any corner (286 ns, down at ss), so only 20 to 70 ns of drift is left before the pump acts. A bias that woke faster would dump UP charge during the hold, so the wake must stay longer than the hold, with margin. The bench checks the hold's length and the controls at the pump enable and at the release, and the lock and loss times are now counted from the release. On the sequencer without the hold, c1_at_0v at tt reports the release 0.0 clk cycles after the pump enable and controls 0101011 at it.
 
 | Corner | band_short_147 | band_short_152 |
 |---|---|---|
@@ -60,7 +60,7 @@ The sequencer now holds the dividers for 20 clk cycles at lock entry with cp_en 
 
 (model with the wake, fitted in each run; lock time from the release)
 
-With attempts 2 and 3 together, the whole logic bench at tt missed only band_short_152 of its 17 cases (fit 533 s, 1103 s of CPU in all). The cold starts locked 0.89 and 0.97 us after the release, standby_1ms and refdiv_in_div_rst relocked 1.94 us after the wake write, and never_pulls_in reported its loss 20.00 us after the release. The directed bench (12 tests) and the reset bench (0 unknown of 52 outputs) are clean. Both changes are kept, because the model now follows the transistor pump and the sequencer no longer depends on a pump that starts at once. band_short_152 stays lost at tt and ff, and at ss it is now lost as well, where the bench without the wake had locked it.
+With attempts 2 and 3 together, the whole logic bench at tt missed only band_short_152 of its 17 cases (fit 533 s, 1103 s of CPU in all). The cold starts locked 0.89 and 0.97 us after the release, standby_1ms and refdiv_in_div_rst relocked 1.94 us after the wake write (1.61 us with the earlier sequencer and a pump that starts at once, scratch run at tt, because the relock after standby also waits for the pump), and never_pulls_in reported its loss 20.00 us after the release. The directed bench (12 tests) and the reset bench (0 unknown of 52 outputs) are clean. Both changes are kept, because the model now follows the transistor pump and the sequencer no longer depends on a pump that starts at once. band_short_152 stays lost at tt and ff, and at ss it is now lost as well, where the bench without the wake had locked it.
 
 ## Why the row stays out of reach
 
