@@ -82,4 +82,4 @@ The row stays at one failure of 17 cases at tt (band_short_152), and the row of 
 
 ## Run
 
-`tclsh benches/logic.tcl band_short_147 band_short_152` on scratch copies at tt, ss and ff with the logic of the end-band rule and the model fitted in this bench's own run, and the tt deck of band_short_152 rerun in ngspice with code 4 and band 5 written and vctrl written out. Attempts 2 and 3: `LOGIC_CASES="band_short_147 band_short_152" signoff sim signoff/shelq.toml logic --corner C` at tt, ss and ff, and the whole `signoff sim signoff/shelq.toml logic --corner tt` with attempt 3.
+`tclsh benches/logic.tcl band_short_147 band_short_152` on scratch copies at tt, ss and ff with the logic of the end-band rule and the model fitted in this bench's own run, and the tt deck of band_short_152 rerun in ngspice with code 4 and band 5 written and vctrl written out. Attempts 2 and 3: `LOGIC_CASES="band_short_147 band_short_152" signoff sim signoff/shelq.toml logic --corner C` at tt, ss and ff, and the whole `signoff sim signoff/shelq.toml logic --corner tt` with attempt 3. The entry errors at which band_short_152 was lost without the wake, and the relock and the hold's check on the earlier sequencer, come from scratch copies of the bench that read the fit of those runs, with the code and band written where stated.
