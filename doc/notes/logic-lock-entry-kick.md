@@ -46,7 +46,7 @@ On chip the detector therefore runs for about 300 ns (45 reference cycles) with 
 
 (model fitted in each run, entry error at the release, lock time from the pump enable)
 
-The wake makes the model agree with the transistors, but it fails band_short_147 at ss and ff and band_short_152 at ss, which the bench without it met. It is kept for attempt 3 and is not adopted alone. The loop and cycles benches hold cp_en high from the start, so their model rows do not see the wake.
+The wake makes the model agree with the transistors, but it fails band_short_147 at ss and ff and band_short_152 at ss, which the bench without it met. It is kept for attempt 3 and is not adopted alone. The loop and cycles benches hold cp_en high from the start, so their model rows do not see the wake, and bench cycles and bench model run at tt on this change gave the figures of the closing run (model_agreement_cycles 12.46 %, relock 1.256 us, phase margin 56.99 deg, loop bandwidth 4.152 to 4.337 MHz).
 
 ## Attempt 3: the pump enabled ahead of the release
 
