@@ -128,9 +128,10 @@ proc deck {case dir} {
     append text ".model reset_delay d_and(rise_delay=$pfd_reset_s fall_delay=1p)\n"
     append text ".model gate_or d_or(rise_delay=1p fall_delay=1p)\n\n"
 
-    append text "* first edges compared after each pump enable\n"
-    append text "aentryref one ref_d NULL ~cp_en entry_ref NULL flop\n"
-    append text "aentryfb one fb_d NULL ~cp_en entry_fb NULL flop\n\n"
+    append text "* first edges compared after each release with the pump enabled\n"
+    append text "aentryhold \[~cp_en div_rst\] entry_hold gate_or\n"
+    append text "aentryref one ref_d NULL entry_hold entry_ref NULL flop\n"
+    append text "aentryfb one fb_d NULL entry_hold entry_fb NULL flop\n\n"
 
     append text "* phase_ok, UP or DN still high 1 ns after its edge\n"
     append text "areflate ref_d ref_late late\n"
@@ -148,8 +149,27 @@ proc deck {case dir} {
     set b1 "(v(i1_a)/$vdd)"
     # the pump's compliance stops either current within 0.15 V of its rail
     set top [expr {$vdd - 0.15}]
-    append text "bpump 0 vctrl i=$pump_sign*(v(up_a)*(v(vctrl)<$top?1:0)-v(dn_a)*(v(vctrl)>0.15?1:0))\n"
+    append text "bpump 0 vctrl i=$pump_sign*(v(up_a)*v(up_gain)*(v(vctrl)<$top?1:0)-v(dn_a)*v(dn_gain)*(v(vctrl)>0.15?1:0))\n"
     append text "+ *($i0+($i1-$i0)*$b0+($i2-$i0)*$b1+($i3-$i2-$i1+$i0)*$b0*$b1)\n\n"
+
+    # The pump's currents follow the transistor pump's wake after cp_en, on the time since
+    # cp_en rose (1 V a microsecond on age), which a low cp_en clears within a nanosecond. The
+    # end points are repeated at 0 and 1000 us because pwl() extrapolates its outer lines.
+    append text "* pump wake\n"
+    append text "bage 0 age i=v(cp_en_a)>$half ? (v(age)<100 ? 1e-6 : 0) : -1e-3*v(age)\n"
+    append text "cage age 0 1e-12\n"
+    foreach side {up dn} {
+        set wake [dict get $case pump_wake_$side]
+        set points [expr {[lindex $wake 0] > 0 ? [list 0 [lindex $wake 1]] : {}}]
+        foreach {time gain} $wake {
+            lappend points [expr {$time * 1e6}] $gain
+        }
+        if {[lindex $points end-1] < 1000} {
+            lappend points 1000 [lindex $wake end]
+        }
+        append text "b${side}_gain ${side}_gain 0 v=pwl(v(age), [join $points ", "])\n"
+    }
+    append text "\n"
 
     append text "* filter, TG, preset and the disturbance\n"
     append text "c2 vctrl 0 $c2_f\n"
@@ -336,10 +356,18 @@ proc judge {case expected records} {
         }
     }
 
-    # preset state at the band search and at lock entry
+    # Preset state at the band search, at the pump's enable and at lock entry, where the dividers
+    # are released after the pump has been enabled for the sequencer's entry cycles.
     set start [logic::control_time $records vco_en 1 $released]
-    set entry [logic::control_time $records cp_en 1 $released]
-    foreach {what time} [list "VCO start" $start "lock entry" $entry] {
+    set enabled [logic::control_time $records cp_en 1 $released]
+    set entry [logic::close_time $records $released]
+    if {$enabled ne "" && $entry ne ""} {
+        set cycles [expr {($entry - $enabled) * $fref / 2e9}]
+        if {abs($cycles - $::entry_cycles) > 0.5} {
+            lappend misses [format "dividers released %.1f clk cycles after the pump enable, %d expected" $cycles $::entry_cycles]
+        }
+    }
+    foreach {what time} [list "VCO start" $start "pump enable" $enabled "lock entry" $entry] {
         if {$time eq ""} {
             lappend misses "no $what"
             continue
@@ -351,6 +379,9 @@ proc judge {case expected records} {
                 }
                 if {$what eq "VCO start" && [lindex $record 3] ne "0110011"} {
                     lappend misses "controls [lindex $record 3] at VCO start"
+                }
+                if {$what eq "pump enable" && [lindex $record 3] ne "0101111"} {
+                    lappend misses "controls [lindex $record 3] at the pump enable"
                 }
                 if {$what eq "lock entry" && [lindex $record 3] ne "0101011"} {
                     lappend misses "controls [lindex $record 3] at lock entry"
@@ -466,8 +497,10 @@ set typical {no_ilfd_code ilfd_best_1p5 codes_1p3 nearest_1p1 count_stopped_one 
     never_pulls_in loss_relock standby_1ms reset_in_calibration c1_at_0v refdiv_in_div_rst}
 set names [expr {$corner eq "tt" ? [concat $everywhere $typical] : $everywhere}]
 
-# the lock timeout of the sequencer in clk cycles, 20 us at 150 MHz
+# the lock timeout of the sequencer in clk cycles, 20 us at 150 MHz, and its cycles from the
+# pump enable to the release of the dividers at lock entry
 set lock_timeout_cycles 1500
+set entry_cycles 20
 
 # cases named on the command line or in LOGIC_CASES; named cases end the run non-zero on a miss
 set named $argv
@@ -482,13 +515,16 @@ if {[catch {logic::select $names $named} chosen]} {
 # every block fitted at this corner in this run, the ILFD from its extracted core
 set started [clock milliseconds]
 set fitted [fit::corner]
+set pump_wake [fit::pump_wake [dict get $fitted values vpreset_v] [dict get $fitted ends 150e6 icp_code]]
 set fit_path [file join $bench_dir model_fit.tcl]
-logic::write_fit $fit_path [dict get $fitted values] [dict get $fitted divider]
+logic::write_fit $fit_path [dict get $fitted values] [dict get $fitted divider] $pump_wake
 set fit [logic::read_fit $fit_path]
 set fit_s [expr {([clock milliseconds] - $started) / 1000.0}]
-puts [format "fit at %s in %.0f s: release %.0f ps, first feedback edge on ILFD edge %d, ILFD half range %.1f MHz" \
+puts [format "fit at %s in %.0f s: release %.0f ps, first feedback edge on ILFD edge %d, ILFD half range %.1f MHz,\
+    pump at half current %.0f ns (up) and %.0f ns (down) after cp_en" \
     $corner $fit_s [expr {[dict get $fit div_release_s] * 1e12}] [dict get $fit div_first_count] \
-    [expr {[dict get $fit ilfd_lock_hz] / 1e6}]]
+    [expr {[dict get $fit ilfd_lock_hz] / 1e6}] [expr {[logic::wake_time [dict get $fit pump_wake_up] 0.5] * 1e9}] \
+    [expr {[logic::wake_time [dict get $fit pump_wake_dn] 0.5] * 1e9}]]
 
 proc case {name fref window args} {
     set case [dict merge $::fit [dict create name $name fref $fref window $window \
