@@ -2,7 +2,8 @@
 LEAVES := bias pfd cp lpf vco vco_buf_div vco_buf_inj ilfd ilfd_buf tspc_div2 cml_div2 cml2cmos clk_buf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist model coils test loop signoff plots clean layout layout_plot
+.PHONY: all netlist model coils test loop signoff plots clean layout layout_plot \
+	crossings crossings_ss_cold crossings_ff_hot crossings_ff_passive_high crossings_ss_passive_low
 
 all: netlist model layout
 
@@ -44,3 +45,10 @@ noise_plot:
 # the layout plot from the built GDS, with KLayout's Python module
 layout_plot: layout
 	tclsh scripts/layout_plot.tcl
+
+# the crossings of the specification's ranges, outside CI, two runs at a time
+crossings: netlist model layout
+	tclsh scripts/crossings.tcl
+
+crossings_%: netlist model layout
+	tclsh scripts/crossings.tcl $*
