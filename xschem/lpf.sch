@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l15 lab=preset_en}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MNTG
 L=0.15
-W=10
-nf=5
+W=12
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l19 lab=tg_en}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MPTG
 L=0.35
-W=20
-nf=10
+W=24
+nf=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
