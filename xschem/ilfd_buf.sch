@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 480 370 0 1 {name=l49 lab=h3}
 C {devices/lab_pin.sym} 480 400 0 1 {name=l50 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M11
 L=0.15
-W=1.25
+W=1
 nf=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
 as="'W*0.29'" ps="'2*(W+0.29)'"
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 480 570 0 1 {name=l73 lab=h4}
 C {devices/lab_pin.sym} 480 600 0 1 {name=l74 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M17
 L=0.15
-W=1.25
+W=1
 nf=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
 as="'W*0.29'" ps="'2*(W+0.29)'"
