@@ -1,8 +1,5 @@
 # each block's shortest bench at the crossings of the specification's ranges, two runs at a time
 # usage: tclsh scripts/crossings.tcl ?CROSSING|BENCH ...?
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-
 set crossings {ss_cold ff_hot ff_passive_high ss_passive_low}
 
 # longest first, each with the run whose figures it needs
@@ -19,48 +16,6 @@ set benches {
 }
 set slots 2
 
-# selection
-set chosen_crossings {}
-set chosen_benches {}
-foreach name $argv {
-    if {$name in $crossings} {
-        lappend chosen_crossings $name
-    } elseif {[dict exists $benches $name]} {
-        lappend chosen_benches $name
-    } else {
-        puts stderr "crossings: $name is neither a crossing ([join $crossings {, }]) nor a bench ([join [dict keys $benches] {, }])"
-        exit 2
-    }
-}
-if {$chosen_crossings eq ""} {
-    set chosen_crossings $crossings
-}
-if {$chosen_benches eq ""} {
-    set chosen_benches [dict keys $benches]
-}
-set wanted $chosen_benches
-foreach bench $chosen_benches {
-    while {[set before [dict get $benches $bench]] ne ""} {
-        if {$before ni $wanted} {
-            lappend wanted $before
-        }
-        set bench $before
-    }
-}
-
-# job table
-set jobs {}
-foreach bench [dict keys $benches] {
-    if {$bench ni $wanted} {
-        continue
-    }
-    foreach crossing $chosen_crossings {
-        set job $crossing/$bench
-        lappend jobs $job
-        set state($job) waiting
-    }
-}
-
 proc config {bench} {
     if {$bench eq "ilfd_core"} {
         return crossings/ilfd.toml
@@ -69,9 +24,12 @@ proc config {bench} {
 }
 
 # figures a finished run printed, from its bench's own log
-proc figures {job} {
+proc run_figures {job} {
     lassign [split $job /] crossing bench
-    set path build/crossings/$job/spec/$bench/$crossing/command.log
+    return [figures build/crossings/$job/spec/$bench/$crossing/command.log]
+}
+
+proc figures {path} {
     if {![file exists $path]} {
         error "crossings: $path is missing"
     }
@@ -102,11 +60,11 @@ proc inputs {job} {
     lassign [split $job /] crossing bench
     switch $bench {
         crossing_drive {
-            set bands [pick [figures $crossing/vco_bank] {band_4p72 band_4p88} $crossing/vco_bank]
+            set bands [pick [run_figures $crossing/vco_bank] {band_4p72 band_4p88} $crossing/vco_bank]
             return [dict create CROSSING_BANDS [lmap band $bands {expr {int($band)}}]]
         }
         ilfd_core {
-            set drive [pick [figures $crossing/crossing_drive] {swing_min_v common_v rest_v r_out_ohm} \
+            set drive [pick [run_figures $crossing/crossing_drive] {swing_min_v common_v rest_v r_out_ohm} \
                 $crossing/crossing_drive]
             return [dict create CROSSING_DRIVE [list amplitude [lindex $drive 0] common [lindex $drive 1] \
                 rest [lindex $drive 2] resistance [lindex $drive 3]]]
@@ -217,6 +175,55 @@ proc schedule {} {
     } elseif {$running == 0} {
         # nothing can start and nothing runs
         set ::done 1
+    }
+}
+
+# the procedures alone when sourced by the tests
+if {[info script] ne $::argv0} {
+    return
+}
+
+cd [file normalize [file join [file dirname [info script]] ..]]
+
+# selection
+set chosen_crossings {}
+set chosen_benches {}
+foreach name $argv {
+    if {$name in $crossings} {
+        lappend chosen_crossings $name
+    } elseif {[dict exists $benches $name]} {
+        lappend chosen_benches $name
+    } else {
+        puts stderr "crossings: $name is neither a crossing ([join $crossings {, }]) nor a bench ([join [dict keys $benches] {, }])"
+        exit 2
+    }
+}
+if {$chosen_crossings eq ""} {
+    set chosen_crossings $crossings
+}
+if {$chosen_benches eq ""} {
+    set chosen_benches [dict keys $benches]
+}
+set wanted $chosen_benches
+foreach bench $chosen_benches {
+    while {[set before [dict get $benches $bench]] ne ""} {
+        if {$before ni $wanted} {
+            lappend wanted $before
+        }
+        set bench $before
+    }
+}
+
+# job table
+set jobs {}
+foreach bench [dict keys $benches] {
+    if {$bench ni $wanted} {
+        continue
+    }
+    foreach crossing $chosen_crossings {
+        set job $crossing/$bench
+        lappend jobs $job
+        set state($job) waiting
     }
 }
 
