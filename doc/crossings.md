@@ -13,7 +13,7 @@ The kit moves resistors and capacitors together, so both are high or both are lo
 
 ## Configurations and commands
 
-crossings/shelq.toml and crossings/ilfd.toml include the project's own configuration or locked table and crossings/corners.toml, which adds the four corners. Every locked row therefore applies unchanged at the crossings, and CI, which runs only the configurations in signoff/, never runs them. An included file cannot redefine a bench, so crossings/ilfd.toml names the library and bench ilfd_core itself rather than including signoff/ilfd.toml.
+crossings/shelq.toml and crossings/ilfd.toml include the project's own configuration or locked table and crossings/corners.toml, which adds the four corners. Every locked row therefore applies unchanged at the crossings, and CI, which runs only the configurations in signoff/, never runs them. Corners can be added to an included table this way, but none of its own can be changed (`signoff validate` refuses a second tt with another process), and an included bench cannot be redefined either (`signoff sim` refuses a second bench of the same name, although `signoff validate` passes it). crossings/ilfd.toml therefore names the library and bench ilfd_core itself and includes only the locked table signoff/ilfd.limits.toml.
 
 Bench ilfd_core and the hand bench inj_drive type their drive and chosen bands for tt, ss and ff only. At a crossing they run through two short wrappers in crossings/: bench crossing_drive runs scripts/inj_drive.tcl with the bands that vco_bank chose at the same crossing (band_4p72 and band_4p88, passed as CROSSING_BANDS), and bench ilfd_core runs benches/ilfd_core.tcl with the drive that crossing_drive measured (swing_min_v, common_v, rest_v and r_out_ohm, passed as CROSSING_DRIVE). Either wrapper stops when its input is missing or malformed.
 
