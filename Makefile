@@ -2,8 +2,7 @@
 LEAVES := bias pfd cp lpf vco vco_buf_div vco_buf_inj ilfd ilfd_buf tspc_div2 cml_div2 cml2cmos clk_buf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist model coils test loop signoff plots clean layout layout_plot \
-	crossings crossings_ss_cold crossings_ff_hot crossings_ff_passive_high crossings_ss_passive_low
+.PHONY: all netlist model coils test loop signoff plots clean layout layout_plot
 
 all: netlist model layout
 
@@ -47,6 +46,8 @@ layout_plot: layout
 	tclsh scripts/layout_plot.tcl
 
 # the crossings of the specification's ranges, outside CI, two runs at a time
+.PHONY: crossings crossings_ss_cold crossings_ff_hot crossings_ff_passive_high crossings_ss_passive_low
+
 crossings: netlist model layout
 	tclsh scripts/crossings.tcl
 
