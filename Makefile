@@ -51,5 +51,5 @@ layout_plot: layout
 crossings: netlist model layout
 	tclsh scripts/crossings.tcl
 
-crossings_%: netlist model layout
-	tclsh scripts/crossings.tcl $*
+crossings_ss_cold crossings_ff_hot crossings_ff_passive_high crossings_ss_passive_low: netlist model layout
+	tclsh scripts/crossings.tcl $(@:crossings_%=%)
