@@ -73,7 +73,7 @@ At ss_cold bench cycles stopped in its lagging start with 11 reference and 8 fee
 
 ### Filter TG
 
-At ss_cold the filter TG read 887.3 Ohm at vctrl 0.95 V against the 850 Ohm of lpf_tg_resistance, because the lvt thresholds rise at -40 C and the TG had been sized at the hot end of the slow corner. MNTG was widened from 10 to 12 um and MPTG from 20 to 24 um (note on the filter switch resistance at ss and -40 C). Its off-state leakage at 125 C rises from 44.6 to 67.7 pA, which by hand estimate adds about 1.7 mV to the droop of C1 over 1 ms of standby at ss. Bench model, which takes the relock row from that droop, was not run again.
+At ss_cold the filter TG read 887.3 Ohm at vctrl 0.95 V against the 850 Ohm of lpf_tg_resistance, because the lvt thresholds rise at -40 C and the TG had been sized at the hot end of the slow corner. MNTG was widened from 10 to 12 um and MPTG from 20 to 24 um (note on the filter switch resistance at ss and -40 C). Its off-state leakage at 125 C rises from 44.6 to 67.7 pA. Bench model at ss (run C) reads a C1 droop of -4.945 mV over 1 ms of standby against -3.2 mV before, and relock stays met at 1.367 us against 1.33 us before and its 2 us row.
 
 | Corner | lpf_tg_resistance before (Ohm) | After (Ohm) | Run after |
 |---|---|---|---|
@@ -116,7 +116,7 @@ One figure without a row moved at a crossing: the duty error of the quadrature o
 |---|---|---|---|---|
 | A | `make crossings` | ac5a530 | 2026-12-22 01:08 | all nine at the four crossings, 36 runs in 53 minutes of wall time and 103 minutes of single-threaded run time |
 | B | `tclsh scripts/crossings.tcl cycles pfd_cp standby lpf` | 5ef2bf2 | 2026-12-22 02:25 | the four benches that hold the filter, at the four crossings, 23 minutes |
-| C | `signoff sim signoff/shelq.toml cycles --corner C -j 1 --out build/crossings/final/cycles_C`, the same for lpf, C = tt, ss, ff | 5ef2bf2 | 2026-12-22 02:48 | the filter change at the signed-off corners |
+| C | `signoff sim signoff/shelq.toml cycles --corner C -j 1 --out build/crossings/final/cycles_C`, the same for lpf, C = tt, ss, ff, and bench model at ss | 5ef2bf2 (model at e9efe76, the same circuits) | 2026-12-22 02:48 (model 02:59) | the filter change at the signed-off corners |
 | D | `signoff sim crossings/shelq.toml cycles --corner ss_cold` and `signoff sim signoff/shelq.toml cycles --corner C` for tt, ss and ff | 7a3751d | 2026-12-22 02:07 | the ilfd_buf pull-down, taken back out at 5ef2bf2 |
 
 Commit 5ef2bf2 differs from ac5a530 only in the filter TG (the ilfd_buf change of 7a3751d is reverted in it). Other simulations shared the machine during runs A and B, so their wall times are longer than on an idle one.

@@ -19,8 +19,8 @@ MNTG was widened from 10 um (5 fingers) to 12 um (6 fingers) and MPTG from 20 um
 | ss | 564 | 470.3 | 67.7 |
 | ff | 272 | 226.7 | 67.5 |
 
-The larger switch leaks about half as much again in standby (tg_leak_equal_pa_125c). With the fitted C1 of 13.5 pF at ss this is a hand estimate of 5.0 mV of droop over 1 ms of standby instead of 3.3 mV, against the -3.2 mV that bench model read at ss before the change.
+The larger switch leaks about half as much again in standby (tg_leak_equal_pa_125c). Bench model at ss reads a C1 droop of -4.945 mV over 1 ms of standby against -3.2 mV before the change, and the relock row stays met at 1.367 us (1.33 us before, at most 2 us).
 
 ## Run
 
-Before the change, `make crossings` at commit ac5a530 for ss_cold, and the whole sign-off run in the README for tt, ss and ff. After it, `tclsh scripts/crossings.tcl cycles pfd_cp standby lpf` and `signoff sim signoff/shelq.toml lpf --corner C -j 1` for tt, ss and ff, both at commit 5ef2bf2. All figures are from the schematic.
+Before the change, `make crossings` at commit ac5a530 for ss_cold, and the whole sign-off run in the README for tt, ss and ff. After it, `tclsh scripts/crossings.tcl cycles pfd_cp standby lpf` and `signoff sim signoff/shelq.toml lpf --corner C -j 1` for tt, ss and ff, both at commit 5ef2bf2, and `signoff sim signoff/shelq.toml model --corner ss -j 1` at commit e9efe76, which holds the same circuits. The filter figures are from the schematic, and bench model fits its loop to schematic blocks with the extracted ILFD.
