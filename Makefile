@@ -54,3 +54,12 @@ noise_plot:
 # the layout plot from the built GDS, with KLayout's Python module
 layout_plot: layout
 	tclsh scripts/layout_plot.tcl
+
+# the crossings of the specification's ranges, outside CI, two runs at a time
+.PHONY: crossings crossings_ss_cold crossings_ff_hot crossings_ff_passive_high crossings_ss_passive_low
+
+crossings: netlist model layout
+	tclsh scripts/crossings.tcl
+
+crossings_ss_cold crossings_ff_hot crossings_ff_passive_high crossings_ss_passive_low: netlist model layout
+	tclsh scripts/crossings.tcl $(@:crossings_%=%)
