@@ -560,6 +560,97 @@ test settled-2.3 {a garbled count fails} -body {
     measure::settled {1 2 3} two
 } -returnCodes error -match glob -result {*positive integer*}
 
+# envelope
+
+# a sine whose swing grows as exp(rate t), 50 to 150 samples a cycle on uneven steps
+proc measure_test::envelope {freq rate cycles {offset 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    set time 0.0
+    set stop [expr {$cycles / $freq}]
+    for {set k 0} {$time <= $stop} {incr k} {
+        lappend times $time
+        lappend values [expr {$offset + 0.2 * exp($rate * $time) * sin(2 * $pi * $freq * $time + 0.4)}]
+        set time [expr {$time + (0.5 + 0.5 * ($k % 3)) / (100 * $freq)}]
+    }
+    return [list $times $values]
+}
+
+test half_swings-1.1 {swings of a steady sine, one for each pair of neighbouring extremes} -body {
+    lassign [measure_test::envelope 4.8e9 0 4] times values
+    set swings [measure::half_swings $times $values 0]
+    list [llength $swings] [lmap {time swing} $swings {format %.5f $swing}]
+} -result {12 {0.20000 0.20000 0.20000 0.20000 0.20000 0.20000}}
+
+test half_swings-1.2 {an offset about the level leaves the swing alone} -body {
+    lassign [measure_test::envelope 4.8e9 0 4 0.05] times values
+    lsort -unique [lmap {time swing} [measure::half_swings $times $values 0] {format %.5f $swing}]
+} -result 0.20000
+
+test half_swings-1.3 {a growing swing is read at the mid time of its extremes} -body {
+    lassign [measure_test::envelope 4.8e9 5e7 4] times values
+    set worst 0.0
+    foreach {time swing} [measure::half_swings $times $values 0] {
+        set worst [expr {max($worst, abs($swing / (0.2 * exp(5e7 * $time)) - 1))}]
+    }
+    expr {$worst < 1e-4}
+} -result 1
+
+test half_swings-2.1 {a flat record fails} -body {
+    measure::half_swings {0 1 2 3} {0.1 0.1 0.1 0.1} 0
+} -returnCodes error -match glob -result {*0 whole half cycles*}
+
+test half_swings-2.2 {unequal lengths fail} -body {
+    measure::half_swings {0 1 2} {1 -1} 0
+} -returnCodes error -match glob -result {*3 times against 2 values*}
+
+test half_swings-2.3 {a garbled value fails} -body {
+    measure::half_swings {0 1 2} {1 x 1} 0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test half_swings-2.4 {times that go backwards fail} -body {
+    measure::half_swings {0 2 1 3} {1 -1 1 -1} 0
+} -returnCodes error -match glob -result {*not increasing*}
+
+test growth-1.1 {rate and end swing of an exact exponential} -body {
+    set swings {}
+    foreach time {0 1e-10 2e-10 3e-10} {
+        lappend swings $time [expr {0.3 * exp(4e7 * $time)}]
+    }
+    measure::growth $swings
+} -match close -result [list 4e7 [expr {0.3 * exp(4e7 * 3e-10)}]]
+
+test growth-1.2 {a decaying sine gives its own negative rate} -body {
+    lassign [measure_test::envelope 4.3e9 -3e7 5] times values
+    format %.4f [expr {[lindex [measure::growth [measure::half_swings $times $values 0]] 0] / 1e7}]
+} -result -3.0000
+
+test growth-1.3 {a growing sine gives its own positive rate} -body {
+    lassign [measure_test::envelope 4.3e9 6e7 5] times values
+    format %.4f [expr {[lindex [measure::growth [measure::half_swings $times $values 0]] 0] / 1e7}]
+} -result 6.0000
+
+test growth-1.4 {the rate is the fitted line, not the last pair} -body {
+    format %.3e [lindex [measure::growth [list 0 1.0 1e-9 [expr {exp(0.1)}] 2e-9 1.0]] 0]
+} -result 0.000e+00
+
+test growth-2.1 {two pairs fail} -body {
+    measure::growth {0 0.1 1e-9 0.2}
+} -returnCodes error -match glob -result {*at least three*}
+
+test growth-2.2 {a garbled swing fails} -body {
+    measure::growth {0 0.1 1e-9 x 2e-9 0.3}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test growth-2.3 {a zero swing fails} -body {
+    measure::growth {0 0.1 1e-9 0 2e-9 0.3}
+} -returnCodes error -match glob -result {*no logarithm*}
+
+test growth-2.4 {swings at one time fail} -body {
+    measure::growth {1e-9 0.1 1e-9 0.2 1e-9 0.3}
+} -returnCodes error -match glob -result {*one time*}
+
 # package index
 
 test package-1.1 {the packages load from the project root} -body {

@@ -489,3 +489,104 @@ proc measure::settled {values count} {
     }
     return [lrange $values end-[expr {$count - 1}] end]
 }
+
+# envelope
+
+# Half the step between each pair of neighbouring extremes about level, at their mid time.
+# Each extreme is the vertex of the parabola through the largest sample of a half cycle and
+# its neighbours, so that a sampled peak keeps its height to well below a part in a thousand.
+# Only half cycles bounded by two crossings count.
+proc measure::half_swings {times values level} {
+    set times [measure::numbers $times times]
+    set values [measure::numbers $values values]
+    set level [measure::number $level level]
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set count [llength $values]
+    set extremes {}
+    set start -1
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $times $k] <= [lindex $times $k-1]} {
+            error "measure: times are not increasing at [lindex $times $k]"
+        }
+        set before [expr {[lindex $values $k-1] - $level}]
+        set after [expr {[lindex $values $k] - $level}]
+        if {!(($before < 0 && $after >= 0) || ($before > 0 && $after <= 0))} {
+            continue
+        }
+        if {$start >= 0} {
+            lappend extremes [measure::extreme $times $values $level $start $k]
+        }
+        set start $k
+    }
+    if {[llength $extremes] < 2} {
+        error "measure: the record holds [llength $extremes] whole half cycles, at least 2 are needed"
+    }
+    set result {}
+    foreach first [lrange $extremes 0 end-1] second [lrange $extremes 1 end] {
+        lassign $first t0 v0
+        lassign $second t1 v1
+        lappend result [expr {($t0 + $t1) / 2}] [expr {abs($v1 - $v0) / 2}]
+    }
+    return $result
+}
+
+# extreme of samples first..last-1 about level, refined on the parabola through its neighbours
+proc measure::extreme {times values level first last} {
+    set best $first
+    for {set k $first} {$k < $last} {incr k} {
+        if {abs([lindex $values $k] - $level) > abs([lindex $values $best] - $level)} {
+            set best $k
+        }
+    }
+    set time [lindex $times $best]
+    set value [lindex $values $best]
+    if {$best == 0 || $best == [llength $values] - 1} {
+        return [list $time $value]
+    }
+    lassign [lrange $times $best-1 $best+1] x0 x1 x2
+    lassign [lrange $values $best-1 $best+1] y0 y1 y2
+    set d0 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set d1 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curvature [expr {($d1 - $d0) / ($x2 - $x0)}]
+    if {$curvature == 0} {
+        return [list $time $value]
+    }
+    set vertex [expr {min(max(($x0 + $x1) / 2 - $d0 / (2 * $curvature), $x0), $x2)}]
+    set peak [expr {$y0 + $d0 * ($vertex - $x0) + $curvature * ($vertex - $x0) * ($vertex - $x1)}]
+    return [list $vertex $peak]
+}
+
+# Growth rate in 1/s of a list of {time swing ...}, from the least-squares line through
+# the log of the swings, and the swing that line gives at the last time.
+proc measure::growth {swings} {
+    set swings [measure::numbers $swings swings]
+    if {[llength $swings] % 2 || [llength $swings] < 6} {
+        error "measure: a growth rate needs at least three {time swing} pairs"
+    }
+    set count [expr {[llength $swings] / 2}]
+    set sum_t 0.0
+    set sum_y 0.0
+    foreach {time swing} $swings {
+        if {$swing <= 0} {
+            error "measure: a swing of $swing V at $time s has no logarithm"
+        }
+        set sum_t [expr {$sum_t + $time}]
+        set sum_y [expr {$sum_y + log($swing)}]
+    }
+    set mean_t [expr {$sum_t / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set spread 0.0
+    set product 0.0
+    foreach {time swing} $swings {
+        set spread [expr {$spread + ($time - $mean_t) ** 2}]
+        set product [expr {$product + ($time - $mean_t) * (log($swing) - $mean_y)}]
+    }
+    if {$spread == 0} {
+        error "measure: the swings share one time"
+    }
+    set rate [expr {$product / $spread}]
+    set last [lindex $swings end-1]
+    return [list $rate [expr {exp($mean_y + $rate * ($last - $mean_t))}]]
+}
