@@ -276,4 +276,102 @@ test vco-steps-4 {a zero count size fails} -body {
     vco::preset_steps {4.78e9 4.90e9} 0
 } -returnCodes error -match glob -result "*positive count size*"
 
+# start-up
+
+proc vco_test::record {name} {
+    variable root
+    return [measure::read_wrdata [file join $root tests cases $name.wrdata]]
+}
+
+# percent a ns, as the bench prints it
+proc vco_test::rate {data} {
+    format %.1f [expr {[lindex [vco::growth $data $vco::start_window test] 0] * 1e-7}]
+}
+
+test vco-start-1 {band 15 at ss, 125 C and 0.807 V grows from the kick} -body {
+    vco_test::rate [vco_test::record vco_start_growing]
+} -result 5.0
+
+test vco-start-2 {band 15 at ss, 125 C and 0.45 V rings down from the kick} -body {
+    vco_test::rate [vco_test::record vco_start_decaying]
+} -result -3.2
+
+test vco-start-3 {a ringing tank still gives a frequency, which the judgement must refuse} -body {
+    set data [vco::slice [vco_test::record vco_start_decaying] $vco::start_window]
+    list [expr {abs([vco::tank_frequency $data test] - 4.3e9) < 0.2e9}] \
+        [vco::oscillates -0.08e7 [lindex [vco::growth [vco_test::record vco_start_decaying] $vco::start_window test] 0]]
+} -result {1 0}
+
+test vco-start-4 {a record without the tank swing fails} -body {
+    set data [vco_test::record vco_start_growing]
+    vco::growth [dict create time [dict get $data time] vdiff [lmap value [dict get $data vdiff] {expr {0.0}}]] \
+        $vco::start_window "flat tank"
+} -returnCodes error -match glob -result {*flat tank has no swing*}
+
+test vco-start-5 {a record that ends before the start-up window fails} -body {
+    set data [vco_test::record vco_start_growing]
+    vco::growth [vco::slice $data {0 0.4e-9}] $vco::start_window test
+} -returnCodes error -match glob -result {*no window*}
+
+test vco-start-6 {a garbled record fails} -body {
+    measure::read_wrdata [file join $vco_test::root tests cases garbled.wrdata]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test vco-start-7 {a start-up run holds one level from a small kick, from rest} -body {
+    set text [vco::start_run 15 0.45 /tmp/out.txt -40]
+    list [regexp -all {alterparam vctrl_[1-4] = 0.45\n} $text] [regexp {alterparam kick = 0.001\n} $text] \
+        [regexp {tran \S+ 1.5000e-09 0 } $text] \
+        [expr {[string first reset $text] < [string first "option temp=-40" $text]}]
+} -result {4 1 1 1}
+
+test vco-start-8 {a staircase run after a start-up run kicks at 10 mA again} -body {
+    regexp {alterparam kick = 0.01\n} [vco::run 15 {0.85 0.45} /tmp/out.txt vdiff]
+} -result 1
+
+test vco-start-9 {a garbled level fails} -body {
+    vco::start_run 15 0.4x /tmp/out.txt
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test vco-oscillates-1 {a growing window needs no start-up run} -body {
+    vco::oscillates 1e7
+} -result 1
+
+test vco-oscillates-2 {a falling window is judged by its start-up run, either way} -body {
+    list [vco::oscillates -2e7 5e7] [vco::oscillates -2e7 -3e7]
+} -result {1 0}
+
+test vco-oscillates-3 {a falling window without a start-up run fails} -body {
+    vco::oscillates -2e7
+} -returnCodes error -match glob -result {*needs a start-up run*}
+
+test vco-oscillates-4 {a garbled rate fails} -body {
+    vco::oscillates x
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test vco-live-1 {a point that rings down gives no frequency} -body {
+    vco::live_frequencies {0.45 4.10e9 0.807 4.16e9 1.25 4.23e9} \
+        {0.45 -8e7 0.807 -1.5e7 1.25 5e7} {0.45 -3.2e7 0.807 5e7}
+} -result {4160000000.0 4230000000.0}
+
+test vco-live-2 {the same band with the levels given in another order} -body {
+    vco::live_frequencies {1.25 4.23e9 0.45 4.10e9 0.807 4.16e9} \
+        {0.807 -1.5e7 1.25 5e7 0.45 -8e7} {0.807 5e7 0.45 -3.2e7}
+} -result {4160000000.0 4230000000.0}
+
+test vco-live-3 {a point without a growth fails} -body {
+    vco::live_frequencies {0.45 4.10e9 1.25 4.23e9} {1.25 5e7} {}
+} -returnCodes error -match glob -result {*no growth at vctrl 0.45*}
+
+test vco-preset-1 {the preset of each operating point in the log} -body {
+    vco::preset_levels "Circuit: x\nv(vpreset) = 8.0732445719e-01\nmore\nv(vpreset) = 8.5e-01\n" 2
+} -result {0.807 0.850}
+
+test vco-preset-2 {a missing preset fails} -body {
+    vco::preset_levels "v(vpreset) = 8.07e-01\n" 2
+} -returnCodes error -match glob -result {*1 preset levels in the log, 2 expected*}
+
+test vco-preset-3 {a garbled preset fails} -body {
+    vco::preset_levels "v(vpreset) = 8.07x-01\n" 1
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests

@@ -15,6 +15,11 @@ namespace eval vco {
     variable levels {spice/coils.spice}
     variable off_nodes {bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3}
     variable ilfd_code 4
+    variable kick 10e-3
+    # A start-up run kicks the tank to a few percent of its swing, where the swing
+    # grows only if the pair's small-signal gain beats the tank loss.
+    variable start_kick 1e-3
+    variable start_window {0.5e-9 1.5e-9}
 }
 
 # vco with both buffers, their next stages and the real bias leaf
@@ -33,7 +38,7 @@ vstandby standby 0 0
 vvco_en vco_en 0 {vdd}
 vinj_en inj_bias_en 0 {vdd}
 vcp_en cp_en 0 0
-.param vctrl_1=0.85 vctrl_2=0.85 vctrl_3=0.85 vctrl_4=0.85 bit0=0 bit1=0 bit2=0 bit3=0
+.param vctrl_1=0.85 vctrl_2=0.85 vctrl_3=0.85 vctrl_4=0.85 bit0=0 bit1=0 bit2=0 bit3=0 kick=10m
 vc vctrl 0 pwl([vco::staircase])
 vb0 b0 0 {bit0*vdd}
 vb1 b1 0 {bit1*vdd}
@@ -60,7 +65,7 @@ cload_preset vpreset 0 1p
 * Start-up kick, one 50 ps pulse into one tank side. At 10 mA the swing starts
 * at about half its final value and the tank is within 3 MHz of its settled
 * frequency from 2.5 ns at tt. 1 mA left band 15 25 MHz low from 2 to 4 ns.
-ikick tp 0 pulse(0 10m 0 10p 10p 50p 1)
+ikick tp 0 pulse(0 {kick} 0 10p 10p 50p 1)
 .option method=trap
 "
 }
@@ -118,9 +123,10 @@ proc vco::run {band vctrls path vectors {temp {}}} {
     variable settle
     variable step
     variable most
+    variable kick
     set count [llength $vctrls]
     set stop [lindex [vco::windows $count] end 1]
-    set lines [list [vco::bits $band]]
+    set lines [list [vco::bits $band] "alterparam kick = [format %g $kick]"]
     for {set k 0} {$k < $most} {incr k} {
         set level [lindex $vctrls [expr {min($k, $count - 1)}]]
         lappend lines "alterparam vctrl_[expr {$k + 1}] = [measure::number $level vctrl]"
@@ -132,6 +138,100 @@ proc vco::run {band vctrls path vectors {temp {}}} {
     lappend lines "tran $step [format %.4e $stop] $settle $step" "rusage time"
     lappend lines "let vdiff = v(tp) - v(tn)" "wrdata $path $vectors"
     return [join $lines \n]
+}
+
+# One level alone from a small kick, to judge start-up where a staircase
+# window does not grow. A fall there can be the swing re-settling after the
+# step, which a run from rest cannot show.
+proc vco::start_run {band vctrl path {temp {}}} {
+    variable step
+    variable most
+    variable start_kick
+    variable start_window
+    set level [measure::number $vctrl vctrl]
+    set lines [list [vco::bits $band] "alterparam kick = [format %g $start_kick]"]
+    for {set k 1} {$k <= $most} {incr k} {
+        lappend lines "alterparam vctrl_$k = $level"
+    }
+    lappend lines reset
+    if {$temp ne ""} {
+        lappend lines "option temp=$temp"
+    }
+    lappend lines "tran $step [format %.4e [lindex $start_window 1]] 0 $step" "rusage time"
+    lappend lines "let vdiff = v(tp) - v(tn)" "wrdata $path vdiff"
+    return [join $lines \n]
+}
+
+# Growth of the differential swing inside a window, as {rate_per_s swing_v},
+# the swing taken at the end of the window.
+proc vco::growth {data span what} {
+    set window [vco::slice $data $span]
+    if {[catch {measure::half_swings [dict get $window time] [dict get $window vdiff] 0} swings]} {
+        error "vco: $what has no swing to judge: $swings"
+    }
+    return [measure::growth $swings]
+}
+
+# A point oscillates if its swing grows in its staircase window, or else if it
+# grows in its own run from a small kick.
+proc vco::oscillates {window_rate {start_rate {}}} {
+    if {[measure::number $window_rate "window growth"] > 0} {
+        return 1
+    }
+    if {$start_rate eq ""} {
+        error "vco: a swing that falls in its window needs a start-up run"
+    }
+    return [expr {[measure::number $start_rate "start-up growth"] > 0}]
+}
+
+# Frequencies of the points that oscillate, in rising vctrl, from dicts by vctrl
+# of frequency, window growth and start-up growth where a start-up run was made.
+proc vco::live_frequencies {frequencies rates starts} {
+    set result {}
+    foreach vctrl [lsort -real [dict keys $frequencies]] {
+        if {![dict exists $rates $vctrl]} {
+            error "vco: no growth at vctrl $vctrl V"
+        }
+        set start {}
+        if {[dict exists $starts $vctrl]} {
+            set start [dict get $starts $vctrl]
+        }
+        if {[vco::oscillates [dict get $rates $vctrl] $start]} {
+            lappend result [measure::number [dict get $frequencies $vctrl] "frequency at $vctrl V"]
+        }
+    }
+    return $result
+}
+
+# preset that the bias leaf gives at each temperature, in mV steps, where an
+# empty temperature is the corner's own
+proc vco::presets {name temps} {
+    variable levels
+    set lines {}
+    foreach temp $temps {
+        lappend lines reset
+        if {$temp ne ""} {
+            lappend lines "option temp=$temp"
+        }
+        lappend lines op "print v(vpreset)"
+    }
+    set control ".control\n[join $lines \n]\nquit\n.endc\n"
+    set log [bench::ngspice [bench::deck $name "[vco::circuit]\n$control" $levels]]
+    return [vco::preset_levels $log [llength $temps]]
+}
+
+# the preset levels printed in a log, one for each of count operating points
+proc vco::preset_levels {log count} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*v\(vpreset\)\s*=\s*(\S+)} $line -> value]} {
+            lappend values [format %.3f [measure::number $value preset]]
+        }
+    }
+    if {[llength $values] != $count} {
+        error "vco: [llength $values] preset levels in the log, $count expected"
+    }
+    return $values
 }
 
 # the part of a record inside one window
