@@ -4,11 +4,13 @@ package require shelq::measure
 package require shelq::vco
 
 set dir [bench::dir]
-set centre 0.85
 set targets {4.72e9 4.80e9 4.88e9}
 set ends {0.45 1.25}
 set local {0.65 0.75 0.95 1.05}
 set vdd [bench::env vdd]
+
+# the band search runs at the preset of the bias leaf, a fixed share of vdd
+set preset [lindex [vco::presets vco_bank_preset {{}}] 0]
 
 proc run_path {band name} {
     global dir
@@ -23,9 +25,9 @@ proc mean {values} {
     return [expr {$total / [llength $values]}]
 }
 
-# one deck of {band levels name} runs into frequency, with the off-node and tank extremes
+# one deck of {band levels name} runs into frequency and growth, with the off-node and tank extremes
 proc measure_runs {deck runs} {
-    global frequency off_peak off_trough tank_peak
+    global frequency growth off_peak off_trough tank_peak
     set vectors [concat {vdiff v(tp) v(tn)} [vco::off_vectors] {v(ct) v(inj) v(div_p) v(div_n) i(vvco) i(vbufd) i(vbufi)}]
     set lines {}
     foreach item $runs {
@@ -36,8 +38,10 @@ proc measure_runs {deck runs} {
     foreach item $runs {
         lassign $item band levels name
         set data [measure::read_wrdata [run_path $band $name]]
-        foreach vctrl $levels value [vco::level_frequencies $data [llength $levels] "band $band at vctrl $levels V"] {
+        foreach vctrl $levels value [vco::level_frequencies $data [llength $levels] "band $band at vctrl $levels V"] \
+                span [vco::windows [llength $levels]] {
             dict set frequency $band $vctrl $value
+            dict set growth $band $vctrl [lindex [vco::growth $data $span "band $band at vctrl $vctrl V"] 0]
         }
         lassign [vco::off_extremes $data $band] peak trough
         if {$peak ne "" && ($off_peak eq "" || $peak > [lindex $off_peak 0])} {
@@ -56,19 +60,20 @@ proc measure_runs {deck runs} {
 
 # every band at the preset and the ends of the window, in one run a band
 set frequency [dict create]
+set growth [dict create]
 set off_peak {}
 set off_trough {}
 set tank_peak {}
 set runs {}
 for {set band 0} {$band < 16} {incr band} {
-    lappend runs [list $band [list $centre {*}$ends] main]
+    lappend runs [list $band [list $preset {*}$ends] main]
 }
 set cpu [measure_runs vco_bank $runs]
 
 # band that the search picks for each end of the range
 set centres {}
 for {set band 0} {$band < 16} {incr band} {
-    lappend centres [dict get $frequency $band $centre]
+    lappend centres [dict get $frequency $band $preset]
 }
 set picked {}
 foreach target $targets {
@@ -90,13 +95,77 @@ foreach band [lsort -integer -unique [list $band_low $band_high]] {
 }
 set cpu [expr {$cpu + [measure_runs vco_bank_local $runs]}]
 
-# bank figures over the window
+# start-up of every point whose swing did not grow in its window
+set alone {}
+dict for {band curve} $growth {
+    dict for {vctrl rate} $curve {
+        if {$rate <= 0} {
+            lappend alone [list $band $vctrl]
+        }
+    }
+}
+set started [dict create]
+if {[llength $alone]} {
+    set runs {}
+    foreach point $alone {
+        lassign $point band vctrl
+        lappend runs [vco::start_run $band $vctrl [run_path $band start_[expr {round($vctrl * 1000)}]]]
+    }
+    set cpu [expr {$cpu + [vco::simulate vco_bank_start $runs]}]
+    foreach point $alone {
+        lassign $point band vctrl
+        set data [measure::read_wrdata [run_path $band start_[expr {round($vctrl * 1000)}]]]
+        set rate [lindex [vco::growth $data $vco::start_window "start-up of band $band at vctrl $vctrl V"] 0]
+        dict set started $band $vctrl $rate
+        puts [format "band %d at vctrl %s V, swing %+.2f %%/ns in its window, %+.2f %%/ns from a %g mA kick%s" \
+            $band $vctrl [expr {[dict get $growth $band $vctrl] * 1e-7}] [expr {$rate * 1e-7}] \
+            [expr {$vco::start_kick * 1e3}] [expr {$rate > 0 ? "" : ", does not start"}]]
+    }
+}
+
+proc oscillates {band vctrl} {
+    global growth started
+    set start {}
+    if {[dict exists $started $band $vctrl]} {
+        set start [dict get $started $band $vctrl]
+    }
+    return [vco::oscillates [dict get $growth $band $vctrl] $start]
+}
+
+# The search counts every band at the preset, and any band that it can pick
+# for a target must start wherever the loop can take vctrl.
+set choosable [lmap range [vco::target_ranges $centres 4.72e9 4.88e9 [expr {4.8e9 / 1024}]] {lindex $range 0}]
+set dead_points 0
+set dead_bands {}
+dict for {band curve} $frequency {
+    foreach vctrl [dict keys $curve] {
+        if {[oscillates $band $vctrl]} {
+            continue
+        }
+        incr dead_points
+        if {$vctrl == $preset || $band in $choosable} {
+            lappend dead_bands $band
+        }
+    }
+}
+set dead_bands [lsort -integer -unique $dead_bands]
+
+# Bank figures over the window from the points that oscillate. A band that
+# does not start at an end of the window spans its lowest and highest level
+# that does, because a tank ringing down gives no frequency of the bank.
 set bands {}
 set all {}
 for {set band 0} {$band < 16} {incr band} {
-    set curve [dict get $frequency $band]
-    lappend all {*}[dict values $curve]
-    lappend bands [list [dict get $curve [lindex $ends 0]] [dict get $curve [lindex $ends 1]]]
+    set starts {}
+    if {[dict exists $started $band]} {
+        set starts [dict get $started $band]
+    }
+    set live [vco::live_frequencies [dict get $frequency $band] [dict get $growth $band] $starts]
+    if {[llength $live] < 2} {
+        error "vco_bank: band $band oscillates at [llength $live] of its levels, it has no span"
+    }
+    lappend all {*}$live
+    lappend bands [list [lindex $live 0] [lindex $live end]]
 }
 set f_low [tcl::mathfunc::min {*}$all]
 set f_high [tcl::mathfunc::max {*}$all]
@@ -113,12 +182,12 @@ set step_span [expr {[tcl::mathfunc::max {*}$steps] / [tcl::mathfunc::min {*}$sp
 
 # gain across the window on every band, and the local gain on the picked bands
 set table [open [file join $dir kvco_bands.txt] w]
-puts $table "band f_0.85_ghz kvco_window kvco_0.55 kvco_0.85 kvco_1.15 spread_pct"
+puts $table "band f_preset_ghz kvco_window kvco_0.55 kvco_0.85 kvco_1.15 spread_pct"
 for {set band 0} {$band < 16} {incr band} {
     set curve [dict get $frequency $band]
     set window [expr {([dict get $curve [lindex $ends 1]] - [dict get $curve [lindex $ends 0]]) \
         / ([lindex $ends 1] - [lindex $ends 0]) / 1e6}]
-    set line [format "%2d %.4f %.1f" $band [expr {[dict get $curve $centre] / 1e9}] $window]
+    set line [format "%2d %.4f %.1f" $band [expr {[dict get $curve $preset] / 1e9}] $window]
     if {$band == $nearest} {
         set gains {}
         foreach vctrl {0.55 0.85 1.15} {
@@ -153,7 +222,7 @@ set preset_steps [vco::preset_steps $centres [expr {4.8e9 / 1024}]]
 # tank, buffers and currents at mid window on the band nearest 4.8 GHz
 set data [vco::slice [measure::read_wrdata [run_path $nearest main]] [lindex [vco::windows 3] 0]]
 set times [dict get $data time]
-set f_mid [dict get $frequency $nearest $centre]
+set f_mid [dict get $frequency $nearest $preset]
 set amplitude [expr {[measure::peak_to_peak [dict get $data vdiff]] / 2}]
 set inj [measure::tone_amplitude $times [dict get $data v(inj)] $f_mid]
 set div_p [measure::tone_amplitude $times [dict get $data v(div_p)] $f_mid]
@@ -165,6 +234,9 @@ foreach source {vvco vbufd vbufi} {
 lassign $currents i_vco i_bufd i_bufi
 set curve [dict get $frequency $nearest]
 
+bench::figure vpreset_v $preset
+bench::figure points_not_started $dead_points %d
+bench::figure bands_not_started [llength $dead_bands] %d
 bench::figure f_low_ghz [expr {$f_low / 1e9}]
 bench::figure f_high_ghz [expr {$f_high / 1e9}]
 bench::figure overlap_pct $overlap

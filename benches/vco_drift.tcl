@@ -7,7 +7,6 @@ set dir [bench::dir]
 set temperatures {-40 125}
 set span {4.72e9 4.88e9}
 set count [expr {4.8e9 / 1024}]
-set centre 0.85
 set samples {0 5 10 15}
 set grid {0.45 0.65 1.05 1.25}
 set reach {0.3 1.6}
@@ -15,6 +14,13 @@ set rounds 3
 set tolerance 0.5e6
 set near 0.05
 set cpu 0.0
+
+# The band search runs at the preset of the bias leaf, a fixed share of vdd,
+# taken at each temperature.
+set presets [dict create]
+foreach temp $temperatures level [vco::presets vco_drift_preset $temperatures] {
+    dict set presets $temp $level
+}
 
 proc run_path {temp band vctrls} {
     global dir
@@ -65,9 +71,10 @@ proc curve {temp band} {
     return [lsort -real -index 0 -stride 2 [dict get $measured [list $temp $band]]]
 }
 
-# the bank at mid window, run where a band was run and estimated elsewhere
+# the bank at the preset, run where a band was run and estimated elsewhere
 proc bank_centres {temp} {
-    global bank centre measured
+    global bank presets measured
+    set centre [dict get $presets $temp]
     set centres {}
     for {set band 0} {$band < 16} {incr band} {
         if {[dict exists $measured [list $temp $band] $centre]} {
@@ -79,7 +86,7 @@ proc bank_centres {temp} {
     return $centres
 }
 
-# bands the calibration can pick at mid window, nearest first
+# bands the calibration can pick at the preset, nearest first
 proc chosen_bands {temp target} {
     return [vco::chosen_bands [bank_centres $temp] $target [expr {$target / 1024}]]
 }
@@ -104,18 +111,19 @@ proc lowest {temp band} {
     return [tcl::mathfunc::min {*}$frequencies]
 }
 
-# The bank at mid window, both temperatures: four bands first, then every band
+# The bank at the preset, both temperatures: four bands first, then every band
 # whose estimate lies near the reference range. A band further out owns no
 # share, so its estimate only stands beyond the bands that do.
 set runs {}
 foreach temp $temperatures {
     foreach band $samples {
-        lappend runs [list $temp $band $centre]
+        lappend runs [list $temp $band [dict get $presets $temp]]
     }
 }
 simulate vco_drift_samples $runs
 set runs {}
 foreach temp $temperatures {
+    set centre [dict get $presets $temp]
     set sampled [dict create]
     foreach band $samples {
         dict set sampled $band [frequency_at $temp $band $centre]
@@ -140,7 +148,7 @@ foreach chosen $temperatures service [lreverse $temperatures] {
         lassign $range band first last
         set rank [lsearch $order $band]
         foreach neighbour [list $band [lindex $order $rank-1] [lindex $order $rank+1]] {
-            if {$neighbour ne "" && ![dict exists $measured [list $chosen $neighbour] $centre]} {
+            if {$neighbour ne "" && ![dict exists $measured [list $chosen $neighbour] [dict get $presets $chosen]]} {
                 error "vco_drift: band $neighbour at $chosen C bounds a share but was not run"
             }
         }
@@ -222,14 +230,16 @@ foreach case $cases {
     lappend needed $vctrl
 }
 
-# drift at mid window on the band nearest 4.8 GHz, chosen cold
+# drift at the preset on the band nearest 4.8 GHz, chosen cold
 set cold [lindex $temperatures 0]
 set hot [lindex $temperatures 1]
 set band [lindex [chosen_bands $cold 4.80e9] 0]
-set f_cold [frequency_at $cold $band $centre]
-set f_hot [frequency_at $hot $band $centre]
+set f_cold [frequency_at $cold $band [dict get $presets $cold]]
+set f_hot [frequency_at $hot $band [dict get $presets $hot]]
 set drift [expr {$f_hot - $f_cold}]
 
+bench::figure vpreset_cold_v [dict get $presets $cold]
+bench::figure vpreset_hot_v [dict get $presets $hot]
 bench::figure vctrl_low_v [tcl::mathfunc::min {*}$needed]
 bench::figure vctrl_high_v [tcl::mathfunc::max {*}$needed]
 bench::figure drift_mhz [expr {$drift / 1e6}]
