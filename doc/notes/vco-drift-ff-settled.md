@@ -30,7 +30,7 @@ At ff the tail current of band 11 at vctrl 0.85 V rises from 3.30 mA at -40 C to
 
 The row is met at every corner, and vco_bank meets f_low, f_high and overlap at every corner (4.328, 4.101 and 4.589 GHz, 5.249, 5.025 and 5.505 GHz, 54.4, 54.7 and 56.7 %). The change is not kept for two reasons. Kvco at the chosen bands rises by 5 % at tt, 9 to 11 % at ss and 2 to 4 % at ff, which widens the loop bandwidth that is already above its row. At ss and 125 C the higher ct leaves the tail less headroom, so the VCO current falls from 2.88 to 2.70 mA, and band 15 at vctrl 0.85 V, started by a 1 mA kick, grows only from 0.038 to 0.048 V between 1 and 15 ns, where the design before the change grows from 0.042 to 0.099 V.
 
-## Attempt 3: larger tail resistor (kept)
+## Attempt 3: larger tail resistor (not kept)
 
 The tail resistor (R21 to R24) was raised from 120 to 140 ohm (L from 7.18 to 8.60 um). The resistor caps the tail current only where the current is highest, so at ff and 125 C the current of band 11 at 0.85 V falls from 4.63 to 4.39 mA, ct from 1.188 to 1.154 V and the differential amplitude from 1.68 to 1.61 V, while the figures at -40 C stay within 0.5 %. The band then falls by 4.1 MHz on heating instead of 9.8 MHz. The tuning from 0.85 to 1.25 V at 125 C is about the same as before (34.6 MHz on band 11), so the gain comes from the drift and not from the flattening.
 
@@ -77,7 +77,7 @@ At ff the bands 11, 12, 13 and 14 chosen at -40 C reach 4.8651, 4.8174, 4.7730 a
 
 ## Fix
 
-The tail resistor of attempt 3 (140 ohm) is kept. It meets vco_drift_low and vco_drift_high at every corner with the band chosen at 0.85 V, as the benches run it. With the band chosen at the preset that the bias leaf gives, the row is still missed at ff by up to 5.3 MHz, as described above.
+The tail resistor of attempt 3 was not kept, and the schematic is back at 120 ohm (R21 to R24, L of 7.18 um). Attempt 3 meets vco_drift_low and vco_drift_high at every corner only with the band chosen at 0.85 V. With the band chosen at the preset that the bias leaf gives, as the logic's search does, it still misses vco_drift_high at ff by up to 5.3 MHz (above), and it weakens the start of band 15 at ss and 125 C. The benches now take the band at the preset, and the figures of the kept design are in the note "VCO benches at the preset, and start-up". The row vco_drift_high at ff stays missed.
 
 ## Run
 
