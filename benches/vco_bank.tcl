@@ -149,6 +149,9 @@ dict for {band curve} $frequency {
     }
 }
 set dead_bands [lsort -integer -unique $dead_bands]
+bench::figure vpreset_v $preset
+bench::figure points_not_started $dead_points %d
+bench::figure bands_not_started [llength $dead_bands] %d
 
 # Bank figures over the window from the points that oscillate. A band that
 # does not start at an end of the window spans its lowest and highest level
@@ -185,9 +188,12 @@ set table [open [file join $dir kvco_bands.txt] w]
 puts $table "band f_preset_ghz kvco_window kvco_0.55 kvco_0.85 kvco_1.15 spread_pct"
 for {set band 0} {$band < 16} {incr band} {
     set curve [dict get $frequency $band]
-    set window [expr {([dict get $curve [lindex $ends 1]] - [dict get $curve [lindex $ends 0]]) \
-        / ([lindex $ends 1] - [lindex $ends 0]) / 1e6}]
-    set line [format "%2d %.4f %.1f" $band [expr {[dict get $curve $preset] / 1e9}] $window]
+    set window -
+    if {[oscillates $band [lindex $ends 0]] && [oscillates $band [lindex $ends 1]]} {
+        set window [format %.1f [expr {([dict get $curve [lindex $ends 1]] - [dict get $curve [lindex $ends 0]]) \
+            / ([lindex $ends 1] - [lindex $ends 0]) / 1e6}]]
+    }
+    set line [format "%2d %.4f %s" $band [expr {[dict get $curve $preset] / 1e9}] $window]
     if {$band == $nearest} {
         set gains {}
         foreach vctrl {0.55 0.85 1.15} {
@@ -234,9 +240,6 @@ foreach source {vvco vbufd vbufi} {
 lassign $currents i_vco i_bufd i_bufi
 set curve [dict get $frequency $nearest]
 
-bench::figure vpreset_v $preset
-bench::figure points_not_started $dead_points %d
-bench::figure bands_not_started [llength $dead_bands] %d
 bench::figure f_low_ghz [expr {$f_low / 1e9}]
 bench::figure f_high_ghz [expr {$f_high / 1e9}]
 bench::figure overlap_pct $overlap

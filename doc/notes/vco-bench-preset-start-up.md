@@ -26,6 +26,8 @@ Bench vco_bank judges every measured point. The differential swing of each half 
 
 The bench prints points_not_started over every band and level, and bands_not_started, the count of bands that the search counts at the preset or can pick for a target from 4.72 to 4.88 GHz there, and that fail to start at any measured level. Row vco_band_start holds bands_not_started at 0.
 
+A pair narrowed from 18 to 15 um fails the row at ss. The vco_bank bench script on a copy of the ss netlist with that pair gives points_not_started = 19 and bands_not_started = 6 (bands 10 to 15 do not start at the preset), and then stops, because band 10 starts at one level only and has no span.
+
 ## Start-up of the kept design
 
 Growth from the 1 mA kick of the points whose staircase window did not grow (schematic, vco_bank at ss).
@@ -55,7 +57,7 @@ Schematic with the extracted ILFD as load, before (band at 0.85 V, every window 
 | vco_drift drift_mhz | +5.1 | +5.1 | +31.1 | +33.4 | -9.5 | -11.1 |
 | vco_drift cpu_s | 80.6 | 90.0 | 63.2 | 69.6 | 92.0 | 93.8 |
 
-At ss f_low_ghz now comes from band 14 at 0.45 V, and the short span of band 15 (0.807 to 1.25 V) raises step_span_ratio. The start-up runs add 15 to 25 s of CPU a corner to vco_bank, most at ff, where the settled windows fall by a few hundredths of a percent a ns and are run again. cpu_s is the analysis time on a shared machine, and repeated runs of the same deck differed by up to 20 %.
+At ss f_low_ghz now comes from band 14 at 0.45 V, and the short span of band 15 (0.807 to 1.25 V) raises step_span_ratio. The start-up deck (16, 17 and 14 points at tt, ss and ff) took 18.1, 12.9 and 35.3 s of analysis time in a second run of the same code, most at ff, where settled windows fall by a few hundredths of a percent a ns and are run again. cpu_s is the analysis time on a shared machine, and repeated runs of the same decks differed by up to 40 % (ff gave 96.2 s and then 133.2 s, with the main deck at 82.0 s against 59.4 s before).
 
 Bench vco_drift misses vco_drift_high at ff with the band chosen at the preset, as the note "VCO drift row missed at ff once the tank is settled" foresaw. vctrl_low_v at ss falls to 0.490 V, which still meets the row's 0.45 V. At ff the bands chosen at -40 C cannot reach the top of their share at 125 C and 1.25 V.
 
