@@ -95,6 +95,22 @@ proc model_test::admittance {r c1 c2 f} {
     return [list [expr {$r / $denominator}] [expr {$w * $c2 - $x / $denominator}]]
 }
 
+# two bands whose nearest to 4.78 GHz changes between 0.85 V and the ff preset of 0.893 V
+set model_test::bank {
+    0 {v0 0.85 f0 5.2e9 kvco 200e6 kvco2 0}
+    5 {v0 0.85 f0 4.805e9 kvco 200e6 kvco2 0}
+    6 {v0 0.85 f0 4.75e9 kvco 200e6 kvco2 0}
+    15 {v0 0.85 f0 4.4e9 kvco 200e6 kvco2 0}
+}
+
+test model-band-1 {the band is chosen from the frequencies at the preset} -body {
+    list [fit::choose_band $model_test::bank 4.78e9 0.85] [fit::choose_band $model_test::bank 4.78e9 0.893]
+} -result {5 6}
+
+test model-band-2 {a garbled preset level fails} -body {
+    fit::choose_band $model_test::bank 4.78e9 preset
+} -returnCodes error -match glob -result {*preset level*}
+
 test model-filter-1 {R, C1 and C2 are recovered from the admittance at 3 MHz} -body {
     lassign [model_test::admittance 17e3 12e-12 0.8e-12 3e6] re im
     set fit [fit::filter_solve 12.8e-12 $re $im 3e6]

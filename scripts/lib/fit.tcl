@@ -200,11 +200,12 @@ proc fit::bank {code} {
     return $bank
 }
 
-# the logic's choice from the 0.85 V frequencies of every band
-proc fit::choose_band {bank target} {
+# the logic's choice from every band's frequency at the preset, where the band search runs
+proc fit::choose_band {bank target vpreset} {
+    set vpreset [measure::number $vpreset "preset level"]
     set tried [dict create]
     dict for {band curve} $bank {
-        dict set tried $band [dict get $curve f0]
+        dict set tried $band [fit::curve_frequency $curve $vpreset]
     }
     return [top::band_choice $tried $target]
 }
@@ -798,11 +799,11 @@ proc fit::wake {point ilfd_code} {
 }
 
 # the chosen band, its curve over the window and the operating vctrl, gain and pump code
-proc fit::operating_point {bank fref code {curves {}}} {
+proc fit::operating_point {bank fref code vpreset {curves {}}} {
     variable n
     variable curve_points
     set target [expr {$n * $fref}]
-    set band [fit::choose_band $bank $target]
+    set band [fit::choose_band $bank $target $vpreset]
     if {[dict exists $curves $band]} {
         set curve [dict get $curves $band]
     } else {
@@ -866,10 +867,11 @@ proc fit::corner {} {
         dict set values $name [lmap band [dict keys $bank] {dict get $bank $band $key}]
     }
 
+    set vpreset [fit::preset_voltage]
     set curves [dict create]
     set points [dict create]
     foreach fref {147.5e6 150e6 152.5e6} {
-        set point [fit::operating_point $bank $fref [dict get $ilfd code] $curves]
+        set point [fit::operating_point $bank $fref [dict get $ilfd code] $vpreset $curves]
         dict set curves [dict get $point band] [dict get $point curve]
         dict set points $fref $point
     }
@@ -915,7 +917,7 @@ proc fit::corner {} {
     dict set values r_ohm [dict get $filter r]
     dict set values c1_f [dict get $filter c1]
     dict set values c2_f [dict get $filter c2]
-    dict set values vpreset_v [fit::preset_voltage]
+    dict set values vpreset_v $vpreset
     dict set values pfd_reset_s [dict get $detector reset_overlap_s]
     dict set values pfd_delay_s [dict get $detector delay_s]
     set divider [fit::divider_delay [dict get $ilfd code]]

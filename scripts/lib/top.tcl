@@ -185,18 +185,29 @@ proc top::band_choice {tried target} {
     return $best
 }
 
-# the two ends, then bisection to the bracketing pair; the nearest of all measured bands wins
+# level that the preset leaves on vctrl at this corner, once a run
+proc top::preset_level {} {
+    if {![info exists ::top::vpreset]} {
+        package require shelq::fit
+        set ::top::vpreset [fit::preset_voltage]
+    }
+    return $::top::vpreset
+}
+
+# The two ends, then bisection to the bracketing pair; the nearest of all measured bands wins.
+# Every band is measured at the preset, where the logic's band search runs.
 proc top::choose_band {target {code {}}} {
     set low 0
     set high [expr {$::top::bands - 1}]
+    set level [top::preset_level]
     set tried [dict create]
     foreach band [list $low $high] {
-        dict set tried $band [top::vco_frequency band$band $band $::top::vmid $code]
+        dict set tried $band [top::vco_frequency band$band $band $level $code]
     }
     top::band_choice $tried $target
     while {$high - $low > 1} {
         set mid [expr {($low + $high) / 2}]
-        set f [top::vco_frequency band$mid $mid $::top::vmid $code]
+        set f [top::vco_frequency band$mid $mid $level $code]
         dict set tried $mid $f
         if {$f > $target} {
             set low $mid
