@@ -5,6 +5,7 @@ package require shelq::bench
 package require shelq::model
 package require shelq::fit
 package require shelq::logic
+package require shelq::pump
 
 set bench_dir [bench::dir]
 set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
@@ -152,24 +153,8 @@ proc deck {case dir} {
     append text "bpump 0 vctrl i=$pump_sign*(v(up_a)*v(up_gain)*(v(vctrl)<$top?1:0)-v(dn_a)*v(dn_gain)*(v(vctrl)>0.15?1:0))\n"
     append text "+ *($i0+($i1-$i0)*$b0+($i2-$i0)*$b1+($i3-$i2-$i1+$i0)*$b0*$b1)\n\n"
 
-    # The pump's currents follow the transistor pump's wake after cp_en, on the time since
-    # cp_en rose (1 V a microsecond on age), which a low cp_en clears within a nanosecond. The
-    # end points are repeated at 0 and 1000 us because pwl() extrapolates its outer lines.
-    append text "* pump wake\n"
-    append text "bage 0 age i=v(cp_en_a)>$half ? (v(age)<100 ? 1e-6 : 0) : -1e-3*v(age)\n"
-    append text "cage age 0 1e-12\n"
-    foreach side {up dn} {
-        set wake [dict get $case pump_wake_$side]
-        set points [expr {[lindex $wake 0] > 0 ? [list 0 [lindex $wake 1]] : {}}]
-        foreach {time gain} $wake {
-            lappend points [expr {$time * 1e6}] $gain
-        }
-        if {[lindex $points end-1] < 1000} {
-            lappend points 1000 [lindex $wake end]
-        }
-        append text "b${side}_gain ${side}_gain 0 v=pwl(v(age), [join $points ", "])\n"
-    }
-    append text "\n"
+    # the pump's currents follow the transistor pump's wake after cp_en
+    append text [pump::wake_lines cp_en_a $half [dict get $case pump_wake_up] [dict get $case pump_wake_dn]]
 
     append text "* filter, TG, preset and the disturbance\n"
     append text "c2 vctrl 0 $c2_f\n"

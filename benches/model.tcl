@@ -4,6 +4,7 @@ package require shelq::measure
 package require shelq::top
 package require shelq::model
 package require shelq::fit
+package require shelq::logic
 
 set started [clock milliseconds]
 set corner [fit::corner]
@@ -116,28 +117,46 @@ dict set params vpreset [expr {$vlock + $droop_line}]
 set period [expr {1.0 / [dict get $params fref]}]
 set ilfd_period [expr {4 * $period / 32}]
 
-# The logic holds the TG open for its wake count and one more clk cycle, and its registered
-# outputs add a cycle, so the TG closes wake_cycles + 2 clk cycles after wake and the dividers are
-# released on the next clk edge. The wait is counted after the analog wake delay to stay on the
-# safe side. clk is the reference /2, which rises on a reference falling edge, so the first
-# compared reference edge comes half a period after that edge. The ILFD phase at release is free,
-# so the first feedback edge comes anywhere in one ILFD period after the edge count of the
-# divider deck, and both ends of that span are run.
+# The wake write lands on a clk edge, and the sequencer's clock runs again from the next one,
+# which takes STANDBY to WAKE. WAKE holds for wake_cycles + 1 edges, WAKE_TG for one, and the
+# registered controls follow the state by an edge, so standby falls 2 edges after the write and
+# cp_en rises with the divider release wake_cycles + 4 edges after it. The path from standby
+# does not pass LOCK_ENTRY, so the pump wakes after the release. clk is the reference /2, which
+# rises on a reference falling edge, so the first compared reference edge comes half a period
+# after that edge. The ILFD phase at release is free, so the first feedback edge comes anywhere
+# in one ILFD period after the edge count of the divider deck, and both ends of that span are run.
 set cycles [fit::wake_cycles]
-set release [expr {[dict get $values wake_s] + ($cycles + 3) * 2 * $period}]
+set clk_period [expr {2 * $period}]
+set standby_edges 2
+set release_edges [expr {$cycles + 4}]
+set pump_edges [expr {$cycles + 4}]
 set divider [dict get $corner divider]
 set count [dict get $divider first_count]
+set release [expr {$release_edges * $clk_period + [dict get $divider release_s]}]
 set lead [expr {0.5 * $period - [dict get $divider release_s]}]
+set pump_lead [expr {($release_edges - $pump_edges) * $clk_period}]
+set awake [expr {($release_edges - $standby_edges) * $clk_period - [dict get $values wake_s]}]
 bench::figure wake_cycles $cycles %d
 bench::figure release_us [expr {$release * 1e6}]
 bench::figure release_delay_ps [expr {[dict get $divider release_s] * 1e12}]
+bench::figure awake_margin_ns [expr {$awake * 1e9}]
+bench::figure pump_lead_ns [expr {$pump_lead * 1e9}]
 bench::figure first_feedback_count $count %d
+
+# pump wake after cp_en, fitted at this corner
+set pump_wake [fit::pump_wake [dict get $values vpreset_v] [dict get $nominal icp_code]]
+foreach side {up dn} {
+    dict set params pump_wake_$side [dict get $pump_wake $side]
+    bench::figure pump_half_${side}_ns [expr {[logic::wake_time [dict get $pump_wake $side] 0.5] * 1e9}]
+}
+bench::figure pump_wake_cpu_s [dict get $pump_wake cpu_s]
+
 dict set params tstop 2.5e-6
 set times {}
 set tails {}
 foreach {tag phase} {early 0.0 late 0.999} {
     set initial [expr {($phase + $count - 1) * $ilfd_period + [dict get $params div_delay] - $lead}]
-    set result [model::relock $params [file join [bench::dir] relock_$tag] $initial 50e-12 $lead]
+    set result [model::relock $params [file join [bench::dir] relock_$tag] $initial 50e-12 $lead $pump_lead]
     bench::figure relock_${tag}_initial_ps [expr {$initial * 1e12}]
     bench::figure relock_${tag}_cpu_s [dict get $result cpu_s]
     bench::figure relock_${tag}_vctrl_end_v [dict get $result vctrl_end]
@@ -148,6 +167,7 @@ foreach {tag phase} {early 0.0 late 0.999} {
         lappend times {}
         continue
     }
+    bench::figure relock_${tag}_loop_us [expr {[dict get $result relock_s] * 1e6}]
     bench::figure relock_${tag}_us [expr {($release + [dict get $result relock_s]) * 1e6}]
     lappend times [expr {$release + [dict get $result relock_s]}]
 }
@@ -157,8 +177,11 @@ bench::figure pump_offset_ps [expr {[dict get $nominal slope offset_s] * 1e12}]
 set index [lindex [measure::worst [lmap tail $tails {expr {abs($tail)}}] max] 1]
 bench::figure model_static_error_ps [expr {[lindex $tails $index] * 1e12}]
 
-# with either run unsettled no relock time is printed, so the relock row fails as unmeasured
-if {"" ni $times} {
+# With either run unsettled, or a block still waking at the release, no relock time is
+# printed, so the relock row fails as unmeasured.
+if {$awake <= 0} {
+    puts "relock: the blocks wake [format %.0f [expr {-$awake * 1e9}]] ns after the release"
+} elseif {"" ni $times} {
     bench::figure relock_us [expr {[lindex [measure::worst $times max] 0] * 1e6}]
 }
 

@@ -1,6 +1,7 @@
 package provide shelq::model 1.0
 package require shelq::bench
 package require shelq::measure
+package require shelq::pump
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -15,6 +16,9 @@ proc model::defaults {} {
         icp_dn {} \
         pump_excess 0.0 \
         pump_tau 0.0 \
+        pump_wake_up {} \
+        pump_wake_dn {} \
+        pump_enable 0.0 \
         kvco 87e6 \
         kvco2 0.0 \
         f0 4.8e9 \
@@ -142,16 +146,34 @@ proc model::loop_deck {params dir} {
     append text "* pump and filter\n"
     append text "apump \[up dn ref_d fb_d\] \[up_a dn_a ref_a fb_a\] switch\n"
     append text ".model switch dac_bridge(out_low=0 out_high=1 t_rise=$pump_edge t_fall=$pump_edge)\n"
+    set up_gain ""
+    set dn_gain ""
+    if {$pump_wake_up ne "" || $pump_wake_dn ne ""} {
+        set up_gain " * v(up_gain)"
+        set dn_gain " * v(dn_gain)"
+    }
     if {$pump_excess > 0} {
         # each switch's excess current decays with pump_tau after it turns on
         set lag [format %.6g [expr {$pump_tau / 1e3}]]
         append text "rup_lag up_a up_lag 1k\ncup_lag up_lag 0 $lag\n"
         append text "rdn_lag dn_a dn_lag 1k\ncdn_lag dn_lag 0 $lag\n"
-        append text "bup 0 vctrl i = $icp_up * v(up_a) * (1 + $pump_excess * max(v(up_a) - v(up_lag), 0))\n"
-        append text "bdn vctrl 0 i = $icp_dn * v(dn_a) * (1 + $pump_excess * max(v(dn_a) - v(dn_lag), 0))\n"
+        append text "bup 0 vctrl i = $icp_up * v(up_a) * (1 + $pump_excess * max(v(up_a) - v(up_lag), 0))$up_gain\n"
+        append text "bdn vctrl 0 i = $icp_dn * v(dn_a) * (1 + $pump_excess * max(v(dn_a) - v(dn_lag), 0))$dn_gain\n"
+    } elseif {$up_gain ne ""} {
+        append text "bup 0 vctrl i = $icp_up * v(up_a)$up_gain\n"
+        append text "bdn vctrl 0 i = $icp_dn * v(dn_a)$dn_gain\n"
     } else {
         append text "gup 0 vctrl up_a 0 $icp_up\n"
         append text "gdn vctrl 0 dn_a 0 $icp_dn\n"
+    }
+    if {$up_gain ne ""} {
+        # cp_en rises at pump_enable in the deck's time
+        if {$pump_enable < 0} {
+            error "model: the pump is enabled [format %.3g [expr {-$pump_enable}]] s before the deck starts"
+        }
+        set rise [expr {$pump_enable > 0 ? [list 0 0 [format %.9g $pump_enable] 0] : {0 0}}]
+        append text "vcp_en cp_en 0 pwl($rise [format %.9g [expr {$pump_enable + $pump_edge}]] 1)\n"
+        append text [pump::wake_lines cp_en 0.5 $pump_wake_up $pump_wake_dn]
     }
     append text "nlpf vctrl cap 0 lpf_fit\n"
     append text ".model lpf_fit lpf r=$r rtg=$rtg c1=$c1 c2=$c2\n\n"
@@ -242,11 +264,13 @@ proc model::settle_time {reference errors tolerance {hold 30}} {
 }
 
 # Relock from standby. The deck starts with C1 and vctrl drooped, the first compared reference
-# edge lead seconds after the divider release and the feedback initial_error behind it. relock_s
-# is measured from the release, and is empty when the run ends unsettled.
-proc model::relock {params dir initial_error tolerance lead} {
+# edge lead seconds after the divider release and the feedback initial_error behind it. With a
+# pump wake in params, cp_en rises pump_lead seconds ahead of the release. relock_s is measured
+# from the release, and is empty when the run ends unsettled.
+proc model::relock {params dir initial_error tolerance lead {pump_lead 0.0}} {
     set params [dict merge [model::defaults] $params [dict create step $initial_error]]
     set release [expr {[model::first_reference $params] - $lead}]
+    dict set params pump_enable [expr {$release - $pump_lead}]
     set result [model::run_loop $params $dir]
     dict set result relock_s {}
     if {![catch {model::settle_time [dict get $result reference] [dict get $result errors] $tolerance} settled]} {

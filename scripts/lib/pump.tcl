@@ -598,3 +598,38 @@ proc pump::wake_points {samples tolerance} {
     }
     return $points
 }
+
+# Deck lines that give the pump's gains (nodes up_gain and dn_gain) on the time since the enable
+# node crossed its threshold, from wake points of fit::pump_wake. The age node rises 1 V a
+# microsecond, and a low enable clears it within a nanosecond. The end points are repeated at 0
+# and 1000 us because pwl() extrapolates its outer lines.
+proc pump::wake_lines {enable threshold up dn} {
+    measure::number $threshold threshold
+    set text "* pump wake\n"
+    append text "bage 0 age i=v($enable)>$threshold ? (v(age)<100 ? 1e-6 : 0) : -1e-3*v(age)\n"
+    append text "cage age 0 1e-12\n"
+    foreach side {up dn} wake [list $up $dn] {
+        if {[llength $wake] < 4 || [llength $wake] % 2} {
+            error "pump: the $side wake is not two or more time and gain pairs"
+        }
+        set previous -Inf
+        foreach {time gain} $wake {
+            measure::number $time "$side wake time"
+            measure::number $gain "$side wake gain"
+            if {$time <= $previous} {
+                error "pump: the $side wake has times that do not increase"
+            }
+            set previous $time
+        }
+        set points [expr {[lindex $wake 0] > 0 ? [list 0 [lindex $wake 1]] : {}}]
+        foreach {time gain} $wake {
+            lappend points [expr {$time * 1e6}] $gain
+        }
+        if {[lindex $points end-1] < 1000} {
+            lappend points 1000 [lindex $wake end]
+        }
+        append text "b${side}_gain ${side}_gain 0 v=pwl(v(age), [join $points ", "])\n"
+    }
+    append text "\n"
+    return $text
+}
