@@ -117,19 +117,21 @@ dict set params vpreset [expr {$vlock + $droop_line}]
 set period [expr {1.0 / [dict get $params fref]}]
 set ilfd_period [expr {4 * $period / 32}]
 
-# The wake write lands on a clk edge, and the sequencer's clock runs again from the next one,
-# which takes STANDBY to WAKE. WAKE holds for wake_cycles + 1 edges, WAKE_TG for one, and the
-# registered controls follow the state by an edge, so standby falls 2 edges after the write and
-# cp_en rises with the divider release wake_cycles + 4 edges after it. The path from standby
-# does not pass LOCK_ENTRY, so the pump wakes after the release. clk is the reference /2, which
-# rises on a reference falling edge, so the first compared reference edge comes half a period
-# after that edge. The ILFD phase at release is free, so the first feedback edge comes anywhere
-# in one ILFD period after the edge count of the divider deck, and both ends of that span are run.
+# The clk edges from the wake write to the fall of standby, the divider release and the pump
+# enable are taken from the logic itself in Icarus. The path from standby does not pass
+# LOCK_ENTRY, so cp_en rises with the release. clk is the reference /2, which rises on a reference
+# falling edge, so the first compared reference edge comes half a period after that edge. The
+# ILFD phase at release is free, so the first feedback edge comes anywhere in one ILFD period
+# after the edge count of the divider deck, and both ends of that span are run.
 set cycles [fit::wake_cycles]
+set edges [model::wake_edges [file join [bench::dir] wake_sequence]]
+if {[dict get $edges wake_cycles] != $cycles} {
+    error "model: the wake run counted [dict get $edges wake_cycles] wake cycles, the logic's reset value is $cycles"
+}
 set clk_period [expr {2 * $period}]
-set standby_edges 2
-set release_edges [expr {$cycles + 4}]
-set pump_edges [expr {$cycles + 4}]
+set standby_edges [dict get $edges standby]
+set release_edges [dict get $edges release]
+set pump_edges [dict get $edges pump]
 set divider [dict get $corner divider]
 set count [dict get $divider first_count]
 set release [expr {$release_edges * $clk_period + [dict get $divider release_s]}]
@@ -137,6 +139,8 @@ set lead [expr {0.5 * $period - [dict get $divider release_s]}]
 set pump_lead [expr {($release_edges - $pump_edges) * $clk_period}]
 set awake [expr {($release_edges - $standby_edges) * $clk_period - [dict get $values wake_s]}]
 bench::figure wake_cycles $cycles %d
+bench::figure release_edges $release_edges %d
+bench::figure pump_edges $pump_edges %d
 bench::figure release_us [expr {$release * 1e6}]
 bench::figure release_delay_ps [expr {[dict get $divider release_s] * 1e12}]
 bench::figure awake_margin_ns [expr {$awake * 1e9}]

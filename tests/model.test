@@ -474,3 +474,71 @@ test model-wake-2 {logic without a reset value of the wake count fails} -setup {
 } -cleanup {
     removeFile wake_none.sv
 } -returnCodes error -match glob -result {*0 reset values*}
+
+# pump wake in the loop deck
+
+proc model_test::deck_lines {params pattern} {
+    set dir [file join [tcltest::temporaryDirectory] wake_deck]
+    try {
+        set in [open [model::loop_deck $params $dir]]
+        set text [read $in]
+        close $in
+    } finally {
+        file delete -force $dir
+    }
+    return [regexp -all -inline -line $pattern $text]
+}
+
+set model_test::wake {up {0 0 3.3e-7 0.02 3.5e-7 1.0} dn {0 0 3.1e-7 0.2 3.5e-7 1.0}}
+
+test model-wake-1 {with a wake the pump currents carry its gains and cp_en rises at the enable} -body {
+    model_test::deck_lines [dict create icp_up 2e-4 icp_dn 1.9e-4 pump_enable 4.5e-9 \
+        pump_wake_up [dict get $model_test::wake up] pump_wake_dn [dict get $model_test::wake dn]] \
+        {^(?:b|g)(?:up|dn) .*$|^vcp_en .*$|^b(?:up|dn)_gain .*$}
+} -result {{bup 0 vctrl i = 2e-4 * v(up_a) * v(up_gain)} {bdn vctrl 0 i = 1.9e-4 * v(dn_a) * v(dn_gain)} {vcp_en cp_en 0 pwl(0 0 4.5e-09 0 4.52e-09 1)} {bup_gain up_gain 0 v=pwl(v(age), 0.0, 0, 0.33, 0.02, 0.35, 1.0, 1000, 1.0)} {bdn_gain dn_gain 0 v=pwl(v(age), 0.0, 0, 0.31, 0.2, 0.35, 1.0, 1000, 1.0)}}
+
+test model-wake-2 {without a wake the deck keeps its linear pump and has no cp_en} -body {
+    model_test::deck_lines [dict create icp_up 2e-4 icp_dn 1.9e-4 pump_enable 4.5e-9] \
+        {^(?:b|g)(?:up|dn) .*$|^vcp_en .*$|^b(?:up|dn)_gain .*$}
+} -result {{gup 0 vctrl up_a 0 2e-4} {gdn vctrl 0 dn_a 0 1.9e-4}}
+
+test model-wake-3 {the excess pump also carries the gains} -body {
+    model_test::deck_lines [dict create icp_up 2e-4 icp_dn 2e-4 pump_excess 0.5 pump_tau 1e-9 pump_enable 0 \
+        pump_wake_up [dict get $model_test::wake up] pump_wake_dn [dict get $model_test::wake dn]] \
+        {^b(?:up|dn) .*$|^vcp_en .*$}
+} -result {{bup 0 vctrl i = 2e-4 * v(up_a) * (1 + 0.5 * max(v(up_a) - v(up_lag), 0)) * v(up_gain)} {bdn vctrl 0 i = 2e-4 * v(dn_a) * (1 + 0.5 * max(v(dn_a) - v(dn_lag), 0)) * v(dn_gain)} {vcp_en cp_en 0 pwl(0 0 2e-11 1)}}
+
+test model-wake-4 {a pump enabled before the deck starts fails} -body {
+    model_test::deck_lines [dict create pump_enable -1e-9 \
+        pump_wake_up [dict get $model_test::wake up] pump_wake_dn [dict get $model_test::wake dn]] {^vcp_en .*$}
+} -returnCodes error -result {model: the pump is enabled 1e-09 s before the deck starts}
+
+test model-wake-5 {a garbled wake fails} -body {
+    model_test::deck_lines [dict create pump_wake_up {0 0 3.5e-7 x} pump_wake_dn [dict get $model_test::wake dn]] {^vcp_en .*$}
+} -returnCodes error -match glob -result {*up wake gain is not a finite number*}
+
+# wake sequence of the logic
+
+test model-wake-edges-1 {the edge counts of the wake run} -body {
+    model::parse_wake_edges "VCD info\nwake_edges wake_cycles 48 standby 2 release 52 pump 51\n\$finish called"
+} -result {wake_cycles 48 standby 2 release 52 pump 51}
+
+test model-wake-edges-2 {a run without its line, with two lines or with a garbled line fails} -body {
+    set results {}
+    foreach text [list "\$finish called" \
+            "wake_edges wake_cycles 48 standby 2 release 52 pump 52\nwake_edges wake_cycles 48 standby 2 release 52 pump 52" \
+            "wake_edges wake_cycles 48 standby 2 release 5x pump 52" "wake_edges error: no lock before standby"] {
+        lappend results [catch {model::parse_wake_edges $text} message] $message
+    }
+    set results
+} -match glob -result {1 {*0 wake_edges lines*} 1 {*2 wake_edges lines*} 1 {*unparsed*} 1 {*unparsed*no lock before standby}}
+
+test model-wake-edges-3 {a control that never changed fails} -body {
+    model::parse_wake_edges "wake_edges wake_cycles 48 standby 2 release -1 pump 52"
+} -returnCodes error -result {model: release never changed after the wake write}
+
+test model-wake-edges-4 {the logic releases the dividers and enables the pump together, 52 edges after the wake write} -body {
+    model::wake_edges [file join [tcltest::temporaryDirectory] wake_sequence]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] wake_sequence]
+} -result {wake_cycles 48 standby 2 release 52 pump 52}

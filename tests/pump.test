@@ -334,4 +334,30 @@ test wake_points-2.2 {a tolerance of zero fails} -body {
     pump::wake_points {0 0 1 0.5 2 1} 0
 } -returnCodes error -match glob -result {*tolerance must be positive*}
 
+test wake_lines-1.1 {a wake from 2.5 ns gains a point at zero, and both hold to 1000 us} -body {
+    pump::wake_lines cp_en_a 0.9 {2.5e-9 0 3.3e-7 0.02 3.5e-7 1.3 3.7e-7 1.0} {0 0 3.1e-7 0.2 3.5e-7 1.0}
+} -result {* pump wake
+bage 0 age i=v(cp_en_a)>0.9 ? (v(age)<100 ? 1e-6 : 0) : -1e-3*v(age)
+cage age 0 1e-12
+bup_gain up_gain 0 v=pwl(v(age), 0, 0, 0.0025, 0, 0.33, 0.02, 0.35, 1.3, 0.37, 1.0, 1000, 1.0)
+bdn_gain dn_gain 0 v=pwl(v(age), 0.0, 0, 0.31, 0.2, 0.35, 1.0, 1000, 1.0)
+
+}
+
+test wake_lines-2.1 {a wake without a whole pair fails} -body {
+    pump::wake_lines cp_en 0.5 {0 0 3.1e-7} {0 0 3.1e-7 1.0}
+} -returnCodes error -result {pump: the up wake is not two or more time and gain pairs}
+
+test wake_lines-2.2 {a garbled gain fails} -body {
+    pump::wake_lines cp_en 0.5 {0 0 3.1e-7 1.0} {0 0 3.1e-7 1x}
+} -returnCodes error -match glob -result {*dn wake gain is not a finite number*}
+
+test wake_lines-2.3 {times that do not increase fail} -body {
+    pump::wake_lines cp_en 0.5 {0 0 3.1e-7 0.5 3.0e-7 1.0} {0 0 3.1e-7 1.0}
+} -returnCodes error -result {pump: the up wake has times that do not increase}
+
+test wake_lines-2.4 {a garbled threshold fails} -body {
+    pump::wake_lines cp_en half {0 0 3.1e-7 1.0} {0 0 3.1e-7 1.0}
+} -returnCodes error -match glob -result {*threshold is not a finite number*}
+
 cleanupTests

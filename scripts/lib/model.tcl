@@ -388,3 +388,46 @@ proc model::loop_figures {params} {
         phase_margin_deg $margin \
         peaking_db [expr {20.0 * log10($peak)}]]
 }
+
+# clk edges from the wake write to the fall of standby, the divider release and the pump enable,
+# from the line of tests/cases/wake_sequence_tb.sv
+proc model::parse_wake_edges {text} {
+    set lines [regexp -all -inline -line {^wake_edges .*$} $text]
+    if {[llength $lines] != 1} {
+        error "model: [llength $lines] wake_edges lines in the logic's wake run, one expected"
+    }
+    set line [lindex $lines 0]
+    if {![regexp {^wake_edges wake_cycles (\d+) standby (-?\d+) release (-?\d+) pump (-?\d+)$} $line \
+            -> cycles standby release pump]} {
+        error "model: unparsed wake run line: $line"
+    }
+    foreach name {standby release pump} {
+        if {[set $name] < 1} {
+            error "model: $name never changed after the wake write"
+        }
+    }
+    return [dict create wake_cycles $cycles standby $standby release $release pump $pump]
+}
+
+# the wake from standby in shelq_ctrl itself, in Icarus
+proc model::wake_edges {dir} {
+    variable root
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "model: $tool is not installed"
+        }
+    }
+    file mkdir $dir
+    set image [file join $dir wake_sequence.vvp]
+    set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
+    set testbench [file join $root tests cases wake_sequence_tb.sv]
+    file delete $image
+    if {[catch {exec iverilog -g2012 -I [file join $root rtl] -o $image $testbench {*}$rtl 2>@1} message]
+            || ![file exists $image]} {
+        error "model: iverilog failed on the wake run: $message"
+    }
+    if {[catch {exec vvp -n $image 2>@1} text]} {
+        error "model: vvp failed on the wake run: $text"
+    }
+    return [model::parse_wake_edges $text]
+}
