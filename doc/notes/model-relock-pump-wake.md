@@ -31,7 +31,7 @@ fit::pump_wake runs in the bench at the preset level and the pump code of 150 MH
 
 (model, fitted at each corner in the same run; the loop part is measured from the release)
 
-The row is met at every corner with at least 0.50 us to spare. The pump's wake adds about 0.28 to 0.35 us to the worse end, and the exact release count takes back about 0.1 us. With the earlier count the same runs would read 1.609, 1.613 and 1.532 us. The worse end is the late one at every corner, whose first feedback edge lags the first compared reference edge by 1153, 571 and 980 ps. While the pump has no current, the error stays within 15 ps of its first value at tt and ff. At ss it grows by about 170 ps over the first 48 reference cycles, because the vctrl line droops by about 130 mV in standby and its charge, shared with C1 when the TG closes, leaves the control voltage about 20 mV low until the pump acts. The deck closes the TG a few nanoseconds before the release, while the logic closes it one clk cycle (13.3 ns) before, so the deck leaves the VCO slightly further off at the release, which is the safe side.
+The row is met at every corner with at least 0.50 us to spare. The pump's wake adds about 0.28 to 0.35 us to the worse end, and the exact release count takes back about 0.1 us. With the earlier count the same runs would read 1.609, 1.613 and 1.532 us. The worse end is the late one at every corner, whose first feedback edge lags the first compared reference edge by 1153, 571 and 980 ps. While the pump has no current, the error stays within 20 ps of its first value at tt and ff. At ss it grows by about 170 ps over the first 48 reference cycles, because the vctrl line droops by about 130 mV in standby and its charge, shared with C1 when the TG closes, leaves the control voltage about 20 mV low until the pump acts. The deck closes the TG a few nanoseconds before the release, while the logic closes it one clk cycle (13.3 ns) before, so the deck leaves the VCO slightly further off at the release, which is the safe side.
 
 The other figures of the bench are unchanged: loop bandwidth 4.152 to 4.337, 3.777 to 4.499 and 3.617 to 4.068 MHz, phase margin 56.99, 56.92 and 53.94 deg, and jitter 0.549 ps at tt. The two relock decks took 28.7, 32.4 and 32.8 s of CPU and the pump's wake fit 1.5, 1.4 and 2.0 s.
 
