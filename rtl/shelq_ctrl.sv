@@ -40,10 +40,14 @@ module shelq_ctrl (
     logic [1:0] icp_written;
     logic [WINDOW_WIDTH-1:0] window;
     logic [COUNT_WIDTH-1:0]  ilfd_target;
+    logic [COUNT_WIDTH-1:0]  ilfd_target_next;
+    logic [COUNT_WIDTH-1:0]  ilfd_limit;
     logic [COUNT_WIDTH-1:0]  band_target;
     logic [7:0] wake_cycles;
     logic       lost_lock;
     logic       loss_seen;
+    logic       register_update;
+    logic       register_clk;
 
     logic       seq_clk;
     logic       seq_running;
@@ -62,8 +66,32 @@ module shelq_ctrl (
     logic       last_valid;
     logic [3:0] state_code;
 
-    // register port, on the free-running clock
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The acceptance limit is floor(target * 12 / 1000), the largest error within 1.2 % of the
+    // ILFD target. It is taken as (target * 12583) >> 20, which is exact for every 13-bit target.
+    function automatic logic [COUNT_WIDTH-1:0] acceptance_limit(input logic [COUNT_WIDTH-1:0] target);
+        logic [COUNT_WIDTH+13:0] product;
+        product = {14'd0, target} * 27'd12583;
+        return COUNT_WIDTH'(product >> 20);
+    endfunction
+
+    always_comb begin
+        ilfd_target_next = ilfd_target;
+        if (we && addr == ADDR_ILFD_TARGET_LOW) ilfd_target_next[7:0] = wdata;
+        if (we && addr == ADDR_ILFD_TARGET_HIGH) ilfd_target_next[12:8] = wdata[4:0];
+    end
+
+    // The register port is clocked only in a cycle that can change a register: a write, or a loss
+    // toggle that loss_seen has yet to follow. The gate's latch samples this while clk is low.
+    assign register_update = we || loss_toggle != loss_seen;
+
+    shelq_clock_gate register_gate (
+        .clk(clk),
+        .enable(register_update),
+        .gated_clk(register_clk)
+    );
+
+    // register port
+    always_ff @(posedge register_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable <= 1'b0;
             standby_request <= 1'b0;
@@ -75,12 +103,14 @@ module shelq_ctrl (
             icp_written <= '0;
             window <= 12'd1024;
             ilfd_target <= 13'd1048;
+            ilfd_limit <= 13'd12;
             band_target <= 13'd1024;
             wake_cycles <= 8'd48;
             lost_lock <= 1'b0;
             loss_seen <= 1'b0;
         end else begin
             loss_seen <= loss_toggle;
+            ilfd_limit <= acceptance_limit(ilfd_target_next);
             if (we) begin
                 case (addr)
                     ADDR_CONTROL: begin
@@ -170,6 +200,7 @@ module shelq_ctrl (
         .icp_written(icp_written),
         .window(window),
         .ilfd_target(ilfd_target),
+        .ilfd_limit(ilfd_limit),
         .band_target(band_target),
         .wake_cycles(wake_cycles),
         .phase_ok(phase_ok),

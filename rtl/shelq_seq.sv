@@ -18,6 +18,7 @@ module shelq_seq #(
     input  logic [1:0]              icp_written,
     input  logic [WINDOW_WIDTH-1:0] window,
     input  logic [COUNT_WIDTH-1:0]  ilfd_target,
+    input  logic [COUNT_WIDTH-1:0]  ilfd_limit,
     input  logic [COUNT_WIDTH-1:0]  band_target,
     input  logic [7:0]              wake_cycles,
     input  logic                    phase_ok,
@@ -131,16 +132,10 @@ module shelq_seq #(
         return (a > b) ? a - b : b - a;
     endfunction
 
-    // ILFD acceptance, 1.2 % of the target
-    function automatic logic accepted(
-        input logic [COUNT_WIDTH-1:0] error,
-        input logic [COUNT_WIDTH-1:0] target
-    );
-        logic [COUNT_WIDTH+10:0] scaled_error;
-        logic [COUNT_WIDTH+10:0] scaled_target;
-        scaled_error = error * 11'd1000;
-        scaled_target = target * 11'd12;
-        return scaled_error <= scaled_target;
+    // ILFD acceptance, error * 1000 <= target * 12, against the limit that the register port
+    // keeps with the target
+    function automatic logic accepted(input logic [COUNT_WIDTH-1:0] error);
+        return error <= ilfd_limit;
     endfunction
 
     function automatic logic [4:0] ones(input logic [15:0] bits);
@@ -327,7 +322,7 @@ module shelq_seq #(
                             item <= '0;
                             count_clear <= 1'b0;
                             if (count_valid && distance(count, ilfd_target) < best_error) begin
-                                if (accepted(distance(count, ilfd_target), ilfd_target)) begin
+                                if (accepted(distance(count, ilfd_target))) begin
                                     chosen_ilfd <= item[2:0];
                                     cal_done <= 1'b1;
                                     state <= VCO_START;
@@ -335,7 +330,7 @@ module shelq_seq #(
                                     cal_fail <= 1'b1;
                                     state <= FAILED;
                                 end
-                            end else if (best_found && accepted(best_error, ilfd_target)) begin
+                            end else if (best_found && accepted(best_error)) begin
                                 chosen_ilfd <= best_code;
                                 cal_done <= 1'b1;
                                 state <= VCO_START;

@@ -35,6 +35,7 @@ module logic_directed_rule_tb;
         .icp_written(2'd0),
         .window(12'(WINDOW)),
         .ilfd_target(13'(WINDOW)),
+        .ilfd_limit(13'd3),
         .wake_cycles(8'd8),
         .phase_ok(1'b0),
         .*
