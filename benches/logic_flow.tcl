@@ -16,9 +16,10 @@ if {[catch {exec tclsh [file join $root scripts logic_flow.tcl] $work >@ stdout 
 set reports [file join $work reports]
 
 # Power activities (flow/power.tcl), typical Liberty, clk and cnt_clk at 76.25 MHz from the
-# 152.5 MHz reference. Locked: clk, the gated sequencer clock and cnt_clk run, the sequencer
-# timer counts and every other register and input holds. Standby: clk still clocks the register
-# port and the clock gate's latch, the sequencer clock and cnt_clk stop, and nothing else switches.
+# 152.5 MHz reference. The register port's gated clock opens only for a write or a new loss, so it
+# is stopped in both modes. Locked: clk, the gated sequencer clock and cnt_clk run, the sequencer
+# timer counts and every other register and input holds. Standby: clk runs only to the two clock
+# gates, the sequencer clock and cnt_clk stop, and nothing else switches.
 
 if {[catch {
     set drc [flow::drc_count [flow::report [file join $reports 5_route_drc.rpt]]]

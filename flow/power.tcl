@@ -25,10 +25,26 @@ proc output_pin {cell} {
     return [get_pins -of_objects $cell -filter "direction == output"]
 }
 
+# Case analysis on a clock gate crashes report_power (OpenSTA, evalBddDuty), so a stopped gate's
+# latch is held low by its activity and the arcs of the AND it drives are cut, which stops the
+# clock there.
+proc stop_clock_gate {gate} {
+    set latch_out [output_pin [register $gate.enable_latched]]
+    set_power_activity -pins $latch_out -activity 0 -duty 0
+    set cells [get_cells -of_objects [get_pins -of_objects [get_nets -of_objects $latch_out] -filter "direction == input"]]
+    if {[llength $cells] != 1} {
+        error "power: the latch of $gate drives [llength $cells] cells"
+    }
+    set_disable_timing $cells
+}
+
 create_clock -name clk -period $period [get_ports clk]
 
-# The register port and phase_ok hold still in both modes, so every input but the clocks is static.
+# The register port and phase_ok hold still in both modes, so every input but the clocks is
+# static. The register port's clock gate opens only for a write or a new loss, so it is stopped
+# in both modes.
 set_power_activity -input -activity 0
+stop_clock_gate register_gate
 
 if {$mode eq "active"} {
     # Locked, clk, the gated sequencer clock and cnt_clk all run. The count domain holds its
@@ -40,19 +56,10 @@ if {$mode eq "active"} {
         set_power_activity -pins $pin -density [expr {1.0 / $period / (1 << $bit)}] -duty 0.5
     }
 } elseif {$mode eq "standby"} {
-    # In standby the feedback dividers are held, so cnt_clk stops, and the clock gate's latch
-    # holds its enable low, so the sequencer clock stops. clk keeps the register port and
-    # the gate's latch running.
+    # In standby the feedback dividers are held, so cnt_clk stops, and the sequencer's clock gate
+    # holds its enable low. clk keeps running only to the two gates' latches and AND gates.
     set_power_activity -input_ports [get_ports cnt_clk] -activity 0
-    # Case analysis on the gate crashes report_power (OpenSTA, evalBddDuty), so the latch is held
-    # low by its activity and the gate's arcs are cut, which stops the clock there.
-    set latch_out [output_pin [register gate.enable_latched]]
-    set_power_activity -pins $latch_out -activity 0 -duty 0
-    set gates [get_cells -of_objects [get_pins -of_objects [get_nets -of_objects $latch_out] -filter "direction == input"]]
-    if {[llength $gates] != 1} {
-        error "power: the clock gate's latch drives [llength $gates] cells"
-    }
-    set_disable_timing $gates
+    stop_clock_gate gate
 } else {
     error "power: unknown mode $mode"
 }
