@@ -81,8 +81,10 @@ module shelq_ctrl (
     end
 
     // The register port is clocked only in a cycle that can change a register: a write, or a loss
-    // toggle that loss_seen has yet to follow. The gate's latch samples this while clk is low.
-    assign register_update = we || loss_toggle != loss_seen;
+    // toggle that loss_seen has yet to follow. The gate's latch samples this while clk is low. The
+    // clock also runs in reset, as it did ungated, so that a reset held from time zero without an
+    // edge on rst_n still resets the port in simulation.
+    assign register_update = we || loss_toggle != loss_seen || !rst_n;
 
     shelq_clock_gate register_gate (
         .clk(clk),
