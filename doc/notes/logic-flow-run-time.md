@@ -10,10 +10,11 @@ Bench logic_flow was meant to take about 10 minutes on two threads. On this mach
 | utilisation 35 %, density 0.5 | 916 | 1358 | -0.025 |
 | setup margin 0.4 ns | 856 | 1235 | -0.006 |
 | setup margin 0.1 ns, count bus bounded by two clk periods | 856 | 1369 | +0.080 |
+| register port clock gate, acceptance limit register | 1144 | 2036 | +0.477 |
 
 ## Cause
 
-Pin access runs twice, once before global routing and again at the start of detailed routing, about 1.5 minutes each. Global routing then repairs timing on its own parasitics for about 1.5 minutes, because they read 0.2 to 0.4 ns worse than the extraction. Detailed routing starts from 2300 to 2700 violations and needs five iterations. When its antenna check finds a net, it inserts a diode and routes again, which cost 3.5 minutes in the first run.
+Pin access runs twice, once before global routing and again at the start of detailed routing, about 1.5 minutes each. Global routing then repairs timing on its own parasitics for about 1.5 minutes, because they read 0.2 to 0.4 ns worse than the extraction. Detailed routing starts from 2300 to 2700 violations and needs five iterations. When its antenna check finds a net, it inserts a diode and routes again, which cost 3.5 minutes in the first run. The run with the register port's clock gate found an antenna net twice and routed three times, 16 minutes of detailed routing in all.
 
 ## Fix
 
