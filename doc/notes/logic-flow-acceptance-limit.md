@@ -19,8 +19,10 @@ The register port keeps the limit floor(target * 12 / 1000) in a register of its
 | Setup slack, fast Liberty (ns) | +5.476 | +3.9796 |
 | Hold slack, fast Liberty (ns) | +0.108 | +0.1063 |
 
+Bench logic at tt on the same RTL (model fitted in its own run, schematic blocks and the extracted ILFD) gives the same outcome as before: 16 of 17 cases met, and band_short_152 missed with its first feedback edge 1.22 ns late at lock entry. The acceptance cases (no_ilfd_code, ilfd_best_1p5, codes_1p3, nearest_1p1) choose as before. `tclsh benches/logic_directed.tcl` gives 0 failures of 13 tests and bench logic_reset 0 unknown outputs of 52.
+
 The worst slow path is now the band search, from previous_count[0] to chosen_band[1] (+0.4772 ns), which holds no constant product. The worst fast setup figure is now the write enable into the register port's gate latch, timed to the latch's opening edge without borrowing.
 
 ## Run
 
-Bench logic_flow (`signoff sim signoff/shelq.toml logic_flow --corner tt`), routed and extracted layout, before and after the change, the second on the RTL with the register port's clock gate.
+Bench logic_flow (`signoff sim signoff/shelq.toml logic_flow --corner tt`), routed and extracted layout, before and after the change, the second on the RTL with the register port's clock gate, and `signoff sim signoff/shelq.toml logic --corner tt` on that RTL (1016 s of CPU, 17 minutes of wall time).
