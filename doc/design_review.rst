@@ -24,7 +24,7 @@ Findings of the first review
      - Standby left ilfd_buf at its trip point and the whole bias leaf on, 0.72 mW against 0.2 mW.
      - high
      - ilfd_buf and its dummy are gated with the ILFD. The bias drops to its core in standby.
-     - Bench standby (current by leaf). The planted circuit fault with ilfd_buf left ungated is not built yet and is pending.
+     - Bench standby (current by leaf). The planted circuit fault ilfd_buf_ungated (ilfd_buf's standby pin tied low) fails standby_power at every corner (0.252, 0.232 and 0.359 mW at tt, ss and ff).
    * - DR-3
      - C1 was never preset, so vctrl fell to 53 mV at lock entry.
      - high
@@ -270,6 +270,61 @@ These faults were found in the project's own benches and runs after the second r
      - medium
      - The settling run lasts 2.0 us (300 reference cycles) instead of 1.6 us.
      - Bench loop at every corner (lock_corners, model_agreement).
+
+Faults found while completing the specification
+-----------------------------------------------
+
+These faults were found while the logic's flow, the circuit faults, the crossings and the redrawn schematics were built. Each is kept with its case, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SC-1
+     - A write that clears lost_lock in the clk cycle of a new loss won over the loss, so the loss left no trace in STATUS.
+     - minor
+     - The set follows the register writes in the clocked block, so a loss wins over a clear in its cycle.
+     - Directed test lost_lock_clear_race (missed on the RTL before the fix); tests/logic_regs.test over 20,000 random cycles of writes, losses and resets.
+   * - SC-2
+     - Benches vco_bank and vco_drift chose the band at 0.85 V at every corner, while the band search runs at the bias leaf's preset (0.850, 0.807 and 0.893 V at tt, ss and ff); vco_drift_high passed at ss and looked nearer at ff on bands the logic would not pick. Band 15 at ss and 0.45 V does not start, and f_low_ghz at ss was read from the tank ringing down.
+     - major
+     - Both benches read the preset from the bias leaf in their own decks. vco_bank judges each point's start-up from its swing growth, takes frequencies only from points that oscillate, and prints bands_not_started, held by the project's row vco_band_start.
+     - Bench vco_bank and vco_drift at tt, ss and ff (note on the VCO benches at the preset); vco_drift_high stays pending at ff.
+   * - SC-3
+     - The fitted model and the whole transistor deck chose their band from each band's frequency at 0.85 V, not at the preset.
+     - medium
+     - fit::choose_band evaluates each fitted band at the fitted preset, and top::choose_band measures each band at the preset.
+     - tests/model.test (a bank whose choice differs at 0.85 and 0.893 V); bench model at ff chose the same bands 14 and 10 as before.
+   * - SC-4
+     - The transistor pump gives no current for about 290 ns after cp_en and then full current within 40 ns, but the model's pump was on at once. The logic bench's lock entry and the model's relock were therefore optimistic, and the relock after standby counted an analog wake delay that the logic never waits for.
+     - major
+     - fit::pump_wake fits the pump's currents after cp_en at each corner, and the model's pump follows them in the logic bench and in the relock of bench model, which takes the wake edges from the RTL in Icarus. The sequencer holds the dividers for 20 clk cycles in LOCK_ENTRY with the pump enabled, so the release comes inside the pump's dead time.
+     - Bench logic at tt, ss and ff (band_short_147 met at every corner, band_short_152 still missed, note on the lock entry kick); bench model relock 1.50, 1.48 and 1.44 us (note on the relock with the pump's wake). The wake from standby still releases the dividers with the pump enabled at the same edge, so the detector runs about 330 ns with a dead pump; it does not move the relock row.
+   * - SC-5
+     - At ss and -40 C the filter TG read 887 Ohm against the 850 Ohm row (crossing ss_cold).
+     - medium
+     - MNTG widened from 10 to 12 um and MPTG from 20 to 24 um.
+     - Bench lpf at the four crossings and at tt, ss and ff (doc/crossings.md).
+   * - SC-6
+     - The crossings with cold high resistors (ss_cold, ff_passive_high) lose about 40 % of the bias current, and the ILFD window shrinks to 4.2 to 4.7 %; at ss_cold ilfd_buf swings 0.33 to 1.74 V and the first /2 skips edges.
+     - high
+     - None yet. An ilfd_buf pull-down of 1.25 um centred the swing but made the whole deck's start at tt come up with the detector's DN set, so it was reverted.
+     - make crossings, recorded in doc/crossings.md; listed on signoff/pending.
+   * - SC-7
+     - The pump fault's patch, written against the drawing before the schematics were redrawn, still applied with fuzz, but onto MNB2 instead of MNR.
+     - medium
+     - The patch is made against the redrawn schematic and applies without fuzz; the netlist of a patched copy differs from the clean one in MNR alone.
+     - The faults check of the whole run.
+   * - SC-8
+     - The logic's flow missed slow setup by about 6 ns with the platform's ripple adders, then held only +0.08 ns through the ILFD acceptance multiplier, and in standby the register port's 62 flops and their clock buffers took 0.539 mW.
+     - major
+     - ABC builds the adders. The port keeps the acceptance limit (target times 12 over 1000) beside the target, so the compare holds no product. The register port has its own clock gate, opened by a write, a new loss and reset.
+     - Bench logic_flow: setup +0.477 ns slow, standby 0.210 mW (the IP's standby goal stays missed, note on the logic's standby power); tests/logic_regs.test.
 
 Findings of the review of the corners
 -------------------------------------

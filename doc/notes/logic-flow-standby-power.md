@@ -22,3 +22,9 @@ The standby row is still missed. Of the 0.2097 mW, 0.205 mW is taken by 13 clkbu
 ## Run
 
 Bench logic_flow (`signoff sim signoff/shelq.toml logic_flow --corner tt`), OpenSTA report_power on the routed and extracted layout with the activities set in flow/power.tcl. The split comes from report_power -instances on the clock buffers and latches of the second run's 5_route.odb and SPEF with flow/power.tcl in standby mode.
+
+## Third attempt: a clock tree of small buffers without insertion delay
+
+The stock flow's clock tree step was given CTS_ARGS of `-sink_clustering_enable -repair_clock_nets -no_insertion_delay -buf_list {clkbuf_1 clkbuf_2 clkbuf_4}`. Timing still met every row (setup +0.604 and +3.172 ns, hold +0.597 and +0.115 ns at the slow and fast Liberty, no routing violation), and the power while locked stayed at 1.266 mW, but the standby figure rose to 1.413 mW. The cause was not found in the time the run allowed (the split by instance was not taken), so the setting was not kept and flow/config.mk stands as in the second attempt. The IP's standby goal stays missed at 0.066 + 0.210 = 0.276 mW against 0.2 mW.
+
+Run: `signoff sim signoff/shelq.toml logic_flow --corner tt` on a scratch branch with the CTS_ARGS line added to flow/config.mk, 2026-12-22.
