@@ -120,7 +120,8 @@ The ILFD target is set for a free-running ILFD at 1.208 GHz, which centres its l
 | PRESET | 1 | tg_en, preset_en, div_rst, inj_bias_en |
 | CALIBRATE | 2 | tg_en, preset_en, inj_bias_en |
 | VCO_START, BAND | 3, 4 | tg_en, preset_en, vco_en, inj_bias_en |
-| LOCK_ENTRY, SLEEP, WAKE_TG | 5, 8, 11 | tg_en, div_rst, vco_en, inj_bias_en |
+| LOCK_ENTRY | 5 | tg_en, cp_en, div_rst, vco_en, inj_bias_en |
+| SLEEP, WAKE_TG | 8, 11 | tg_en, div_rst, vco_en, inj_bias_en |
 | LOCKING, LOCKED | 6, 7 | tg_en, cp_en, vco_en, inj_bias_en |
 | STANDBY, FAILED | 9, 12 | standby, div_rst |
 | WAKE | 10 | div_rst, vco_en, inj_bias_en |
@@ -141,8 +142,8 @@ After rst_n is released the logic idles with standby and div_rst high. Writing e
 | ILFD calibration, 8 counts | CALIBRATE | at most 8 x 1068 | at most 115.9 us | at most 112.1 us |
 | VCO start | VCO_START | WAKE + 1 = 49 | 0.66 us | 0.64 us |
 | Band search, 16 counts | BAND | at most 16 x 1068 | at most 231.7 us | at most 224.1 us |
-| Lock entry | LOCK_ENTRY | 1 | 13.6 ns | 13.1 ns |
-| Cold start to the pump enable | | at most 25811 | at most 350 us | at most 339 us |
+| Lock entry | LOCK_ENTRY | 20 | 271 ns | 262 ns |
+| Cold start to the divider release | | at most 25830 | at most 350 us | at most 339 us |
 
 Each count takes 4 cycles of clear, 8 of settling and W of gate, and then waits for the count to return through the synchroniser, which takes a few cycles. A count that has not returned W + 32 cycles after its gate opened scores that code or band as failed, so a stopped cnt_clk cannot hang the sequence. With 256-cycle windows the same arithmetic gives about 90 us to lock entry, which bench logic shows (case never_pulls_in, tt, 150 MHz, model with the RTL).
 
@@ -156,7 +157,7 @@ The VCO starts at the preset, the WAKE count passes, and all 16 bands are counte
 
 ### Lock entry and lock detection
 
-At lock entry the preset is switched off and div_rst is asserted for one clk cycle. The dividers are then released with cp_en on the same clk edge. phase_ok is taken through two flops, and lock is 64 clean samples in a row (0.87 us at 147.5 MHz). In bench logic at tt the cold starts locked 0.89 to 0.91 us after the pump enable (model with the RTL, run 6c25b78). Lock that has not come 1500 clk cycles after LOCKING began (20.3 us at 147.5 MHz, 19.7 us at 152.5 MHz) counts as a loss. Case never_pulls_in measured that timeout as 20.00 us at 150 MHz.
+At lock entry the preset is switched off, the chosen band is applied and cp_en rises while the dividers are held for 20 clk cycles (271 ns at 147.5 MHz). The transistor pump gives no current for about 290 ns after cp_en and then full current within about 40 ns (fit::pump_wake, schematic, half current at 343, 328 and 331 ns at tt, ss and ff), so the dividers are released before the pump acts and the detector's first pulses meet a pump that is still off. The margin between the release and the first pump current is about 15 ns at ss, and a faster bias wake would need a shorter hold. phase_ok is taken through two flops, and lock is 64 clean samples in a row (0.87 us at 147.5 MHz). In bench logic at tt the cold starts locked 0.89 to 0.91 us after the pump enable (model with the RTL, run 6c25b78). Lock that has not come 1500 clk cycles after LOCKING began (20.3 us at 147.5 MHz, 19.7 us at 152.5 MHz) counts as a loss. Case never_pulls_in measured that timeout as 20.00 us at 150 MHz.
 
 ### Loss of lock and recalibration
 
@@ -164,9 +165,9 @@ In LOCKED the last 16 samples are kept, and 4 failed samples among them are a lo
 
 ### Standby and wake
 
-Setting standby_request while the sequencer is active moves it through SLEEP, where the pump is switched off and the dividers are held in reset, to STANDBY. There standby is asserted, the TG is opened so that C1 keeps the loop's integral state, and the VCO, its buffers, the ILFD and the output path are off. The feedback dividers stay in reset, the bias runs only its core, and the reference /2 and the register port keep running. Every code is kept. Clearing standby_request starts the wake. WAKE enables the oscillators with the TG still open for WAKE + 1 clk cycles (0.66 us at 147.5 MHz). WAKE_TG then closes the TG for one cycle, and LOCKING releases the dividers with the pump on. A standby requested during a cold start, before its lock entry, wakes into a new cold start.
+Setting standby_request while the sequencer is active moves it through SLEEP, where the pump is switched off and the dividers are held in reset, to STANDBY. There standby is asserted, the TG is opened so that C1 keeps the loop's integral state, and the VCO, its buffers, the ILFD and the output path are off. The feedback dividers stay in reset, the bias runs only its core, and the reference /2 and the register port keep running. Every code is kept. Clearing standby_request starts the wake. WAKE enables the oscillators with the TG still open for WAKE + 1 clk cycles (0.66 us at 147.5 MHz). WAKE_TG then closes the TG for one cycle, and LOCKING releases the dividers with cp_en rising on the same edge, so after standby the detector runs about 330 ns with the pump still off. A standby requested during a cold start, before its lock entry, wakes into a new cold start.
 
-The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The release comes 0.806, 0.824 and 0.783 us after the wake, and relock to within 50 ps 1.256, 1.333 and 1.199 us after it, with the droop of 1 ms of standby applied (model, run 6c25b78). In bench logic, case standby_1ms locked again 1.58 us after the wake write at tt (model with the RTL). The pump's V-to-I in the bias leaf slews for about 364 ns after cp_en rises (`signoff sim signoff/shelq.toml cp --corner tt`, schematic, note on the pump dead after cp_en rises), so the first reference cycles after a release see a reduced pump current. Bench cp has no row and does not run in sign-off.
+The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The logic releases the dividers 52 clk edges after the wake write (edges taken from the RTL in Icarus by bench model), and the pump's fitted wake then delays its first current by about 330 ns. Relock to within 50 ps, with the droop of 1 ms of standby applied, is given in the table of rows (model, row relock). In bench logic, case standby_1ms locked again 1.94 us after the wake write at tt, counted to the locked flag after 64 clean samples (model with the RTL).
 
 ## Results
 
@@ -263,7 +264,7 @@ Every entry below stands on the pending list, with its attempts in doc/notes.
 - The extracted ILFD core's window at ss is 4.96 % wide at code 2 against about 6.6 % that the edges shifted to the worst accepted code offset need, so ilfd_lock_low and ilfd_core_low miss at ss. The upper edge at ss lies 2.5 MHz short, so ilfd_lock_high misses there too. A scratch run with C12 at 10 um moved that edge up by about 10 MHz.
 - Kvco at the chosen bands is about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner (loop_bandwidth_high).
 - At ff, bands 11, 12 and 13 chosen at -40 C reach 4.8597, 4.8119 and 4.7677 GHz at 125 C and 1.25 V, 1.2 to 3.2 MHz short of the top of their share, so vco_drift_high misses at ff.
-- Case band_short_152 of bench logic cuts the ILFD window at its row's 4.90 GHz. It chooses the end band that the rule gives and then loses the ILFD at lock entry at tt and ff, because the first feedback edge lags by 1.22 and 0.75 ns (the fourth ILFD edge after the release) and the loop's pull-in swings the VCO past the window's edge. The windows fitted at the calibrated code reach 4.9445, 4.937 and 5.0147 GHz at tt, ss and ff (model), so the cold starts lock (logic_bench, logic_bench_corners).
+- Case band_short_152 of bench logic cuts the ILFD window at its row's 4.90 GHz. It chooses the end band that the rule gives and then loses the ILFD at lock entry at tt, ss and ff, where the first feedback edge comes 0.72, 0.28 and 0.95 ns late at the release with the pump's wake in the model. The lag spans a whole ILFD period (0.82 ns) with the place of the release between ILFD edges, which the logic cannot choose, and the case tolerates a few tenths of a nanosecond toward its near window edge (logic_bench, logic_bench_corners, note on the lock entry kick).
 - The logic's OpenROAD flow script is not built, so the flow rows and the logic's routed power are not measured, and the IP power goals cannot be summed.
 - Two of the four planted faults, the two in circuits, are not built.
 - The crossing runs (ss at -40 C, ff at 125 C and 1.71 V, passives against transistors both ways) have not been run.
