@@ -16,39 +16,45 @@ Shelq is a 4.8 GHz integer-N clock IP on SKY130 (sky130A, 1.8 V within 5 %, -40 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (`make signoff`: signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff, eight jobs on eight cores for the IP and two for the drawn core, 25 minutes of wall time and about 147 CPU-minutes). The blocks are simulated from their schematics (xschem netlists with junction areas and estimated wire loads) except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout; the rows with a model source come from the behavioural loop fitted to block simulations at the same corner. That run is not a sign-off, and every row marked missed or not built stands in signoff/pending.
+Every figure below comes from one whole `.ci/run` on a clean clone (`make signoff`: signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff, eight jobs on eight cores for the IP and two for the drawn core; its wall time and CPU are in the note on the sign-off run time). The blocks are simulated from their schematics (xschem netlists with junction areas and estimated wire loads) except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout; the rows with a model source come from the behavioural loop fitted to block simulations at the same corner, and the logic's rows from its routed layout. That run is not a sign-off, and every row marked missed stands in signoff/pending. doc/datasheet_rows.md lists every row at every corner, generated from the same run.
 
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | at most 20 ps pp | 0.156 ps at tt | loop, settling run (transistor detector, pump, filter, bias, clock buffers and last /2; the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block on a continuous phase), edges interpolated | met |
-| lock_corners | at most 20 ps pp | 0.156, 0.230, 0.177 ps | loop, settling run, settled at cycle 175, 214 and 148 of 250 | met |
+| lock_typical | at most 20 ps pp | 0.110 ps at tt | loop, settling run (transistor detector, pump, filter, bias, clock buffers and last /2; the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block on a continuous phase), edges interpolated | met |
+| lock_corners | at most 20 ps pp | 0.110, 0.211, 0.107 ps | loop, settling run, settled at cycle 168, 200 and 175 of 250 | met |
 | lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 5.97, 6.32, 2.58 % | loop, model against the settling run | met |
-| model_agreement_cycles (own row) | at most 20 % | 12.46, 13.75, 10.80 % | cycles, model against the ten transistor cycles from the same vctrl, worse of the lagging and leading start | met |
-| active_power | at most 36 mW | 30.50 mW at tt (27.90, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD, two reference cycles in lock | met (stretch 24 mW missed) |
+| model_agreement | at most 20 % | 6.10, 5.55, 2.63 % | loop, model against the settling run | met |
+| model_agreement_cycles (own row) | at most 20 % | 11.93, 17.92, 10.78 % | cycles, model against the ten transistor cycles from the same vctrl, worse of the lagging and leading start | met |
+| active_power | at most 36 mW | 30.50 mW at tt (27.88, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD, two reference cycles in lock | met (stretch 24 mW missed) |
 | standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
-| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.336, 4.103, 4.596 and 5.251, 5.022, 5.507 GHz | vco_bank, schematic, settled tank | met |
-| vco_band_overlap | at least 30 % | 51.9, 50.6, 54.9 % | vco_bank, schematic | met |
+| vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.336, 4.144, 4.597 and 5.251, 5.022, 5.507 GHz | vco_bank, schematic, settled tank, only points that oscillate | met |
+| vco_band_overlap | at least 30 % | 51.9, 50.7, 54.9 % | vco_bank, schematic | met |
+| vco_band_start (own row) | 0 bands | 0 at every corner (band 15 at ss does not start at 0.45 V, below its share) | vco_bank, swing growth of every point, bands the logic can choose | met |
 | ilfd_lock_low | at most 4.70 GHz | 4.6972, 4.7752, 4.6337 GHz | ilfd_lock, extracted core driven by the real vco_buf_inj, each edge placed from slip beats and confirmed by a locked run 0.094 % inside it, shifted to the worst accepted code offset | missed at ss |
 | ilfd_lock_high | at least 4.90 GHz | 4.9183, 4.8975, 4.9187 GHz | ilfd_lock, extracted core | missed at ss by 2.5 MHz |
 | ilfd_core_low | at most 4.70 GHz | 4.6933, 4.7669, 4.6257 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges as for ilfd_lock | missed at ss |
 | ilfd_core_high | at least 4.90 GHz | 4.9238, 4.9095, 4.9288 GHz | ilfd_core, extraction | met |
 | ilfd_area (stretch) | at most 20000 um2 | 8651.5 um2 (65 by 133.1 um), 455.8 fF of wiring | drc, lvs and pex of signoff/ilfd.toml, drawn layout | met |
 | static_phase_error | at most 100 ps | 32.5, 52.6, 24.8 ps | pfd_cp, schematic, vctrl held by a source, worst over the window and the four pump codes | met |
-| ref_spur | at most -42 dBc at ss | -56.1 dBc (half-rate spur -88.5 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
+| ref_spur | at most -42 dBc at ss | -62.8 dBc (half-rate spur -85.7 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
 | quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
 | quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
-| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.78 to 4.50, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
-| phase_margin | at least 45 deg | 57.0, 56.9, 53.9 deg | model | met |
-| relock | at most 2 us | 1.26, 1.33, 1.20 us | model with the wake delay and droop of the fit's wake and standby runs | met |
+| loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.59 to 4.27, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
+| phase_margin | at least 45 deg | 56.8, 57.0, 53.7 deg | model | met |
+| relock | at most 2 us | 1.50, 1.46, 1.44 us | model, the release at the logic's own wake edges (RTL in Icarus), the pump's fitted wake after cp_en, the droop of the fit's standby run | met |
 | jitter | at most 1.5 ps at tt | 0.549 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, the pump's and the bias's white noise weighted by the reset overlap's share d and their excess by d squared | met (stretch 1.2 ps met) |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 1 failure of 17 cases at tt (band_short_152) | logic, shelq_ctrl around the model fitted at tt in the same run, the ILFD from its extraction | cases met, failures missed |
-| logic_bench_corners (own row) | 0 failures at every corner | 1, 0 and 1 failures (17, 4 and 4 cases) | logic, model fitted at each corner in the same run | missed at tt and ff |
-| logic_directed (own row) | 0 failures | 0 failures of 12 tests | logic_directed, shelq_ctrl in Icarus with a directed testbench | met |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 1 failure of 17 cases at tt (band_short_152) | logic, shelq_ctrl around the model fitted at tt in the same run, the ILFD from its extraction, the pump's wake fitted | cases met, failures missed |
+| logic_bench_corners (own row) | 0 failures at every corner | 1, 2 and 1 failures (17, 4 and 4 cases) | logic, model fitted at each corner in the same run | missed at every corner |
+| logic_directed (own row) | 0 failures | 0 failures of 13 tests | logic_directed, shelq_ctrl in Icarus with a directed testbench | met |
 | logic_reset | 0 unknown outputs | 0 of 52 | logic_reset, Icarus | met |
-| logic flow rows | | none | | not built |
-| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.546 to 1.119 V at tt and ss; 0.622 V and no vctrl within the window at ff | vco_drift, schematic, settled tank | low met, high missed at ff |
-| lpf_tg_resistance (own row) | at most 850 Ohm | 409, 564, 272 Ohm | lpf, schematic | met |
+| logic_route, logic_derate | 0 violations, 5 % | 0, 5 % | logic_flow, the stock OpenROAD flow on sky130hd, routed | met |
+| logic_setup_slow, logic_hold_slow | at least 0 ns | +0.517, +0.572 ns | logic_flow, OpenSTA on the routed and extracted logic, ss 1.60 V 100 C Liberty, 5 % derate | met |
+| logic_setup_fast, logic_hold_fast | at least 0 ns | +4.042, +0.106 ns | logic_flow, ff 1.95 V -40 C Liberty, 5 % derate | met |
+| logic_power_active, logic_power_standby (stretch) | at most 1 and 0.02 mW | 1.228 and 0.201 mW | logic_flow, routed, typical Liberty, clocks at 76.25 MHz | missed |
+| ip_active_power_mw (goal) | at most 36 mW | 31.73 mW | active_power plus logic_power_active | met |
+| ip_standby_power_mw (goal) | at most 0.2 mW | 0.271 mW | standby_power plus logic_power_standby | missed |
+| vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.490 to 1.079 V at tt and ss; 0.656 V and no vctrl within the window at ff | vco_drift, schematic, settled tank, band chosen at the bias leaf's preset | low met, high missed at ff |
+| lpf_tg_resistance (own row) | at most 850 Ohm | 341, 470, 227 Ohm (739 at ss and -40 C) | lpf, schematic | met |
 | pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
 
 Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter, bias, clock buffers and the last /2 as transistors, and bench cycles runs ten reference cycles on transistors alone. In the settling run one Verilog-A block (model/vco_feedback.va) stands for the VCO, the ILFD and the first two /2 stages: it integrates the fitted VCO curve as an excess phase against 4.8 GHz, divides it by 16, applies the fitted divider delay and drives div4 with a 50 ps edge, so the deck holds no 4.8 GHz node and ngspice chooses its own step (at most 50 ps, trtol 0.3). Edge times are refined on a cubic through the samples around each crossing, so lock_pp_ps, the drift and the even-odd difference measure the loop and not a time grid. The loop is settled when the least-squares slope of the last 80 errors stays under 0.1 ps a cycle, which one step of up to 5 ps cannot trip; the 250-cycle run settles at cycle 175, 214 and 148 at tt, ss and ff, with an even-odd difference under 0.05 ps.
@@ -57,9 +63,13 @@ The settled static offset is printed three ways beside each other (bench loop): 
 
 Bench model fits every block at its corner and runs the logic's band search, the loop at both reference ends, the noise budget and the relock after 1 ms of standby. The bandwidth row is missed at its high end at every corner because Kvco at the chosen bands is about twice the planned gain (note on the bandwidth attempts in doc/notes). Bench cycles also runs the model from the transistor run's own vctrl and initial error and compares the ten errors and the vctrl move (row model_agreement_cycles), so the model is held to a run that shares none of its parts.
 
-Bench logic closes shelq_ctrl (Icarus through d_cosim) around the behavioural loop fitted at its own corner in the same run, with the ILFD from its extraction, and runs the cold starts at both reference ends and the two cases whose last locked band lies just short of the target at tt, ss and ff, and the sequence and acceptance cases at tt. Case band_short_152, with the ILFD window cut at its row's 4.90 GHz, chooses the end band at every corner but loses the ILFD at lock entry at tt and ff, where the first feedback edge lags by 1.22 and 0.75 ns; this hazard of the lock entry stays open (note on the lock entry kick). Bench logic_directed holds the directed tests of the band rule, the lock timeout, the stopped count clock and the count clear, each shown to miss on an RTL without its part (note on the directed tests' variants).
+Bench logic closes shelq_ctrl (Icarus through d_cosim) around the behavioural loop fitted at its own corner in the same run, with the ILFD from its extraction and the pump's currents following their fitted wake after cp_en, and runs the cold starts at both reference ends and the two cases whose last locked band lies just short of the target at tt, ss and ff, and the sequence and acceptance cases at tt. Case band_short_152, with the ILFD window cut at its row's 4.90 GHz, chooses the end band at every corner but loses the ILFD at lock entry, where the first feedback edge comes 0.72, 0.28 and 0.95 ns late at the release; the lag spans a whole ILFD period with the release's place between ILFD edges (note on the lock entry kick). In the same run cold_147 at ss hit the lock timeout twice before it locked on its third entry (391 us after the enable); its cause is not found yet (note on the cold start at ss). Bench logic_directed holds the directed tests of the band rule, the lock timeout, the stopped count clock, the count clear and the lost_lock clear, each shown to miss on an RTL without its part (note on the directed tests' variants).
 
-Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wake and standby runs inside bench model give a wake time of 126, 144 and 103 ns and a C1 change over 1 ms of standby of -0.0003, -3.2 and 0.000004 mV at tt, ss and ff.
+Bench logic_flow runs the stock OpenROAD flow on shelq_ctrl (scripts/logic_flow.tcl with flow/config.mk and flow/shelq_ctrl.sdc: clk at 13.1 ns, the 152.5 MHz reference /2, cnt_clk at 10 ns), repairing at the slow and fast Liberty, then times the routed logic with OpenSTA at each Liberty alone with a 5 % derate and takes its power while locked and in standby. The kit ships no Liberty at 1.71 V, so the slow corner is ss at 1.60 V and 100 C, which is slower. Its standby power is mostly clock buffers that the flow's clock tree places ahead of the two clock gates (note on the logic's standby power).
+
+Four planted faults are checked in every run: the logic's (the count timeout, two directed tests), the layout's (a missing via in the ILFD core, LVS), the pump's reference diode drawn three times too wide (loop_bandwidth_low through the fitted model at every corner) and ilfd_buf left ungated in standby (standby_power). The crossings of the specification's ranges are run outside CI (make crossings) and recorded in doc/crossings.md.
+
+Three benches have no row and do not run in CI (wake, cp and loop_pilot). The wake and standby runs inside bench model give a wake time of 126, 144 and 103 ns and a C1 change over 1 ms of standby of -0.0004, -4.9 and 0.000004 mV at tt, ss and ff (the filter TG widened for ss at -40 C leaks more at 125 C).
 
 ## Commands
 
