@@ -2,7 +2,7 @@
 
 Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A (1.8 V within 5 %, -40 to 125 C) that supplies quadrature 2.4 GHz CMOS clocks to four SerDes lanes. It multiplies a 147.5 to 152.5 MHz reference by 32. The feedback divider is a single-stage LC divide-by-4 injection-locked divider (ILFD) followed by three TSPC divide-by-2 stages. The two injection MOSFETs of the ILFD share one single-ended injection, and their common drain node is AC-coupled to the second-harmonic load of the pair's common source, so the injection is mixed in two linear steps (S.-L. Jang and W.-C. Liu, "Injection-locked frequency divider using single-injected dual-injection MOSFETs", Microelectronics Journal, 2015, section 2). A CML divide-by-2 makes the four phases, and four CML-to-CMOS converters drive 200 fF each. The start-up and standby logic (shelq_ctrl) is synthesisable SystemVerilog clocked at half the reference. It calibrates the ILFD code and the VCO band by counting, then closes the loop and watches lock.
 
-Figures in this manual come from the whole sign-off run of commit 6c25b78 (2026-12-21 23:49 to 2026-12-22 00:15 UTC, signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff), called run 6c25b78 below, unless another run is named. Every row of that run, with its figure at each corner, its source and its bench, is in doc/datasheet_rows.md, which `make datasheet` writes from a run. The blocks are simulated from their schematics, with junction areas and estimated wire loads, except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout.
+Figures in this manual come from the whole sign-off run of commit 6c25b78 (2026-12-21 23:49 to 2026-12-22 00:15 UTC, signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff), called run 6c25b78 below, unless another run is named. The results, the table of rows and the sequences of the lock entry and the wake come from the closing run of commit 78055f1, which carries the logic's flow, the pump's wake and the lock entry hold. Every row of that run, with its figure at each corner, its source and its bench, is in doc/datasheet_rows.md, which `make datasheet` writes from a run. The blocks are simulated from their schematics, with junction areas and estimated wire loads, except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout.
 
 ## Key figures
 
@@ -171,19 +171,21 @@ The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss a
 
 ## Results
 
-Run 6c25b78 ended with the verdict OPEN for both configurations, so it is not a sign-off. In signoff/shelq.toml 25 of 37 items were met, and every missed item stands on the pending list. In signoff/ilfd.toml the core's DRC, LVS and extraction passed and ilfd_core_high was met, while ilfd_core_low was missed at ss. The rows missed or not measured in that run are the following.
+The closing run of commit 78055f1 (2026-12-22 03:56 to 04:52 UTC, a clean clone, 56 minutes on 8 cores) ended with the verdict OPEN for both configurations, so it is not a sign-off. In signoff/shelq.toml 32 of 38 items and one of the two goals were met, the four planted faults were caught, and every missed item stands on the pending list. In signoff/ilfd.toml the core's DRC, LVS and extraction passed and ilfd_core_high was met, while ilfd_core_low was missed at ss. doc/datasheet_rows.md holds every row of that run. The rows missed in it are the following.
 
 | Row | Figure | Bench, source |
 |---|---|---|
 | ilfd_lock_low, ilfd_lock_high | 4.7752 and 4.8975 GHz at ss, against 4.70 and 4.90 GHz | ilfd_lock, extracted core |
 | ilfd_core_low | 4.7669 GHz at ss, against 4.70 GHz | ilfd_core, extracted core |
-| loop_bandwidth_high | 4.34, 4.50 and 4.07 MHz, against 3.9 MHz | model |
-| vco_drift_high (own row) | no vctrl within 1.25 V at ff | vco_drift, schematic with the extracted ILFD |
-| logic_bench, logic_bench_corners | 1 failure at tt and at ff (case band_short_152) | logic, model with the RTL |
-| active_power_stretch | 30.5 mW, against 24 mW (stretch) | loop, schematic with the extracted ILFD |
-| logic flow rows and the logic's power | not measured | the flow is not built |
+| loop_bandwidth_high | 4.34, 4.27 and 4.07 MHz, against 3.9 MHz | model |
+| vco_drift_high (own row) | no vctrl within 1.25 V at ff, band chosen at the bias leaf's preset | vco_drift, schematic with the extracted ILFD |
+| logic_bench, logic_bench_corners | 1, 2 and 1 failures at tt, ss and ff (band_short_152 at every corner, cold_147 at ss) | logic, model with the RTL |
+| ip_standby_power_mw (goal) | 0.271 mW, against 0.2 mW | standby (schematic) plus logic_flow (routed logic) |
+| active_power_stretch, logic_power_active, logic_power_standby | 30.5, 1.228 and 0.201 mW, against 24, 1 and 0.02 mW (stretch) | loop, logic_flow |
 
-The settling run of bench loop holds the detector, pump, filter, bias, clock buffers and last /2 as transistors, and the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block. Bench cycles runs ten reference cycles on transistors alone, with 32 VCO and 8 ILFD cycles in every feedback cycle at every corner. The model agrees with the settling run within 6.3 % and with the ten transistor cycles within 13.75 % (rows model_agreement and model_agreement_cycles).
+The logic's flow met its rows in the same run: no routing violation, a 5 % derate, setup and hold slack of +0.517 and +0.572 ns at the slow Liberty and +4.042 and +0.106 ns at the fast one (logic_flow, routed and extracted).
+
+The settling run of bench loop holds the detector, pump, filter, bias, clock buffers and last /2 as transistors, and the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block. Bench cycles runs ten reference cycles on transistors alone, with 32 VCO and 8 ILFD cycles in every feedback cycle at every corner. The model agrees with the settling run within 6.1 % and with the ten transistor cycles within 17.9 % in run 78055f1 (rows model_agreement and model_agreement_cycles).
 
 ### Jitter by source
 
