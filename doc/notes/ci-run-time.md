@@ -45,3 +45,19 @@ The logic bench now fits every block at its own corner before its cases (note on
 | logic fault (two directed tests) | 1 | | |
 
 The benches add up to about 156 minutes by their printed figures, against the 240-minute budget. The logic rows come late in the table, so the logic bench starts only as slots free up (7, 14 and 14 minutes into the run at tt, ss and ff), and its run at ff is the last to end and sets the wall time.
+
+## Run with the logic's flow and the two circuit faults
+
+One whole `.ci/run` on a clean clone of 78055f1 with an empty HOME and CI=true, 8 cores: 56 min 4 s of wall time, of which `make signoff` took 55 min 48 s, with 216.1 CPU-minutes of user and 9.9 of system time. It exited 0. The wall time is over the 40 minutes the run should keep to, for two reasons. The spec stage of signoff/shelq.toml took 2008 s, longer by the logic flow (one run of the stock flow on two threads, about 19 minutes) and by the logic bench at ss (1124 s, with a case that recalibrated twice). The faults stage after it took 1339 s, because the pump fault reruns bench model at tt, ss and ff, and the runs went two at a time.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| logic | 998 | 1124 | 907 |
+| model | 778 | 569 | 630 |
+| loop | 552 | 528 | 572 |
+| cycles | 350 | 337 | 397 |
+| ilfd_lock | 359 | 388 | 323 |
+| pump fault (bench model) | 860 | 621 | 713 |
+| standby fault (bench standby) | 39 | 23 | 22 |
+
+The printed cpu_s of the benches add up to about 200 minutes, to which the flow's two threads and bench ilfd_core add about 45 more; some benches print wall time as cpu_s, so the user and system time of the whole run, 226 minutes, is the firmer figure against the 240-minute budget. Running the faults before the long rows end, or aiming the model's fault at a row with fewer corners that it fails clearly, would shorten the wall time most; jitter, the one model row at a single corner, moved only to 0.745 ps under the pump fault.
