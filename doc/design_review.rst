@@ -304,7 +304,7 @@ These faults were found while the logic's flow, the circuit faults, the crossing
      - The transistor pump gives no current for about 290 ns after cp_en and then full current within 40 ns, but the model's pump was on at once. The logic bench's lock entry and the model's relock were therefore optimistic, and the relock after standby counted an analog wake delay that the logic never waits for.
      - major
      - fit::pump_wake fits the pump's currents after cp_en at each corner, and the model's pump follows them in the logic bench and in the relock of bench model, which takes the wake edges from the RTL in Icarus. The sequencer holds the dividers for 20 clk cycles in LOCK_ENTRY with the pump enabled, so the release comes inside the pump's dead time.
-     - Bench logic at tt, ss and ff (band_short_147 met at every corner, band_short_152 still missed, note on the lock entry kick); bench model relock 1.50, 1.48 and 1.44 us (note on the relock with the pump's wake). The wake from standby still releases the dividers with the pump enabled at the same edge, so the detector runs about 330 ns with a dead pump; it does not move the relock row.
+     - Bench logic at tt, ss and ff (band_short_147 met at every corner, band_short_152 still missed, note on the lock entry kick); bench model relock 1.50, 1.48 and 1.44 us (note on the relock with the pump's wake). The wake from standby still releases the dividers with the pump enabled at the same edge, so the detector runs about 330 ns with a dead pump; it does not move the relock row. In the closing run cold_147 at ss hit the lock timeout twice before it locked, and a rerun without the 20-cycle hold locked on its first entry, so the hold is the first suspect (note on the cold start at ss); logic_bench_corners stays open.
    * - SC-5
      - At ss and -40 C the filter TG read 887 Ohm against the 850 Ohm row (crossing ss_cold).
      - medium
