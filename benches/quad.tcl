@@ -1,32 +1,32 @@
 lappend auto_path [file join [file dirname [info script]] .. scripts lib]
 package require shelq::bench
 package require shelq::measure
+package require shelq::top
 
-set fvco 4.8e9
-set fout [expr {$fvco / 2}]
 set vdd [bench::env vdd]
-set settle 10e-9
-set cycles 9
-set stop [expr {$settle + $cycles / $fout}]
-set step [expr {1 / (50 * $fvco)}]
+set target $::top::fvco
+set code $::top::code_default
+# the buffers' coupling caps and the converters' self-bias settle over tens of nanoseconds
+set stop 66e-9
+set window 10e-9
+set step $::top::step
 set wrdata [file join [bench::dir] quad_edges.txt]
+set started [clock milliseconds]
 
-# tank drive, 1.2 V peak differential about 0.8 V, 50 ohm each side
-set body "
-vsup vdd 0 {vdd}
+# the band the logic picks at the preset, and the vctrl that holds it at the target
+lassign [top::choose_band $target $code] band tried
+lassign [top::solve_vctrl $band $target $code] vctrl kvco
+
+# The path as in shelq_pll, each phase with its lane load. The tank starts from a
+# differential kick that leaves no charge on the buffers' coupling caps, because an
+# uneven start (.ic) holds a clock duty offset for tens of nanoseconds.
+top::require_cells {cml_div2 ilfd ilfd_buf cml2cmos}
+set body [top::vco_circuit $band $code $vctrl]
+append body [top::vco_loads]
+append body "
+.ic v(ilfd_p)=1.0 v(ilfd_n)=0.4
+ikick vco_p vco_n pulse(0 1m 0 10p 10p 100p 1)
 vdrv vdd_out 0 {vdd}
-vstandby standby 0 0
-vvco_en vco_en 0 {vdd}
-vinj_en inj_bias_en 0 0
-vcp_en cp_en 0 0
-vtank_p tank_p_src 0 sin(0.8 0.6 $fvco 0 0 0)
-vtank_n tank_n_src 0 sin(0.8 0.6 $fvco 0 0 180)
-rtank_p tank_p_src tank_p 50
-rtank_n tank_n_src tank_n 50
-
-xbias vdd 0 standby vco_en inj_bias_en cp_en ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias
-xbufd vdd 0 vco_en ibn_bufd tank_p tank_n div_p div_n vco_buf_div
-xcml vdd 0 standby ibn_cml div_p div_n i_p i_n q_p q_n cml_div2
 xoip vdd_out 0 standby i_p i_n clk_i_p cml2cmos
 xoin vdd_out 0 standby i_n i_p clk_i_n cml2cmos
 xoqp vdd_out 0 standby q_p q_n clk_q_p cml2cmos
@@ -36,18 +36,10 @@ cload_qp clk_q_p 0 200f
 cload_in clk_i_n 0 200f
 cload_qn clk_q_n 0 200f
 
-* diode loads on the bias outputs that this bench leaves unused
-xload_vco ibp_vco ibp_vco vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
-xload_ilfd ibp_ilfd ibp_ilfd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
-xload_bufi ibn_bufi ibn_bufi 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-xload_cp ibn_cp ibn_cp 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-cload_preset vpreset 0 1p
-cload_vinj vinj 0 1p
-
 .option method=trap
 .control
 tran $step $stop 0 $step
-meas tran i_out avg i(vdrv) from=$settle to=$stop
+meas tran i_out avg i(vdrv) from=[expr {$stop - $window}] to=$stop
 let ip = v(clk_i_p)
 let qp = v(clk_q_p)
 let in = v(clk_i_n)
@@ -59,50 +51,61 @@ rusage time
 quit
 .endc
 "
-set log [bench::ngspice [bench::deck quad $body {}]]
+set log [bench::ngspice [bench::deck quad $body {spice/coils.spice}]]
 
-# settled edges of the four phases
+# edges of the four phases in the last window, and in each half of it
 set data [measure::read_wrdata $wrdata]
 set times [dict get $data time]
+set from [expr {$stop - $window}]
+set middle [expr {$stop - $window / 2}]
 foreach phase {ip qp in qn} {
-    set values {}
-    set settled_times {}
-    foreach time $times value [dict get $data $phase] {
-        if {$time >= $settle} {
-            lappend settled_times $time
-            lappend values $value
-        }
-    }
-    dict set rises $phase [measure::crossings $settled_times $values [expr {$vdd / 2}] rise]
-    dict set falls $phase [measure::crossings $settled_times $values [expr {$vdd / 2}] fall]
+    set values [dict get $data $phase]
+    dict set rises $phase [lmap t [measure::edges $times $values [expr {$vdd / 2}] rise] {
+        if {$t < $from} continue
+        set t
+    }]
+    dict set falls $phase [lmap t [measure::edges $times $values [expr {$vdd / 2}] fall] {
+        if {$t < $from} continue
+        set t
+    }]
 }
 
-set spacing [measure::quadrature_error [dict get $rises ip] [dict get $rises qp] [dict get $rises in] [dict get $rises qn]]
-
-# duty cycle of every complete period, worst over the phases
-set duty_error 0.0
-foreach phase {ip qp in qn} {
-    set rise_edges [dict get $rises $phase]
-    set fall_edges [dict get $falls $phase]
-    set count 0
-    foreach start [lrange $rise_edges 0 end-1] next [lrange $rise_edges 1 end] {
-        foreach fall $fall_edges {
-            if {$fall > $start && $fall < $next} {
-                set error [expr {abs(100.0 * ($fall - $start) / ($next - $start) - 50.0)}]
-                if {$error > $duty_error} {
-                    set duty_error $error
-                }
-                incr count
-                break
-            }
-        }
+proc span {rises from to} {
+    set edges {}
+    foreach phase {ip qp in qn} {
+        lappend edges [lmap t [dict get $rises $phase] {
+            if {$t < $from || $t > $to} continue
+            set t
+        }]
     }
-    if {$count < 2} {
-        error "quad: $phase has fewer than two complete periods"
-    }
+    return $edges
 }
+
+set spacing [measure::quadrature_error {*}[span $rises $from $stop]]
+
+# every mean gap must hold still between the halves of the window
+set drift 0.0
+foreach early [measure::quadrature_gaps {*}[span $rises $from $middle]] \
+        late [measure::quadrature_gaps {*}[span $rises $middle $stop]] {
+    set drift [expr {max($drift, abs($late - $early))}]
+}
+if {$drift > 0.05} {
+    error "quad: a gap moves [format %.3f $drift] deg between the window's halves, the path has not settled"
+}
+
+set output_hz [measure::frequency [dict get $rises ip]]
+if {abs($output_hz / ($target / 2) - 1) > 0.005} {
+    error "quad: the path runs at [format %.4g $output_hz] Hz, not within 0.5 % of [format %.4g [expr {$target / 2}]] Hz"
+}
+
+set duty_error [measure::duty_error $rises $falls]
 
 bench::figure spacing_error_deg $spacing
+bench::figure spacing_drift_deg $drift
 bench::figure duty_error_pct $duty_error
+bench::figure band $band %d
+bench::figure vctrl_v $vctrl
+bench::figure output_ghz [expr {$output_hz / 1e9}] %.5g
 bench::figure output_current_ma [expr {-[bench::meas $log i_out] * 1e3}]
-bench::figure cpu_s [bench::cpu $log]
+bench::figure quad_cpu_s [bench::cpu $log]
+bench::figure cpu_s [expr {([clock milliseconds] - $started) / 1000.0}]

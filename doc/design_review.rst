@@ -325,6 +325,11 @@ These faults were found while the logic's flow, the circuit faults, the crossing
      - major
      - ABC builds the adders. The port keeps the acceptance limit (target times 12 over 1000) beside the target, so the compare holds no product. The register port has its own clock gate, opened by a write, a new loss and reset.
      - Bench logic_flow: setup +0.477 ns slow, standby 0.210 mW (the IP's standby goal stays missed, note on the logic's standby power); tests/logic_regs.test.
+   * - SC-9
+     - Bench quad judged mismatch at tt alone on an ideal sine, and ss reached 4.38 deg.
+     - major
+     - CML tails 1.3 mA, converter stages two and three 1.5 times wider.
+     - Bench quad on the real VCO, 20 samples at each corner.
 
 Findings of the review of the corners
 -------------------------------------

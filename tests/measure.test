@@ -538,6 +538,106 @@ test quadrature_error-2.4 {a garbled edge fails} -body {
     measure::quadrature_error $ip $qp $in [lreplace $qn 1 1 soon]
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# quadrature_gaps
+
+# gaps within 1e-6 deg
+proc measure_test::degree_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch degree measure_test::degree_match
+
+test quadrature_gaps-1.1 {qp late by 2 degrees widens the first gap and narrows the second} -body {
+    measure::quadrature_gaps {*}[measure_test::quadrature_edges 6 {0 2 0 0}]
+} -match degree -result {2 -2 0 0}
+
+test quadrature_gaps-1.2 {qn late by 3 degrees, in its own place} -body {
+    measure::quadrature_gaps {*}[measure_test::quadrature_edges 6 {0 0 0 3}]
+} -match degree -result {0 0 3 -3}
+
+test quadrature_gaps-1.3 {the mean of a cycle at +1 and one at +3} -body {
+    lassign [measure_test::quadrature_edges 3 {0 0 0 0}] ip qp in qn
+    set period [expr {1.0 / 2.4e9}]
+    lset qp 0 [expr {[lindex $qp 0] + $period / 360.0}]
+    lset qp 1 [expr {[lindex $qp 1] + 3 * $period / 360.0}]
+    measure::quadrature_gaps $ip $qp $in $qn
+} -match degree -result {2 -2 0 0}
+
+test quadrature_gaps-2.1 {a garbled edge fails} -body {
+    lassign [measure_test::quadrature_edges 6 {0 0 0 0}] ip qp in qn
+    measure::quadrature_gaps $ip [lreplace $qp 2 2 late] $in $qn
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test quadrature_gaps-2.2 {a missing phase fails} -body {
+    lassign [measure_test::quadrature_edges 6 {0 0 0 0}] ip qp in qn
+    measure::quadrature_gaps $ip $qp {} $qn
+} -returnCodes error -match glob -result {*in has 0 edges*}
+
+# duty_error
+
+# rising edges each period, falling edges at the given share of it
+proc measure_test::duty_edges {cycles share} {
+    set period [expr {1.0 / 2.4e9}]
+    set rises {}
+    set falls {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend rises [expr {$k * $period}]
+        lappend falls [expr {($k + $share) * $period}]
+    }
+    return [list $rises $falls]
+}
+
+test duty_error-1.1 {40 % duty is 10 points off} -body {
+    lassign [measure_test::duty_edges 5 0.4] rises falls
+    measure::duty_error [dict create a $rises] [dict create a $falls]
+} -match percent -result {10}
+
+test duty_error-1.2 {the worse phase wins, listed last} -body {
+    lassign [measure_test::duty_edges 5 0.45] rises_a falls_a
+    lassign [measure_test::duty_edges 5 0.53] rises_b falls_b
+    measure::duty_error [dict create a $rises_a b $rises_b] [dict create a $falls_a b $falls_b]
+} -match percent -result {5}
+
+test duty_error-1.3 {the worse phase wins, listed first} -body {
+    lassign [measure_test::duty_edges 5 0.45] rises_a falls_a
+    lassign [measure_test::duty_edges 5 0.53] rises_b falls_b
+    measure::duty_error [dict create b $rises_b a $rises_a] [dict create b $falls_b a $falls_a]
+} -match percent -result {5}
+
+test duty_error-1.4 {rise and fall swapped read the other side of 50 %} -body {
+    lassign [measure_test::duty_edges 5 0.4] rises falls
+    set shifted [lmap edge $rises {expr {$edge + 0.4 / 2.4e9}}]
+    measure::duty_error [dict create a $shifted] [dict create a [lrange $rises 1 end]]
+} -match percent -result {10}
+
+test duty_error-2.1 {a phase without falling edges fails} -body {
+    lassign [measure_test::duty_edges 5 0.5] rises falls
+    measure::duty_error [dict create a $rises b $rises] [dict create a $falls]
+} -returnCodes error -match glob -result {*b has no falling edges*}
+
+test duty_error-2.2 {a garbled edge fails} -body {
+    lassign [measure_test::duty_edges 5 0.5] rises falls
+    measure::duty_error [dict create a $rises] [dict create a [lreplace $falls 1 1 x]]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test duty_error-2.3 {two falls in one period fail} -body {
+    lassign [measure_test::duty_edges 5 0.5] rises falls
+    set falls [lsort -real [concat $falls [expr {[lindex $falls 1] + 1e-11}]]]
+    measure::duty_error [dict create a $rises] [dict create a $falls]
+} -returnCodes error -match glob -result {*falls 2 times*}
+
+test duty_error-2.4 {one complete period is too few} -body {
+    lassign [measure_test::duty_edges 2 0.5] rises falls
+    measure::duty_error [dict create a $rises] [dict create a $falls]
+} -returnCodes error -match glob -result {*fewer than two complete periods*}
+
 # settled
 
 test settled-1.1 {the tail in order} -body {

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {100 fF, about twice the inverter input} 740 20 0 0 0.2 0.2 {}
-T {50 fF, second coupling removes the trip offset between stages} 1340 20 0 0 0.2 0.2 {}
+T {72 fF, second coupling removes the trip offset between stages} 1340 20 0 0 0.2 0.2 {}
 T {40 kohm feedback holds the gate at the trip point} 1190 -20 0 0 0.2 0.2 {}
 T {area sets the delay mismatch} 1040 -320 0 0 0.2 0.2 {}
 T {dummy, same load on in_n as on in_p} 440 -320 0 0 0.2 0.2 {}
-T {small, so the input inverter sees a light load} 1640 -320 0 0 0.2 0.2 {}
+T {sized for its own mismatch against the load on ain} 1640 -320 0 0 0.2 0.2 {}
 T {wider than the taper needs, for matching} 2290 -320 0 0 0.2 0.2 {}
 T {60 ps edges into 200 fF, 20 to 80 %} 2640 -320 0 0 0.2 0.2 {}
 T {one header cuts the trip-point current of all three self-biased inverters} 820 -490 0 0 0.2 0.2 {}
@@ -182,7 +182,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -140 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -140 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1770 -60 0 0 {name=R2
 L=40
 model=res_high_po_0p35
@@ -190,8 +190,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -240 0 0 {name=M2P
 L=0.15
-W=8
-nf=2
+W=12
+nf=3
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -201,7 +201,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M2N
 L=0.15
-W=3.2
+W=4.8
 nf=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
 as="'W*0.29'" ps="'2*(W+0.29)'"
@@ -223,8 +223,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2250 -240 0 0 {name=M3P
 L=0.15
-W=18
-nf=4
+W=27
+nf=6
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -234,8 +234,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2250 -100 0 0 {name=M3N
 L=0.15
-W=7.2
-nf=2
+W=10.8
+nf=3
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0

@@ -133,8 +133,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -20 0 0 {name=MA7
 L=0.5
-W=100
-nf=20
+W=130
+nf=26
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -222,8 +222,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1360 680 0 0 {name=MB7
 L=0.5
-W=100
-nf=20
+W=130
+nf=26
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -408,23 +408,23 @@ C {devices/lab_pin.sym} 1950 330 0 1 {name=l53 lab=vss}
 N 2200 260 2200 280 {lab=vss}
 C {devices/lab_pin.sym} 2200 280 0 1 {name=l54 lab=vss}
 T {8 kohm lifts the clock bias 0.17 V over the tail gate} 320 110 0 0 0.2 0.2 {}
-T {20 uA diode, 1:50 to each tail} 310 370 0 0 0.2 0.2 {}
+T {20 uA diode, 1:65 to each tail} 310 370 0 0 0.2 0.2 {}
 T {holds the tails off in standby} 530 370 0 0 0.2 0.2 {}
 T {510 fF against about 100 fF of clock gates} 320 -330 0 0 0.2 0.2 {}
 T {21 kohm, corner far below 4.8 GHz} 515 -310 0 0 0.2 0.2 {}
 T {wire load estimate} 725 -302 0 0 0.2 0.2 {}
 T {wire load estimate} 725 -52 0 0 0.2 0.2 {}
-T {450 ohm, 0.45 V swing at 1 mA} 1015 -560 0 0 0.2 0.2 {}
+T {450 ohm, 0.59 V swing at 1.3 mA} 1015 -560 0 0 0.2 0.2 {}
 T {lvt keeps the three-high stack in saturation} 1020 -305 0 0 0.2 0.2 {}
 T {hold pair as strong as the sense pair} 1520 -305 0 0 0.2 0.2 {}
 T {wide for low overdrive, divides with 0.15 V of clock at ss} 1150 -135 0 0 0.2 0.2 {}
-T {1 mA tail, 50x the diode} 1400 25 0 0 0.2 0.2 {}
+T {1.3 mA tail, 65x the diode, for fast edges into the converters} 1400 25 0 0 0.2 0.2 {}
 T {wire load estimate} 1975 -402 0 0 0.2 0.2 {}
 T {wire load estimate} 2225 -452 0 0 0.2 0.2 {}
-T {450 ohm, 0.45 V swing at 1 mA} 1015 140 0 0 0.2 0.2 {}
+T {450 ohm, 0.59 V swing at 1.3 mA} 1015 140 0 0 0.2 0.2 {}
 T {lvt keeps the three-high stack in saturation} 1020 395 0 0 0.2 0.2 {}
 T {hold pair as strong as the sense pair} 1520 395 0 0 0.2 0.2 {}
 T {wide for low overdrive, divides with 0.15 V of clock at ss} 1150 565 0 0 0.2 0.2 {}
-T {1 mA tail, 50x the diode} 1400 725 0 0 0.2 0.2 {}
+T {1.3 mA tail, 65x the diode, for fast edges into the converters} 1400 725 0 0 0.2 0.2 {}
 T {wire load estimate} 1975 298 0 0 0.2 0.2 {}
 T {wire load estimate} 2225 248 0 0 0.2 0.2 {}

@@ -416,7 +416,7 @@ proc measure::spur_dbc {kvco amplitude fref} {
 # before its first or after its last edge, and two edges of one phase in a
 # cycle are an error rather than a large figure, because that is a broken
 # divider and not a spacing.
-proc measure::quadrature_error {ip qp in qn} {
+proc measure::quadrature_cycles {ip qp in qn} {
     set phases [dict create ip $ip qp $qp in $in qn $qn]
     dict for {name edges} $phases {
         set edges [measure::increasing $edges $name]
@@ -428,8 +428,7 @@ proc measure::quadrature_error {ip qp in qn} {
 
     set ip [dict get $phases ip]
     set next [dict create qp 0 in 0 qn 0]
-    set worst 0.0
-    set cycles 0
+    set result {}
     foreach start [lrange $ip 0 end-1] stop [lrange $ip 1 end] {
         set times [list $start]
         set complete 1
@@ -463,16 +462,68 @@ proc measure::quadrature_error {ip qp in qn} {
         lappend times $stop
 
         set scale [expr {360.0 / ($stop - $start)}]
+        set gaps {}
         foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
-            set miss [expr {abs(($later - $earlier) * $scale - 90.0)}]
-            if {$miss > $worst} {
-                set worst $miss
-            }
+            lappend gaps [expr {($later - $earlier) * $scale - 90.0}]
         }
-        incr cycles
+        lappend result $gaps
     }
-    if {$cycles < 2} {
-        error "measure: only $cycles cycles hold an edge of every phase"
+    if {[llength $result] < 2} {
+        error "measure: only [llength $result] cycles hold an edge of every phase"
+    }
+    return $result
+}
+
+# largest departure of any gap from 90 degrees in any cycle
+proc measure::quadrature_error {ip qp in qn} {
+    set worst 0.0
+    foreach gaps [measure::quadrature_cycles $ip $qp $in $qn] {
+        foreach gap $gaps {
+            set worst [expr {max($worst, abs($gap))}]
+        }
+    }
+    return $worst
+}
+
+# mean departure of each gap (ip to qp, qp to in, in to qn, qn to the next ip), signed
+proc measure::quadrature_gaps {ip qp in qn} {
+    set cycles [measure::quadrature_cycles $ip $qp $in $qn]
+    set sums {0.0 0.0 0.0 0.0}
+    foreach gaps $cycles {
+        set sums [lmap sum $sums gap $gaps {expr {$sum + $gap}}]
+    }
+    return [lmap sum $sums {expr {$sum / [llength $cycles]}}]
+}
+
+# Largest departure from 50 % duty over every complete period of every phase. Both
+# arguments are dicts of the same phases, rising and falling edges.
+proc measure::duty_error {rises falls} {
+    set worst 0.0
+    dict for {phase rise_edges} $rises {
+        if {![dict exists $falls $phase]} {
+            error "measure: $phase has no falling edges"
+        }
+        set rise_edges [measure::increasing $rise_edges "$phase rises"]
+        set fall_edges [measure::increasing [dict get $falls $phase] "$phase falls"]
+        set count 0
+        foreach start [lrange $rise_edges 0 end-1] next [lrange $rise_edges 1 end] {
+            set inside [lmap fall $fall_edges {
+                if {$fall <= $start || $fall >= $next} continue
+                set fall
+            }]
+            if {[llength $inside] > 1} {
+                error "measure: $phase falls [llength $inside] times in the period at $start"
+            }
+            if {![llength $inside]} {
+                continue
+            }
+            set error [expr {abs(100.0 * ([lindex $inside 0] - $start) / ($next - $start) - 50.0)}]
+            set worst [expr {max($worst, $error)}]
+            incr count
+        }
+        if {$count < 2} {
+            error "measure: $phase has fewer than two complete periods"
+        }
     }
     return $worst
 }
