@@ -5,6 +5,7 @@ package require shelq::top
 
 set vdd [bench::env vdd]
 set target $::top::fvco
+# the ILFD loads vco_buf_inj at its mid code, as in the VCO benches
 set code $::top::code_default
 # the buffers' coupling caps and the converters' self-bias settle over tens of nanoseconds
 set stop 66e-9

@@ -67,7 +67,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -350 0 0 {name=MA1
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -78,7 +78,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1230 -350 0 0 {name=MA2
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -89,7 +89,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 -350 0 0 {name=MA3
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -100,7 +100,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1730 -350 0 0 {name=MA4
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -156,7 +156,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 350 0 0 {name=MB1
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -167,7 +167,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1230 350 0 0 {name=MB2
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -178,7 +178,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 350 0 0 {name=MB3
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -189,7 +189,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1730 350 0 0 {name=MB4
 L=0.15
-W=12
+W=16
 nf=4
 ad="'int((nf+1)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
 as="'int((nf+2)/2)*W/nf*0.29'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
@@ -415,14 +415,14 @@ T {21 kohm, corner far below 4.8 GHz} 515 -310 0 0 0.2 0.2 {}
 T {wire load estimate} 725 -302 0 0 0.2 0.2 {}
 T {wire load estimate} 725 -52 0 0 0.2 0.2 {}
 T {450 ohm, 0.59 V swing at 1.3 mA} 1015 -560 0 0 0.2 0.2 {}
-T {lvt keeps the three-high stack in saturation} 1020 -305 0 0 0.2 0.2 {}
+T {lvt keeps the three-high stack in saturation, 16 um holds the latch gain at 1.3 mA} 1020 -305 0 0 0.2 0.2 {}
 T {hold pair as strong as the sense pair} 1520 -305 0 0 0.2 0.2 {}
 T {wide for low overdrive, divides with 0.15 V of clock at ss} 1150 -135 0 0 0.2 0.2 {}
 T {1.3 mA tail, 65x the diode, for fast edges into the converters} 1400 25 0 0 0.2 0.2 {}
 T {wire load estimate} 1975 -402 0 0 0.2 0.2 {}
 T {wire load estimate} 2225 -452 0 0 0.2 0.2 {}
 T {450 ohm, 0.59 V swing at 1.3 mA} 1015 140 0 0 0.2 0.2 {}
-T {lvt keeps the three-high stack in saturation} 1020 395 0 0 0.2 0.2 {}
+T {lvt keeps the three-high stack in saturation, 16 um holds the latch gain at 1.3 mA} 1020 395 0 0 0.2 0.2 {}
 T {hold pair as strong as the sense pair} 1520 395 0 0 0.2 0.2 {}
 T {wide for low overdrive, divides with 0.15 V of clock at ss} 1150 565 0 0 0.2 0.2 {}
 T {1.3 mA tail, 65x the diode, for fast edges into the converters} 1400 725 0 0 0.2 0.2 {}

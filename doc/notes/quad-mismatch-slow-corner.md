@@ -12,7 +12,7 @@ At the CML outputs the four samples were within 0.55, 0.56, 1.13 and 0.84 deg of
 
 ## Fix
 
-The CML tails were raised from 1 to 1.3 mA (tail devices 130 um) with the 450 Ohm loads kept, which steepens the edges into the converters' input inverters and leaves the latch gain a little higher than before. The converters' second stage went to 12 and 4.8 um with 72 fF coupling, and the third stage to 27 and 10.8 um.
+The CML tails were raised from 1 to 1.3 mA (tail devices 130 um) with the 450 Ohm loads kept, which steepens the edges into the converters' input inverters. The sense and hold pairs went from 12 to 16 um, so they carry the larger current at the old current density and keep the latch gain. The converters' second stage went to 12 and 4.8 um with 72 fF coupling, and the third stage to 27 and 10.8 um.
 
 The table gives the spacing error of samples 15, 4, 13 and 3 at ss on each attempt. Each sample ran its own band and vctrl, 66 ns at 50 steps a VCO cycle, and was judged over the last 10 ns.
 
@@ -30,9 +30,10 @@ The table gives the spacing error of samples 15, 4, 13 and 3 at ss on each attem
 | 1.7 mA and both stages | 3.473 | 2.915 | 2.531 | | 1.69 mA |
 | 1.7 mA and both stages, 325 Ohm loads | 3.638 | 3.031 | 2.519 | | 1.82 mA |
 | 2.1 um loads (390 Ohm) | 3.542 | 2.964 | 2.507 | | 1.75 mA |
-| 1.3 mA and both stages, kept | 3.718 | 3.233 | 2.812 | | 1.03 mA |
+| 1.3 mA and both stages | 3.718 | 3.233 | 2.812 | | 1.03 mA |
+| 1.3 mA, both stages and 16 um latch pairs, kept | 3.783 | 3.321 | 2.970 | 2.477 | 1.03 mA |
 
-The larger input inverter loads the CML output as much as it gains in area. The stronger tails failed at the crossing of ff and 125 C. With 325 or 390 Ohm loads the latch gain fell so far that the divider stayed balanced with 0.07 V of ripple and never divided in 66 ns, and with 1.7 mA into 450 Ohm it divided only after 50 ns with a 0.25 V swing. At 1.3 mA the divider swings 0.73 V at that crossing, against 0.62 V as drawn, and 0.48 V at ss and -40 C, against 0.36 V.
+The larger input inverter loads the CML output as much as it gains in area. The stronger tails failed at the crossing of ff and 125 C. With 325 or 390 Ohm loads the latch gain fell so far that the divider stayed balanced with 0.07 V of ripple and never divided in 66 ns, and with 1.7 mA into 450 Ohm it divided only after 50 ns with a 0.25 V swing. At 1.3 mA with 12 um latch pairs the divider divided at that crossing but stayed balanced at ss, 125 C and low resistors, where the tail node sat at 0.27 V and the pairs could not regenerate. Neither 42 um clock pairs nor a 0.26 V clock bias lift moved it, while 16 um latch pairs made it divide from the start at all four crossings.
 
 ## Runs
 
