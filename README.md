@@ -21,11 +21,11 @@ Every figure below comes from one whole `.ci/run` on a clean clone (`make signof
 | Row | Limit | Figure (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|
 | lock_typical | at most 20 ps pp | 0.110 ps at tt | loop, settling run (transistor detector, pump, filter, bias, clock buffers and last /2; the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block on a continuous phase), edges interpolated | met |
-| lock_corners | at most 20 ps pp | 0.110, 0.211, 0.107 ps | loop, settling run, settled at cycle 168, 200 and 175 of 250 | met |
+| lock_corners | at most 20 ps pp | 0.110, 0.274, 0.096 ps | loop, settling run, settled at cycle 174, 200 and 148 of 250 | met |
 | lock_cycles_count, lock_cycles_sign | 0, 1 | 0 and 1 at every corner, 32 VCO and 8 ILFD cycles in every feedback cycle | cycles, transistors at 50 steps a VCO cycle | met |
-| model_agreement | at most 20 % | 6.10, 5.55, 2.63 % | loop, model against the settling run | met |
-| model_agreement_cycles (own row) | at most 20 % | 11.93, 17.92, 10.78 % | cycles, model against the ten transistor cycles from the same vctrl, worse of the lagging and leading start | met |
-| active_power | at most 36 mW | 30.50 mW at tt (27.88, 34.25 at ss, ff) | loop, whole transistor deck with the extracted ILFD, two reference cycles in lock | met (stretch 24 mW missed) |
+| model_agreement | at most 20 % | 6.11, 5.54, 2.62 % | loop, model against the settling run | met |
+| model_agreement_cycles (own row) | at most 20 % | 12.28, 17.98, 11.37 % | cycles, model against the ten transistor cycles from the same vctrl, worse of the lagging and leading start | met |
+| active_power | at most 36 mW | 32.22 mW at tt (29.61, 35.93 at ss, ff) | loop, whole transistor deck with the extracted ILFD, two reference cycles in lock | met (stretch 24 mW missed) |
 | standby_power | at most 0.2 mW | 0.066, 0.066, 0.070 mW | standby, schematic | met |
 | vco_band_low, vco_band_high | 4.72, 4.88 GHz | 4.336, 4.144, 4.597 and 5.251, 5.022, 5.507 GHz | vco_bank, schematic, settled tank, only points that oscillate | met |
 | vco_band_overlap | at least 30 % | 51.9, 50.7, 54.9 % | vco_bank, schematic | met |
@@ -37,8 +37,8 @@ Every figure below comes from one whole `.ci/run` on a clean clone (`make signof
 | ilfd_area (stretch) | at most 20000 um2 | 8651.5 um2 (65 by 133.1 um), 455.8 fF of wiring | drc, lvs and pex of signoff/ilfd.toml, drawn layout | met |
 | static_phase_error | at most 100 ps | 32.5, 52.6, 24.8 ps | pfd_cp, schematic, vctrl held by a source, worst over the window and the four pump codes | met |
 | ref_spur | at most -42 dBc at ss | -62.8 dBc (half-rate spur -85.7 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
-| quad_mismatch | at most 4 deg, 20 samples | 3.61 deg worst (sample 13) | quad, schematic, at tt | met |
-| quad_corners | at most 4 deg | 0.235, 0.351, 0.097 deg | quad, schematic | met |
+| quad_mismatch | at most 4 deg, 20 samples at each corner | 3.271, 3.784, 2.171 deg worst (sample 15 at each corner) | quad, schematic, the path driven by the VCO at the band the logic picks | met |
+| quad_corners | at most 4 deg | 0.003, 0.009, 0.003 deg | quad, schematic | met |
 | loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.59 to 4.27, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
 | phase_margin | at least 45 deg | 56.8, 57.0, 53.7 deg | model | met |
 | relock | at most 2 us | 1.50, 1.46, 1.44 us | model, the release at the logic's own wake edges (RTL in Icarus), the pump's fitted wake after cp_en, the droop of the fit's standby run | met |
@@ -51,15 +51,17 @@ Every figure below comes from one whole `.ci/run` on a clean clone (`make signof
 | logic_setup_slow, logic_hold_slow | at least 0 ns | +0.517, +0.572 ns | logic_flow, OpenSTA on the routed and extracted logic, ss 1.60 V 100 C Liberty, 5 % derate | met |
 | logic_setup_fast, logic_hold_fast | at least 0 ns | +4.042, +0.106 ns | logic_flow, ff 1.95 V -40 C Liberty, 5 % derate | met |
 | logic_power_active, logic_power_standby (stretch) | at most 1 and 0.02 mW | 1.228 and 0.201 mW | logic_flow, routed, typical Liberty, clocks at 76.25 MHz | missed |
-| ip_active_power_mw (goal) | at most 36 mW | 31.73 mW | active_power plus logic_power_active | met |
+| ip_active_power_mw (goal) | at most 36 mW | 33.45 mW | active_power plus logic_power_active | met |
 | ip_standby_power_mw (goal) | at most 0.2 mW | 0.271 mW | standby_power plus logic_power_standby | missed |
 | vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.490 to 1.079 V at tt and ss; 0.656 V and no vctrl within the window at ff | vco_drift, schematic, settled tank, band chosen at the bias leaf's preset | low met, high missed at ff |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 341, 470, 227 Ohm (739 at ss and -40 C) | lpf, schematic | met |
 | pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
 
-Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter, bias, clock buffers and the last /2 as transistors, and bench cycles runs ten reference cycles on transistors alone. In the settling run one Verilog-A block (model/vco_feedback.va) stands for the VCO, the ILFD and the first two /2 stages: it integrates the fitted VCO curve as an excess phase against 4.8 GHz, divides it by 16, applies the fitted divider delay and drives div4 with a 50 ps edge, so the deck holds no 4.8 GHz node and ngspice chooses its own step (at most 50 ps, trtol 0.3). Edge times are refined on a cubic through the samples around each crossing, so lock_pp_ps, the drift and the even-odd difference measure the loop and not a time grid. The loop is settled when the least-squares slope of the last 80 errors stays under 0.1 ps a cycle, which one step of up to 5 ps cannot trip; the 250-cycle run settles at cycle 175, 214 and 148 at tt, ss and ff, with an even-odd difference under 0.05 ps.
+Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter, bias, clock buffers and the last /2 as transistors, and bench cycles runs ten reference cycles on transistors alone. In the settling run one Verilog-A block (model/vco_feedback.va) stands for the VCO, the ILFD and the first two /2 stages: it integrates the fitted VCO curve as an excess phase against 4.8 GHz, divides it by 16, applies the fitted divider delay and drives div4 with a 50 ps edge, so the deck holds no 4.8 GHz node and ngspice chooses its own step (at most 50 ps, trtol 0.3). Edge times are refined on a cubic through the samples around each crossing, so lock_pp_ps, the drift and the even-odd difference measure the loop and not a time grid. The loop is settled when the least-squares slope of the last 80 errors stays under 0.1 ps a cycle, which one step of up to 5 ps cannot trip; the 250-cycle run settles at cycle 174, 200 and 148 at tt, ss and ff, with an even-odd difference under 0.05 ps.
 
-The settled static offset is printed three ways beside each other (bench loop): the settling run settles 25.6, 29.8 and 17.8 ps late at tt, ss and ff; the model, whose pump is fitted from a loaded charge-slope run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), settles 23.4, 28.6 and 15.3 ps late; the pump bench with vctrl held by a source and ideal input edges reads 43.7, 62.6 and 27.5 ps. The held bench is the one that is off, because the held vctrl and the unloaded inputs change the pulse widths at the detector; its static_phase_error row therefore stays on the safe side (note on the model's static offset). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
+The settled static offset is printed three ways beside each other (bench loop): the settling run settles 25.8, 9.1 and 17.9 ps late at tt, ss and ff; the model, whose pump is fitted from a loaded charge-slope run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), settles 23.7, 7.0 and 15.5 ps late; the pump bench with vctrl held by a source and ideal input edges reads 43.7, 29.4 and 27.5 ps. The held bench is the one that is off, because the held vctrl and the unloaded inputs change the pulse widths at the detector; its static_phase_error row therefore stays on the safe side (note on the model's static offset). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
+
+Bench quad drives the quadrature path from the VCO on its coil, loaded by vco_buf_inj and the ILFD at its mid code, at the band that the logic's rule picks at the preset and the vctrl that puts it on 4.8 GHz. The tank starts from a differential kick, the run lasts 66 ns at 50 steps a VCO cycle, and the four rising edges at vdd/2 are judged over the last 10 ns, where every mean gap must hold within 0.05 deg between the two halves. It runs 20 fixed-seed samples at each corner. The output duty error at nominal devices is 2.32, 0.89 and 3.29 %, which no row holds.
 
 Bench model fits every block at its corner and runs the logic's band search, the loop at both reference ends, the noise budget and the relock after 1 ms of standby. The bandwidth row is missed at its high end at every corner because Kvco at the chosen bands is about twice the planned gain (note on the bandwidth attempts in doc/notes). Bench cycles also runs the model from the transistor run's own vctrl and initial error and compares the ten errors and the vctrl move (row model_agreement_cycles), so the model is held to a run that shares none of its parts.
 

@@ -34,7 +34,7 @@ Each run is a single-threaded `signoff sim CONFIG BENCH --corner CROSSING -j 1 -
 | cp | pfd_cp | the same rows judge the pump, and bench cp has no row |
 | lpf | lpf | lpf_tg_resistance, a second of ngspice |
 | vco | vco_bank | the VCO band rows, about a minute |
-| vco_buf_div | quad | it drives cml_div2, whose quadrature error quad_corners judges, in seconds |
+| vco_buf_div | quad | it drives cml_div2, whose quadrature error quad_corners judges, in under two minutes |
 | vco_buf_inj | ilfd_lock, crossing_drive | ilfd_lock judges the ILFD driven by the real buffer, and crossing_drive measures its delivered swing and output resistance |
 | ilfd | ilfd_core, ilfd_lock | ilfd_core judges the extracted core alone, ilfd_lock with the VCO and buffer in front of it |
 | ilfd_buf | cycles | the one bench that counts ILFD cycles through ilfd_buf and the /8 against lock_cycles_count (ilfd_lock only counts the free-running codes through it) |
@@ -47,7 +47,7 @@ Bench cycles is also the shortest whole-deck bench, so at each crossing it check
 
 ## Results
 
-Every figure comes from the schematic netlists except the ILFD core, which is the extraction of its drawn layout in every bench that holds it (ilfd_core, ilfd_lock, cycles, crossing_drive, standby and, as the buffer's load, vco_bank). The rows are the locked rows of the specification's table. Run A is the first pass at every crossing, and run B the benches that hold the filter again after the change to its TG (listed under Runs). The benches of run A hold no filter, so their figures stand for the design as it is now.
+Every figure comes from the schematic netlists except the ILFD core, which is the extraction of its drawn layout in every bench that holds it (ilfd_core, ilfd_lock, cycles, crossing_drive, standby and, as the buffer's load, vco_bank and quad). The rows are the locked rows of the specification's table. Run A is the first pass at every crossing, and run B the benches that hold the filter again after the change to its TG (listed under Runs). The benches of run A hold no filter, so their figures stand for the design as it is now, with one exception. After the change to the quadrature path (CML tails and latch pairs, converter stages) bench quad was run again (run E), while the benches that hold cml_div2 or the converters only as loads (vco_bank, ilfd_lock, cycles and standby) were not run again.
 
 | Bench | Row | Limit | ss_cold | ff_hot | ff_passive_high | ss_passive_low | Run |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every figure comes from the schematic netlists except the ILFD core, which is th
 | vco_bank | vco_band_overlap | at least 30 % | 61.6, met | 40.11, met | 53.88, met | 56.33, met | A |
 | pfd_cp | static_phase_error | at most 100 ps | 50.37, met | 32.46, met | 38.19, met | 46.56, met | B |
 | pfd_cp | pfd_dead_zone | at least 0.5 | 0.9881, met | 0.9973, met | 0.9949, met | 0.9979, met | B |
-| quad | quad_corners | at most 4 deg | 0.2938, met | 0.1174, met | 0.3181, met | 0.1233, met | A |
+| quad | quad_corners | at most 4 deg | 0.02035, met | 0.009177, met | 0.005257, met | 0.007998, met | E |
 | standby | standby_power | at most 0.2 mW | 0.04773, met | 0.123, met | 0.05565, met | 0.09407, met | B |
 | lpf | lpf_tg_resistance | at most 850 Ohm | 739.1, met | 303.7, met | 226.4, met | 470.8, met | B |
 
@@ -108,7 +108,7 @@ At ss_cold the first feedback /2 skipped edges in the lagging start of bench cyc
 
 Every miss above is a case for the pending list. No row was loosened and no block was made weaker.
 
-One figure without a row moved at a crossing: the duty error of the quadrature outputs (quad, duty_error_pct) is 8.68 % at ss_cold against 0.08 to 2.43 % at the other three.
+One figure without a row moved at a crossing: the duty error of the quadrature outputs (quad, duty_error_pct) is 9.05 % at ss_cold against 0.40 to 3.93 % at the other three (run E).
 
 ## Runs
 
@@ -118,5 +118,6 @@ One figure without a row moved at a crossing: the duty error of the quadrature o
 | B | `tclsh scripts/crossings.tcl cycles pfd_cp standby lpf` | 5ef2bf2 | 2026-12-22 02:25 | the four benches that hold the filter, at the four crossings, 23 minutes |
 | C | `signoff sim signoff/shelq.toml cycles --corner C -j 1 --out build/crossings/final/cycles_C`, the same for lpf, C = tt, ss, ff, and bench model at ss | 5ef2bf2 (model at e9efe76, the same circuits) | 2026-12-22 02:48 (model 02:59) | the filter change at the signed-off corners |
 | D | `signoff sim crossings/shelq.toml cycles --corner ss_cold` and `signoff sim signoff/shelq.toml cycles --corner C` for tt, ss and ff | 7a3751d | 2026-12-22 02:07 | the ilfd_buf pull-down, taken back out at 5ef2bf2 |
+| E | `signoff sim crossings/shelq.toml quad --corner C --samples 0 -j 1`, C each crossing | e19c747 | 2026-12-22 23:56 | bench quad with the path driven by the VCO, after the change to the quadrature path, four runs at once in about 2 minutes |
 
 Commit 5ef2bf2 differs from ac5a530 only in the filter TG (the ilfd_buf change of 7a3751d is reverted in it). Other simulations shared the machine during runs A and B, so their wall times are longer than on an idle one.

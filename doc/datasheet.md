@@ -2,7 +2,7 @@
 
 Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A (1.8 V within 5 %, -40 to 125 C) that supplies quadrature 2.4 GHz CMOS clocks to four SerDes lanes. It multiplies a 147.5 to 152.5 MHz reference by 32. The feedback divider is a single-stage LC divide-by-4 injection-locked divider (ILFD) followed by three TSPC divide-by-2 stages. The two injection MOSFETs of the ILFD share one single-ended injection, and their common drain node is AC-coupled to the second-harmonic load of the pair's common source, so the injection is mixed in two linear steps (S.-L. Jang and W.-C. Liu, "Injection-locked frequency divider using single-injected dual-injection MOSFETs", Microelectronics Journal, 2015, section 2). A CML divide-by-2 makes the four phases, and four CML-to-CMOS converters drive 200 fF each. The start-up and standby logic (shelq_ctrl) is synthesisable SystemVerilog clocked at half the reference. It calibrates the ILFD code and the VCO band by counting, then closes the loop and watches lock.
 
-Figures in this manual come from the whole sign-off run of commit 6c25b78 (2026-12-21 23:49 to 2026-12-22 00:15 UTC, signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff), called run 6c25b78 below, unless another run is named. The results, the table of rows and the sequences of the lock entry and the wake come from the closing run of commit 78055f1, which carries the logic's flow, the pump's wake and the lock entry hold. Every row of that run, with its figure at each corner, its source and its bench, is in doc/datasheet_rows.md, which `make datasheet` writes from a run. The blocks are simulated from their schematics, with junction areas and estimated wire loads, except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout.
+Figures in this manual come from the whole sign-off run of commit 6c25b78 (2026-12-21 23:49 to 2026-12-22 00:15 UTC, signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff), called run 6c25b78 below, unless another run is named. The sequences of the lock entry and the wake come from the closing run of commit 78055f1, which carries the logic's flow, the pump's wake and the lock entry hold. The results, the table of rows, the quadrature path and the active power come from the closing run of commit e19c747, which carries the present quadrature path, called run e19c747 below. Every row of that run, with its figure at each corner, its source and its bench, is in doc/datasheet_rows.md, which `make datasheet` writes from a run. The blocks are simulated from their schematics, with junction areas and estimated wire loads, except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout.
 
 ## Key figures
 
@@ -20,9 +20,9 @@ Corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 | Phase margin, worst | 57.0 deg | 56.9 deg | 53.9 deg | model |
 | Integrated jitter, 10 kHz to 40 MHz | 0.549 ps | | | model estimate |
 | Reference spur | | -56.1 dBc | | spur, schematic with the extracted ILFD |
-| Quadrature spacing error | 0.235 deg nominal, 3.61 deg worst of 20 mismatch samples | 0.351 deg nominal | 0.097 deg nominal | quad, schematic |
+| Quadrature spacing error | 0.003 deg nominal, 3.27 deg worst of 20 mismatch samples | 0.009 deg nominal, 3.78 deg worst of 20 | 0.003 deg nominal, 2.17 deg worst of 20 | quad, schematic, run e19c747 |
 | Relock after 1 ms of standby | 1.26 us | 1.33 us | 1.20 us | model |
-| Active power in lock | 30.5 mW | 27.9 mW | 34.25 mW | loop, schematic with the extracted ILFD |
+| Active power in lock | 32.22 mW | 29.61 mW | 35.93 mW | loop, schematic with the extracted ILFD, run e19c747 |
 | Standby power | 0.066 mW | 0.066 mW | 0.070 mW | standby, schematic with the extracted ILFD |
 | ILFD core area without coils | 8651.5 um2 (65 by 133.1 um) | | | drawn layout |
 
@@ -38,7 +38,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 | Detector | static tristate NAND detector with phase_ok | Reset overlap 349.7, 453.6 and 272.7 ps, delay 272.4, 364.0 and 215.5 ps (pfd_cp, schematic). |
 | Pump | cascoded current steering with a replica-held dummy branch, four codes | DC current at codes 0 to 3 196.8, 260.6, 323.4 and 385.3 uA at tt (pfd_cp, schematic). Code 0 charge slope in the loaded run 187.4, 141.8 and 226.5 uA (model fit). |
 | Filter | res_high_po and cap_mim_m3_1, TG in series with R and C1, preset switch | Fitted R 17.3, 20.8 and 14.4 kOhm, C1 12.0, 13.5 and 10.6 pF (model fit). TG series resistance at most 409, 564 and 272 Ohm (lpf, schematic). |
-| Output path | vco_buf_div, CML divide-by-2, four CML-to-CMOS converters | Four converters 7.115, 6.669 and 8.313 mA (quad, schematic). |
+| Output path | vco_buf_div, CML divide-by-2 with 1.3 mA in each latch, four CML-to-CMOS converters | Four converters 7.469, 7.070 and 8.589 mA. Output duty error at nominal devices 2.32, 0.89 and 3.29 % (quad, schematic, run e19c747). |
 
 ## Ports
 
@@ -171,7 +171,7 @@ The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss a
 
 ## Results
 
-The closing run of commit 78055f1 (2026-12-22 03:56 to 04:52 UTC, a clean clone, 56 minutes on 8 cores) ended with the verdict OPEN for both configurations, so it is not a sign-off. In signoff/shelq.toml 32 of 38 items and one of the two goals were met, the four planted faults were caught, and every missed item stands on the pending list. In signoff/ilfd.toml the core's DRC, LVS and extraction passed and ilfd_core_high was met, while ilfd_core_low was missed at ss. doc/datasheet_rows.md holds every row of that run. The rows missed in it are the following.
+The closing run of commit e19c747 (2026-12-22 23:58 to 2026-12-23 01:06 UTC, a clean clone, 68 minutes on 8 cores) ended with the verdict OPEN for both configurations, so it is not a sign-off. In signoff/shelq.toml 32 of 38 items and one of the two goals were met, the four planted faults were caught, and every missed item stands on the pending list. In signoff/ilfd.toml the core's DRC, LVS and extraction passed and ilfd_core_high was met, while ilfd_core_low was missed at ss. doc/datasheet_rows.md holds every row of that run. The rows missed in it are the following.
 
 | Row | Figure | Bench, source |
 |---|---|---|
@@ -181,11 +181,11 @@ The closing run of commit 78055f1 (2026-12-22 03:56 to 04:52 UTC, a clean clone,
 | vco_drift_high (own row) | no vctrl within 1.25 V at ff, band chosen at the bias leaf's preset | vco_drift, schematic with the extracted ILFD |
 | logic_bench, logic_bench_corners | 1, 2 and 1 failures at tt, ss and ff (band_short_152 at every corner, cold_147 at ss) | logic, model with the RTL |
 | ip_standby_power_mw (goal) | 0.271 mW, against 0.2 mW | standby (schematic) plus logic_flow (routed logic) |
-| active_power_stretch, logic_power_active, logic_power_standby | 30.5, 1.228 and 0.201 mW, against 24, 1 and 0.02 mW (stretch) | loop, logic_flow |
+| active_power_stretch, logic_power_active, logic_power_standby | 32.22, 1.228 and 0.201 mW, against 24, 1 and 0.02 mW (stretch) | loop, logic_flow |
 
 The logic's flow met its rows in the same run: no routing violation, a 5 % derate, setup and hold slack of +0.517 and +0.572 ns at the slow Liberty and +4.042 and +0.106 ns at the fast one (logic_flow, routed and extracted).
 
-The settling run of bench loop holds the detector, pump, filter, bias, clock buffers and last /2 as transistors, and the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block. Bench cycles runs ten reference cycles on transistors alone, with 32 VCO and 8 ILFD cycles in every feedback cycle at every corner. The model agrees with the settling run within 6.1 % and with the ten transistor cycles within 17.9 % in run 78055f1 (rows model_agreement and model_agreement_cycles).
+The settling run of bench loop holds the detector, pump, filter, bias, clock buffers and last /2 as transistors, and the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block. Bench cycles runs ten reference cycles on transistors alone, with 32 VCO and 8 ILFD cycles in every feedback cycle at every corner. The model agrees with the settling run within 6.2 % and with the ten transistor cycles within 18.0 % in run e19c747 (rows model_agreement and model_agreement_cycles).
 
 ### Jitter by source
 
@@ -204,7 +204,7 @@ The jitter estimate integrates the phase noise of each source from 10 kHz to 40 
 
 ## Power by block
 
-The loop bench prints only the whole deck's active power. The currents of the VCO, its buffers, the ILFD core, ilfd_buf and the output converters are printed by their own benches at tt, each at its own operating point, and the rest is derived from the total.
+The loop bench prints only the whole deck's active power. The currents of the VCO, its buffers, the ILFD core, ilfd_buf and the output converters are printed by their own benches at tt, each at its own operating point, and the rest is derived from the total. Every figure of this table comes from run e19c747.
 
 | Block | Current (mA) | Power at 1.8 V (mW) | Bench, operating point, source |
 |---|---|---|---|
@@ -213,13 +213,13 @@ The loop bench prints only the whole deck's active power. The currents of the VC
 | vco_buf_inj | 1.420 | 2.56 | vco_bank, as above |
 | ILFD core | 1.170 | 2.11 | ilfd_lock, free-running at code 4, extracted |
 | ilfd_buf | 0.102 | 0.18 | ilfd_lock, as above, schematic |
-| four cml2cmos with 200 fF | 7.115 | 12.81 | quad, schematic |
-| bias, detector, pump, filter, five TSPCs, two clk_buf and the CML divider | 2.65 | 4.78 | derived below, not printed by any bench |
-| whole IP without logic | 16.94 | 30.5 | loop, two reference cycles in lock, schematic with the extracted ILFD |
+| four cml2cmos with 200 fF | 7.469 | 13.44 | quad, schematic |
+| bias, detector, pump, filter, five TSPCs, two clk_buf and the CML divider | 3.26 | 5.86 | derived below, not printed by any bench |
+| whole IP without logic | 17.90 | 32.22 | loop, two reference cycles in lock, schematic with the extracted ILFD |
 
-The printed blocks add up to 14.29 mA, which is 25.72 mW at 1.8 V. The whole deck draws 30.5 / 1.8 = 16.94 mA, so the remaining blocks draw about 16.94 - 14.29 = 2.65 mA (4.78 mW). This remainder also absorbs the differences between the benches' operating points and the locked loop, so it is an estimate. The current of each remaining block is not printed by any bench.
+The printed blocks add up to 14.64 mA, which is 26.36 mW at 1.8 V. The whole deck draws 32.22 / 1.8 = 17.90 mA, so the remaining blocks draw about 17.90 - 14.64 = 3.26 mA (5.86 mW). This remainder also absorbs the differences between the benches' operating points and the locked loop, so it is an estimate. The current of each remaining block is not printed by any bench.
 
-Standby currents are printed leaf by leaf by bench standby (schematic with the extracted ILFD, run 6c25b78). The reference /2 and its buffer keep running in standby.
+Standby currents are printed leaf by leaf by bench standby (schematic with the extracted ILFD, run 6c25b78, and the four cml2cmos from run e19c747). The reference /2 and its buffer keep running in standby.
 
 | Leaf | tt (uA) | ss (uA) | ff (uA) |
 |---|---|---|---|
@@ -228,7 +228,7 @@ Standby currents are printed leaf by leaf by bench standby (schematic with the e
 | reference buffer (clk_buf) | 6.13 | 6.00 | 6.33 |
 | reference /2 (tspc_div2) | 3.57 | 3.60 | 3.56 |
 | pump (cp) | 0.53 | 0.63 | 0.55 |
-| four cml2cmos | 0.013 | 0.367 | 0.003 |
+| four cml2cmos | 0.014 | 0.372 | 0.003 |
 | every other leaf | under 0.001 each | under 0.012 each | under 0.001 each |
 | total power | 0.066 mW | 0.066 mW | 0.070 mW |
 

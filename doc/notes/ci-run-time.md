@@ -61,3 +61,20 @@ One whole `.ci/run` on a clean clone of 78055f1 with an empty HOME and CI=true, 
 | standby fault (bench standby) | 39 | 23 | 22 |
 
 The printed cpu_s of the benches add up to about 200 minutes, to which the flow's two threads and bench ilfd_core add about 45 more; some benches print wall time as cpu_s, so the user and system time of the whole run, 226 minutes, is the firmer figure against the 240-minute budget. Running the faults before the long rows end, or aiming the model's fault at a row with fewer corners that it fails clearly, would shorten the wall time most; jitter, the one model row at a single corner, moved only to 0.745 ps under the pump fault.
+
+## Run with the quadrature path driven by the VCO
+
+Bench quad now runs the VCO on its coil with its loads, the logic's band search and a vctrl solve before a 66 ns transient, and it runs 20 samples at each of tt, ss and ff instead of at tt alone. One sample takes about 90 s of wall time under the full load of the run, against about 4 s for the old deck on an ideal sine.
+
+One whole `.ci/run` on a clean clone of e19c747 with an empty HOME and CI=true, 8 cores: 67 min 48 s of wall time, of which `make signoff` took 67 min 26 s, with 316.5 CPU-minutes of user and 12.0 of system time. It exited 0. The spec stage of signoff/shelq.toml took 2882 s and its faults stage 1164 s. Both the wall time and the CPU time are over the 40 minutes and 180 CPU-minutes the run should keep to, and over the CPU of the run of 78055f1 by about 100 minutes, most of which is bench quad.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| quad, 20 samples and the nominal run | 1795 | 2090 | 1947 |
+| logic | 1009 | 1074 | 824 |
+| model | 901 | 667 | 740 |
+| loop | 655 | 612 | 710 |
+| ilfd_lock | 405 | 454 | 387 |
+| cycles | 362 | 365 | 387 |
+
+The quad figures are the wall time of each run summed, which counts one core each, about 97 CPU-minutes in all. The band search and the vctrl solve take about 35 s of each sample and the 66 ns deck the rest. On a 2-core machine the 328 CPU-minutes of the whole run would take at least 164 minutes, over CI's 120 minutes, where the run of 78055f1 needed at least 113.

@@ -37,4 +37,4 @@ The larger input inverter loads the CML output as much as it gains in area. The 
 
 ## Runs
 
-`signoff sim signoff/shelq.toml quad --corner tt,ss,ff` with 20 samples, schematic: the worst sample is 3.198, 3.714 and 2.157 deg at tt, ss and ff (sample 15 each time), nominal 0.004, 0.008 and 0.002 deg, and the four converters draw 7.46, 7.06 and 8.57 mA. The attempts above are hand runs of the bench's own decks with the sizes edited, and the crossing figures are the nominal decks of bench quad at ff_hot and ss_cold.
+The failure and the attempts are hand runs of the bench's own decks at ss with the sizes edited. The kept design was judged by the whole `.ci/run` of commit e19c747 (schematic): the worst of 20 samples is 3.271, 3.784 and 2.171 deg at tt, ss and ff (sample 15 each time), nominal 0.003, 0.009 and 0.003 deg, and the four converters draw 7.47, 7.07 and 8.59 mA. The crossing figures come from the nominal decks of bench quad at ff_hot, ss_cold and ss_passive_low.
