@@ -55,39 +55,33 @@ quit
 set log [bench::ngspice [bench::deck quad $body {spice/coils.spice}]]
 
 # edges of the four phases in the last window, and in each half of it
+proc within {edges from to} {
+    dict map {phase times} $edges {
+        lmap t $times {
+            if {$t < $from || $t > $to} continue
+            set t
+        }
+    }
+}
+
 set data [measure::read_wrdata $wrdata]
 set times [dict get $data time]
 set from [expr {$stop - $window}]
 set middle [expr {$stop - $window / 2}]
 foreach phase {ip qp in qn} {
     set values [dict get $data $phase]
-    dict set rises $phase [lmap t [measure::edges $times $values [expr {$vdd / 2}] rise] {
-        if {$t < $from} continue
-        set t
-    }]
-    dict set falls $phase [lmap t [measure::edges $times $values [expr {$vdd / 2}] fall] {
-        if {$t < $from} continue
-        set t
-    }]
+    dict set rises $phase [measure::edges $times $values [expr {$vdd / 2}] rise]
+    dict set falls $phase [measure::edges $times $values [expr {$vdd / 2}] fall]
 }
+set rises [within $rises $from $stop]
+set falls [within $falls $from $stop]
 
-proc span {rises from to} {
-    set edges {}
-    foreach phase {ip qp in qn} {
-        lappend edges [lmap t [dict get $rises $phase] {
-            if {$t < $from || $t > $to} continue
-            set t
-        }]
-    }
-    return $edges
-}
-
-set spacing [measure::quadrature_error {*}[span $rises $from $stop]]
+set spacing [measure::quadrature_error {*}[dict values $rises]]
 
 # every mean gap must hold still between the halves of the window
 set drift 0.0
-foreach early [measure::quadrature_gaps {*}[span $rises $from $middle]] \
-        late [measure::quadrature_gaps {*}[span $rises $middle $stop]] {
+foreach early [measure::quadrature_gaps {*}[dict values [within $rises $from $middle]]] \
+        late [measure::quadrature_gaps {*}[dict values [within $rises $middle $stop]]] {
     set drift [expr {max($drift, abs($late - $early))}]
 }
 if {$drift > 0.05} {
