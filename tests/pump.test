@@ -60,6 +60,56 @@ proc pump_test::detector_edges {lags up_delay dn_delay overlap} {
     return $lists
 }
 
+# piecewise-linear records on the union of their corners, so crossings fall exactly
+proc pump_test::linear_record {signals} {
+    set grid {}
+    foreach {name corners} $signals {
+        foreach {t v} $corners {
+            lappend grid $t
+        }
+    }
+    set grid [lsort -real -unique $grid]
+    set data [dict create time $grid]
+    foreach {name corners} $signals {
+        set values {}
+        foreach t $grid {
+            set value [lindex $corners end]
+            foreach {t0 v0} [lrange $corners 0 end-2] {t1 v1} [lrange $corners 2 end] {
+                if {$t1 ne "" && $t >= $t0 && $t <= $t1} {
+                    set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                    break
+                }
+            }
+            lappend values $value
+        }
+        dict set data $name $values
+    }
+    return $data
+}
+
+# the chip's inputs over two cycles: ref 120 ps behind a 40 ps source edge with a 100 ps ramp,
+# fb starting 25 ps after the end of a 50 ps div4 fall with a 60 ps ramp
+proc pump_test::input_record {{fb_start 6.075e-9}} {
+    set period [expr {1.0 / 150e6}]
+    set source {0 0}
+    set ref {0 0}
+    set div4 {0 0}
+    set fb {0 0}
+    foreach k {0 1} {
+        set t [expr {6e-9 + $k * $period}]
+        set f [expr {$fb_start + $k * $period}]
+        lappend source $t 0 [expr {$t + 40e-12}] 1.8 [expr {$t + 3e-9}] 1.8 [expr {$t + 3.04e-9}] 0
+        lappend ref [expr {$t + 120e-12}] 0 [expr {$t + 220e-12}] 1.8 [expr {$t + 3.1e-9}] 1.8 [expr {$t + 3.2e-9}] 0
+        lappend div4 [expr {$t - 1.7e-9}] 0 [expr {$t - 1.65e-9}] 1.8 [expr {$t}] 1.8 [expr {$t + 50e-12}] 0
+        lappend fb $f 0 [expr {$f + 60e-12}] 1.8 [expr {$f + 3e-9}] 1.8 [expr {$f + 3.06e-9}] 0
+    }
+    lappend source 2e-8 0
+    lappend ref 2e-8 0
+    lappend div4 2e-8 0
+    lappend fb 2e-8 0
+    return [pump_test::linear_record [list v(ref_in) $source v(ref) $ref v(div4) $div4 v(fb) $fb]]
+}
+
 # cycle charges
 
 test cycle_charges-1.1 {one window a reference edge, both signs} -body {
@@ -359,5 +409,49 @@ test wake_lines-2.3 {times that do not increase fail} -body {
 test wake_lines-2.4 {a garbled threshold fails} -body {
     pump::wake_lines cp_en half {0 0 3.1e-7 1.0} {0 0 3.1e-7 1.0}
 } -returnCodes error -match glob -result {*threshold is not a finite number*}
+
+# input timing and placement of the chip's inputs
+
+test input_timing-1.1 {delays at mid-supply and the 10 to 90 % rise of ref} -body {
+    set timing [pump::input_timing [pump_test::input_record] 1.8]
+    lmap key {ref_delay_s fb_delay_s ref_edge_s} {dict get $timing $key}
+} -match near -result {150e-12 80e-12 80e-12}
+
+test input_timing-1.2 {a later fb gives a longer delay, ref unchanged} -body {
+    set timing [pump::input_timing [pump_test::input_record 6.175e-9] 1.8]
+    lmap key {ref_delay_s fb_delay_s ref_edge_s} {dict get $timing $key}
+} -match near -result {150e-12 180e-12 80e-12}
+
+test input_timing-2.1 {a missing vector fails} -body {
+    pump::input_timing [dict remove [pump_test::input_record] v(div4)] 1.8
+} -returnCodes error -result {pump: no v(div4) in the record of the inputs}
+
+test input_timing-2.2 {a reference that never reaches 90 % fails} -body {
+    pump::input_timing [pump_test::input_record] 2.2
+} -returnCodes error -match glob -result {pump: the inputs gave 0 edges on high, 2 were driven}
+
+test input_timing-2.3 {an fb far from every div4 fall fails} -body {
+    pump::input_timing [pump_test::input_record 6.8e-9] 1.8
+} -returnCodes error -result {pump: fb does not rise within 0.5 ns of a div4 fall}
+
+test input_timing-2.4 {a garbled supply fails} -body {
+    pump::input_timing [pump_test::input_record] 1.8V
+} -returnCodes error -match glob -result {*vdd is not a finite number*}
+
+test shift-1.1 {measured offsets behind their lags} -body {
+    pump::shift {10e-12 21e-12 32e-12} {5e-12 15e-12 25e-12}
+} -match near -result 6e-12
+
+test shift-1.2 {measured offsets ahead of their lags} -body {
+    pump::shift {5e-12 15e-12 25e-12} {10e-12 21e-12 32e-12}
+} -match near -result -6e-12
+
+test shift-2.1 {unequal lengths fail} -body {
+    pump::shift {5e-12 15e-12} {10e-12 21e-12 32e-12}
+} -returnCodes error -result {pump: 2 measured offsets against 3 placed lags}
+
+test shift-2.2 {a garbled lag fails} -body {
+    pump::shift {5e-12 15e-12} {10e-12 x}
+} -returnCodes error -match glob -result {*lags*}
 
 cleanupTests

@@ -44,6 +44,18 @@ proc bench::deck {name body {levels {spice/coils.spice spice/shelq_pll.spice spi
     return $path
 }
 
+# the kit's standard cells, for cells that drive or clock the IP from beside it
+proc bench::cell_library {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "bench: PDK_ROOT is not set, so the standard cells cannot be found"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file readable $path]} {
+        error "bench: no standard cell netlist at $path"
+    }
+    return $path
+}
+
 proc bench::spiceinit {dir} {
     set out [open [file join $dir .spiceinit] w]
     puts $out "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"

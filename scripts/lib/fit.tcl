@@ -302,7 +302,7 @@ proc fit::divider_delay {code} {
     variable refdelay
     lassign [top::bits $code 3] c0 c1 c2
     set body [top::sources $refdelay]
-    append body ".include [fit::cell_library]\n"
+    append body ".include [bench::cell_library]\n"
     append body [top::controls [dict create standby 0 vco_en 0 inj_bias_en 1 cp_en 1 rst 0 \
         c0 $c0 c1 $c1 c2 $c2]]
     append body "vset set_b 0 pwl(0 0 12n 0 12.05n {vdd})\nvzero zero 0 0\n"
@@ -340,17 +340,6 @@ proc fit::divider_delay {code} {
     set delay [fit::edge_delay $clock $output]
     return [dict create delay_s $delay first_count [fit::first_count $clock [lindex $output 0] $delay] \
         release_s [fit::release_delay $falls $release $::top::fref]]
-}
-
-proc fit::cell_library {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "fit: PDK_ROOT is not set, so the standard cells cannot be found"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    if {![file readable $path]} {
-        error "fit: no standard cell netlist at $path"
-    }
-    return $path
 }
 
 # delay of a release from the latest reference falling edge before it
@@ -442,37 +431,25 @@ proc fit::loaded_run {tag vctrl code cvar lags count} {
     variable loaded
     set step [lindex $loaded 2]
     set period [pump::period]
-    set quarter [expr {$period / 4}]
     set vdd [bench::env vdd]
     set dir [bench::dir]
     # the div4 edges of the first cycle come three quarters of a period ahead of its reference
     set lead 6e-9
     set ref {}
-    set points "0 0"
-    set edge 50e-12
+    set falls {}
     set driven [concat [lrepeat 2 [lindex $lags 0]] [lrepeat $count [lindex $lags 0]] [lrepeat $count [lindex $lags 1]]]
     set k 0
     foreach lag $driven {
         set time [expr {$lead + $k * $period}]
         lappend ref $time
-        set fall [expr {$time + $lag - $tspc_delay}]
-        # After its reset the /2 rises on the fall of the first div4 pulse, so that pulse of the
-        # first cycle is the later one.
-        set rises [list [expr {$fall - $period / 2 - $quarter}] [expr {$fall - $quarter}]]
-        foreach rise [lrange $rises [expr {$k == 0}] end] {
-            set drop [expr {$rise + $quarter}]
-            append points [format " %.12e 0 %.12e %s %.12e %s %.12e 0" $rise [expr {$rise + $edge}] $vdd \
-                $drop $vdd [expr {$drop + $edge}]]
-        }
+        lappend falls [expr {$time + $lag - $tspc_delay}]
         incr k
     }
     set stop [expr {$lead + ($k - 0.5) * $period + 0.1e-9}]
     set body "vsup vdd 0 {vdd}\nvstb standby 0 0\nvon on 0 {vdd}\nvoff off 0 0\n"
     append body [pump::code_lines $code]
     append body [pump::clock ref ref $ref]
-    append body "vdiv4 div4 0 pwl($points)\n"
-    append body "vrst div_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)\n"
-    append body "xdiv3 vdd 0 div_rst div4 fb tspc_div2\n"
+    append body [pump::divider_lines $falls]
     append body "xbref vdd 0 ref ref_buf clk_buf\nxdivr vdd 0 off ref_buf clk tspc_div2\n"
     append body "xbfb vdd 0 fb fb_buf clk_buf\nxdivc vdd 0 div_rst fb_buf cnt_clk tspc_div2\n"
     append body "xbias vdd 0 standby off off on ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"

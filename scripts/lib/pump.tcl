@@ -8,6 +8,11 @@ namespace eval pump {
     # reference edge in each cycle, so that a leading feedback edge stays inside its cycle
     variable lead 1e-9
     variable warmup 1
+    # detector inputs: both from sources through 50 Ohm, or as on the chip (chip)
+    variable inputs source
+    variable wire 10e-15
+    # the first div4 pulse of the chip's inputs comes a quarter period ahead of its fb edge
+    variable chip_lead 6e-9
     # Edge times are written in full, because seven digits stopped the run. A 4 ps ceiling
     # gives the charge slope of 2 ps within 1.5 %, and the offset alone holds within 0.1 ps
     # up to 8 ps, where the slope scatters by a few percent.
@@ -283,6 +288,124 @@ proc pump::clock {name node times} {
     return "v$name ${name}_src 0 pwl($points)\nr$name ${name}_src $node 50\n"
 }
 
+# div4 clocking the last /2, which rises a delay after each fall in falls. After its reset the
+# /2 rises on the fall of the first div4 pulse, so that pulse of the first cycle is the later one.
+proc pump::divider_lines {falls} {
+    set period [pump::period]
+    set quarter [expr {$period / 4}]
+    set vdd [bench::env vdd]
+    set edge 50e-12
+    set points "0 0"
+    set k 0
+    foreach fall $falls {
+        set rises [list [expr {$fall - $period / 2 - $quarter}] [expr {$fall - $quarter}]]
+        foreach rise [lrange $rises [expr {$k == 0}] end] {
+            set drop [expr {$rise + $quarter}]
+            append points [format " %.12e 0 %.12e %s %.12e %s %.12e 0" $rise [expr {$rise + $edge}] $vdd \
+                $drop $vdd [expr {$drop + $edge}]]
+        }
+        incr k
+    }
+    set body "vdiv4 div4 0 pwl($points)\n"
+    append body "vrst div_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)\n"
+    append body "xdiv3 vdd 0 div_rst div4 fb tspc_div2\n"
+    return $body
+}
+
+# On the chip ref_clk comes from sky130_fd_sc_hd__buf_4 beside the IP, fed here by the source,
+# over an estimated wire, and fb_clk from the last /2. Both inputs carry their buffered /2
+# stages. The times are those of the reference source's edges and of the div4 falls.
+proc pump::input_lines {ref fb} {
+    variable inputs
+    variable wire
+    switch -- $inputs {
+        source {
+            return [pump::clock ref ref $ref][pump::clock fb fb $fb]
+        }
+        chip {
+            set body ".include [bench::cell_library]\n"
+            append body [pump::clock ref ref_in $ref]
+            append body "xdrive ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4\ncwire ref 0 $wire\n"
+            append body [pump::divider_lines $fb]
+            append body "xbref vdd 0 ref ref_buf clk_buf\nxdivr vdd 0 off ref_buf ref_half tspc_div2\n"
+            append body "xbfb vdd 0 fb fb_buf clk_buf\nxdivc vdd 0 div_rst fb_buf cnt_clk tspc_div2\n"
+            return $body
+        }
+        default {
+            error "pump: detector inputs must be source or chip, not \"$inputs\""
+        }
+    }
+}
+
+# The detector may settle with UP latched at the operating point, which the chip never sees
+# because it releases the detector with the dividers. With the chip's inputs it is enabled 1 ns
+# ahead of the first reference edge.
+proc pump::detector_line {lead} {
+    variable inputs
+    if {$inputs ne "chip"} {
+        return "xpfd vdd 0 on ref fb up upb dn dnb phase_ok pfd\n"
+    }
+    set body [format "vdet det 0 pwl(0 0 %.12e 0 %.12e {vdd})\n" [expr {$lead - 1e-9}] [expr {$lead - 0.95e-9}]]
+    append body "xpfd vdd 0 det ref fb up upb dn dnb phase_ok pfd\n"
+    return $body
+}
+
+# Delays at mid-supply from the source edge to ref and from the div4 fall to fb, and the 10 to
+# 90 % rise of ref, from the last of two driven cycles
+proc pump::input_timing {data vdd} {
+    set vdd [measure::number $vdd vdd]
+    set times [dict get $data time]
+    foreach {name node level direction} {in ref_in 0.5 rise ref ref 0.5 rise low ref 0.1 rise
+            high ref 0.9 rise div4 div4 0.5 fall fb fb 0.5 rise} {
+        if {![dict exists $data v($node)]} {
+            error "pump: no v($node) in the record of the inputs"
+        }
+        set edges($name) [measure::crossings $times [dict get $data v($node)] [expr {$level * $vdd}] $direction]
+    }
+    foreach name {in ref low high fb} {
+        if {[llength $edges($name)] != 2} {
+            error "pump: the inputs gave [llength $edges($name)] edges on $name, 2 were driven"
+        }
+    }
+    set rise [lindex $edges(fb) end]
+    set fall [lindex [lmap t $edges(div4) {if {$t > $rise} continue; set t}] end]
+    if {$fall eq "" || $rise - $fall > 0.5e-9} {
+        error "pump: fb does not rise within 0.5 ns of a div4 fall"
+    }
+    return [dict create \
+        ref_delay_s [expr {[lindex $edges(ref) end] - [lindex $edges(in) end]}] \
+        fb_delay_s [expr {$rise - $fall}] \
+        ref_edge_s [expr {[lindex $edges(high) end] - [lindex $edges(low) end]}]]
+}
+
+# The chip's inputs are timed once a corner from two cycles at zero lag, so that the feedback is
+# placed by its lag behind the detector's own reference input.
+proc pump::drive {} {
+    variable inputs
+    variable drive
+    variable chip_lead
+    if {$inputs eq "source"} {
+        return [dict create ref_delay_s 0.0 fb_delay_s 0.0 ref_edge_s {} cpu_s 0.0]
+    }
+    if {[info exists drive]} {
+        return $drive
+    }
+    set period [pump::period]
+    set times [list $chip_lead [expr {$chip_lead + $period}]]
+    set body "vsup vdd 0 {vdd}\nvon on 0 {vdd}\nvoff off 0 0\n"
+    append body [pump::input_lines $times $times]
+    append body [pump::detector_line $chip_lead]
+    append body "cok phase_ok 0 5f\n"
+    append body ".options method=trap\n.control\nset wr_vecnames\nset wr_singlescale\n"
+    append body "tran 1p [format %.12e [expr {$chip_lead + 1.5 * $period}]] 0 1p\nrusage time\n"
+    append body "wrdata [file join [bench::dir] pump_drive.dat] v(ref_in) v(ref) v(div4) v(fb)\nquit\n.endc\n"
+    set log [bench::ngspice [bench::deck pump_drive $body {}]]
+    set data [measure::read_wrdata [file join [bench::dir] pump_drive.dat]]
+    set drive [pump::input_timing $data [bench::env vdd]]
+    dict set drive cpu_s [bench::cpu $log]
+    return $drive
+}
+
 proc pump::code_lines {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 3} {
         error "pump: pump code must be 0 to 3, not \"$code\""
@@ -295,30 +418,32 @@ proc pump::code_lines {code} {
 # warm-up at the first lag. A warm-up at another lag left about 0.2 fC in the first measured
 # cycle, as much as a picosecond of lag.
 proc pump::run {tag vctrl code lags {step {}}} {
-    variable lead
     variable warmup
+    variable inputs
     if {$step eq ""} {
         set step $pump::step
     }
+    set lead [expr {$inputs eq "chip" ? $pump::chip_lead : $pump::lead}]
     set period [pump::period]
     set dir [bench::dir]
     set lags [concat [lrepeat $warmup [lindex $lags 0]] $lags]
+    set drive [pump::drive]
+    set delay [dict get $drive ref_delay_s]
     set ref {}
     set fb {}
     set k 0
     foreach lag $lags {
         lappend ref [expr {$lead + $k * $period}]
-        lappend fb [expr {$lead + $k * $period + $lag}]
+        lappend fb [expr {$lead + $k * $period + $delay + $lag - [dict get $drive fb_delay_s]}]
         incr k
     }
-    set stop [expr {$lead + ($k - 0.5) * $period + 0.1e-9}]
+    set stop [expr {$lead + $delay + ($k - 0.5) * $period + 0.1e-9}]
     set body "vsup vdd 0 {vdd}\nvstb standby 0 0\nvon on 0 {vdd}\nvoff off 0 0\n"
     append body [pump::code_lines $code]
-    append body [pump::clock ref ref $ref]
-    append body [pump::clock fb fb $fb]
+    append body [pump::input_lines $ref $fb]
     append body "vhold vctrl 0 $vctrl\n"
     append body "xbias vdd 0 standby off off on ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
-    append body "xpfd vdd 0 on ref fb up upb dn dnb phase_ok pfd\n"
+    append body [pump::detector_line $lead]
     append body "xcp vdd 0 on icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"
     append body "xlpf vdd 0 on off vpreset vctrl lpf\n"
     append body "cok phase_ok 0 5f\n"
@@ -395,6 +520,17 @@ proc pump::chord {offsets charges} {
     return [list zero [pump::zero_offset $ends $values]]
 }
 
+# The chip's inputs arrive a few ps off their placed lags, because the detector's input load
+# depends on which edge came first. A sweep is judged where it landed.
+proc pump::shift {offsets lags} {
+    set offsets [measure::numbers $offsets offsets]
+    set lags [measure::numbers $lags lags]
+    if {![llength $lags] || [llength $offsets] != [llength $lags]} {
+        error "pump: [llength $offsets] measured offsets against [llength $lags] placed lags"
+    }
+    return [expr {([tcl::mathop::+ {*}$offsets] - [tcl::mathop::+ {*}$lags]) / [llength $lags]}]
+}
+
 # chord about a center, moved by more than the wide lags while the charge keeps one sign
 proc pump::locate {tag vctrl code center} {
     variable wide
@@ -409,7 +545,7 @@ proc pump::locate {tag vctrl code center} {
             above {set center [expr {$center + 1.5 * $wide}]}
             below {set center [expr {$center - 1.5 * $wide}]}
             default {
-                return [dict create offset_s $zero cpu_s $cpu \
+                return [dict create offset_s $zero cpu_s $cpu shift_s [pump::shift [dict get $run offsets] $lags] \
                     offsets [dict get $run offsets] charges [dict get $run charges]]
             }
         }
@@ -434,7 +570,7 @@ proc pump::slope {vctrl code {guess {}}} {
     set cpu 0.0
     if {$guess eq ""} {
         set located [pump::locate $tag $vctrl $code 0.0]
-        set center [dict get $located offset_s]
+        set center [expr {[dict get $located offset_s] - [dict get $located shift_s]}]
         set cpu [dict get $located cpu_s]
     } else {
         set center [measure::number $guess guess]
@@ -445,6 +581,7 @@ proc pump::slope {vctrl code {guess {}}} {
         set cpu [expr {$cpu + [dict get $run cpu_s]}]
         set offsets [dict get $run offsets]
         set charges [dict get $run charges]
+        set shift [pump::shift $offsets $lags]
 
         # charge of one sign throughout moves the sweep by more than its wide lags
         if {[tcl::mathop::* {*}[lmap q $charges {expr {$q < 0 ? 1 : 0}}]]} {
@@ -452,7 +589,7 @@ proc pump::slope {vctrl code {guess {}}} {
         } elseif {[tcl::mathop::* {*}[lmap q $charges {expr {$q >= 0 ? 1 : 0}}]]} {
             set next [expr {$center - 1.5 * $wide}]
         } else {
-            set next [pump::zero_offset $offsets $charges]
+            set next [expr {[pump::zero_offset $offsets $charges] - $shift}]
             if {abs($next - $center) <= 3e-12} {
                 break
             }
@@ -464,7 +601,7 @@ proc pump::slope {vctrl code {guess {}}} {
     }
 
     # slope near the static offset, and the chord across the wide lags either side of it
-    set result [pump::gain [lrange $offsets 0 end-2] [lrange $charges 0 end-2] $center]
+    set result [pump::gain [lrange $offsets 0 end-2] [lrange $charges 0 end-2] [expr {$center + $shift}]]
     lassign [lrange $offsets end-1 end] left right
     lassign [lrange $charges end-1 end] low high
     dict set result wide_a [expr {($high - $low) / ($right - $left)}]
