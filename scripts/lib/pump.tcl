@@ -323,6 +323,10 @@ proc pump::input_lines {ref fb} {
             return [pump::clock ref ref $ref][pump::clock fb fb $fb]
         }
         chip {
+            # One run at ss_passive_low stopped with a time step too small at a div4 corner
+            # written to 1e-24 s, and ran with its corners at whole femtoseconds.
+            set ref [lmap time $ref {expr {round($time * 1e15) * 1e-15}}]
+            set fb [lmap time $fb {expr {round($time * 1e15) * 1e-15}}]
             set body ".include [bench::cell_library]\n"
             append body [pump::clock ref ref_in $ref]
             append body "xdrive ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4\ncwire ref 0 $wire\n"
