@@ -330,6 +330,11 @@ These faults were found while the logic's flow, the circuit faults, the crossing
      - major
      - CML tails 1.3 mA, converter stages two and three 1.5 times wider.
      - Bench quad on the real VCO, 20 samples at each corner.
+   * - SC-10
+     - Bench pfd_cp drove both inputs from 40 ps ramps and measured code 0 only at 0.85 V.
+     - medium
+     - Reference from sky130_fd_sc_hd__buf_4, named in the ports table, feedback from the last /2, window at every code.
+     - Bench pfd_cp, tt, ss, ff.
 
 Findings of the review of the corners
 -------------------------------------

@@ -35,13 +35,13 @@ Every figure below comes from one whole `.ci/run` on a clean clone (`make signof
 | ilfd_core_low | at most 4.70 GHz | 4.6933, 4.7669, 4.6257 GHz | ilfd_core (signoff/ilfd.toml), extraction of the drawn core alone, behind vco_buf_inj's output resistance at its smallest delivered swing, edges as for ilfd_lock | missed at ss |
 | ilfd_core_high | at least 4.90 GHz | 4.9238, 4.9095, 4.9288 GHz | ilfd_core, extraction | met |
 | ilfd_area (stretch) | at most 20000 um2 | 8651.5 um2 (65 by 133.1 um), 455.8 fF of wiring | drc, lvs and pex of signoff/ilfd.toml, drawn layout | met |
-| static_phase_error | at most 100 ps | 32.5, 52.6, 24.8 ps | pfd_cp, schematic, vctrl held by a source, worst over the window and the four pump codes | met |
+| static_phase_error | at most 100 ps | 53.7, 67.3, 43.9 ps (pump code 0 at 1.25 V at each corner) | pfd_cp, schematic, vctrl held by a source at 0.45, 0.85 and 1.25 V at each of the four pump codes, ref_clk from sky130_fd_sc_hd__buf_4 and fb_clk from the last /2, both loaded by their clk_buf and /2 | met |
 | ref_spur | at most -42 dBc at ss | -62.8 dBc (half-rate spur -85.7 dBc) | spur, schematic, with the logic's band and its measured Kvco | met |
 | quad_mismatch | at most 4 deg, 20 samples at each corner | 3.271, 3.784, 2.171 deg worst (sample 15 at each corner) | quad, schematic, the path driven by the VCO at the band the logic picks | met |
 | quad_corners | at most 4 deg | 0.003, 0.009, 0.003 deg | quad, schematic | met |
 | loop_bandwidth_low, loop_bandwidth_high | 2.1 to 3.9 MHz | 4.15 to 4.34, 3.59 to 4.27, 3.62 to 4.07 MHz | model, fitted at each corner, pump code 0, pump gain from the loaded charge slope | low end met, high end missed |
 | phase_margin | at least 45 deg | 56.8, 57.0, 53.7 deg | model | met |
-| relock | at most 2 us | 1.50, 1.46, 1.44 us | model, the release at the logic's own wake edges (RTL in Icarus), the pump's fitted wake after cp_en, the droop of the fit's standby run | met |
+| relock | at most 2 us | 1.50, 1.46, 1.44 us after 1 ms of standby | model, the release at the logic's own wake edges (RTL in Icarus), the pump's fitted wake after cp_en, the droop of the fit's standby run; a longer standby relocks more slowly (datasheet, Standby and wake) | met |
 | jitter | at most 1.5 ps at tt | 0.549 ps (estimate) | model, noise budget from .noise and the VCO's impulse sensitivity, the pump's and the bias's white noise weighted by the reset overlap's share d and their excess by d squared | met (stretch 1.2 ps met) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 1 failure of 17 cases at tt (band_short_152) | logic, shelq_ctrl around the model fitted at tt in the same run, the ILFD from its extraction, the pump's wake fitted | cases met, failures missed |
 | logic_bench_corners (own row) | 0 failures at every corner | 1, 2 and 1 failures (17, 4 and 4 cases) | logic, model fitted at each corner in the same run | missed at every corner |
@@ -55,11 +55,11 @@ Every figure below comes from one whole `.ci/run` on a clean clone (`make signof
 | ip_standby_power_mw (goal) | at most 0.2 mW | 0.271 mW | standby_power plus logic_power_standby | missed |
 | vco_drift_low, vco_drift_high (own rows) | 0.45 to 1.25 V | 0.632 to 1.061, 0.490 to 1.079 V at tt and ss; 0.656 V and no vctrl within the window at ff | vco_drift, schematic, settled tank, band chosen at the bias leaf's preset | low met, high missed at ff |
 | lpf_tg_resistance (own row) | at most 850 Ohm | 341, 470, 227 Ohm (739 at ss and -40 C) | lpf, schematic | met |
-| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.004, 0.996, 0.997 | pfd_cp, schematic | met |
+| pfd_dead_zone (own row) | charge-slope ratio at least 0.5 | 1.006, 0.999, 0.998 | pfd_cp, schematic, pump code 1 over the window | met |
 
 Bench loop uses the split that the specification allows: the whole transistor deck costs about an hour of ngspice for each microsecond of loop at 50 steps a VCO cycle, so the settling run keeps the detector, pump, filter, bias, clock buffers and the last /2 as transistors, and bench cycles runs ten reference cycles on transistors alone. In the settling run one Verilog-A block (model/vco_feedback.va) stands for the VCO, the ILFD and the first two /2 stages: it integrates the fitted VCO curve as an excess phase against 4.8 GHz, divides it by 16, applies the fitted divider delay and drives div4 with a 50 ps edge, so the deck holds no 4.8 GHz node and ngspice chooses its own step (at most 50 ps, trtol 0.3). Edge times are refined on a cubic through the samples around each crossing, so lock_pp_ps, the drift and the even-odd difference measure the loop and not a time grid. The loop is settled when the least-squares slope of the last 80 errors stays under 0.1 ps a cycle, which one step of up to 5 ps cannot trip; the 250-cycle run settles at cycle 174, 200 and 148 at tt, ss and ff, with an even-odd difference under 0.05 ps.
 
-The settled static offset is printed three ways beside each other (bench loop): the settling run settles 25.8, 9.1 and 17.9 ps late at tt, ss and ff; the model, whose pump is fitted from a loaded charge-slope run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), settles 23.7, 7.0 and 15.5 ps late; the pump bench with vctrl held by a source and ideal input edges reads 43.7, 29.4 and 27.5 ps. The held bench is the one that is off, because the held vctrl and the unloaded inputs change the pulse widths at the detector; its static_phase_error row therefore stays on the safe side (note on the model's static offset). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
+Bench pfd_cp judges the static phase error with vctrl held by a source, at three points of the window and every pump code, and drives the detector as the chip does: ref_clk from a sky130_fd_sc_hd__buf_4 beside the IP over 10 fF of wire (77, 96 and 68 ps from 10 to 90 % at the detector), fb_clk from the last /2, and each input loaded by its clk_buf and /2. This buffer is the drive that the ports table of the datasheet names for ref_clk, because a slower reference edge adds to the figure (note on the pump bench with the chip's detector inputs). Bench loop prints the settled offset three ways beside each other: the settling run settles 25.8, 9.1 and 17.9 ps late at tt, ss and ff; the model, whose pump is fitted from a loaded charge-slope run (vctrl on the filter and the varactor load, fb_clk from the last /2, both detector inputs loaded by their next stages), settles 23.7, 7.0 and 15.5 ps late; and its own held run at the settled vctrl and pump code, with both inputs from 40 ps ramps, reads 43.7, 29.4 and 27.5 ps. The held runs read later than the loop, because the held vctrl changes the pulse widths at the detector, so the static_phase_error row stays on the safe side (note on the model's static offset). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The tuning curves are in doc/plots/vco_tuning.png and the settling in doc/plots/loop_lock.png.
 
 Bench quad drives the quadrature path from the VCO on its coil, loaded by vco_buf_inj and the ILFD at its mid code, at the band that the logic's rule picks at the preset and the vctrl that puts it on 4.8 GHz. The tank starts from a differential kick, the run lasts 66 ns at 50 steps a VCO cycle, and the four rising edges at vdd/2 are judged over the last 10 ns, where every mean gap must hold within 0.05 deg between the two halves. It runs 20 fixed-seed samples at each corner. The output duty error at nominal devices is 2.32, 0.89 and 3.29 %, which no row holds.
 

@@ -47,7 +47,7 @@ Bench cycles is also the shortest whole-deck bench, so at each crossing it check
 
 ## Results
 
-Every figure comes from the schematic netlists except the ILFD core, which is the extraction of its drawn layout in every bench that holds it (ilfd_core, ilfd_lock, cycles, crossing_drive, standby and, as the buffer's load, vco_bank and quad). The rows are the locked rows of the specification's table. Run A is the first pass at every crossing, and run B the benches that hold the filter again after the change to its TG (listed under Runs). The benches of run A hold no filter, so their figures stand for the design as it is now, with one exception. After the change to the quadrature path (CML tails and latch pairs, converter stages) bench quad was run again (run E), while the benches that hold cml_div2 or the converters only as loads (vco_bank, ilfd_lock, cycles and standby) were not run again.
+Every figure comes from the schematic netlists except the ILFD core, which is the extraction of its drawn layout in every bench that holds it (ilfd_core, ilfd_lock, cycles, crossing_drive, standby and, as the buffer's load, vco_bank and quad). The rows are the locked rows of the specification's table. Run A is the first pass at every crossing, and run B the benches that hold the filter again after the change to its TG (listed under Runs). The benches of run A hold no filter, so their figures stand for the design as it is now, with one exception. After the change to the quadrature path (CML tails and latch pairs, converter stages) bench quad was run again (run E), while the benches that hold cml_div2 or the converters only as loads (vco_bank, ilfd_lock, cycles and standby) were not run again. Bench pfd_cp was run again (run F) once it drove the detector with the chip's inputs and measured the window at every pump code. Its worst points there are code 0 at 1.25 V at ss_cold and ff_passive_high, code 3 at 0.45 V at ff_hot and ss_passive_low.
 
 | Bench | Row | Limit | ss_cold | ff_hot | ff_passive_high | ss_passive_low | Run |
 |---|---|---|---|---|---|---|---|
@@ -61,8 +61,8 @@ Every figure comes from the schematic netlists except the ILFD core, which is th
 | vco_bank | vco_band_low | at most 4.72 GHz | 4.093, met | 4.607, met | 4.115, met | 4.576, met | A |
 | vco_bank | vco_band_high | at least 4.88 GHz | 5.037, met | 5.484, met | 5.077, met | 5.479, met | A |
 | vco_bank | vco_band_overlap | at least 30 % | 61.6, met | 40.11, met | 53.88, met | 56.33, met | A |
-| pfd_cp | static_phase_error | at most 100 ps | 50.37, met | 32.46, met | 38.19, met | 46.56, met | B |
-| pfd_cp | pfd_dead_zone | at least 0.5 | 0.9881, met | 0.9973, met | 0.9949, met | 0.9979, met | B |
+| pfd_cp | static_phase_error | at most 100 ps | 87.54, met | 66.99, met | 71.37, met | 84.53, met | F |
+| pfd_cp | pfd_dead_zone | at least 0.5 | 0.9999, met | 0.9996, met | 0.9975, met | 1.000, met | F |
 | quad | quad_corners | at most 4 deg | 0.02035, met | 0.009177, met | 0.005257, met | 0.007998, met | E |
 | standby | standby_power | at most 0.2 mW | 0.04773, met | 0.123, met | 0.05565, met | 0.09407, met | B |
 | lpf | lpf_tg_resistance | at most 850 Ohm | 739.1, met | 303.7, met | 226.4, met | 470.8, met | B |
@@ -119,5 +119,6 @@ One figure without a row moved at a crossing: the duty error of the quadrature o
 | C | `signoff sim signoff/shelq.toml cycles --corner C -j 1 --out build/crossings/final/cycles_C`, the same for lpf, C = tt, ss, ff, and bench model at ss | 5ef2bf2 (model at e9efe76, the same circuits) | 2026-12-22 02:48 (model 02:59) | the filter change at the signed-off corners |
 | D | `signoff sim crossings/shelq.toml cycles --corner ss_cold` and `signoff sim signoff/shelq.toml cycles --corner C` for tt, ss and ff | 7a3751d | 2026-12-22 02:07 | the ilfd_buf pull-down, taken back out at 5ef2bf2 |
 | E | `signoff sim crossings/shelq.toml quad --corner C --samples 0 -j 1`, C each crossing | e19c747 | 2026-12-22 23:56 | bench quad with the path driven by the VCO, after the change to the quadrature path, four runs at once in about 2 minutes |
+| F | `tclsh scripts/crossings.tcl ss_passive_low pfd_cp`, then `tclsh scripts/crossings.tcl ss_cold ff_hot ff_passive_high pfd_cp` | a5297e6, ss_passive_low at 8b7f7bd with the change of a5297e6 in the working tree | 2026-12-23 03:06 and 03:18 | bench pfd_cp with the chip's detector inputs, about 165 s a run |
 
 Commit 5ef2bf2 differs from ac5a530 only in the filter TG (the ilfd_buf change of 7a3751d is reverted in it). Other simulations shared the machine during runs A and B, so their wall times are longer than on an idle one.

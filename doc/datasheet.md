@@ -15,18 +15,20 @@ Corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 | Bank span over 0.45 to 1.25 V | 4.336 to 5.251 GHz | 4.103 to 5.022 GHz | 4.596 to 5.507 GHz | vco_bank, schematic with the extracted ILFD as load |
 | ILFD locking range at the calibrated code | 7.03 % (code 4) | 4.96 % (code 2) | 8.40 % (code 5) | ilfd_lock, extracted core |
 | Peak-to-peak phase error in lock | 0.156 ps | 0.230 ps | 0.177 ps | loop, settling run (schematic with a behavioural VCO, ILFD /4 and first two /2) |
-| Static phase error, worst over the window | 32.5 ps | 52.6 ps | 24.8 ps | pfd_cp, schematic |
+| Static phase error, worst over the window at every pump code, ref_clk from sky130_fd_sc_hd__buf_4 | 53.7 ps | 67.3 ps | 43.9 ps | pfd_cp, schematic, vctrl held, commit a5297e6 |
 | Loop bandwidth, both reference ends | 4.15 to 4.34 MHz | 3.78 to 4.50 MHz | 3.62 to 4.07 MHz | model |
 | Phase margin, worst | 57.0 deg | 56.9 deg | 53.9 deg | model |
 | Integrated jitter, 10 kHz to 40 MHz | 0.549 ps | | | model estimate |
-| Reference spur | | -56.1 dBc | | spur, schematic with the extracted ILFD |
+| Reference spur | | -62.8 dBc | | spur, schematic with the extracted ILFD, run e19c747 |
 | Quadrature spacing error | 0.003 deg nominal, 3.27 deg worst of 20 mismatch samples | 0.009 deg nominal, 3.78 deg worst of 20 | 0.003 deg nominal, 2.17 deg worst of 20 | quad, schematic, run e19c747 |
-| Relock after 1 ms of standby | 1.26 us | 1.33 us | 1.20 us | model |
+| Relock after 1 ms of standby (longer standby under Standby and wake) | 1.50 us | 1.46 us | 1.44 us | model, run e19c747 |
 | Active power in lock | 32.22 mW | 29.61 mW | 35.93 mW | loop, schematic with the extracted ILFD, run e19c747 |
 | Standby power | 0.066 mW | 0.066 mW | 0.070 mW | standby, schematic with the extracted ILFD |
 | ILFD core area without coils | 8651.5 um2 (65 by 133.1 um) | | | drawn layout |
 
-Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The active power excludes the logic, whose routed power is not yet estimated.
+Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The active power excludes the logic, which draws 1.228 mW while locked (logic_flow, routed, typical Liberty, run e19c747), so the IP with its logic draws 33.45 mW at tt.
+
+The static phase error is measured with vctrl held by a source at 0.45, 0.85 and 1.25 V and at each of the four pump codes, with ref_clk from a sky130_fd_sc_hd__buf_4 over 10 fF of wire and fb_clk from the last /2, each input loaded by its clk_buf and /2. The buffer's edge at the detector is 77, 96 and 68 ps (10 to 90 %) at tt, ss and ff. The worst point is code 0, which the pump table gives to every band, at 1.25 V at every corner. A slower reference edge adds to the figure. At ss a 96 ps reference edge against a 40 ps feedback ramp read 16 ps more than two 40 ps ramps at the same points (pfd_cp, note on the pump bench with the chip's detector inputs), so a reference that reaches the IP more slowly than from the named buffer is not covered by the row. In the settling run of bench loop, where vctrl sits on the filter and the reference comes through 50 Ohm with 50 ps edges, the loop settles 25.8, 9.1 and 17.9 ps late at tt, ss and ff (run e19c747).
 
 ## Blocks
 
@@ -35,7 +37,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 | Coils | octagonal met5 spirals with met4 underpasses as pi models outside the drawn cells, inductance from the current-sheet expression (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), Q from the corner's coil_q (11, 10, 12) | VCO 3 turns, 164 um, 1.99 nH. ILFD 8 turns, 560 um, 49.9 nH, 920 fF to the substrate. LB 5 turns, 260 um, 6.1 nH. Written to spice/coils.spice from the stated geometry, no run. |
 | VCO | NMOS pair fed from a top PMOS tail, 4-bit MIM bank, pfet_01v8 varactors on vctrl | Bank at the 0.85 V preset 4.394 to 5.192, 4.171 to 4.967 and 4.657 to 5.445 GHz. Local Kvco at the bands chosen for 4.72 and 4.88 GHz 178.5 and 183.8, 214.2 and 211.8, 159.3 and 168.3 MHz/V (vco_bank, schematic). |
 | ILFD | top-fed cross-coupled pair, 3-bit MIM bank, injectors M3 and M4 (16 um) biased near 1.5 V, 2f feedback capacitor C1 of 1.5 pF, calibration target 1.208 GHz | Codes 4, 2 and 5 at both reference ends. Locking range 7.03, 4.96 and 8.40 % with the 2f feedback and 3.58, 2.57 and 4.47 % without it (ilfd_lock, extracted core). |
-| Detector | static tristate NAND detector with phase_ok | Reset overlap 349.7, 453.6 and 272.7 ps, delay 272.4, 364.0 and 215.5 ps (pfd_cp, schematic). |
+| Detector | static tristate NAND detector with phase_ok | Reset overlap 346.8, 454.9 and 270.3 ps, delay 281.5, 379.8 and 220.3 ps, with ref_clk from sky130_fd_sc_hd__buf_4 and fb_clk from the last /2 (pfd_cp, schematic, commit a5297e6). |
 | Pump | cascoded current steering with a replica-held dummy branch, four codes | DC current at codes 0 to 3 196.8, 260.6, 323.4 and 385.3 uA at tt (pfd_cp, schematic). Code 0 charge slope in the loaded run 187.4, 141.8 and 226.5 uA (model fit). |
 | Filter | res_high_po and cap_mim_m3_1, TG in series with R and C1, preset switch | Fitted R 17.3, 20.8 and 14.4 kOhm, C1 12.0, 13.5 and 10.6 pF (model fit). TG series resistance at most 409, 564 and 272 Ohm (lpf, schematic). |
 | Output path | vco_buf_div, CML divide-by-2 with 1.3 mA in each latch, four CML-to-CMOS converters | Four converters 7.469, 7.070 and 8.589 mA. Output duty error at nominal devices 2.32, 0.89 and 3.29 % (quad, schematic, run e19c747). |
@@ -49,7 +51,7 @@ The IP top contains shelq_pll and one 200 fF lane load on each phase. The codes 
 | Pin | Direction | Domain | Meaning |
 |---|---|---|---|
 | vdd, vss | supply | | 1.8 V supply (1.71 to 1.89 V) and ground, shared by the analog blocks and the logic |
-| ref_clk | in | reference | CMOS reference, 147.5 to 152.5 MHz |
+| ref_clk | in | reference | CMOS reference, 147.5 to 152.5 MHz, driven by a sky130_fd_sc_hd__buf_4 placed beside the IP, which is the drive under which the static phase error row holds |
 | rst | in | asynchronous | reset of the reference /2, active high, the inverse of the logic's rst_n |
 | clk_i_p, clk_q_p, clk_i_n, clk_q_n | out | 2.4 GHz | phases at 0, 90, 180 and 270 deg, CMOS, 200 fF each |
 | b0 to b3 | in | clk | VCO band (vco_band[0] to [3]), a set bit adds bank capacitance |
@@ -165,9 +167,11 @@ In LOCKED the last 16 samples are kept, and 4 failed samples among them are a lo
 
 ### Standby and wake
 
-Setting standby_request while the sequencer is active moves it through SLEEP, where the pump is switched off and the dividers are held in reset, to STANDBY. There standby is asserted, the TG is opened so that C1 keeps the loop's integral state, and the VCO, its buffers, the ILFD and the output path are off. The feedback dividers stay in reset, the bias runs only its core, and the reference /2 and the register port keep running. Every code is kept. Clearing standby_request starts the wake. WAKE enables the oscillators with the TG still open for WAKE + 1 clk cycles (0.66 us at 147.5 MHz). WAKE_TG then closes the TG for one cycle, and LOCKING releases the dividers with cp_en rising on the same edge, so after standby the detector runs about 330 ns with the pump still off. A standby requested during a cold start, before its lock entry, wakes into a new cold start.
+Setting standby_request while the sequencer is active moves it through SLEEP, where the pump is switched off and the dividers are held in reset, to STANDBY. There standby is asserted, the TG is opened so that C1 holds the loop's integral state for as long as its leakage allows, and the VCO, its buffers, the ILFD and the output path are off. The feedback dividers stay in reset, the bias runs only its core, and the reference /2 and the register port keep running. Every code is kept. Clearing standby_request starts the wake. WAKE enables the oscillators with the TG still open for WAKE + 1 clk cycles (0.66 us at 147.5 MHz). WAKE_TG then closes the TG for one cycle, and LOCKING releases the dividers with cp_en rising on the same edge, so after standby the detector runs about 330 ns with the pump still off. A standby requested during a cold start, before its lock entry, wakes into a new cold start.
 
-The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The logic releases the dividers 52 clk edges after the wake write (edges taken from the RTL in Icarus by bench model), and the pump's fitted wake then delays its first current by about 330 ns. Relock to within 50 ps, with the droop of 1 ms of standby applied, is given in the table of rows (model, row relock). In bench logic, case standby_1ms locked again 1.94 us after the wake write at tt, counted to the locked flag after 64 clean samples (model with the RTL).
+The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The logic releases the dividers 52 clk edges after the wake write (edges taken from the RTL in Icarus by bench model), and the pump's fitted wake then delays its first current by about 330 ns. Relock to within 50 ps, with the droop of 1 ms of standby applied, is given in the table of rows (model, row relock).
+
+Relock within 2 us is shown only after 1 ms of standby. At 125 C, C1 droops by about 5 mV a millisecond (4.9 mV over 1 ms, bench model at ss, run e19c747), and with Kvco near 210 MHz/V at ss the VCO wakes about 1 MHz further off for each millisecond of standby, so a longer standby relocks more slowly. The ILFD row leaves 20 MHz between a reference end and the edge of the window, so after some tens of milliseconds at ss the VCO wakes outside the ILFD's window. Such a standby relocks through the lock timeout (20.3 us at 147.5 MHz) and a new cold start (at most 350 us to the divider release), not within 2 us. In bench logic, case standby_1ms locked again 1.94 us after the wake write at tt, counted to the locked flag after 64 clean samples (model with the RTL).
 
 ## Results
 
@@ -265,8 +269,11 @@ Every entry below stands on the pending list, with its attempts in doc/notes.
 
 - The extracted ILFD core's window at ss is 4.96 % wide at code 2 against about 6.6 % that the edges shifted to the worst accepted code offset need, so ilfd_lock_low and ilfd_core_low miss at ss. The upper edge at ss lies 2.5 MHz short, so ilfd_lock_high misses there too. A scratch run with C12 at 10 um moved that edge up by about 10 MHz.
 - Kvco at the chosen bands is about twice the planned 87 MHz/V, so the loop bandwidth at the lowest pump code lies above 3.9 MHz at every corner (loop_bandwidth_high).
-- At ff, bands 11, 12 and 13 chosen at -40 C reach 4.8597, 4.8119 and 4.7677 GHz at 125 C and 1.25 V, 1.2 to 3.2 MHz short of the top of their share, so vco_drift_high misses at ff.
+- At ff, bands 11 to 14 chosen at -40 C at the bias leaf's preset reach 4.8597, 4.8119, 4.7677 and 4.7255 GHz at 125 C and 1.25 V, 6.8 to 10.3 MHz short of the top of their share, so vco_drift_high misses at ff (vco_drift, schematic, note on the VCO benches at the preset).
 - Case band_short_152 of bench logic cuts the ILFD window at its row's 4.90 GHz. It chooses the end band that the rule gives and then loses the ILFD at lock entry at tt, ss and ff, where the first feedback edge comes 0.72, 0.28 and 0.95 ns late at the release with the pump's wake in the model. The lag spans a whole ILFD period (0.82 ns) with the place of the release between ILFD edges, which the logic cannot choose, and the case tolerates a few tenths of a nanosecond toward its near window edge (logic_bench, logic_bench_corners, note on the lock entry kick).
-- The logic's OpenROAD flow script is not built, so the flow rows and the logic's routed power are not measured, and the IP power goals cannot be summed.
-- Two of the four planted faults, the two in circuits, are not built.
-- The crossing runs (ss at -40 C, ff at 125 C and 1.71 V, passives against transistors both ways) have not been run.
+- At ss, 1.71 V and -40 C (crossing ss_cold) the IP fails to lock. The ILFD window at its calibrated code is 4.7828 to 4.8659 GHz, so 147.5 MHz (4.72 GHz) and 152.5 MHz (4.88 GHz) lie outside it. At 150 MHz bench cycles stopped, because the first feedback /2 skips edges behind ilfd_buf's 0.33 to 1.74 V swing and counted 8 feedback edges in ten reference cycles. The bias current falls to about 60 % of its tt value with high resistors at -40 C, and the VCO swing and the injection drive fall with it.
+- At ff, 1.89 V and -40 C with high resistors (ff_passive_high) the same loss of bias current leaves the ILFD window at 4.7714 to 4.8765 GHz, so neither reference end is inside it.
+- At ss and 125 C with low resistors (ss_passive_low) the ILFD window starts at 4.7422 GHz, so 147.5 MHz lies outside it. At ff, 1.71 V and 125 C (ff_hot) the core alone misses ilfd_core_low by 1.3 MHz (4.7013 GHz), while behind the real vco_buf_inj its window reaches 4.6892 GHz.
+- The IP's standby power with its routed logic is 0.271 mW against the 0.2 mW goal (ip_standby_power_mw). The logic draws 0.201 mW of it, mostly clock buffers that the flow's clock tree places ahead of the two clock gates (logic_flow, run e19c747).
+
+The crossing figures come from the ILFD benches of doc/crossings.md (ilfd_lock and ilfd_core, extracted core, run A there, before the change to the quadrature path) and from bench cycles (run B there).
