@@ -2,7 +2,7 @@
 
 Shelq is a 4.8 GHz integer-N charge-pump PLL on sky130A (1.8 V within 5 %, -40 to 125 C) that supplies quadrature 2.4 GHz CMOS clocks to four SerDes lanes. It multiplies a 147.5 to 152.5 MHz reference by 32. The feedback divider is a single-stage LC divide-by-4 injection-locked divider (ILFD) followed by three TSPC divide-by-2 stages. The two injection MOSFETs of the ILFD share one single-ended injection, and their common drain node is AC-coupled to the second-harmonic load of the pair's common source, so the injection is mixed in two linear steps (S.-L. Jang and W.-C. Liu, "Injection-locked frequency divider using single-injected dual-injection MOSFETs", Microelectronics Journal, 2015, section 2). A CML divide-by-2 makes the four phases, and four CML-to-CMOS converters drive 200 fF each. The start-up and standby logic (shelq_ctrl) is synthesisable SystemVerilog clocked at half the reference. It calibrates the ILFD code and the VCO band by counting, then closes the loop and watches lock.
 
-Figures in this manual come from the whole sign-off run of commit 6c25b78 (2026-12-21 23:49 to 2026-12-22 00:15 UTC, signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff), called run 6c25b78 below, unless another run is named. The sequences of the lock entry and the wake come from the closing run of commit 78055f1, which carries the logic's flow, the pump's wake and the lock entry hold. The results, the table of rows, the quadrature path and the active power come from the closing run of commit e19c747, which carries the present quadrature path, called run e19c747 below. Every row of that run, with its figure at each corner, its source and its bench, is in doc/datasheet_rows.md, which `make datasheet` writes from a run. The blocks are simulated from their schematics, with junction areas and estimated wire loads, except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout.
+Figures in this manual come from the whole sign-off run of commit 6c25b78 (2026-12-21 23:49 to 2026-12-22 00:15 UTC, signoff/shelq.toml and signoff/ilfd.toml at tt, ss and ff), called run 6c25b78 below, unless another run is named. The sequences of the lock entry and the wake come from the closing run of commit 78055f1, which carries the logic's flow, the pump's wake and the lock entry hold. The results, the table of rows, the quadrature path, the static phase error and the active power come from the closing run of commit 83e29f4 (2026-12-23 03:29 to 04:38 UTC), called run 83e29f4 below. Every bench of that run except pfd_cp printed the same figures as the closing run of e19c747, which first carried the present quadrature path. Every row of that run, with its figure at each corner, its source and its bench, is in doc/datasheet_rows.md, which `make datasheet` writes from a run. The blocks are simulated from their schematics, with junction areas and estimated wire loads, except the ILFD core, which every bench that holds it simulates from the extraction of its drawn layout.
 
 ## Key figures
 
@@ -15,20 +15,20 @@ Corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 | Bank span over 0.45 to 1.25 V | 4.336 to 5.251 GHz | 4.103 to 5.022 GHz | 4.596 to 5.507 GHz | vco_bank, schematic with the extracted ILFD as load |
 | ILFD locking range at the calibrated code | 7.03 % (code 4) | 4.96 % (code 2) | 8.40 % (code 5) | ilfd_lock, extracted core |
 | Peak-to-peak phase error in lock | 0.156 ps | 0.230 ps | 0.177 ps | loop, settling run (schematic with a behavioural VCO, ILFD /4 and first two /2) |
-| Static phase error, worst over the window at every pump code, ref_clk from sky130_fd_sc_hd__buf_4 | 53.7 ps | 67.3 ps | 43.9 ps | pfd_cp, schematic, vctrl held, commit a5297e6 |
+| Static phase error, worst over the window at every pump code, ref_clk from sky130_fd_sc_hd__buf_4 | 53.7 ps | 67.3 ps | 43.9 ps | pfd_cp, schematic, vctrl held, run 83e29f4 |
 | Loop bandwidth, both reference ends | 4.15 to 4.34 MHz | 3.78 to 4.50 MHz | 3.62 to 4.07 MHz | model |
 | Phase margin, worst | 57.0 deg | 56.9 deg | 53.9 deg | model |
 | Integrated jitter, 10 kHz to 40 MHz | 0.549 ps | | | model estimate |
-| Reference spur | | -62.8 dBc | | spur, schematic with the extracted ILFD, run e19c747 |
-| Quadrature spacing error | 0.003 deg nominal, 3.27 deg worst of 20 mismatch samples | 0.009 deg nominal, 3.78 deg worst of 20 | 0.003 deg nominal, 2.17 deg worst of 20 | quad, schematic, run e19c747 |
-| Relock after 1 ms of standby (longer standby under Standby and wake) | 1.50 us | 1.46 us | 1.44 us | model, run e19c747 |
-| Active power in lock | 32.22 mW | 29.61 mW | 35.93 mW | loop, schematic with the extracted ILFD, run e19c747 |
+| Reference spur | | -62.8 dBc | | spur, schematic with the extracted ILFD, run 83e29f4 |
+| Quadrature spacing error | 0.003 deg nominal, 3.27 deg worst of 20 mismatch samples | 0.009 deg nominal, 3.78 deg worst of 20 | 0.003 deg nominal, 2.17 deg worst of 20 | quad, schematic, run 83e29f4 |
+| Relock after 1 ms of standby (longer standby under Standby and wake) | 1.50 us | 1.46 us | 1.44 us | model, run 83e29f4 |
+| Active power in lock | 32.22 mW | 29.61 mW | 35.93 mW | loop, schematic with the extracted ILFD, run 83e29f4 |
 | Standby power | 0.066 mW | 0.066 mW | 0.070 mW | standby, schematic with the extracted ILFD |
 | ILFD core area without coils | 8651.5 um2 (65 by 133.1 um) | | | drawn layout |
 
-Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The active power excludes the logic, which draws 1.228 mW while locked (logic_flow, routed, typical Liberty, run e19c747), so the IP with its logic draws 33.45 mW at tt.
+Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The active power excludes the logic, which draws 1.228 mW while locked (logic_flow, routed, typical Liberty, run 83e29f4), so the IP with its logic draws 33.45 mW at tt.
 
-The static phase error is measured with vctrl held by a source at 0.45, 0.85 and 1.25 V and at each of the four pump codes, with ref_clk from a sky130_fd_sc_hd__buf_4 over 10 fF of wire and fb_clk from the last /2, each input loaded by its clk_buf and /2. The buffer's edge at the detector is 77, 96 and 68 ps (10 to 90 %) at tt, ss and ff. The worst point is code 0, which the pump table gives to every band, at 1.25 V at every corner. A slower reference edge adds to the figure. At ss a 96 ps reference edge against a 40 ps feedback ramp read 16 ps more than two 40 ps ramps at the same points (pfd_cp, note on the pump bench with the chip's detector inputs), so a reference that reaches the IP more slowly than from the named buffer is not covered by the row. In the settling run of bench loop, where vctrl sits on the filter and the reference comes through 50 Ohm with 50 ps edges, the loop settles 25.8, 9.1 and 17.9 ps late at tt, ss and ff (run e19c747).
+The static phase error is measured with vctrl held by a source at 0.45, 0.85 and 1.25 V and at each of the four pump codes, with ref_clk from a sky130_fd_sc_hd__buf_4 over 10 fF of wire and fb_clk from the last /2, each input loaded by its clk_buf and /2. The buffer's edge at the detector is 77, 96 and 68 ps (10 to 90 %) at tt, ss and ff. The worst point is code 0, which the pump table gives to every band, at 1.25 V at every corner. A slower reference edge adds to the figure. At ss a 96 ps reference edge against a 40 ps feedback ramp read 16 ps more than two 40 ps ramps at the same points (pfd_cp, note on the pump bench with the chip's detector inputs), so a reference that reaches the IP more slowly than from the named buffer is not covered by the row. In the settling run of bench loop, where vctrl sits on the filter and the reference comes through 50 Ohm with 50 ps edges, the loop settles 25.8, 9.1 and 17.9 ps late at tt, ss and ff (run 83e29f4).
 
 ## Blocks
 
@@ -37,10 +37,10 @@ The static phase error is measured with vctrl held by a source at 0.45, 0.85 and
 | Coils | octagonal met5 spirals with met4 underpasses as pi models outside the drawn cells, inductance from the current-sheet expression (S. S. Mohan et al., "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), Q from the corner's coil_q (11, 10, 12) | VCO 3 turns, 164 um, 1.99 nH. ILFD 8 turns, 560 um, 49.9 nH, 920 fF to the substrate. LB 5 turns, 260 um, 6.1 nH. Written to spice/coils.spice from the stated geometry, no run. |
 | VCO | NMOS pair fed from a top PMOS tail, 4-bit MIM bank, pfet_01v8 varactors on vctrl | Bank at the 0.85 V preset 4.394 to 5.192, 4.171 to 4.967 and 4.657 to 5.445 GHz. Local Kvco at the bands chosen for 4.72 and 4.88 GHz 178.5 and 183.8, 214.2 and 211.8, 159.3 and 168.3 MHz/V (vco_bank, schematic). |
 | ILFD | top-fed cross-coupled pair, 3-bit MIM bank, injectors M3 and M4 (16 um) biased near 1.5 V, 2f feedback capacitor C1 of 1.5 pF, calibration target 1.208 GHz | Codes 4, 2 and 5 at both reference ends. Locking range 7.03, 4.96 and 8.40 % with the 2f feedback and 3.58, 2.57 and 4.47 % without it (ilfd_lock, extracted core). |
-| Detector | static tristate NAND detector with phase_ok | Reset overlap 346.8, 454.9 and 270.3 ps, delay 281.5, 379.8 and 220.3 ps, with ref_clk from sky130_fd_sc_hd__buf_4 and fb_clk from the last /2 (pfd_cp, schematic, commit a5297e6). |
+| Detector | static tristate NAND detector with phase_ok | Reset overlap 346.8, 454.9 and 270.3 ps, delay 281.5, 379.8 and 220.3 ps, with ref_clk from sky130_fd_sc_hd__buf_4 and fb_clk from the last /2 (pfd_cp, schematic, run 83e29f4). |
 | Pump | cascoded current steering with a replica-held dummy branch, four codes | DC current at codes 0 to 3 196.8, 260.6, 323.4 and 385.3 uA at tt (pfd_cp, schematic). Code 0 charge slope in the loaded run 187.4, 141.8 and 226.5 uA (model fit). |
 | Filter | res_high_po and cap_mim_m3_1, TG in series with R and C1, preset switch | Fitted R 17.3, 20.8 and 14.4 kOhm, C1 12.0, 13.5 and 10.6 pF (model fit). TG series resistance at most 409, 564 and 272 Ohm (lpf, schematic). |
-| Output path | vco_buf_div, CML divide-by-2 with 1.3 mA in each latch, four CML-to-CMOS converters | Four converters 7.469, 7.070 and 8.589 mA. Output duty error at nominal devices 2.32, 0.89 and 3.29 % (quad, schematic, run e19c747). |
+| Output path | vco_buf_div, CML divide-by-2 with 1.3 mA in each latch, four CML-to-CMOS converters | Four converters 7.469, 7.070 and 8.589 mA. Output duty error at nominal devices 2.32, 0.89 and 3.29 % (quad, schematic, run 83e29f4). |
 
 ## Ports
 
@@ -171,11 +171,11 @@ Setting standby_request while the sequencer is active moves it through SLEEP, wh
 
 The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The logic releases the dividers 52 clk edges after the wake write (edges taken from the RTL in Icarus by bench model), and the pump's fitted wake then delays its first current by about 330 ns. Relock to within 50 ps, with the droop of 1 ms of standby applied, is given in the table of rows (model, row relock).
 
-Relock within 2 us is shown only after 1 ms of standby. At 125 C, C1 droops by about 5 mV a millisecond (4.9 mV over 1 ms, bench model at ss, run e19c747), and with Kvco near 210 MHz/V at ss the VCO wakes about 1 MHz further off for each millisecond of standby, so a longer standby relocks more slowly. The ILFD row leaves 20 MHz between a reference end and the edge of the window, so after some tens of milliseconds at ss the VCO wakes outside the ILFD's window. Such a standby relocks through the lock timeout (20.3 us at 147.5 MHz) and a new cold start (at most 350 us to the divider release), not within 2 us. In bench logic, case standby_1ms locked again 1.94 us after the wake write at tt, counted to the locked flag after 64 clean samples (model with the RTL).
+Relock within 2 us is shown only after 1 ms of standby. At 125 C, C1 droops by about 5 mV a millisecond (4.9 mV over 1 ms, bench model at ss, run 83e29f4), and with Kvco near 210 MHz/V at ss the VCO wakes about 1 MHz further off for each millisecond of standby, so a longer standby relocks more slowly. The ILFD row leaves 20 MHz between a reference end and the edge of the window, so after some tens of milliseconds at ss the VCO wakes outside the ILFD's window. Such a standby relocks through the lock timeout (20.3 us at 147.5 MHz) and a new cold start (at most 350 us to the divider release), not within 2 us. In bench logic, case standby_1ms locked again 1.94 us after the wake write at tt, counted to the locked flag after 64 clean samples (model with the RTL).
 
 ## Results
 
-The closing run of commit e19c747 (2026-12-22 23:58 to 2026-12-23 01:06 UTC, a clean clone, 68 minutes on 8 cores) ended with the verdict OPEN for both configurations, so it is not a sign-off. In signoff/shelq.toml 32 of 38 items and one of the two goals were met, the four planted faults were caught, and every missed item stands on the pending list. In signoff/ilfd.toml the core's DRC, LVS and extraction passed and ilfd_core_high was met, while ilfd_core_low was missed at ss. doc/datasheet_rows.md holds every row of that run. The rows missed in it are the following.
+The closing run of commit 83e29f4 (2026-12-23 03:29 to 04:38 UTC, a clean clone, 69 minutes on 8 cores) ended with the verdict OPEN for both configurations, so it is not a sign-off. In signoff/shelq.toml 32 of 38 items and one of the two goals were met, the four planted faults were caught, and every missed item stands on the pending list. In signoff/ilfd.toml the core's DRC, LVS and extraction passed and ilfd_core_high was met, while ilfd_core_low was missed at ss. doc/datasheet_rows.md holds every row of that run. The rows missed in it are the following.
 
 | Row | Figure | Bench, source |
 |---|---|---|
@@ -189,7 +189,7 @@ The closing run of commit e19c747 (2026-12-22 23:58 to 2026-12-23 01:06 UTC, a c
 
 The logic's flow met its rows in the same run: no routing violation, a 5 % derate, setup and hold slack of +0.517 and +0.572 ns at the slow Liberty and +4.042 and +0.106 ns at the fast one (logic_flow, routed and extracted).
 
-The settling run of bench loop holds the detector, pump, filter, bias, clock buffers and last /2 as transistors, and the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block. Bench cycles runs ten reference cycles on transistors alone, with 32 VCO and 8 ILFD cycles in every feedback cycle at every corner. The model agrees with the settling run within 6.2 % and with the ten transistor cycles within 18.0 % in run e19c747 (rows model_agreement and model_agreement_cycles).
+The settling run of bench loop holds the detector, pump, filter, bias, clock buffers and last /2 as transistors, and the fitted VCO, ILFD /4 and first two /2 stages as one behavioural block. Bench cycles runs ten reference cycles on transistors alone, with 32 VCO and 8 ILFD cycles in every feedback cycle at every corner. The model agrees with the settling run within 6.2 % and with the ten transistor cycles within 18.0 % in run 83e29f4 (rows model_agreement and model_agreement_cycles).
 
 ### Jitter by source
 
@@ -208,7 +208,7 @@ The jitter estimate integrates the phase noise of each source from 10 kHz to 40 
 
 ## Power by block
 
-The loop bench prints only the whole deck's active power. The currents of the VCO, its buffers, the ILFD core, ilfd_buf and the output converters are printed by their own benches at tt, each at its own operating point, and the rest is derived from the total. Every figure of this table comes from run e19c747.
+The loop bench prints only the whole deck's active power. The currents of the VCO, its buffers, the ILFD core, ilfd_buf and the output converters are printed by their own benches at tt, each at its own operating point, and the rest is derived from the total. Every figure of this table comes from run 83e29f4.
 
 | Block | Current (mA) | Power at 1.8 V (mW) | Bench, operating point, source |
 |---|---|---|---|
@@ -223,7 +223,7 @@ The loop bench prints only the whole deck's active power. The currents of the VC
 
 The printed blocks add up to 14.64 mA, which is 26.36 mW at 1.8 V. The whole deck draws 32.22 / 1.8 = 17.90 mA, so the remaining blocks draw about 17.90 - 14.64 = 3.26 mA (5.86 mW). This remainder also absorbs the differences between the benches' operating points and the locked loop, so it is an estimate. The current of each remaining block is not printed by any bench.
 
-Standby currents are printed leaf by leaf by bench standby (schematic with the extracted ILFD, run 6c25b78, and the four cml2cmos from run e19c747). The reference /2 and its buffer keep running in standby.
+Standby currents are printed leaf by leaf by bench standby (schematic with the extracted ILFD, run 6c25b78, and the four cml2cmos from run 83e29f4). The reference /2 and its buffer keep running in standby.
 
 | Leaf | tt (uA) | ss (uA) | ff (uA) |
 |---|---|---|---|
@@ -274,6 +274,6 @@ Every entry below stands on the pending list, with its attempts in doc/notes.
 - At ss, 1.71 V and -40 C (crossing ss_cold) the IP fails to lock. The ILFD window at its calibrated code is 4.7828 to 4.8659 GHz, so 147.5 MHz (4.72 GHz) and 152.5 MHz (4.88 GHz) lie outside it. At 150 MHz bench cycles stopped, because the first feedback /2 skips edges behind ilfd_buf's 0.33 to 1.74 V swing and counted 8 feedback edges in ten reference cycles. The bias current falls to about 60 % of its tt value with high resistors at -40 C, and the VCO swing and the injection drive fall with it.
 - At ff, 1.89 V and -40 C with high resistors (ff_passive_high) the same loss of bias current leaves the ILFD window at 4.7714 to 4.8765 GHz, so neither reference end is inside it.
 - At ss and 125 C with low resistors (ss_passive_low) the ILFD window starts at 4.7422 GHz, so 147.5 MHz lies outside it. At ff, 1.71 V and 125 C (ff_hot) the core alone misses ilfd_core_low by 1.3 MHz (4.7013 GHz), while behind the real vco_buf_inj its window reaches 4.6892 GHz.
-- The IP's standby power with its routed logic is 0.271 mW against the 0.2 mW goal (ip_standby_power_mw). The logic draws 0.201 mW of it, mostly clock buffers that the flow's clock tree places ahead of the two clock gates (logic_flow, run e19c747).
+- The IP's standby power with its routed logic is 0.271 mW against the 0.2 mW goal (ip_standby_power_mw). The logic draws 0.201 mW of it, mostly clock buffers that the flow's clock tree places ahead of the two clock gates (logic_flow, run 83e29f4).
 
 The crossing figures come from the ILFD benches of doc/crossings.md (ilfd_lock and ilfd_core, extracted core, run A there, before the change to the quadrature path) and from bench cycles (run B there).

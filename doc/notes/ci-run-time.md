@@ -78,3 +78,9 @@ One whole `.ci/run` on a clean clone of e19c747 with an empty HOME and CI=true, 
 | cycles | 362 | 365 | 387 |
 
 The quad figures are the wall time of each run summed, which counts one core each, about 97 CPU-minutes in all. The band search and the vctrl solve take about 35 s of each sample and the 66 ns deck the rest. On a 2-core machine the 328 CPU-minutes of the whole run would take at least 164 minutes, over CI's 120 minutes, where the run of 78055f1 needed at least 113.
+
+## Run with the pump bench on the chip's inputs
+
+Bench pfd_cp now drives the detector from a kit buffer and the last /2, and measures the window at every pump code, 12 static offsets instead of 6 at each corner. It printed 182, 169.5 and 162.1 s of cpu_s at tt, ss and ff, against 84.6, 69.5 and 73.2 s before.
+
+One whole `.ci/run` on a clean clone of 83e29f4 with an empty HOME and CI=true, 8 cores: 68 min 57 s of wall time, of which `make signoff` took 68 min 41 s, with 319.6 CPU-minutes of user and 11.8 of system time. It exited 0. The spec stage of signoff/shelq.toml took 2943 s and its faults stage 1178 s. Both are still over the 40 minutes and 180 CPU-minutes the run should keep to. Every bench other than pfd_cp printed the same figures as the run of e19c747.
