@@ -169,9 +169,9 @@ In LOCKED the last 16 samples are kept, and 4 failed samples among them are a lo
 
 Setting standby_request while the sequencer is active moves it through SLEEP, where the pump is switched off and the dividers are held in reset, to STANDBY. There standby is asserted, the TG is opened so that C1 holds the loop's integral state for as long as its leakage allows, and the VCO, its buffers, the ILFD and the output path are off. The feedback dividers stay in reset, the bias runs only its core, and the reference /2 and the register port keep running. Every code is kept. Clearing standby_request starts the wake. WAKE enables the oscillators with the TG still open for WAKE + 1 clk cycles (0.66 us at 147.5 MHz). WAKE_TG then closes the TG for one cycle, and LOCKING releases the dividers with cp_en rising on the same edge, so after standby the detector runs about 330 ns with the pump still off. A standby requested during a cold start, before its lock entry, wakes into a new cold start.
 
-The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The logic releases the dividers 52 clk edges after the wake write (edges taken from the RTL in Icarus by bench model), and the pump's fitted wake then delays its first current by about 330 ns. Relock to within 50 ps, with the droop of 1 ms of standby applied, is given in the table of rows (model, row relock).
+The WAKE count must exceed the analog wake time, 126, 144 and 103 ns at tt, ss and ff (model, from the fit's wake run), and its reset value leaves about four times that. The logic releases the dividers 52 clk edges after the wake write (edges taken from the RTL in Icarus by bench model), and the pump's fitted wake then delays its first current by about 330 ns. Relock to within 50 ps, with the droop of 1 ms of standby applied, is given in the table of rows (model, row relock). In bench logic, case standby_1ms locked again 1.94 us after the wake write at tt, counted to the locked flag after 64 clean samples (model with the RTL).
 
-Relock within 2 us is shown only after 1 ms of standby. At 125 C, C1 droops by about 5 mV a millisecond (4.9 mV over 1 ms, bench model at ss, run 83e29f4), and with Kvco near 210 MHz/V at ss the VCO wakes about 1 MHz further off for each millisecond of standby, so a longer standby relocks more slowly. The ILFD row leaves 20 MHz between a reference end and the edge of the window, so after some tens of milliseconds at ss the VCO wakes outside the ILFD's window. Such a standby relocks through the lock timeout (20.3 us at 147.5 MHz) and a new cold start (at most 350 us to the divider release), not within 2 us. In bench logic, case standby_1ms locked again 1.94 us after the wake write at tt, counted to the locked flag after 64 clean samples (model with the RTL).
+Relock within 2 us is shown only after 1 ms of standby. At 125 C, C1 droops by about 5 mV a millisecond (4.9 mV over 1 ms, bench model at ss, run 83e29f4), and with Kvco near 210 MHz/V at ss the VCO wakes about 1 MHz further off for each millisecond of standby, so a longer standby relocks more slowly. The ILFD row leaves 20 MHz between a reference end and the edge of the window, so after some tens of milliseconds at ss the VCO wakes outside the ILFD's window. Such a standby relocks through the lock timeout (20.3 us at 147.5 MHz) and a new cold start (at most 350 us to the divider release), not within 2 us.
 
 ## Results
 
