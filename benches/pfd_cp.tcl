@@ -32,6 +32,7 @@ foreach level $levels {
     set cpu [expr {$cpu + [dict get $result cpu_s]}]
     set offsets(1,$level) [dict get $result offset_s]
     if {$level == 0.85} {
+        set currents(1) [list [dict get $result up_a] [dict get $result dn_a]]
         bench::figure icp_eff_ua_code1 [expr {1e6 * [dict get $result icp_eff_a]}]
     }
 }
@@ -52,8 +53,10 @@ foreach code {0 1 2 3} {
             set worst $offset
         }
     }
-    set dc [pump::dc 0.85 $code]
-    bench::figure icp_dc_ua_code$code [expr {1e6 * ([lindex $dc 0] + [lindex $dc 1]) / 2}]
+    if {![info exists currents($code)]} {
+        set currents($code) [pump::dc 0.85 $code]
+    }
+    bench::figure icp_dc_ua_code$code [expr {1e6 * ([lindex $currents($code) 0] + [lindex $currents($code) 1]) / 2}]
 }
 bench::figure static_error_ps [expr {1e12 * abs($worst)}]
 bench::figure cpu_s $cpu

@@ -450,8 +450,7 @@ proc fit::loaded_run {tag vctrl code cvar lags count} {
     append body [pump::code_lines $code]
     append body [pump::clock ref ref $ref]
     append body [pump::divider_lines $falls]
-    append body "xbref vdd 0 ref ref_buf clk_buf\nxdivr vdd 0 off ref_buf clk tspc_div2\n"
-    append body "xbfb vdd 0 fb fb_buf clk_buf\nxdivc vdd 0 div_rst fb_buf cnt_clk tspc_div2\n"
+    append body [pump::input_loads]
     append body "xbias vdd 0 standby off off on ibp_vco ibp_ilfd ibn_bufd ibn_bufi ibn_cml ibn_cp vpreset vinj bias\n"
     append body "xpfd vdd 0 on ref fb up upb dn dnb phase_ok pfd\n"
     append body "xcp vdd 0 on icp0 icp1 ibn_cp up upb dn dnb vctrl cp\n"

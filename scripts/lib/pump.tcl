@@ -312,6 +312,11 @@ proc pump::divider_lines {falls} {
     return $body
 }
 
+# next stages of both detector inputs, the reference /2 and the count /2 behind their buffers
+proc pump::input_loads {} {
+    return "xbref vdd 0 ref ref_buf clk_buf\nxdivr vdd 0 off ref_buf clk tspc_div2\nxbfb vdd 0 fb fb_buf clk_buf\nxdivc vdd 0 div_rst fb_buf cnt_clk tspc_div2\n"
+}
+
 # On the chip ref_clk comes from sky130_fd_sc_hd__buf_4 beside the IP, fed here by the source,
 # over an estimated wire, and fb_clk from the last /2. Both inputs carry their buffered /2
 # stages. The times are those of the reference source's edges and of the div4 falls.
@@ -331,8 +336,7 @@ proc pump::input_lines {ref fb} {
             append body [pump::clock ref ref_in $ref]
             append body "xdrive ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4\ncwire ref 0 $wire\n"
             append body [pump::divider_lines $fb]
-            append body "xbref vdd 0 ref ref_buf clk_buf\nxdivr vdd 0 off ref_buf ref_half tspc_div2\n"
-            append body "xbfb vdd 0 fb fb_buf clk_buf\nxdivc vdd 0 div_rst fb_buf cnt_clk tspc_div2\n"
+            append body [pump::input_loads]
             return $body
         }
         default {
